@@ -6,16 +6,21 @@ import re
 import sys
 from pathlib import Path
 
+BOLTZMANN = 1.380649e-23
+REFERENCE_KELVIN = 290.0
+
 TOTAL = "onoise_spectrum"
-SOURCE = "onoise_rsource"
+INPUT = "inoise_spectrum"
+SOURCE_OHM = "source_ohm"
+SOURCE_NOISY = "source_noisy"
 
 
 class NoiseFigureError(ValueError):
     pass
 
 
-def density(log_text, name):
-    """The one value printed as 'name = value', in V/sqrt(Hz)."""
+def printed(log_text, name):
+    """Every value printed as 'name = value', as floats, at least one."""
     pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(.*?)\s*$", re.M | re.I)
     texts = pattern.findall(log_text)
     if not texts:
@@ -27,8 +32,8 @@ def density(log_text, name):
             value = float(text)
         except ValueError:
             raise NoiseFigureError(f"{name} is not a number: {text!r}") from None
-        if not math.isfinite(value) or value <= 0:
-            raise NoiseFigureError(f"{name} must be positive and finite, got {text}")
+        if not math.isfinite(value):
+            raise NoiseFigureError(f"{name} is not finite: {text}")
         values.append(value)
 
     # a log may print the same plot twice, but never two different answers
@@ -37,18 +42,45 @@ def density(log_text, name):
     return values[0]
 
 
+def positive(log_text, name):
+    value = printed(log_text, name)
+    if value <= 0:
+        raise NoiseFigureError(f"{name} must be positive, got {value:g}")
+    return value
+
+
+def density(log_text, name):
+    """The one value printed as 'name = value', in V/sqrt(Hz)."""
+    return positive(log_text, name)
+
+
+def noise_factor(input_density, source_ohm):
+    """F of a silent source: input-referred density over that of Rs at 290 K."""
+    if not (input_density > 0 and source_ohm > 0):
+        raise NoiseFigureError(f"need a positive density and source, got {input_density:g} "
+                               f"and {source_ohm:g} ohm")
+    return 1 + input_density ** 2 / (4 * BOLTZMANN * REFERENCE_KELVIN * source_ohm)
+
+
 def measure(log_text):
-    """Noise figure in dB and the source's share of the output noise power."""
+    """Noise figure in dB, the source's share of the output noise power, transfer in dB.
+
+    The source resistor must be silent in the deck (noisy=0). Its noise at
+    290 K is added here from the transfer, onoise over inoise.
+    """
+    source_ohm = positive(log_text, SOURCE_OHM)
+    if printed(log_text, SOURCE_NOISY) != 0:
+        raise NoiseFigureError(f"the source resistor must be noisy=0, the log gives {SOURCE_NOISY} != 0")
     total = density(log_text, TOTAL)
-    source = density(log_text, SOURCE)
-    if source > total:
-        raise NoiseFigureError(f"{SOURCE} ({source:g}) exceeds {TOTAL} ({total:g})")
-    share = (source / total) ** 2
-    return -10 * math.log10(share), share
+    referred = density(log_text, INPUT)
+
+    factor = noise_factor(referred, source_ohm)
+    transfer_db = 20 * math.log10(total / referred)
+    return 10 * math.log10(factor), 1 / factor, transfer_db
 
 
 def noise_figure_db(log_text):
-    """Total output noise over the part due to the source resistor, in dB."""
+    """Total output noise over the part due to the source resistor at 290 K, in dB."""
     return measure(log_text)[0]
 
 
@@ -69,12 +101,13 @@ def main(arguments=None):
         path = log_path(arguments)
         if not path.is_file():
             raise NoiseFigureError(f"no log at {path}")
-        nf_db, share = measure(path.read_text(errors="replace"))
+        nf_db, share, transfer_db = measure(path.read_text(errors="replace"))
     except NoiseFigureError as error:
         print(f"noisefig: {error}", file=sys.stderr)
         return 1
     print(f"nf_db = {nf_db:.4f}")
     print(f"source_share = {share:.6f}")
+    print(f"transfer_db = {transfer_db:.4f}")
     return 0
 
 
