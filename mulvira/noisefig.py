@@ -49,11 +49,6 @@ def positive(log_text, name):
     return value
 
 
-def density(log_text, name):
-    """The one value printed as 'name = value', in V/sqrt(Hz)."""
-    return positive(log_text, name)
-
-
 def noise_factor(input_density, source_ohm):
     """F of a silent source: input-referred density over that of Rs at 290 K."""
     if not (input_density > 0 and source_ohm > 0):
@@ -71,8 +66,8 @@ def measure(log_text):
     source_ohm = positive(log_text, SOURCE_OHM)
     if printed(log_text, SOURCE_NOISY) != 0:
         raise NoiseFigureError(f"the source resistor must be noisy=0, the log gives {SOURCE_NOISY} != 0")
-    total = density(log_text, TOTAL)
-    referred = density(log_text, INPUT)
+    total = positive(log_text, TOTAL)
+    referred = positive(log_text, INPUT)
 
     factor = noise_factor(referred, source_ohm)
     transfer_db = 20 * math.log10(total / referred)
