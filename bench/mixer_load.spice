@@ -5,7 +5,8 @@
 
 * input device, ten fingers of 2 um
 XCin in gm cap_cmim w=25.8u l=25.8u
-XMmix dm gm vss vss sg13_lv_nmos w=20u l=0.13u ng=10
+XMmix_1 dm gm vss vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XMmix_2 dm gm vss vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 XRbias gb gm vss rppd w=0.5u l=19u
 
 * tenth-size copy at the input device's Vds: the drain supply of the
