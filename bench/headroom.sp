@@ -12,12 +12,12 @@ Rsource src ant 50
 
 Xdut ant rfout en tx iref vdd 0 mulvira
 
-* replica of M1 with its terminals forced to M1's labelled nodes, so the
+* replica of one M1 instance with its terminals forced to M1's labelled nodes, so the
 * saturation voltage still reads after extraction renumbers the devices
 Erd rd 0 xdut.xlna1.x1 0 1
 Erg rg 0 xdut.xlna1.g1 0 1
 Ers rs 0 xdut.s1 0 1
-XMrep rd rg rs 0 sg13_lv_nmos w=159.6u l=0.13u ng=190
+XMrep rd rg rs 0 sg13_lv_nmos w=10u l=0.13u ng=10 rfmode=1
 
 .control
 op
@@ -35,5 +35,11 @@ let iref_v = v(iref)
 let iref_room = 1000*(v(vdd) - v(iref))
 echo "iref_v = $&iref_v"
 echo "iref_headroom_mv = $&iref_room"
+
+* supply current at the operating point, against the specification's 8 mA
+let idd = -1000*i(vdd)
+let meets = idd <= 8
+echo "idd_op_ma = $&idd"
+echo "meets_idd = $&meets"
 .endc
 .end

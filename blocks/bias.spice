@@ -38,7 +38,6 @@ XM2r_4 r1 vdd x1r vss sg13_lv_nmos w=1u l=0.13u ng=1
 XM2r_5 r1 vdd x1r vss sg13_lv_nmos w=1u l=0.13u ng=1
 XM2r_6 r1 vdd x1r vss sg13_lv_nmos w=1u l=0.13u ng=1
 XM2r_7 r1 vdd x1r vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM2r_8 r1 vdd x1r vss sg13_lv_nmos w=1u l=0.13u ng=1
 XM1r_1 x1r r1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XM1r_2 x1r r1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XM1r_3 x1r r1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -46,7 +45,6 @@ XM1r_4 x1r r1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XM1r_5 x1r r1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XM1r_6 x1r r1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XM1r_7 x1r r1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM1r_8 x1r r1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XCb1 r1 vss cap_cmim w=20u l=20u
 
 * stage-2 reference

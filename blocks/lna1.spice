@@ -36,7 +36,7 @@ XM2_11 d1 gc x1 vss sg13_lv_nmos w=10u l=0.13u ng=10 rfmode=1
 XM2_12 d1 gc x1 vss sg13_lv_nmos w=10u l=0.13u ng=10 rfmode=1
 
 * Cex and DC block
-XCex g1 s1 cap_cmim w=11.5u l=11.5u
+XCex g1 s1 cap_cmim w=13.3u l=13.3u
 XCdc g g1 cap_cmim w=36.5u l=36.5u
 
 * gate bias

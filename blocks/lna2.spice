@@ -4,9 +4,9 @@
 .subckt lna2 in out s3 vb2 vdd vss
 
 * stage-1 tank and interstage divider
-XCd in vss cap_cmim w=32.8u l=32.8u
+XCd in vss cap_cmim w=32u l=32u
 XCc in g3 cap_cmim w=14.1u l=14.1u
-XCp g3 vss cap_cmim w=32.0u l=32.0u
+XCp g3 vss cap_cmim w=24u l=24u
 
 * gate bias
 XRb2 vb2 g3 vss rppd w=0.5u l=38u
@@ -25,6 +25,6 @@ XM3_10 out g3 s3 vss sg13_lv_nmos w=10u l=0.13u ng=10 rfmode=1
 XM3_11 out g3 s3 vss sg13_lv_nmos w=10u l=0.13u ng=10 rfmode=1
 
 * output tuning
-XCt out vss cap_cmim w=42.7u l=42.7u
+XCt out vss cap_cmim w=42u l=42u
 
 .ends lna2

@@ -14,6 +14,9 @@ INPUT = "inoise_spectrum"
 SOURCE_OHM = "source_ohm"
 SOURCE_NOISY = "source_noisy"
 
+# the specification's noise-figure row, for the 0/1 figure of the mismatch rows
+NF_ROW_DB = 4.5
+
 
 class NoiseFigureError(ValueError):
     pass
@@ -103,6 +106,7 @@ def main(arguments=None):
     print(f"nf_db = {nf_db:.4f}")
     print(f"source_share = {share:.6f}")
     print(f"transfer_db = {transfer_db:.4f}")
+    print(f"meets_nf = {int(nf_db <= NF_ROW_DB)}")
     return 0
 
 

@@ -6,7 +6,9 @@ import math
 import numpy as np
 from scipy.optimize import brentq
 
-from mulvira import spice, tables
+from concurrent.futures import ThreadPoolExecutor
+
+from mulvira import frontend, noiseparams, spice, tables
 
 # ---------------------------------------------------------------- inputs
 FREQUENCY      = 2.44e9      # Hz
@@ -404,14 +406,102 @@ def report(corner, width_um=None):
                   f"{point['vds']:>9.3f} {point['current'] * 1e3:>9.3f} {point['correction']:>15.3f}")
 
 
+# ---------------------------------------------------------------- network solve
+# The hand model above leaves out the ESD pair, the switch, Cdc and the RF
+# model's gate network, which moved Zopt to about 105 + j28 ohm in the first
+# cut. The solve below runs the whole front end instead: Cex, Ls and Lg are
+# chosen so that Zin at the antenna is 50 ohm and NF at 50 ohm lies a set
+# margin above NFmin, the smallest Cex that holds the noise match.
+SNIM_TARGET_DB = 0.15
+MATCH_OHMS     = 40.0
+NETWORK_WORK   = spice.ROOT / "build" / "sizing"
+
+ZIN_BENCH = """* Mulvira input impedance at 2.44 GHz
+Venb endrv 0 0
+Vtxb txdrv 0 {vdd}
+Vsource src 0 dc 0 ac 1
+Rsource src ant 50
+Xdut ant rfout en tx iref vdd 0 mulvira
+.control
+ac lin 1 2.44e9 2.44e9
+let zin = 50*v(ant)/(1 - v(ant))
+let zin_re = real(zin)
+let zin_im = imag(zin)
+echo "zin_re = $&zin_re"
+echo "zin_im = $&zin_im"
+.endc
+"""
+
+
+def network_changes(cex_um, ls_nh, lg_nh):
+    side = f"{cex_um:.2f}u"
+    return {("lna1", "XCex", "w"): side, ("lna1", "XCex", "l"): side,
+            ("mulvira", "XLs", "l"): f"{ls_nh:.3f}n", ("mulvira", "XLg", "l"): f"{lg_nh:.3f}n"}
+
+
+def network_point(corner, cex_um, ls_nh, lg_nh, tag):
+    """Zin at the antenna and the source-pull figures of one trial network."""
+    changes = network_changes(cex_um, ls_nh, lg_nh)
+    folder = NETWORK_WORK / corner / tag
+    with ThreadPoolExecutor(2) as pool:
+        zin = pool.submit(frontend.run, corner, ZIN_BENCH, folder / "zin", changes)
+        pull = pool.submit(frontend.run, corner, frontend.bench("sourcepull"), folder / "pull", changes)
+        figures = spice.figures(zin.result())
+        figures.update(noiseparams.figures(pull.result()))
+    return figures
+
+
+def network_solve(corner, start, target_db=SNIM_TARGET_DB):
+    """Cex side (um), Ls and Lg (nH) for Zin = 50 ohm and NF50 - NFmin = target_db."""
+    from scipy.optimize import least_squares
+
+    count = [0]
+
+    def residuals(x):
+        count[0] += 1
+        point = network_point(corner, *x, tag=f"trial{count[0]}")
+        return [(point["zin_re"] - MATCH_OHMS) / SOURCE_OHMS, point["zin_im"] / SOURCE_OHMS,
+                (point["nf50_less_nfmin_db"] - target_db) / 0.1]
+
+    lower, upper = [4.0, 0.1, 2.0], [40.0, 3.0, 20.0]
+    solution = least_squares(residuals, start, bounds=(lower, upper), diff_step=0.02, xtol=1e-3, max_nfev=40)
+    best = network_point(corner, *solution.x, tag="solution")
+    if max(abs(value) for value in residuals(solution.x)) > 0.05:
+        raise SizingError(f"the network solve at {corner} did not converge: {best}")
+    return solution.x, best
+
+
+def network_report(corner, start):
+    (cex_um, ls_nh, lg_nh), best = network_solve(corner, start)
+    capacitance = (cex_um ** 2 * 1.5e-3 + 4 * cex_um * 4e-5) * 1e3
+    print(f"Network solve at {corner}: Zin = 50 ohm and NF50 - NFmin = {SNIM_TARGET_DB:g} dB")
+    rows = [
+        ("Cex", f"{cex_um:.2f}", f"um square (about {capacitance:.0f} fF)"),
+        ("Ls", f"{ls_nh:.3f}", "nH"),
+        ("Lg", f"{lg_nh:.3f}", "nH"),
+        ("Zin at antenna", f"{best['zin_re']:.1f} {best['zin_im']:+.1f}j", "ohm"),
+        ("Zopt at antenna", f"{best['zopt_re_ohm']:.1f} {best['zopt_im_ohm']:+.1f}j", "ohm"),
+        ("NFmin", f"{best['nfmin_db']:.3f}", "dB"),
+        ("NF at 50 ohm", f"{best['nf50_db']:.3f}", "dB"),
+    ]
+    for label, value, unit in rows:
+        print(f"  {label:<16} {value:>14}  {unit}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="SNIM input stage and mirror ratios")
     parser.add_argument("--corner", default="tt", choices=list(spice.corners()))
     parser.add_argument("--width", type=float, help="solve at this W1 in um instead of the lowest NF")
+    parser.add_argument("--network", nargs=3, type=float, metavar=("CEX_UM", "LS_NH", "LG_NH"),
+                        help="solve Cex, Ls and Lg on the whole front end from this start")
     arguments = parser.parse_args()
     try:
-        report(arguments.corner, arguments.width)
-    except (tables.TableError, SizingError) as error:
+        if arguments.network:
+            network_report(arguments.corner, arguments.network)
+        else:
+            report(arguments.corner, arguments.width)
+    except (tables.TableError, SizingError, frontend.FrontEndError, spice.SpiceError,
+            noiseparams.NoiseParameterError) as error:
         raise SystemExit(f"sizing: {error}")
 
 

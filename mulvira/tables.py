@@ -15,7 +15,8 @@ from mulvira import spice
 TABLES    = spice.ROOT / "build" / "tables"
 WORK      = spice.ROOT / "build" / "tables-work"
 WIDTH_UM  = 10.0
-FINGERS   = 5
+FINGERS   = 10
+RFMODE    = 1
 LENGTHS   = (0.13, 0.18, 0.26, 0.5)
 DRAINS    = (0.3, 0.45, 0.6, 0.75, 0.9, 1.05, 1.2, 1.32)
 GATE_FROM = 0.25
@@ -51,7 +52,7 @@ def vector(index, quantity):
 def deck(corner):
     lines = [spice.corner_header(corner).rstrip("\n")]
     for index, length in enumerate(LENGTHS, 1):
-        lines.append(f"xm{index} d g 0 0 sg13_lv_nmos w={WIDTH_UM:g}u l={length:g}u ng={FINGERS}")
+        lines.append(f"xm{index} d g 0 0 sg13_lv_nmos w={WIDTH_UM:g}u l={length:g}u ng={FINGERS} rfmode={RFMODE}")
     lines += ["vd d 0 dc 0.6", "vg g 0 dc 0.6", ".control", "set wr_singlescale", "set wr_vecnames"]
 
     vectors = " ".join(vector(index, quantity)
