@@ -19,6 +19,9 @@ XMp1_5 r1 pd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 XMp1_6 r1 pd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 XMp1_7 r1 pd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 XMp1_8 r1 pd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+XMp1_9 r1 pd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+XMp1_10 r1 pd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+XMp1_11 r1 pd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 XMp3_1 r3 pd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 XMp3_2 r3 pd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 XMp3_3 r3 pd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
@@ -31,33 +34,15 @@ XMp3_9 r3 pd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 XMp3_10 r3 pd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 
 * stage-1 reference
-XM2r_1 r1 vdd x1r vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM2r_2 r1 vdd x1r vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM2r_3 r1 vdd x1r vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM2r_4 r1 vdd x1r vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM2r_5 r1 vdd x1r vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM2r_6 r1 vdd x1r vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM2r_7 r1 vdd x1r vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM1r_1 x1r r1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM1r_2 x1r r1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM1r_3 x1r r1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM1r_4 x1r r1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM1r_5 x1r r1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM1r_6 x1r r1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM1r_7 x1r r1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XM2r_1 r1 vdd x1r vss sg13_lv_nmos w=5u l=0.13u ng=1
+XM2r_2 r1 vdd x1r vss sg13_lv_nmos w=5u l=0.13u ng=1
+XM1r_1 x1r r1 vss vss sg13_lv_nmos w=5u l=0.13u ng=1
+XM1r_2 x1r r1 vss vss sg13_lv_nmos w=5u l=0.13u ng=1
 XCb1 r1 vss cap_cmim w=20u l=20u
 
 * stage-2 reference
-XM3r_1 r3 r3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM3r_2 r3 r3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM3r_3 r3 r3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM3r_4 r3 r3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM3r_5 r3 r3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM3r_6 r3 r3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM3r_7 r3 r3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM3r_8 r3 r3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM3r_9 r3 r3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM3r_10 r3 r3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XM3r_1 r3 r3 vss vss sg13_lv_nmos w=5u l=0.13u ng=1
+XM3r_2 r3 r3 vss vss sg13_lv_nmos w=5u l=0.13u ng=1
 XCb2 r3 vss cap_cmim w=20u l=20u
 
 * outputs and sleep pull-downs

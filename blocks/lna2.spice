@@ -12,17 +12,17 @@ XCp g3 vss cap_cmim w=24u l=24u
 XRb2 vb2 g3 vss rppd w=0.5u l=38u
 
 * common-source device
-XM3_1 out g3 s3 vss sg13_lv_nmos w=10u l=0.13u ng=10 rfmode=1
-XM3_2 out g3 s3 vss sg13_lv_nmos w=10u l=0.13u ng=10 rfmode=1
-XM3_3 out g3 s3 vss sg13_lv_nmos w=10u l=0.13u ng=10 rfmode=1
-XM3_4 out g3 s3 vss sg13_lv_nmos w=10u l=0.13u ng=10 rfmode=1
-XM3_5 out g3 s3 vss sg13_lv_nmos w=10u l=0.13u ng=10 rfmode=1
-XM3_6 out g3 s3 vss sg13_lv_nmos w=10u l=0.13u ng=10 rfmode=1
-XM3_7 out g3 s3 vss sg13_lv_nmos w=10u l=0.13u ng=10 rfmode=1
-XM3_8 out g3 s3 vss sg13_lv_nmos w=10u l=0.13u ng=10 rfmode=1
-XM3_9 out g3 s3 vss sg13_lv_nmos w=10u l=0.13u ng=10 rfmode=1
-XM3_10 out g3 s3 vss sg13_lv_nmos w=10u l=0.13u ng=10 rfmode=1
-XM3_11 out g3 s3 vss sg13_lv_nmos w=10u l=0.13u ng=10 rfmode=1
+XM3_1 out g3 s3 vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+XM3_2 out g3 s3 vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+XM3_3 out g3 s3 vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+XM3_4 out g3 s3 vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+XM3_5 out g3 s3 vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+XM3_6 out g3 s3 vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+XM3_7 out g3 s3 vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+XM3_8 out g3 s3 vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+XM3_9 out g3 s3 vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+XM3_10 out g3 s3 vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+XM3_11 out g3 s3 vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
 
 * output tuning
 XCt out vss cap_cmim w=42u l=42u

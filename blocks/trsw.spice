@@ -4,28 +4,28 @@
 .subckt trsw ant lna_in rx_on rx_off vss
 
 * series switch
-XMser_1 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XMser_2 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XMser_3 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XMser_4 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XMser_5 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XMser_6 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XMser_7 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XMser_8 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XMser_9 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XMser_10 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XMser_11 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XMser_12 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XMser_13 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XMser_14 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XMser_15 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XMser_16 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XMser_1 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+XMser_2 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+XMser_3 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+XMser_4 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+XMser_5 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+XMser_6 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+XMser_7 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+XMser_8 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+XMser_9 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+XMser_10 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+XMser_11 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+XMser_12 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+XMser_13 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+XMser_14 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+XMser_15 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+XMser_16 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
 XRser rx_on gser vss rppd w=0.5u l=19u
 
 * shunt switch
-XMsh_1 lna_in gsh vss vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XMsh_2 lna_in gsh vss vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-XMsh_3 lna_in gsh vss vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XMsh_1 lna_in gsh vss vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+XMsh_2 lna_in gsh vss vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
+XMsh_3 lna_in gsh vss vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
 XRsh rx_off gsh vss rppd w=0.5u l=19u
 
 .ends trsw

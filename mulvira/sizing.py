@@ -474,7 +474,7 @@ def network_solve(corner, start, target_db=SNIM_TARGET_DB):
 def network_report(corner, start):
     (cex_um, ls_nh, lg_nh), best = network_solve(corner, start)
     capacitance = (cex_um ** 2 * 1.5e-3 + 4 * cex_um * 4e-5) * 1e3
-    print(f"Network solve at {corner}: Zin = 50 ohm and NF50 - NFmin = {SNIM_TARGET_DB:g} dB")
+    print(f"Network solve at {corner}: Zin = {MATCH_OHMS:g} ohm and NF50 - NFmin = {SNIM_TARGET_DB:g} dB")
     rows = [
         ("Cex", f"{cex_um:.2f}", f"um square (about {capacitance:.0f} fF)"),
         ("Ls", f"{ls_nh:.3f}", "nH"),
