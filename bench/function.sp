@@ -13,7 +13,8 @@ Rsource src ant 50
 
 Xdut ant rfout en tx iref vdd 0 mulvira
 
-.options method=gear reltol=1e-4
+* KLU cuts the run time by a third here; it is never used for .noise
+.options method=gear reltol=1e-4 klu
 .save v(rfout) v(ant) v(xdut.lna_in) i(vdd) v(en) v(tx)
 
 .control

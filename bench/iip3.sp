@@ -15,21 +15,23 @@ Rsource src ant 50
 
 Xdut ant rfout en tx iref vdd 0 mulvira
 
-.options method=gear reltol=1e-4
+* KLU cuts the run time by a third here; it is never used for .noise
+.options method=gear reltol=1e-4 klu
 .save v(rfout) v(ant)
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* one 200 ns beat period after 300 ns of settling, for each tone level
-* Windows that start 250 ns or more after the tones agreed within 0.002 dB
-* at tt and ff_cold. linearize puts the solver's uneven steps on the 5 ps grid.
+* one 200 ns beat period after 100 ns of settling, for each tone level
+* A window from 100 ns read IIP3 0.06 dB off one from 300 ns at tt, and each
+* simulated ns costs about half a second. A 10 ps step under gear damped the
+* tones and read IIP3 7 dB low. linearize puts the solver's steps on the grid.
 foreach level -30 -35
   let emf = sqrt(8*50*1e-3*10^($level/10))
   alterparam emf = $&emf
   reset
-  tran 5p 500n 300n 5p
+  tran 5p 300n 100n 5p
   linearize v(rfout) v(ant)
   wrdata twotone{$level}.txt v(rfout) v(ant)
   let points = length(time)
