@@ -1,0 +1,712 @@
+# ---------------------------------------------------------------- layout/core.py
+# Leaf cells trsw, lna1, bias and the assembled core
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import netlist  # noqa: E402
+
+GRID = 0.005
+
+# ---------------------------------------------------------------- layers
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+PIN, LABEL = 2, 25
+GATPOLY = (5, 0)
+CONT = (6, 0)
+NWELL = (31, 0)
+
+# via size, space and the margin that meets both metals' enclosures
+VIA_RULE = {1: (0.19, 0.29, 0.06), 2: (0.19, 0.29, 0.06), 3: (0.19, 0.29, 0.06), 4: (0.19, 0.29, 0.06),
+            5: (0.42, 0.42, 0.42)}
+TOPMETAL1_WIDTH = 1.64
+MIN_WIDTH = {1: 0.16, 2: 0.2, 3: 0.2, 4: 0.2, 5: 0.2, 6: 1.64}
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def at_least(box, size):
+    """BOX grown about its centre to at least SIZE on each side."""
+    dx = max(0.0, (size - box.width) / 2)
+    dy = max(0.0, (size - box.height) / 2)
+    return Box(box.x0 - math.ceil(dx / GRID - 1e-6) * GRID, box.y0 - math.ceil(dy / GRID - 1e-6) * GRID,
+               box.x1 + math.ceil(dx / GRID - 1e-6) * GRID, box.y1 + math.ceil(dy / GRID - 1e-6) * GRID)
+
+
+class Box:
+    def __init__(self, x0, y0, x1, y1):
+        self.x0, self.x1 = sorted((snap(x0), snap(x1)))
+        self.y0, self.y1 = sorted((snap(y0), snap(y1)))
+
+    @property
+    def cx(self):
+        return (self.x0 + self.x1) / 2
+
+    @property
+    def cy(self):
+        return (self.y0 + self.y1) / 2
+
+    @property
+    def width(self):
+        return self.x1 - self.x0
+
+    @property
+    def height(self):
+        return self.y1 - self.y0
+
+    def grow(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Box(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
+
+    def hull(self, other):
+        return Box(min(self.x0, other.x0), min(self.y0, other.y0), max(self.x1, other.x1), max(self.y1, other.y1))
+
+    def __repr__(self):
+        return f"Box({self.x0}, {self.y0}, {self.x1}, {self.y1})"
+
+
+# ---------------------------------------------------------------- placed devices
+class Placed:
+    """One device cell placed with a rotation in quarter turns and an optional mirror about x."""
+
+    def __init__(self, entry, x, y, turns, mirror):
+        self.entry, self.x, self.y, self.turns, self.mirror = entry, x, y, turns % 4, mirror
+
+    def point(self, px, py):
+        if self.mirror:
+            py = -py
+        for _ in range(self.turns):
+            px, py = -py, px
+        return px + self.x, py + self.y
+
+    def box(self, raw):
+        ax, ay = self.point(raw[0], raw[1])
+        bx, by = self.point(raw[2], raw[3])
+        return Box(ax, ay, bx, by)
+
+    def pins(self, name):
+        return [self.box(raw) for raw in self.entry["pins"][name]]
+
+    def pin(self, name):
+        found = self.pins(name)
+        if len(found) != 1:
+            raise ValueError(f"pin {name} has {len(found)} shapes")
+        return found[0]
+
+    @property
+    def bbox(self):
+        return self.box(self.entry["bbox"])
+
+
+class Library:
+    def __init__(self, folder):
+        self.table = json.loads((folder / "devices.json").read_text())
+        source = gdstk.read_gds(str(folder / "devices.gds"))
+        self.cells = {cell.name: cell for cell in source.cells}
+
+    def entry(self, name):
+        if name not in self.table:
+            raise KeyError(f"device library has no cell {name}; rerun layout/devices.py")
+        return self.table[name]
+
+
+class Leaf:
+    def __init__(self, name, library):
+        self.name = name
+        self.library = library
+        self.cell = gdstk.Cell(name)
+        self.ports = {}
+
+    # ------------------------------------------------------------ shapes
+    def place(self, variant, x, y, turns=0, mirror=False):
+        entry = self.library.entry(variant)
+        self.cell.add(gdstk.Reference(self.library.cells[variant], (snap(x), snap(y)),
+                                      rotation=turns * math.pi / 2, x_reflection=mirror))
+        return Placed(entry, snap(x), snap(y), turns, mirror)
+
+    def rect(self, layer, box):
+        self.cell.add(gdstk.rectangle((box.x0, box.y0), (box.x1, box.y1), layer=layer[0], datatype=layer[1]))
+        return box
+
+    def metal(self, level, box):
+        if min(box.width, box.height) < MIN_WIDTH[level] - 1e-6:
+            raise ValueError(f"{self.name}: metal {level} {box} under its width")
+        return self.rect(METAL[level], box)
+
+    def hwire(self, level, x0, x1, y, width):
+        return self.metal(level, Box(x0, y - width / 2, x1, y + width / 2))
+
+    def vwire(self, level, x, y0, y1, width):
+        return self.metal(level, Box(x - width / 2, y0, x + width / 2, y1))
+
+    def vias(self, level, box, margins=None):
+        """An array of vias from metal LEVEL to LEVEL+1, inside BOX less the margins (x, y)."""
+        size, space, margin = VIA_RULE[level]
+        margins = margins or (margin, margin)
+        counts = []
+        for length, margin in zip((box.width, box.height), margins):
+            count = int((length - 2 * margin + space + 1e-6) // (size + space))
+            if count < 1:
+                raise ValueError(f"{self.name}: {box} too small for via {level}")
+            counts.append(count)
+        pitch = size + space
+        x_start = box.cx - (counts[0] * size + (counts[0] - 1) * space) / 2
+        y_start = box.cy - (counts[1] * size + (counts[1] - 1) * space) / 2
+        for i in range(counts[0]):
+            for j in range(counts[1]):
+                x, y = snap(x_start + i * pitch), snap(y_start + j * pitch)
+                self.rect(VIA[level], Box(x, y, x + size, y + size))
+
+    def stack(self, low, high, box):
+        """Metal LOW to metal HIGH over BOX, with every via between."""
+        pads = {level: box for level in range(low, high + 1)}
+        if high == 6:
+            pads[6] = at_least(box, TOPMETAL1_WIDTH)
+            pads[5] = at_least(box, 0.62)
+        for level, pad in pads.items():
+            self.metal(level, pad)
+        for level in range(low, high):
+            if level == 5:
+                # TopVia1 sits inside TopMetal1 by 0.42 um and inside Metal5 by 0.1 um
+                self.vias(5, pads[6], (0.42, 0.42))
+            else:
+                self.vias(level, box)
+
+    def label(self, level, box, text):
+        self.rect((METAL[level][0], PIN), box)
+        self.cell.add(gdstk.Label(text, (box.cx, box.cy), layer=METAL[level][0], texttype=LABEL))
+        self.ports.setdefault(text, (level, box))
+
+    # ------------------------------------------------------------ output
+    def write(self, path):
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(self.cell, *self.cell.dependencies(True))
+        library.write_gds(str(path))
+
+
+# ---------------------------------------------------------------- RF transistor rows
+BUS = 1.0
+GATE_BUS = 0.6
+
+
+def rf_row(leaf, variant, count, x, y):
+    """COUNT RF transistors side by side, guard rings shared."""
+    entry = leaf.library.entry(variant)
+    outer, hole = entry["pins"]["B"][0], entry["pins"]["B_hole"][0]
+    pitch = snap(hole[2] - outer[0])
+    return [leaf.place(variant, x + index * pitch, y) for index in range(count)]
+
+
+def rf_bars(leaf, row, source_y, drain_y, gate_y, gate_side="bottom"):
+    """Metal3 bars from the source and drain stripes to buses at SOURCE_Y and DRAIN_Y,
+    and Metal2 gate straps from the gate ring to a bus at GATE_Y."""
+    for device in row:
+        stripes = {name: device.pins(name) for name in ("S", "D")}
+        first = stripes["S"][0]
+        bar = snap(min(0.4, (first.width - 0.3) / 2))
+        columns = {"S": first.x0 + bar / 2, "D": first.x1 - bar / 2}
+        for name, target in (("S", source_y), ("D", drain_y)):
+            ys = [s.y0 for s in stripes[name]] + [s.y1 for s in stripes[name]] + [target]
+            leaf.vwire(3, columns[name], min(ys), max(ys), bar)
+            for stripe in stripes[name]:
+                # a stripe is as wide as the via plus its 5 nm enclosure, and long enough for the end rule
+                leaf.vias(2, Box(columns[name] - bar / 2, stripe.y0, columns[name] + bar / 2, stripe.y1), (0.05, 0.005))
+        ring, hole = device.pin("G"), device.pin("G_hole")
+        if gate_side == "bottom":
+            side = Box(ring.x0, ring.y0, ring.x1, hole.y0)
+        else:
+            side = Box(ring.x0, hole.y1, ring.x1, ring.y1)
+        pad = Box(side.cx - 0.5, side.y0, side.cx + 0.5, side.y1)
+        leaf.metal(2, pad)
+        leaf.vias(1, pad, (0.06, 0.05))
+        leaf.vwire(2, side.cx, min(pad.y0, gate_y), max(pad.y1, gate_y), 0.3)
+
+
+def tab(leaf, level, plate, landing, width):
+    """A straight strip on LEVEL from PLATE out to the LANDING box beside it."""
+    if landing.x0 >= plate.x1 or landing.x1 <= plate.x0:
+        x0, x1 = (plate.x1 - 0.1, landing.cx) if landing.x0 >= plate.x1 else (landing.cx, plate.x0 + 0.1)
+        leaf.metal(level, Box(x0, landing.cy - width / 2, x1, landing.cy + width / 2))
+    else:
+        y0, y1 = (plate.y1 - 0.1, landing.cy) if landing.y0 >= plate.y1 else (landing.cy, plate.y0 + 0.1)
+        leaf.metal(level, Box(landing.cx - width / 2, y0, landing.cx + width / 2, y1))
+
+
+def landing(x, y, size=1.3):
+    return Box(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def row_span(row):
+    boxes = [device.bbox for device in row]
+    return Box(min(b.x0 for b in boxes), min(b.y0 for b in boxes), max(b.x1 for b in boxes), max(b.y1 for b in boxes))
+
+
+# ---------------------------------------------------------------- variants from the netlists
+def variant_of(device):
+    """The device library's cell name for one unit of DEVICE (as layout/devices.py names it)."""
+    def number(um):
+        return f"{um:g}".replace(".", "p")
+    kind = device.kind
+    if kind == "rfnmos":
+        ng = int(netlist.value(device.params.get("ng", "1")))
+        return f"rfnmos_w{number(device.um('w'))}_l{number(device.um('l'))}_ng{ng}"
+    if kind in ("nmos", "pmos"):
+        ng = int(netlist.value(device.params.get("ng", "1")))
+        return f"{kind}_w{number(round(device.um('w') / ng, 4))}_l{number(device.um('l'))}"
+    if kind in ("cmim", "rppd"):
+        return f"{kind}_w{number(device.um('w'))}_l{number(device.um('l'))}"
+    raise ValueError(kind)
+
+
+# ---------------------------------------------------------------- trsw
+def trsw(library):
+    block = netlist.read("trsw")
+    leaf = Leaf("trsw", library)
+    series, shunt = block.group("Mser"), block.group("Msh")
+    variant = variant_of(series[0])
+
+    # transistor rows
+    row_series = rf_row(leaf, variant, len(series), 0, 0)
+    gap_x = row_span(row_series).x1 + 2.0
+    row_shunt = rf_row(leaf, variant_of(shunt[0]), len(shunt), gap_x, 0)
+    top = max(row_span(row_series).y1, row_span(row_shunt).y1)
+    drain_y = top + 0.5 + BUS / 2
+    gate_y = -0.6 - GATE_BUS / 2
+    source_y = gate_y - GATE_BUS / 2 - 0.6 - BUS / 2
+    rf_bars(leaf, row_series, source_y, drain_y, gate_y)
+    rf_bars(leaf, row_shunt, source_y, drain_y, gate_y)
+
+    # buses
+    left, right = row_span(row_series), row_span(row_shunt)
+    lna_in = leaf.hwire(3, left.x0, right.x1, drain_y, BUS)
+    ant = leaf.hwire(3, left.x0, left.x1, source_y, BUS)
+    shunt_source = leaf.hwire(3, right.x0, right.x1, source_y, BUS)
+    gser = leaf.hwire(2, left.x0, left.x1, gate_y, GATE_BUS)
+    gsh = leaf.hwire(2, right.x0, right.x1, gate_y, GATE_BUS)
+
+    # the two rows' guard rings joined in Metal1 across the gap
+    near, far = row_series[-1].pin("B"), row_shunt[0].pin("B")
+    leaf.metal(1, Box(near.x1 - 0.32, near.cy - 1.0, far.x0 + 0.32, near.cy + 1.0))
+
+    # shunt source to its guard ring
+    ring = row_shunt[-1].pin("B")
+    tie = Box(ring.x1 - 0.32, source_y - BUS / 2, ring.x1, ring.y0 + 0.32)
+    leaf.metal(1, Box(tie.x0, tie.y0, tie.x1, ring.y0 + 0.32))
+    leaf.stack(1, 3, Box(tie.x0, source_y - BUS / 2, tie.x1, source_y + BUS / 2))
+
+    # gate resistors, turned to lie along the rows
+    resistor_y = source_y - BUS / 2 - 1.5
+    for step, (device, bus, net) in enumerate(((block.device("Rsh"), gsh, "rx_off"),
+                                               (block.device("Rser"), gser, "rx_on"))):
+        placed = leaf.place(variant_of(device), bus.x1 - 1.0, resistor_y - 2.0 * step, turns=1)
+        near, far = placed.pin("a"), placed.pin("b")
+        # end a (x largest after the turn) meets the gate bus, end b is the control port
+        end = near if near.cx > far.cx else far
+        other = far if end is near else near
+        leaf.stack(1, 2, end.grow(0.05))
+        leaf.vwire(2, end.cx, end.y0, bus.y1, 0.3)
+        leaf.label(1, other, net)
+
+    leaf.label(3, lna_in, "lna_in")
+    leaf.label(3, ant, "ant")
+    ring = row_series[0].pin("B")
+    leaf.label(1, Box(ring.x0, ring.y0, ring.x0 + 0.32, ring.y1), "vss")
+    return leaf
+
+
+# ---------------------------------------------------------------- lna1
+def lna1(library):
+    block = netlist.read("lna1")
+    leaf = Leaf("lna1", library)
+    inputs, cascodes = block.group("M1"), block.group("M2")
+
+    # M1 row, its gate and source buses below, x1 and gc between the rows
+    row_input = rf_row(leaf, variant_of(inputs[0]), len(inputs), 0, 0)
+    input_span = row_span(row_input)
+    gate_y = input_span.y0 - 0.6 - GATE_BUS / 2
+    source_y = gate_y - GATE_BUS / 2 - 0.9 - 1.5 / 2
+    gc_y = input_span.y1 + 0.6 + GATE_BUS / 2
+    x1_y = gc_y + GATE_BUS / 2 + 0.6 + 1.5 / 2
+
+    cascode_width = row_span(rf_row(Leaf("probe", library), variant_of(cascodes[0]), len(cascodes), 0, 0)).width
+    row_cascode = rf_row(leaf, variant_of(cascodes[0]), len(cascodes),
+                         input_span.cx - cascode_width / 2, x1_y + 1.5 / 2 + 0.6)
+    cascode_span = row_span(row_cascode)
+    d1_y = cascode_span.y1 + 0.6 + 1.5 / 2
+
+    rf_bars(leaf, row_input, source_y, x1_y, gate_y)
+    rf_bars(leaf, row_cascode, x1_y, d1_y, gc_y)
+
+    # Cex at the left end of the M1 row, both plates fed straight from the g1 and s1 buses
+    stack_x = input_span.x0 - 3.6
+    cex = block.device("Cex")
+    cex_entry = library.entry(variant_of(cex))
+    mim = cex_entry["pins"]["mim"][0]
+    cex_x = stack_x - 1.5 - cex_entry["bbox"][2]
+    cex_placed = leaf.place(variant_of(cex), cex_x, gate_y + 3.0 - mim[3])
+    g1_landing = landing(stack_x, gate_y)
+    s1_landing = landing(stack_x, source_y)
+    tab(leaf, 6, cex_placed.pin("top"), g1_landing, TOPMETAL1_WIDTH)
+    leaf.stack(2, 6, g1_landing)
+    tab(leaf, 5, cex_placed.pin("bottom"), s1_landing, 1.3)
+    leaf.stack(3, 5, s1_landing)
+
+    g1 = leaf.hwire(2, stack_x - 0.65, input_span.x1, gate_y, GATE_BUS)
+    s1 = leaf.hwire(3, stack_x - 0.65, input_span.x1, source_y, 1.5)
+
+    # Cdc under the M1 row, its bottom plate (g1) up to the g1 bus
+    cdc = block.device("Cdc")
+    cdc_entry = library.entry(variant_of(cdc))
+    cdc_top = source_y - 1.5 / 2 - 1.0
+    cdc_placed = leaf.place(variant_of(cdc), input_span.x0 - 1.6 - cdc_entry["bbox"][0],
+                            cdc_top - cdc_entry["bbox"][3])
+    cdc_landing = Box(input_span.x0 - 1.6, gate_y - 0.5, input_span.x0 - 0.6, gate_y + 0.5)
+    tab(leaf, 5, cdc_placed.pin("bottom"), cdc_landing, 1.0)
+    leaf.stack(2, 5, cdc_landing)
+
+    # Rb1 beside Cdc, from vb1 to the Cdc bottom plate
+    rb1 = block.device("Rb1")
+    bottom = cdc_placed.pin("bottom")
+    rb1_x = bottom.x0 - 2.0
+    rb1_placed = leaf.place(variant_of(rb1), rb1_x, bottom.y1 - 1.5 - library.entry(variant_of(rb1))["pins"]["b"][0][3])
+    upper, lower = sorted((rb1_placed.pin("a"), rb1_placed.pin("b")), key=lambda b: -b.cy)
+    rb1_landing = Box(upper.x0 - 0.07, upper.y0 - 0.6, upper.x1 + 0.07, upper.y1)
+    leaf.metal(1, rb1_landing)
+    leaf.stack(1, 5, rb1_landing)
+    tab(leaf, 5, bottom, rb1_landing, 0.8)
+    vb1_landing = Box(lower.x0 - 0.07, lower.y0, lower.x1 + 0.07, lower.y1 + 0.0)
+    vb1_landing = Box(vb1_landing.x0, vb1_landing.y0 - 0.6, vb1_landing.x1, vb1_landing.y1)
+    leaf.metal(1, vb1_landing)
+    leaf.stack(1, 2, vb1_landing)
+
+    # cascode gate: Rc from vdd and Cc to vss, right of the rows
+    gc = leaf.hwire(2, cascode_span.x0, input_span.x1 + 6.0, gc_y, GATE_BUS)
+    rc = block.device("Rc")
+    rc_entry = library.entry(variant_of(rc))
+    rc_x = input_span.x1 + 2.0
+    rc_placed = leaf.place(variant_of(rc), rc_x, gc_y + 0.6 - rc_entry["pins"]["a"][0][1])
+    low_end, high_end = sorted((rc_placed.pin("a"), rc_placed.pin("b")), key=lambda b: b.cy)
+    rc_low = Box(low_end.x0 - 0.07, gc_y - GATE_BUS / 2, low_end.x1 + 0.07, low_end.y1)
+    leaf.metal(1, rc_low)
+    leaf.vias(1, Box(rc_low.x0, gc_y - GATE_BUS / 2, rc_low.x1, gc_y + GATE_BUS / 2))
+    vdd_landing = Box(high_end.x0 - 0.07, high_end.y0, high_end.x1 + 0.07, high_end.y1 + 0.6)
+    leaf.metal(1, vdd_landing)
+    leaf.stack(1, 2, vdd_landing)
+
+    cc = block.device("Cc")
+    cc_entry = library.entry(variant_of(cc))
+    cc_stack_x = input_span.x1 + 6.0
+    cc_placed = leaf.place(variant_of(cc), cc_stack_x + 0.65 + 1.5 - cc_entry["bbox"][0],
+                           gc_y - 4.0 - cc_entry["pins"]["mim"][0][1])
+    gc_landing = landing(cc_stack_x, gc_y)
+    tab(leaf, 6, cc_placed.pin("top"), gc_landing, TOPMETAL1_WIDTH)
+    leaf.stack(2, 6, gc_landing)
+
+    # Cc bottom plate and the guard rings on vss
+    ring = row_input[-1].pin("B")
+    vss_y = input_span.cy
+    vss_landing = landing(cc_stack_x, vss_y, 1.0)
+    leaf.metal(1, Box(ring.x1 - 0.32, vss_y - 0.5, vss_landing.x1, vss_y + 0.5))
+    leaf.stack(1, 5, vss_landing)
+    tab(leaf, 5, cc_placed.pin("bottom"), vss_landing, 1.0)
+
+    # the cascode row's guard ring tied down to the input row's at both ends
+    for device in (row_cascode[0], row_cascode[-1]):
+        upper = device.pin("B")
+        side = Box(upper.x0, upper.y0, upper.x0 + 0.32, upper.y1) if device is row_cascode[0] else \
+            Box(upper.x1 - 0.32, upper.y0, upper.x1, upper.y1)
+        leaf.metal(1, Box(side.x0, input_span.y1 - 0.35, side.x1, side.y0 + 0.32))
+
+    # d1 and x1 buses
+    d1 = leaf.hwire(3, cascode_span.x0, cascode_span.x1, d1_y, 1.5)
+    x1 = leaf.hwire(3, min(cascode_span.x0, input_span.x0), max(cascode_span.x1, input_span.x1), x1_y, 1.5)
+
+    # ports and probed nodes
+    leaf.label(6, cdc_placed.pin("top"), "g")
+    leaf.label(3, s1, "s1")
+    leaf.label(3, d1, "d1")
+    leaf.label(2, vb1_landing, "vb1")
+    leaf.label(2, vdd_landing, "vdd")
+    leaf.label(1, Box(ring.x1 - 0.32, ring.y0, ring.x1, ring.y1), "vss")
+    leaf.label(3, x1, "x1")
+    leaf.label(2, g1, "g1")
+    leaf.gc = gc
+    return leaf
+
+
+# ---------------------------------------------------------------- bias columns
+BAR = 0.3
+BAR_PITCH = 0.6
+TIE_STEP = 12.0
+RAIL = 0.8
+RAIL_PITCH = 1.4
+
+
+class Unit:
+    """One finger of a bias device, turned so that its gate runs along x."""
+
+    def __init__(self, variant, source, drain, gate, name):
+        self.variant, self.source, self.drain, self.gate, self.name = variant, source, drain, gate, name
+
+
+def dummy(variant, net, name):
+    return Unit(variant, net, net, net, name)
+
+
+DUMMY_SUFFIX = "dum"
+
+
+class Column:
+    """Units stacked in y with their active areas' right edges on one line. Source and drain
+    leave to Metal2 bars on the left, gates to bars on the right, and every bar runs up to the
+    rails above the column."""
+
+    def __init__(self, leaf, units, x, y, tie_net, well):
+        self.leaf, self.units, self.tie_net, self.well = leaf, units, tie_net, well
+        self.placed = []
+        y_next = y
+        widths = []
+        for unit in units:
+            entry = leaf.library.entry(unit.variant)
+            active = entry["pins"]["A"][0]
+            widths.append(active[3] - active[1])
+            placed = leaf.place(unit.variant, x + active[1], y_next - active[0], turns=1)
+            self.placed.append(placed)
+            y_next = placed.pin("A").y1 + 0.3
+        self.y0, self.y1 = y, y_next - 0.3
+        self.right = x
+
+        left_nets = []
+        for unit in units:
+            for net in (unit.source, unit.drain):
+                if net not in left_nets:
+                    left_nets.append(net)
+        if tie_net not in left_nets:
+            left_nets.append(tie_net)
+        right_nets = []
+        for unit in units:
+            if unit.gate not in right_nets:
+                right_nets.append(unit.gate)
+        left_edge = x - max(widths) - 0.6
+        self.bars = {}
+        for index, net in enumerate(left_nets):
+            self.bars.setdefault(net, []).append(snap(left_edge - index * BAR_PITCH))
+        for index, net in enumerate(right_nets):
+            self.bars.setdefault(net, []).append(snap(x + 0.9 + index * BAR_PITCH))
+        self.x0 = min(min(v) for v in self.bars.values()) - BAR / 2
+        self.x1 = max(max(v) for v in self.bars.values()) + BAR / 2
+        self.left_nets, self.right_nets = left_nets, right_nets
+        self.tie = "ptap" if well == "p" else "ntap"
+        tie_box = leaf.library.entry(self.tie)["bbox"]
+        self.tie_x1 = self.x1 + 0.6 + tie_box[2] - tie_box[0]
+
+    def bar_x(self, net, side):
+        bars = self.bars[net]
+        return min(bars) if side == "left" else max(bars)
+
+    def draw(self, rail_top):
+        leaf = self.leaf
+        for unit, placed in zip(self.units, self.placed):
+            active = placed.pin("A")
+            for net, stripe in ((unit.source, placed.pin("S")), (unit.drain, placed.pin("D"))):
+                bar = self.bar_x(net, "left")
+                leaf.metal(1, Box(bar, stripe.y0, stripe.x1, stripe.y1))
+                self.drop(bar, stripe.cy)
+            gate = placed.pin("G")
+            centre = gate.cy
+            half = max(0.15, gate.height / 2)
+            leaf.rect(GATPOLY, Box(active.x1 + 0.16, centre - half, active.x1 + 0.46, centre + half))
+            leaf.rect(GATPOLY, Box(gate.x1 - 0.05, gate.y0, active.x1 + 0.46, gate.y1))
+            leaf.rect(CONT, Box(active.x1 + 0.23, centre - 0.08, active.x1 + 0.39, centre + 0.08))
+            bar = self.bar_x(unit.gate, "right")
+            leaf.metal(1, Box(active.x1 + 0.18, centre - 0.13, bar, centre + 0.13))
+            self.drop(bar, centre)
+
+        # ties beside the column, each fed from the tie net's bar by a Metal3 strip
+        tie = self.tie
+        tie_x = self.x1 + 0.6
+        tie_ys = [self.y0 + step * TIE_STEP for step in range(int((self.y1 - self.y0) // TIE_STEP) + 1)]
+        if self.y1 - tie_ys[-1] > TIE_STEP / 2:
+            tie_ys.append(self.y1 - 1.0)
+        entry = leaf.library.entry(tie)
+        for tie_y in tie_ys:
+            placed = leaf.place(tie, tie_x - entry["bbox"][0], tie_y - entry["pins"]["T"][0][1])
+            contact = placed.pin("T")
+            pad = Box(contact.cx - 0.3, contact.cy - 0.3, contact.cx + 0.3, contact.cy + 0.3)
+            leaf.stack(1, 3, pad)
+            bar = self.bar_x(self.tie_net, "left")
+            leaf.hwire(3, bar - BAR / 2, pad.x1, contact.cy, 0.6)
+            leaf.vias(2, Box(bar - BAR / 2, contact.cy - 0.3, bar + BAR / 2, contact.cy + 0.3), (0.05, 0.06))
+
+        if self.well == "n":
+            leaf.rect(NWELL, Box(self.right - max(p.pin("A").width for p in self.placed) - 0.31,
+                                 self.y0 - 0.5, self.tie_x1 + 0.3, self.y1 + 0.5))
+
+        # bars up to the rails
+        for net, xs in self.bars.items():
+            for x in xs:
+                leaf.vwire(2, x, self.y0 - 0.2, rail_top, BAR)
+
+    def drop(self, bar, y):
+        """Via1 from a Metal1 strip onto a bar."""
+        pad = Box(bar - 0.145, y - 0.145, bar + 0.145, y + 0.145)
+        self.leaf.metal(1, pad)
+        self.leaf.vias(1, pad, (0.05, 0.05))
+
+
+def mirror_order(groups):
+    """Interleave named groups of fingers symmetrically, odd counts in the middle."""
+    left, middle = [], []
+    halves = {}
+    for name, count in groups:
+        if count % 2:
+            middle.append(name)
+        halves[name] = count // 2
+    total = sum(halves.values())
+    placed = {name: 0 for name in halves}
+    for step in range(total):
+        # the group furthest behind its share goes next
+        name = min(halves, key=lambda n: (placed[n] / halves[n] if halves[n] else 2.0, n))
+        left.append(name)
+        placed[name] += 1
+    return left + middle + left[::-1]
+
+
+# ---------------------------------------------------------------- bias
+def bias(library):
+    block = netlist.read("bias")
+    leaf = Leaf("bias", library)
+
+    def units(group):
+        found = block.group(group)
+        device = found[0]
+        ng = int(netlist.value(device.params.get("ng", "1")))
+        drain, gate, source = device.nets[:3]
+        return [Unit(variant_of(device), source, drain, gate, group) for _ in range(len(found) * ng)]
+
+    def interleave(*groups):
+        pools = {name: units(name) for name in groups}
+        order = mirror_order([(name, len(pool)) for name, pool in pools.items()])
+        return [pools[name].pop() for name in order]
+
+    dummies = {}
+
+    def ends(array, fingers, net):
+        """FINGERS between dummies, as many as the netlist's ARRAYdum group or else two, split over both ends."""
+        group = array + DUMMY_SUFFIX
+        listed = [device for device in block.devices if device.group == group]
+        count = len(listed) if listed else 2
+        model = "sg13_lv_pmos" if net == "vdd" else "sg13_lv_nmos"
+        first = block.device(fingers[0].name)
+        width = netlist.value(first.params["w"]) / int(netlist.value(first.params.get("ng", "1"))) * 1e6
+        dummies[group] = [f"X{group}_{index + 1} {net} {net} {net} {net} {model} w={width:g}u "
+                          f"l={first.params['l']} ng=1" for index in range(count)]
+        head = [dummy(fingers[0].variant, net, group) for _ in range(count // 2)]
+        tail = [dummy(fingers[0].variant, net, group) for _ in range(count - count // 2)]
+        return head + fingers + tail
+
+    pmos_column = ends("Mp", interleave("Mp0", "Mp1", "Mp3"), "vdd") + units("Minvp")
+    columns_spec = [
+        (pmos_column, "vdd", "n"),
+        (ends("Mn", interleave("Mn0", "Mn1"), "vss"), "vss", "p"),
+        (units("Msd") + units("Mpd1") + units("Mpd2") + units("Minvn"), "vss", "p"),
+    ]
+    for group in ("M3r", "M2r", "M1r"):
+        columns_spec.append((ends(group, units(group), "vss"), "vss", "p"))
+
+    columns = []
+    x = 0.0
+    for spec, tie_net, well in columns_spec:
+        probe = Column(Leaf("probe", library), spec, 0.0, 0.0, tie_net, well)
+        right = x - probe.x0
+        column = Column(leaf, spec, right, 0.0, tie_net, well)
+        columns.append(column)
+        x = column.x1 + 1.0 + 3.0 + (2.0 if well == "n" else 0.0)
+
+    # rails above the columns, one per net, every bar joined to its own
+    nets = []
+    for column in columns:
+        for net in column.bars:
+            if net not in nets:
+                nets.append(net)
+    for net in ("vb1", "vb2"):
+        if net not in nets:
+            nets.append(net)
+    rail_base = max(column.y1 for column in columns) + 1.5
+    rails = {net: snap(rail_base + index * RAIL_PITCH + RAIL / 2) for index, net in enumerate(nets)}
+    rail_top = max(rails.values()) + RAIL / 2
+    x0 = min(column.x0 for column in columns) - 0.5
+    resistor_x0 = max(column.tie_x1 for column in columns) + 2.0
+    x1 = resistor_x0 + 3.0 * 2 + 0.5
+    for column in columns:
+        column.draw(rails[max(column.bars, key=lambda n: rails[n])] + RAIL / 2)
+        for net, xs in column.bars.items():
+            for bar in xs:
+                leaf.vias(2, Box(bar - BAR / 2, rails[net] - RAIL / 2, bar + BAR / 2, rails[net] + RAIL / 2),
+                          (0.05, 0.06))
+    rail_boxes = {net: leaf.hwire(3, x0, x1, y, RAIL) for net, y in rails.items()}
+
+    # output resistors above the rails, each end dropped to its rail
+    resistor_y = rail_top + 2.0
+    resistor_x = resistor_x0
+    for name in ("Ro1", "Ro2"):
+        device = block.device(name)
+        placed = leaf.place(variant_of(device), resistor_x, resistor_y + 0.61)
+        ends = sorted((placed.pin("a"), placed.pin("b")), key=lambda b: b.cy)
+        for end, net, offset in ((ends[0], device.nets[0], 0.0), (ends[1], device.nets[1], 1.2)):
+            pad = Box(end.x0 - 0.07 + offset, end.y0 - 0.1, end.x1 + 0.07 + offset, end.y1 + 0.1)
+            leaf.metal(1, end.hull(pad))
+            leaf.stack(1, 2, pad)
+            leaf.vwire(2, pad.cx, rails[net] - RAIL / 2, pad.y1, 0.3)
+            leaf.vias(2, Box(pad.cx - 0.15, rails[net] - RAIL / 2, pad.cx + 0.15, rails[net] + RAIL / 2), (0.05, 0.06))
+        resistor_x += 3.0
+
+    # reference decoupling caps above the rails, plates dropped to their rails
+    cap_x = x0 + 2.0
+    for name in ("Cb1", "Cb2"):
+        device = block.device(name)
+        entry = library.entry(variant_of(device))
+        placed = leaf.place(variant_of(device), cap_x - entry["bbox"][0], rail_top + 4.0 - entry["bbox"][1])
+        top_net, bottom_net = device.nets
+        bottom, top = placed.pin("bottom"), placed.pin("top")
+        top_landing = Box(top.x0 + 1.0, rails[top_net] - RAIL / 2, top.x0 + 1.0 + 1.64, rails[top_net] + RAIL / 2)
+        leaf.metal(6, Box(top_landing.x0, top_landing.y0, top_landing.x1, top.y0 + 0.5))
+        leaf.stack(3, 6, top_landing)
+        bottom_landing = Box(bottom.x1 - 2.0, rails[bottom_net] - RAIL / 2, bottom.x1 - 1.0, rails[bottom_net] + RAIL / 2)
+        leaf.metal(5, Box(bottom_landing.x0, bottom_landing.y0, bottom_landing.x1, bottom.y0 + 0.5))
+        leaf.stack(3, 5, bottom_landing)
+        cap_x = bottom.x1 + 3.0
+
+    for net in ("iref", "en", "vb1", "vb2", "vdd", "vss", "r1", "r3"):
+        leaf.label(3, rail_boxes[net], net)
+    leaf.columns = columns
+    leaf.dummies = dummies
+    return leaf
+
+
+# ---------------------------------------------------------------- main
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/layout")
+    args = parser.parse_args()
+    out = Path(args.out)
+    library = Library(out)
+    for build in (trsw, lna1, bias):
+        leaf = build(library)
+        leaf.write(out / f"{leaf.name}.gds")
+        if getattr(leaf, "dummies", None):
+            lines = [line for group in leaf.dummies.values() for line in group]
+            (out / f"{leaf.name}.dummies.spice").write_text(
+                f"* {leaf.name}: dummies drawn by layout/core.py\n" + "\n".join(lines) + "\n")
+        print(f"core: {leaf.name} written")
+
+
+if __name__ == "__main__":
+    main()
