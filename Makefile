@@ -6,10 +6,13 @@ CORNERS := tt ss_cold ss_hot ff_cold
 TABLES  := $(CORNERS:%=build/tables/%.tsv)
 BENCHES := ac noise isolation stability headroom function
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LEAVES  := trsw lna1 bias
+DRAWN   := $(LEAVES) core
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl tables sizing budget typical test pytest signoff clean
+.PHONY: all rtl tables sizing budget typical layout drc lvs plot test pytest signoff clean
 
 all: rtl tables sizing budget typical
 
@@ -31,6 +34,33 @@ sizing: $(TABLES)
 budget:
 	$(PYTHON) -m mulvira.budget
 
+# ---------------------------------------------------------------- layout
+layout: build/layout/core.gds
+
+build/layout/devices.gds: layout/devices.py layout/netlist.py $(LEAVES:%=blocks/%.spice)
+	rm -f $@ build/layout/devices.json
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=build/layout -r layout/devices.py 2>&1 \
+	  | grep -v 'Box.destroy'; test -s $@
+
+build/layout/core.gds: build/layout/devices.gds layout/core.py layout/netlist.py
+	$(PYTHON) layout/core.py --out build/layout
+
+# each target runs every cell, then fails if any cell failed
+drc: layout
+	@status=0; for cell in $(DRAWN); do \
+	  $(PYTHON) layout/check.py drc $$cell || status=1; \
+	done; exit $$status
+
+lvs: layout
+	@status=0; for cell in $(DRAWN); do \
+	  $(PYTHON) layout/cdl.py $$cell build/lvs/$$cell.cdl && \
+	  $(PYTHON) layout/check.py lvs $$cell || status=1; \
+	done; exit $$status
+
+plot: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=build/layout/core.gds -rd out=doc/layout-core.png \
+	  -r layout/plot.py 2>&1 | grep -v 'Box.destroy'; test -s doc/layout-core.png
+
 # ---------------------------------------------------------------- typical corner
 typical: rtl
 	@set -e; for bench in $(BENCHES); do \
@@ -46,7 +76,7 @@ test: pytest signoff
 pytest: rtl tables
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config; \

@@ -107,9 +107,16 @@ class Placed:
 
 class Library:
     def __init__(self, folder):
-        self.table = json.loads((folder / "devices.json").read_text())
+        data = json.loads((folder / "devices.json").read_text())
+        self.table, self.instances = data["cells"], data["instances"]
         source = gdstk.read_gds(str(folder / "devices.gds"))
         self.cells = {cell.name: cell for cell in source.cells}
+
+    def variant(self, device):
+        try:
+            return self.instances[device.block][device.name]
+        except KeyError:
+            raise KeyError(f"device library has no {device.block} {device.name}; rerun layout/devices.py") from None
 
     def entry(self, name):
         if name not in self.table:
@@ -248,34 +255,17 @@ def row_span(row):
     return Box(min(b.x0 for b in boxes), min(b.y0 for b in boxes), max(b.x1 for b in boxes), max(b.y1 for b in boxes))
 
 
-# ---------------------------------------------------------------- variants from the netlists
-def variant_of(device):
-    """The device library's cell name for one unit of DEVICE (as layout/devices.py names it)."""
-    def number(um):
-        return f"{um:g}".replace(".", "p")
-    kind = device.kind
-    if kind == "rfnmos":
-        ng = int(netlist.value(device.params.get("ng", "1")))
-        return f"rfnmos_w{number(device.um('w'))}_l{number(device.um('l'))}_ng{ng}"
-    if kind in ("nmos", "pmos"):
-        ng = int(netlist.value(device.params.get("ng", "1")))
-        return f"{kind}_w{number(round(device.um('w') / ng, 4))}_l{number(device.um('l'))}"
-    if kind in ("cmim", "rppd"):
-        return f"{kind}_w{number(device.um('w'))}_l{number(device.um('l'))}"
-    raise ValueError(kind)
-
-
 # ---------------------------------------------------------------- trsw
 def trsw(library):
     block = netlist.read("trsw")
     leaf = Leaf("trsw", library)
     series, shunt = block.group("Mser"), block.group("Msh")
-    variant = variant_of(series[0])
+    variant = library.variant(series[0])
 
     # transistor rows
     row_series = rf_row(leaf, variant, len(series), 0, 0)
     gap_x = row_span(row_series).x1 + 2.0
-    row_shunt = rf_row(leaf, variant_of(shunt[0]), len(shunt), gap_x, 0)
+    row_shunt = rf_row(leaf, library.variant(shunt[0]), len(shunt), gap_x, 0)
     top = max(row_span(row_series).y1, row_span(row_shunt).y1)
     drain_y = top + 0.5 + BUS / 2
     gate_y = -0.6 - GATE_BUS / 2
@@ -305,7 +295,7 @@ def trsw(library):
     resistor_y = source_y - BUS / 2 - 1.5
     for step, (device, bus, net) in enumerate(((block.device("Rsh"), gsh, "rx_off"),
                                                (block.device("Rser"), gser, "rx_on"))):
-        placed = leaf.place(variant_of(device), bus.x1 - 1.0, resistor_y - 2.0 * step, turns=1)
+        placed = leaf.place(library.variant(device), bus.x1 - 1.0, resistor_y - 2.0 * step, turns=1)
         near, far = placed.pin("a"), placed.pin("b")
         # end a (x largest after the turn) meets the gate bus, end b is the control port
         end = near if near.cx > far.cx else far
@@ -328,15 +318,15 @@ def lna1(library):
     inputs, cascodes = block.group("M1"), block.group("M2")
 
     # M1 row, its gate and source buses below, x1 and gc between the rows
-    row_input = rf_row(leaf, variant_of(inputs[0]), len(inputs), 0, 0)
+    row_input = rf_row(leaf, library.variant(inputs[0]), len(inputs), 0, 0)
     input_span = row_span(row_input)
     gate_y = input_span.y0 - 0.6 - GATE_BUS / 2
     source_y = gate_y - GATE_BUS / 2 - 0.9 - 1.5 / 2
     gc_y = input_span.y1 + 0.6 + GATE_BUS / 2
     x1_y = gc_y + GATE_BUS / 2 + 0.6 + 1.5 / 2
 
-    cascode_width = row_span(rf_row(Leaf("probe", library), variant_of(cascodes[0]), len(cascodes), 0, 0)).width
-    row_cascode = rf_row(leaf, variant_of(cascodes[0]), len(cascodes),
+    cascode_width = row_span(rf_row(Leaf("probe", library), library.variant(cascodes[0]), len(cascodes), 0, 0)).width
+    row_cascode = rf_row(leaf, library.variant(cascodes[0]), len(cascodes),
                          input_span.cx - cascode_width / 2, x1_y + 1.5 / 2 + 0.6)
     cascode_span = row_span(row_cascode)
     d1_y = cascode_span.y1 + 0.6 + 1.5 / 2
@@ -347,10 +337,10 @@ def lna1(library):
     # Cex at the left end of the M1 row, both plates fed straight from the g1 and s1 buses
     stack_x = input_span.x0 - 3.6
     cex = block.device("Cex")
-    cex_entry = library.entry(variant_of(cex))
+    cex_entry = library.entry(library.variant(cex))
     mim = cex_entry["pins"]["mim"][0]
     cex_x = stack_x - 1.5 - cex_entry["bbox"][2]
-    cex_placed = leaf.place(variant_of(cex), cex_x, gate_y + 3.0 - mim[3])
+    cex_placed = leaf.place(library.variant(cex), cex_x, gate_y + 3.0 - mim[3])
     g1_landing = landing(stack_x, gate_y)
     s1_landing = landing(stack_x, source_y)
     tab(leaf, 6, cex_placed.pin("top"), g1_landing, TOPMETAL1_WIDTH)
@@ -363,9 +353,9 @@ def lna1(library):
 
     # Cdc under the M1 row, its bottom plate (g1) up to the g1 bus
     cdc = block.device("Cdc")
-    cdc_entry = library.entry(variant_of(cdc))
+    cdc_entry = library.entry(library.variant(cdc))
     cdc_top = source_y - 1.5 / 2 - 1.0
-    cdc_placed = leaf.place(variant_of(cdc), input_span.x0 - 1.6 - cdc_entry["bbox"][0],
+    cdc_placed = leaf.place(library.variant(cdc), input_span.x0 - 1.6 - cdc_entry["bbox"][0],
                             cdc_top - cdc_entry["bbox"][3])
     cdc_landing = Box(input_span.x0 - 1.6, gate_y - 0.5, input_span.x0 - 0.6, gate_y + 0.5)
     tab(leaf, 5, cdc_placed.pin("bottom"), cdc_landing, 1.0)
@@ -375,7 +365,7 @@ def lna1(library):
     rb1 = block.device("Rb1")
     bottom = cdc_placed.pin("bottom")
     rb1_x = bottom.x0 - 2.0
-    rb1_placed = leaf.place(variant_of(rb1), rb1_x, bottom.y1 - 1.5 - library.entry(variant_of(rb1))["pins"]["b"][0][3])
+    rb1_placed = leaf.place(library.variant(rb1), rb1_x, bottom.y1 - 1.5 - library.entry(library.variant(rb1))["pins"]["b"][0][3])
     upper, lower = sorted((rb1_placed.pin("a"), rb1_placed.pin("b")), key=lambda b: -b.cy)
     rb1_landing = Box(upper.x0 - 0.07, upper.y0 - 0.6, upper.x1 + 0.07, upper.y1)
     leaf.metal(1, rb1_landing)
@@ -389,9 +379,9 @@ def lna1(library):
     # cascode gate: Rc from vdd and Cc to vss, right of the rows
     gc = leaf.hwire(2, cascode_span.x0, input_span.x1 + 6.0, gc_y, GATE_BUS)
     rc = block.device("Rc")
-    rc_entry = library.entry(variant_of(rc))
+    rc_entry = library.entry(library.variant(rc))
     rc_x = input_span.x1 + 2.0
-    rc_placed = leaf.place(variant_of(rc), rc_x, gc_y + 0.6 - rc_entry["pins"]["a"][0][1])
+    rc_placed = leaf.place(library.variant(rc), rc_x, gc_y + 0.6 - rc_entry["pins"]["a"][0][1])
     low_end, high_end = sorted((rc_placed.pin("a"), rc_placed.pin("b")), key=lambda b: b.cy)
     rc_low = Box(low_end.x0 - 0.07, gc_y - GATE_BUS / 2, low_end.x1 + 0.07, low_end.y1)
     leaf.metal(1, rc_low)
@@ -401,9 +391,9 @@ def lna1(library):
     leaf.stack(1, 2, vdd_landing)
 
     cc = block.device("Cc")
-    cc_entry = library.entry(variant_of(cc))
+    cc_entry = library.entry(library.variant(cc))
     cc_stack_x = input_span.x1 + 6.0
-    cc_placed = leaf.place(variant_of(cc), cc_stack_x + 0.65 + 1.5 - cc_entry["bbox"][0],
+    cc_placed = leaf.place(library.variant(cc), cc_stack_x + 0.65 + 1.5 - cc_entry["bbox"][0],
                            gc_y - 4.0 - cc_entry["pins"]["mim"][0][1])
     gc_landing = landing(cc_stack_x, gc_y)
     tab(leaf, 6, cc_placed.pin("top"), gc_landing, TOPMETAL1_WIDTH)
@@ -435,6 +425,8 @@ def lna1(library):
     leaf.label(2, vb1_landing, "vb1")
     leaf.label(2, vdd_landing, "vdd")
     leaf.label(1, Box(ring.x1 - 0.32, ring.y0, ring.x1, ring.y1), "vss")
+    first = row_input[0].pin("B")
+    leaf.vss_left = Box(first.x0, first.y0, first.x0 + 0.32, first.y1)
     leaf.label(3, x1, "x1")
     leaf.label(2, g1, "g1")
     leaf.gc = gc
@@ -589,7 +581,7 @@ def bias(library):
         device = found[0]
         ng = int(netlist.value(device.params.get("ng", "1")))
         drain, gate, source = device.nets[:3]
-        return [Unit(variant_of(device), source, drain, gate, group) for _ in range(len(found) * ng)]
+        return [Unit(library.variant(device), source, drain, gate, group) for _ in range(len(found) * ng)]
 
     def interleave(*groups):
         pools = {name: units(name) for name in groups}
@@ -658,7 +650,7 @@ def bias(library):
     resistor_x = resistor_x0
     for name in ("Ro1", "Ro2"):
         device = block.device(name)
-        placed = leaf.place(variant_of(device), resistor_x, resistor_y + 0.61)
+        placed = leaf.place(library.variant(device), resistor_x, resistor_y + 0.61)
         ends = sorted((placed.pin("a"), placed.pin("b")), key=lambda b: b.cy)
         for end, net, offset in ((ends[0], device.nets[0], 0.0), (ends[1], device.nets[1], 1.2)):
             pad = Box(end.x0 - 0.07 + offset, end.y0 - 0.1, end.x1 + 0.07 + offset, end.y1 + 0.1)
@@ -672,8 +664,8 @@ def bias(library):
     cap_x = x0 + 2.0
     for name in ("Cb1", "Cb2"):
         device = block.device(name)
-        entry = library.entry(variant_of(device))
-        placed = leaf.place(variant_of(device), cap_x - entry["bbox"][0], rail_top + 4.0 - entry["bbox"][1])
+        entry = library.entry(library.variant(device))
+        placed = leaf.place(library.variant(device), cap_x - entry["bbox"][0], rail_top + 4.0 - entry["bbox"][1])
         top_net, bottom_net = device.nets
         bottom, top = placed.pin("bottom"), placed.pin("top")
         top_landing = Box(top.x0 + 1.0, rails[top_net] - RAIL / 2, top.x0 + 1.0 + 1.64, rails[top_net] + RAIL / 2)
@@ -691,6 +683,108 @@ def bias(library):
     return leaf
 
 
+# ---------------------------------------------------------------- core
+def shifted(box, dx, dy):
+    return Box(box.x0 + dx, box.y0 + dy, box.x1 + dx, box.y1 + dy)
+
+
+def core(library, leaves):
+    top = Leaf("core", library)
+    bounds = {}
+    for leaf in leaves.values():
+        (x0, y0), (x1, y1) = leaf.cell.bounding_box()
+        bounds[leaf.name] = Box(x0, y0, x1, y1)
+
+    # bias left of lna1, its M1 reference column (rightmost) facing the M1 row; trsw below both
+    offsets = {"bias": (0.0, 0.0)}
+    offsets["lna1"] = (snap(bounds["bias"].x1 + 12.0 - bounds["lna1"].x0), 0.0)
+    lowest = min(bounds["bias"].y0, bounds["lna1"].y0)
+    offsets["trsw"] = (snap(bounds["bias"].x0 - bounds["trsw"].x0), snap(lowest - 10.0 - bounds["trsw"].y1))
+    for name, (dx, dy) in offsets.items():
+        top.cell.add(gdstk.Reference(leaves[name].cell, (dx, dy)))
+
+    def port(leaf, net):
+        level, box = leaves[leaf].ports[net]
+        return level, shifted(box, *offsets[leaf])
+
+    lna_box = shifted(bounds["lna1"], *offsets["lna1"])
+    bias_box = shifted(bounds["bias"], *offsets["bias"])
+    trsw_box = shifted(bounds["trsw"], *offsets["trsw"])
+    channel = bias_box.x1 + 2.0
+    width = 0.6
+
+    def corner(low, high, x, y):
+        top.stack(low, high, Box(x - 0.4, y - 0.4, x + 0.4, y + 0.4))
+
+    # vb1: bias rail to the foot of Rb1
+    _, rail = port("bias", "vb1")
+    _, pad = port("lna1", "vb1")
+    x = channel
+    top.hwire(3, rail.x1 - 0.5, x + 0.4, rail.cy, RAIL)
+    corner(3, 4, x, rail.cy)
+    top.vwire(4, x, pad.cy, rail.cy, width)
+    corner(2, 4, x, pad.cy)
+    top.hwire(2, x - 0.4, pad.cx, pad.cy, 0.4)
+
+    # vdd: bias rail over the top of lna1 down to the foot of Rc
+    _, rail = port("bias", "vdd")
+    _, pad = port("lna1", "vdd")
+    x = channel + 2.5
+    over = max(lna_box.y1, bias_box.y1) + 2.0
+    top.hwire(3, rail.x1 - 0.5, x + 0.4, rail.cy, RAIL)
+    corner(3, 4, x, rail.cy)
+    top.vwire(4, x, rail.cy, over, width)
+    top.hwire(4, x - width / 2, pad.cx + width / 2, over, width)
+    top.vwire(4, pad.cx, pad.cy, over, width)
+    corner(2, 4, pad.cx, pad.cy)
+
+    # vss: bias rail to the M1 row's guard ring and to the switch's guard ring
+    _, rail = port("bias", "vss")
+    _, ring = port("lna1", "vss")
+    x = channel + 5.0
+    top.hwire(3, rail.x1 - 0.5, x + 0.4, rail.cy, RAIL)
+    corner(3, 4, x, rail.cy)
+    input_row = [b for b in (ring,)][0]
+    y = ring.cy
+    left_ring = shifted(leaves["lna1"].vss_left, *offsets["lna1"])
+    stub_x = left_ring.x0 - 1.5
+    top.metal(1, Box(stub_x - 0.4, left_ring.cy - 0.4, left_ring.x1, left_ring.cy + 0.4))
+    corner(1, 4, stub_x, left_ring.cy)
+    top.vwire(4, x, min(rail.cy, left_ring.cy), max(rail.cy, left_ring.cy), width)
+    top.hwire(4, x - width / 2, stub_x, left_ring.cy, width)
+
+    _, ring = port("trsw", "vss")
+    x = bias_box.x0 - 3.0
+    top.hwire(3, x - 0.4, rail.x0 + 0.5, rail.cy, RAIL)
+    corner(3, 4, x, rail.cy)
+    top.metal(1, Box(x - 0.4, ring.cy - 0.4, ring.x1, ring.cy + 0.4))
+    corner(1, 4, x, ring.cy)
+    top.vwire(4, x, ring.cy, rail.cy, width)
+
+    # rx_on: switch control up to the bias enable
+    _, rail = port("bias", "en")
+    _, pad = port("trsw", "rx_on")
+    x = bias_box.x0 - 5.5
+    under = trsw_box.y0 - 2.0
+    top.hwire(3, x - 0.4, rail.x0 + 0.5, rail.cy, RAIL)
+    corner(3, 4, x, rail.cy)
+    top.vwire(4, x, under, rail.cy, width)
+    top.hwire(4, x - width / 2, pad.cx + width / 2, under, width)
+    top.vwire(4, pad.cx, under, pad.cy, width)
+    top.metal(1, at_least(pad, 0.8))
+    top.stack(1, 4, at_least(Box(pad.cx, pad.cy, pad.cx, pad.cy), 0.8))
+
+    # ports of the core
+    names = {("trsw", "ant"): "ant", ("trsw", "lna_in"): "lna_in", ("trsw", "rx_off"): "rx_off",
+             ("bias", "en"): "rx_on", ("lna1", "g"): "g", ("lna1", "s1"): "s1", ("lna1", "d1"): "d1",
+             ("bias", "iref"): "iref", ("bias", "vb1"): "vb1", ("bias", "vb2"): "vb2",
+             ("bias", "vdd"): "vdd", ("bias", "vss"): "vss"}
+    for (leaf, net), name in names.items():
+        level, box = port(leaf, net)
+        top.label(level, box, name)
+    return top
+
+
 # ---------------------------------------------------------------- main
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
@@ -698,14 +792,19 @@ def main():
     args = parser.parse_args()
     out = Path(args.out)
     library = Library(out)
+    leaves = {}
     for build in (trsw, lna1, bias):
         leaf = build(library)
+        leaves[leaf.name] = leaf
         leaf.write(out / f"{leaf.name}.gds")
         if getattr(leaf, "dummies", None):
             lines = [line for group in leaf.dummies.values() for line in group]
             (out / f"{leaf.name}.dummies.spice").write_text(
                 f"* {leaf.name}: dummies drawn by layout/core.py\n" + "\n".join(lines) + "\n")
         print(f"core: {leaf.name} written")
+    assembled = core(library, leaves)
+    assembled.write(out / "core.gds")
+    print("core: core written")
 
 
 if __name__ == "__main__":

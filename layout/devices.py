@@ -128,10 +128,13 @@ def build(out):
     layout = pya.Layout()
     layout.dbu = 0.001
     wanted = {}
+    instances = {}
     for block in BLOCKS:
+        instances[block] = {}
         for device in netlist.read(block).devices:
             name, kind, params = variant(device)
             wanted.setdefault(name, (kind, params))
+            instances[block][device.name] = name
     for name, (pcell, params) in TIES.items():
         wanted[name] = (pcell, params)
 
@@ -159,7 +162,8 @@ def build(out):
         if cell.name not in table:
             layout.delete_cell(cell.cell_index())
     layout.write(str(out / "devices.gds"))
-    (out / "devices.json").write_text(json.dumps(table, indent=1, sort_keys=True) + "\n")
+    (out / "devices.json").write_text(json.dumps({"cells": table, "instances": instances}, indent=1,
+                                                 sort_keys=True) + "\n")
     print(f"devices: {len(table)} cells in {out / 'devices.gds'}")
 
 

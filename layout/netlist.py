@@ -31,6 +31,7 @@ class Device:
     nets: list
     model: str
     params: dict
+    block: str = ""
 
     @property
     def group(self):
@@ -130,5 +131,5 @@ def read(name, folder=BLOCKS):
         nets = positional[:-1]
         if len(nets) != TERMINALS[model]:
             raise NetlistError(f"{path.name}: {model} takes {TERMINALS[model]} nets: {line}")
-        block.devices.append(Device(words[0], nets, model, params))
+        block.devices.append(Device(words[0], nets, model, params, name))
     raise NetlistError(f"{path.name}: no complete subcircuit {name}")

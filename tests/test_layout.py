@@ -1,0 +1,124 @@
+# ---------------------------------------------------------------- tests/test_layout.py
+# Netlist reader, LVS netlist and report parsers of the layout flow
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+
+import cdl  # noqa: E402
+import check  # noqa: E402
+import netlist  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "layout"
+
+
+# ---------------------------------------------------------------- numbers
+@pytest.mark.parametrize("text, expected", [("10u", 10e-6), ("0.13u", 0.13e-6), ("2", 2.0),
+                                            ("1.5meg", 1.5e6), ("20f", 20e-15), ("3e-6", 3e-6)])
+def test_value(text, expected):
+    assert netlist.value(text) == pytest.approx(expected)
+
+
+def test_value_garbled():
+    with pytest.raises(netlist.NetlistError, match="not a number"):
+        netlist.value("u10")
+
+
+# ---------------------------------------------------------------- netlist reader
+def test_groups_and_sizes():
+    block = netlist.read("good", CASES / "blocks")
+    assert block.ports == ["a", "b", "vdd", "vss"]
+    inputs = block.group("M1")
+    assert len(inputs) == 3
+    assert inputs[0].kind == "rfnmos"
+    assert inputs[0].um("w") == pytest.approx(10.0)
+    assert block.device("Mp").params["l"] == "1u"
+    assert block.device("C1").kind == "cmim"
+    assert block.device("R1").um("l") == pytest.approx(38.0)
+
+
+def test_dummy_is_not_a_finger():
+    block = netlist.read("good", CASES / "blocks")
+    assert [device.name for device in block.group("Mp")] == ["XMp_1"]
+    assert block.device("Mpdum").dummy
+    with pytest.raises(netlist.NetlistError, match="no device group Mpdum"):
+        block.group("Mpdum")
+
+
+@pytest.mark.parametrize("name, message", [("unknown", "unknown model npn13G2"),
+                                           ("short", "takes 4 nets"),
+                                           ("open", "no complete subcircuit"),
+                                           ("absent", "no netlist")])
+def test_bad_netlists(name, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.read(name, CASES / "blocks")
+
+
+def test_leaves_read():
+    for leaf in cdl.LEAVES:
+        block = netlist.read(leaf)
+        assert block.devices, leaf
+        assert all(device.block == leaf for device in block.devices)
+
+
+# ---------------------------------------------------------------- LVS netlist
+def test_cdl_elements():
+    block = netlist.read("good", CASES / "blocks")
+    lines = {device.name: cdl.element(device) for device in block.devices}
+    assert lines["XM1_1"] == "MM1_1 x a vss vss sg13_lv_nmos w=10u l=0.13u ng=10 rfmode=1"
+    assert lines["XMp_1"] == "MMp_1 x b vdd vdd sg13_lv_pmos w=4u l=1u ng=1 rfmode=0"
+    assert lines["XC1"] == "CC1 a x cap_cmim w=11.5u l=11.5u"
+    assert lines["XR1"] == "RR1 a b vss rppd w=0.5u l=38u"
+
+
+def test_drawn_dummies_added_once(tmp_path):
+    block = netlist.read("good", CASES / "blocks")
+    (tmp_path / "good.dummies.spice").write_text(
+        "* drawn\nXMpdum_1 vdd vdd vdd vdd sg13_lv_pmos w=4u l=1u ng=1\n"
+        "XMndum_1 vss vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1\n")
+    extra = cdl.drawn_dummies(block, tmp_path)
+    assert [device.name for device in extra] == ["XMndum_1"]
+
+
+# ---------------------------------------------------------------- DRC report
+def report(path, cell, items, rules=check.MIN_RULES):
+    categories = "".join(f"<category><name>R.{index}</name></category>" for index in range(rules))
+    entries = "".join(f"<item><category>'{rule}'</category><values><value>box</value></values></item>"
+                      for rule in items)
+    path.write_text(f"<?xml version='1.0'?><report-database><top-cell>{cell}</top-cell>"
+                    f"<categories>{categories}</categories><cells/><items>{entries}</items></report-database>")
+    return path
+
+
+def test_drc_clean(tmp_path):
+    assert sum(check.drc_violations(report(tmp_path / "r.lyrdb", "bias", []), "bias").values()) == 0
+
+
+def test_drc_counts(tmp_path):
+    counts = check.drc_violations(report(tmp_path / "r.lyrdb", "bias", ["M1.b", "TM1.b", "M1.b"]), "bias")
+    assert counts == {"M1.b": 2, "TM1.b": 1}
+
+
+def test_drc_missing(tmp_path):
+    with pytest.raises(check.CheckError, match="no DRC report"):
+        check.drc_violations(tmp_path / "absent.lyrdb", "bias")
+
+
+def test_drc_garbled(tmp_path):
+    path = tmp_path / "r.lyrdb"
+    path.write_text("<report-database><top-cell>bias")
+    with pytest.raises(check.CheckError, match="unreadable"):
+        check.drc_violations(path, "bias")
+
+
+def test_drc_short_run(tmp_path):
+    with pytest.raises(check.CheckError, match="fewer than"):
+        check.drc_violations(report(tmp_path / "r.lyrdb", "bias", [], rules=12), "bias")
+
+
+def test_drc_other_cell(tmp_path):
+    with pytest.raises(check.CheckError, match="top cell 'lna1'"):
+        check.drc_violations(report(tmp_path / "r.lyrdb", "lna1", []), "bias")
