@@ -71,7 +71,7 @@ typical: rtl
 	done
 
 # ---------------------------------------------------------------- tests and sign-off
-test: pytest signoff
+test: pytest drc lvs signoff
 
 pytest: rtl tables
 	$(PYTHON) -m pytest -q tests

@@ -695,11 +695,11 @@ def core(library, leaves):
         (x0, y0), (x1, y1) = leaf.cell.bounding_box()
         bounds[leaf.name] = Box(x0, y0, x1, y1)
 
-    # bias left of lna1, its M1 reference column (rightmost) facing the M1 row; trsw below both
+    # bias left of lna1, its M1 reference column (rightmost) facing the M1 row; trsw under the bias
     offsets = {"bias": (0.0, 0.0)}
-    offsets["lna1"] = (snap(bounds["bias"].x1 + 12.0 - bounds["lna1"].x0), 0.0)
-    lowest = min(bounds["bias"].y0, bounds["lna1"].y0)
-    offsets["trsw"] = (snap(bounds["bias"].x0 - bounds["trsw"].x0), snap(lowest - 10.0 - bounds["trsw"].y1))
+    offsets["trsw"] = (snap(bounds["bias"].x0 - bounds["trsw"].x0), snap(bounds["bias"].y0 - 10.0 - bounds["trsw"].y1))
+    trsw_right = bounds["trsw"].x1 + offsets["trsw"][0]
+    offsets["lna1"] = (snap(max(bounds["bias"].x1, trsw_right) + 10.0 - bounds["lna1"].x0), 0.0)
     for name, (dx, dy) in offsets.items():
         top.cell.add(gdstk.Reference(leaves[name].cell, (dx, dy)))
 
@@ -707,7 +707,6 @@ def core(library, leaves):
         level, box = leaves[leaf].ports[net]
         return level, shifted(box, *offsets[leaf])
 
-    lna_box = shifted(bounds["lna1"], *offsets["lna1"])
     bias_box = shifted(bounds["bias"], *offsets["bias"])
     trsw_box = shifted(bounds["trsw"], *offsets["trsw"])
     channel = bias_box.x1 + 2.0
@@ -716,36 +715,24 @@ def core(library, leaves):
     def corner(low, high, x, y):
         top.stack(low, high, Box(x - 0.4, y - 0.4, x + 0.4, y + 0.4))
 
-    # vb1: bias rail to the foot of Rb1
-    _, rail = port("bias", "vb1")
-    _, pad = port("lna1", "vb1")
+    def from_rail(net, x):
+        """The bias rail of NET carried right into the channel at X, up to Metal4."""
+        _, rail = port("bias", net)
+        top.hwire(3, rail.x1 - 0.5, x + 0.4, rail.cy, RAIL)
+        corner(3, 4, x, rail.cy)
+        return rail
+
+    # vb1: bias rail down the channel to the foot of Rb1
     x = channel
-    top.hwire(3, rail.x1 - 0.5, x + 0.4, rail.cy, RAIL)
-    corner(3, 4, x, rail.cy)
+    rail = from_rail("vb1", x)
+    _, pad = port("lna1", "vb1")
     top.vwire(4, x, pad.cy, rail.cy, width)
     corner(2, 4, x, pad.cy)
     top.hwire(2, x - 0.4, pad.cx, pad.cy, 0.4)
 
-    # vdd: bias rail over the top of lna1 down to the foot of Rc
-    _, rail = port("bias", "vdd")
-    _, pad = port("lna1", "vdd")
+    # vss: bias rail to the M1 row's guard ring
     x = channel + 2.5
-    over = max(lna_box.y1, bias_box.y1) + 2.0
-    top.hwire(3, rail.x1 - 0.5, x + 0.4, rail.cy, RAIL)
-    corner(3, 4, x, rail.cy)
-    top.vwire(4, x, rail.cy, over, width)
-    top.hwire(4, x - width / 2, pad.cx + width / 2, over, width)
-    top.vwire(4, pad.cx, pad.cy, over, width)
-    corner(2, 4, pad.cx, pad.cy)
-
-    # vss: bias rail to the M1 row's guard ring and to the switch's guard ring
-    _, rail = port("bias", "vss")
-    _, ring = port("lna1", "vss")
-    x = channel + 5.0
-    top.hwire(3, rail.x1 - 0.5, x + 0.4, rail.cy, RAIL)
-    corner(3, 4, x, rail.cy)
-    input_row = [b for b in (ring,)][0]
-    y = ring.cy
+    rail = from_rail("vss", x)
     left_ring = shifted(leaves["lna1"].vss_left, *offsets["lna1"])
     stub_x = left_ring.x0 - 1.5
     top.metal(1, Box(stub_x - 0.4, left_ring.cy - 0.4, left_ring.x1, left_ring.cy + 0.4))
@@ -753,6 +740,16 @@ def core(library, leaves):
     top.vwire(4, x, min(rail.cy, left_ring.cy), max(rail.cy, left_ring.cy), width)
     top.hwire(4, x - width / 2, stub_x, left_ring.cy, width)
 
+    # vdd: bias rail straight across lna1 in Metal4, which lna1 uses only in its plate feeds
+    x = channel + 5.0
+    rail = from_rail("vdd", x)
+    _, pad = port("lna1", "vdd")
+    top.vwire(4, x, min(rail.cy, pad.cy), max(rail.cy, pad.cy), width)
+    top.hwire(4, x - width / 2, pad.cx, pad.cy, width)
+    corner(2, 4, pad.cx, pad.cy)
+
+    # vss: bias rail to the switch's guard ring
+    _, rail = port("bias", "vss")
     _, ring = port("trsw", "vss")
     x = bias_box.x0 - 3.0
     top.hwire(3, x - 0.4, rail.x0 + 0.5, rail.cy, RAIL)

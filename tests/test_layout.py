@@ -122,3 +122,32 @@ def test_drc_short_run(tmp_path):
 def test_drc_other_cell(tmp_path):
     with pytest.raises(check.CheckError, match="top cell 'lna1'"):
         check.drc_violations(report(tmp_path / "r.lyrdb", "lna1", []), "bias")
+
+
+# ---------------------------------------------------------------- LVS report
+LVS = CASES / "lvs"
+
+
+def test_lvs_match():
+    assert check.lvs_mismatches(LVS / "match.lvsdb", "oneres") == []
+
+
+def test_lvs_mismatch():
+    assert check.lvs_mismatches(LVS / "mismatch.lvsdb", "oneres") == ["oneres"]
+
+
+def test_lvs_missing(tmp_path):
+    with pytest.raises(check.CheckError, match="no LVS report"):
+        check.lvs_mismatches(tmp_path / "absent.lvsdb", "oneres")
+
+
+def test_lvs_garbled(tmp_path):
+    path = tmp_path / "oneres.lvsdb"
+    path.write_text("#%lvsdb-klayout\nJ(\n W(oneres\n")
+    with pytest.raises(check.CheckError, match="unreadable"):
+        check.lvs_mismatches(path, "oneres")
+
+
+def test_lvs_other_cell():
+    with pytest.raises(check.CheckError, match="top cell bias was not compared"):
+        check.lvs_mismatches(LVS / "match.lvsdb", "bias")
