@@ -76,12 +76,10 @@ class Box:
 class Placed:
     """One device cell placed with a rotation in quarter turns and an optional mirror about x."""
 
-    def __init__(self, entry, x, y, turns, mirror):
-        self.entry, self.x, self.y, self.turns, self.mirror = entry, x, y, turns % 4, mirror
+    def __init__(self, entry, x, y, turns):
+        self.entry, self.x, self.y, self.turns = entry, x, y, turns % 4
 
     def point(self, px, py):
-        if self.mirror:
-            py = -py
         for _ in range(self.turns):
             px, py = -py, px
         return px + self.x, py + self.y
@@ -132,11 +130,10 @@ class Leaf:
         self.ports = {}
 
     # ------------------------------------------------------------ shapes
-    def place(self, variant, x, y, turns=0, mirror=False):
+    def place(self, variant, x, y, turns=0):
         entry = self.library.entry(variant)
-        self.cell.add(gdstk.Reference(self.library.cells[variant], (snap(x), snap(y)),
-                                      rotation=turns * math.pi / 2, x_reflection=mirror))
-        return Placed(entry, snap(x), snap(y), turns, mirror)
+        self.cell.add(gdstk.Reference(self.library.cells[variant], (snap(x), snap(y)), rotation=turns * math.pi / 2))
+        return Placed(entry, snap(x), snap(y), turns)
 
     def rect(self, layer, box):
         self.cell.add(gdstk.rectangle((box.x0, box.y0), (box.x1, box.y1), layer=layer[0], datatype=layer[1]))
@@ -203,17 +200,21 @@ BUS = 1.0
 GATE_BUS = 0.6
 
 
+def rf_pitch(entry):
+    """Step between RF transistors whose guard rings overlap."""
+    outer, hole = entry["pins"]["B"][0], entry["pins"]["B_hole"][0]
+    return snap(hole[2] - outer[0])
+
+
 def rf_row(leaf, variant, count, x, y):
     """COUNT RF transistors side by side, guard rings shared."""
-    entry = leaf.library.entry(variant)
-    outer, hole = entry["pins"]["B"][0], entry["pins"]["B_hole"][0]
-    pitch = snap(hole[2] - outer[0])
+    pitch = rf_pitch(leaf.library.entry(variant))
     return [leaf.place(variant, x + index * pitch, y) for index in range(count)]
 
 
-def rf_bars(leaf, row, source_y, drain_y, gate_y, gate_side="bottom"):
+def rf_bars(leaf, row, source_y, drain_y, gate_y):
     """Metal3 bars from the source and drain stripes to buses at SOURCE_Y and DRAIN_Y,
-    and Metal2 gate straps from the gate ring to a bus at GATE_Y."""
+    and Metal2 gate straps from the gate ring's lower side to a bus at GATE_Y."""
     for device in row:
         stripes = {name: device.pins(name) for name in ("S", "D")}
         first = stripes["S"][0]
@@ -226,10 +227,7 @@ def rf_bars(leaf, row, source_y, drain_y, gate_y, gate_side="bottom"):
                 # a stripe is as wide as the via plus its 5 nm enclosure, and long enough for the end rule
                 leaf.vias(2, Box(columns[name] - bar / 2, stripe.y0, columns[name] + bar / 2, stripe.y1), (0.05, 0.005))
         ring, hole = device.pin("G"), device.pin("G_hole")
-        if gate_side == "bottom":
-            side = Box(ring.x0, ring.y0, ring.x1, hole.y0)
-        else:
-            side = Box(ring.x0, hole.y1, ring.x1, ring.y1)
+        side = Box(ring.x0, ring.y0, ring.x1, hole.y0)
         pad = Box(side.cx - 0.5, side.y0, side.cx + 0.5, side.y1)
         leaf.metal(2, pad)
         leaf.vias(1, pad, (0.06, 0.05))
@@ -325,7 +323,8 @@ def lna1(library):
     gc_y = input_span.y1 + 0.6 + GATE_BUS / 2
     x1_y = gc_y + GATE_BUS / 2 + 0.6 + 1.5 / 2
 
-    cascode_width = row_span(rf_row(Leaf("probe", library), library.variant(cascodes[0]), len(cascodes), 0, 0)).width
+    cascode_entry = library.entry(library.variant(cascodes[0]))
+    cascode_width = rf_pitch(cascode_entry) * (len(cascodes) - 1) + cascode_entry["bbox"][2] - cascode_entry["bbox"][0]
     row_cascode = rf_row(leaf, library.variant(cascodes[0]), len(cascodes),
                          input_span.cx - cascode_width / 2, x1_y + 1.5 / 2 + 0.6)
     cascode_span = row_span(row_cascode)
@@ -371,13 +370,12 @@ def lna1(library):
     leaf.metal(1, rb1_landing)
     leaf.stack(1, 5, rb1_landing)
     tab(leaf, 5, bottom, rb1_landing, 0.8)
-    vb1_landing = Box(lower.x0 - 0.07, lower.y0, lower.x1 + 0.07, lower.y1 + 0.0)
-    vb1_landing = Box(vb1_landing.x0, vb1_landing.y0 - 0.6, vb1_landing.x1, vb1_landing.y1)
+    vb1_landing = Box(lower.x0 - 0.07, lower.y0 - 0.6, lower.x1 + 0.07, lower.y1)
     leaf.metal(1, vb1_landing)
     leaf.stack(1, 2, vb1_landing)
 
     # cascode gate: Rc from vdd and Cc to vss, right of the rows
-    gc = leaf.hwire(2, cascode_span.x0, input_span.x1 + 6.0, gc_y, GATE_BUS)
+    leaf.hwire(2, cascode_span.x0, input_span.x1 + 6.0, gc_y, GATE_BUS)
     rc = block.device("Rc")
     rc_entry = library.entry(library.variant(rc))
     rc_x = input_span.x1 + 2.0
@@ -429,7 +427,6 @@ def lna1(library):
     leaf.vss_left = Box(first.x0, first.y0, first.x0 + 0.32, first.y1)
     leaf.label(3, x1, "x1")
     leaf.label(2, g1, "g1")
-    leaf.gc = gc
     return leaf
 
 
@@ -563,7 +560,7 @@ def mirror_order(groups):
         halves[name] = count // 2
     total = sum(halves.values())
     placed = {name: 0 for name in halves}
-    for step in range(total):
+    for _ in range(total):
         # the group furthest behind its share goes next
         name = min(halves, key=lambda n: (placed[n] / halves[n] if halves[n] else 2.0, n))
         left.append(name)
@@ -616,8 +613,9 @@ def bias(library):
     columns = []
     x = 0.0
     for spec, tie_net, well in columns_spec:
-        probe = Column(Leaf("probe", library), spec, 0.0, 0.0, tie_net, well)
-        right = x - probe.x0
+        # a trial placement in a scratch cell gives the column's left extent
+        trial = Column(Leaf("scratch", library), spec, 0.0, 0.0, tie_net, well)
+        right = x - trial.x0
         column = Column(leaf, spec, right, 0.0, tie_net, well)
         columns.append(column)
         x = column.x1 + 1.0 + 3.0 + (2.0 if well == "n" else 0.0)
@@ -651,8 +649,8 @@ def bias(library):
     for name in ("Ro1", "Ro2"):
         device = block.device(name)
         placed = leaf.place(library.variant(device), resistor_x, resistor_y + 0.61)
-        ends = sorted((placed.pin("a"), placed.pin("b")), key=lambda b: b.cy)
-        for end, net, offset in ((ends[0], device.nets[0], 0.0), (ends[1], device.nets[1], 1.2)):
+        lower, upper = sorted((placed.pin("a"), placed.pin("b")), key=lambda b: b.cy)
+        for end, net, offset in ((lower, device.nets[0], 0.0), (upper, device.nets[1], 1.2)):
             pad = Box(end.x0 - 0.07 + offset, end.y0 - 0.1, end.x1 + 0.07 + offset, end.y1 + 0.1)
             leaf.metal(1, end.hull(pad))
             leaf.stack(1, 2, pad)
@@ -678,7 +676,6 @@ def bias(library):
 
     for net in ("iref", "en", "vb1", "vb2", "vdd", "vss", "r1", "r3"):
         leaf.label(3, rail_boxes[net], net)
-    leaf.columns = columns
     leaf.dummies = dummies
     return leaf
 

@@ -151,3 +151,19 @@ def test_lvs_garbled(tmp_path):
 def test_lvs_other_cell():
     with pytest.raises(check.CheckError, match="top cell bias was not compared"):
         check.lvs_mismatches(LVS / "match.lvsdb", "bias")
+
+
+# ---------------------------------------------------------------- interdigitation
+def test_mirror_order_is_symmetric():
+    import core
+
+    order = core.mirror_order([("Mp0", 1), ("Mp1", 8), ("Mp3", 10)])
+    assert order == order[::-1]
+    assert [order.count(name) for name in ("Mp0", "Mp1", "Mp3")] == [1, 8, 10]
+    assert order[len(order) // 2] == "Mp0"
+
+
+def test_mirror_order_pair():
+    import core
+
+    assert core.mirror_order([("Mn0", 2), ("Mn1", 2)]) == ["Mn0", "Mn1", "Mn1", "Mn0"]

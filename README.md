@@ -34,7 +34,7 @@ The top-level subcircuit `mulvira` in `blocks/mulvira.spice` has these ports.
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/mulvira.toml` on 2026-12-22, on the schematic (every block as transistors, the decoder mapped to kit cells, estimated wire loads), over the four locked corners. No layout has been drawn or extracted yet, and no figure comes from the model, which does not exist yet. `runs/signoff-mulvira.md` holds the whole table.
+The figures below come from `signoff run signoff/mulvira.toml` on 2026-12-22, on the schematic (every block as transistors, the decoder mapped to kit cells, estimated wire loads), over the four locked corners. The core is drawn (section 6) but these rows do not use its extraction yet, and no figure comes from the model, which does not exist yet. `runs/signoff-mulvira.md` holds the whole table.
 
 | Row | Limit | tt | Worst | Worst at | Source |
 |-----|-------|----|-------|----------|--------|
@@ -54,11 +54,15 @@ The figures below come from `signoff run signoff/mulvira.toml` on 2026-12-22, on
 
 ## 4 Set-up
 
-The project needs ngspice, Yosys, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT` and the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+The project needs ngspice, Yosys, Icarus Verilog, KLayout with its Python module, gdstk, the IHP SG13G2 PDK under `$PDK_ROOT` and the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
 ```
 make          # decoder netlist, gm/ID tables, sizing, budget, typical-corner results
-make test     # pytest, then signoff run on each configuration in signoff/
+make layout   # device library and the GDS of trsw, lna1, bias and core in build/layout/
+make drc      # the kit's KLayout DRC on each leaf and on core
+make lvs      # the kit's KLayout LVS on each leaf and on core
+make plot     # doc/layout-core.png
+make test     # pytest, DRC, LVS, then signoff run on each configuration in signoff/
 ```
 
 `.ci/run` installs the Python packages, checks the tools and calls `make test`.
@@ -73,7 +77,33 @@ The folders hold the following.
 | `rtl/`     | decoder RTL and its Yosys script                                  |
 | `bench/`   | ngspice testbenches, the mixer load and the shared bench fixture  |
 | `mulvira/` | Python: ngspice runner, tables, sizing, budget, noise figure, netlist writer |
+| `layout/`  | device library, leaf and core layouts, LVS netlists, DRC and LVS runs |
 | `signoff/` | locked limits copy, configurations, `pending`                     |
 | `tests/`   | pytest, with test inputs in `tests/cases/`                        |
 | `doc/`     | design review table and design notes                              |
 | `runs/`    | recorded results                                                  |
+
+## 6 Layout
+
+The drawn core holds the three leaves `trsw`, `lna1` and `bias`. `layout/devices.py` places each distinct device of `blocks/trsw.spice`, `blocks/lna1.spice` and `blocks/bias.spice` once from the kit's PCells, and `layout/core.py` draws the leaves from those cells with straight wires. Repeat counts and sizes are read from the block netlists, so a changed count or capacitor redraws without edits. The signal-path transistors are rfnmos rows with shared guard rings. Cex sits at the left end of the M1 row, fed from the g1 and s1 buses by plate tabs of equal length. In `bias` every reference is a column of single fingers turned so that its gates run along x like those of the device it sets, with dummies at both ends, and the mirror fingers Mp0, Mp1 and Mp3 and the pair Mn0 and Mn1 are interleaved about a common centre. The assembled `core` places the bias with its M1 reference column facing the M1 row of `lna1`, and the switch below the bias.
+
+![core](doc/layout-core.png)
+
+The labelled nets of each leaf are given below. Ports are labelled on metal in each leaf's top cell, and the nodes that benches probe carry labels too.
+
+| Leaf   | Ports                                   | Probed nodes |
+|--------|-----------------------------------------|--------------|
+| `trsw` | `ant lna_in rx_on rx_off vss`           |              |
+| `lna1` | `g s1 d1 vb1 vdd vss`                   | `x1`, `g1`   |
+| `bias` | `iref en vb1 vb2 vdd vss`               | `r1`, `r3`   |
+
+The dummies of `bias` are listed in no block netlist yet. The kit's KLayout LVS keeps a device whose terminals share one net, so `layout/cdl.py` adds the dummies that `layout/core.py` drew (`build/layout/bias.dummies.spice`) to the LVS netlist, unless the block netlist already lists them under the array's name with the suffix `dum`.
+
+`signoff/core.toml` runs DRC, LVS and extraction of the three leaves and one row on each leaf alone, at the four corners of the specification. It also plants the layout fault, Cex drawn at half its area, which LVS must catch. The figures below come from `signoff run signoff/core.toml` on 2026-12-22, on the extracted leaves, with the verdict SIGNOFF PASS. `make drc` and `make lvs` found every leaf and the core clean and matched.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
+|-----|-------|----|---------|--------|---------|
+| Switch insertion loss, 2.44 GHz | at most 1.0 dB | 0.40 dB | 0.46 dB | 0.54 dB | 0.33 dB |
+| Stage 1 input resistance, 2.44 GHz | 25 to 100 ohm | 36.4 ohm | 36.5 ohm | 35.0 ohm | 38.0 ohm |
+| Bias output vb1 from 20 uA | 0.45 to 0.85 V | 0.619 V | 0.706 V | 0.650 V | 0.597 V |
+| Cex at half area (planted fault) | fails LVS | caught | | | |
