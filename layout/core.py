@@ -333,12 +333,13 @@ def lna1(library):
     rf_bars(leaf, row_input, source_y, x1_y, gate_y)
     rf_bars(leaf, row_cascode, x1_y, d1_y, gc_y)
 
-    # Cex at the left end of the M1 row, both plates fed straight from the g1 and s1 buses
-    stack_x = input_span.x0 - 3.6
+    # Cex at the right end of the M1 row, both plates fed straight from the g1 and s1 buses,
+    # so that the left end stays free for the bias's M1 reference
+    stack_x = input_span.x1 + 3.6
     cex = block.device("Cex")
     cex_entry = library.entry(library.variant(cex))
     mim = cex_entry["pins"]["mim"][0]
-    cex_x = stack_x - 1.5 - cex_entry["bbox"][2]
+    cex_x = stack_x + 1.5 - cex_entry["bbox"][0]
     cex_placed = leaf.place(library.variant(cex), cex_x, gate_y + 3.0 - mim[3])
     g1_landing = landing(stack_x, gate_y)
     s1_landing = landing(stack_x, source_y)
@@ -347,8 +348,8 @@ def lna1(library):
     tab(leaf, 5, cex_placed.pin("bottom"), s1_landing, 1.3)
     leaf.stack(3, 5, s1_landing)
 
-    g1 = leaf.hwire(2, stack_x - 0.65, input_span.x1, gate_y, GATE_BUS)
-    s1 = leaf.hwire(3, stack_x - 0.65, input_span.x1, source_y, 1.5)
+    g1 = leaf.hwire(2, input_span.x0 - 1.6, stack_x + 0.65, gate_y, GATE_BUS)
+    s1 = leaf.hwire(3, input_span.x0, stack_x + 0.65, source_y, 1.5)
 
     # Cdc under the M1 row, its bottom plate (g1) up to the g1 bus
     cdc = block.device("Cdc")
@@ -692,11 +693,11 @@ def core(library, leaves):
         (x0, y0), (x1, y1) = leaf.cell.bounding_box()
         bounds[leaf.name] = Box(x0, y0, x1, y1)
 
-    # bias left of lna1, its M1 reference column (rightmost) facing the M1 row; trsw under the bias
+    # bias left of lna1, its M1 reference column (rightmost) facing the M1 row; trsw under both
     offsets = {"bias": (0.0, 0.0)}
-    offsets["trsw"] = (snap(bounds["bias"].x0 - bounds["trsw"].x0), snap(bounds["bias"].y0 - 10.0 - bounds["trsw"].y1))
-    trsw_right = bounds["trsw"].x1 + offsets["trsw"][0]
-    offsets["lna1"] = (snap(max(bounds["bias"].x1, trsw_right) + 10.0 - bounds["lna1"].x0), 0.0)
+    offsets["lna1"] = (snap(bounds["bias"].x1 + 9.0 - bounds["lna1"].x0), 0.0)
+    lowest = min(bounds["bias"].y0, bounds["lna1"].y0)
+    offsets["trsw"] = (snap(bounds["bias"].x0 - bounds["trsw"].x0), snap(lowest - 8.0 - bounds["trsw"].y1))
     for name, (dx, dy) in offsets.items():
         top.cell.add(gdstk.Reference(leaves[name].cell, (dx, dy)))
 

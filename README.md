@@ -85,7 +85,7 @@ The folders hold the following.
 
 ## 6 Layout
 
-The drawn core holds the three leaves `trsw`, `lna1` and `bias`. `layout/devices.py` places each distinct device of `blocks/trsw.spice`, `blocks/lna1.spice` and `blocks/bias.spice` once from the kit's PCells, and `layout/core.py` draws the leaves from those cells with straight wires. Repeat counts and sizes are read from the block netlists, so a changed count or capacitor redraws without edits. The signal-path transistors are rfnmos rows with shared guard rings. Cex sits at the left end of the M1 row, fed from the g1 and s1 buses by plate tabs of equal length. In `bias` every reference is a column of single fingers turned so that its gates run along x like those of the device it sets, with dummies at both ends, and the mirror fingers Mp0, Mp1 and Mp3 and the pair Mn0 and Mn1 are interleaved about a common centre. The assembled `core` places the bias with its M1 reference column facing the M1 row of `lna1`, and the switch below the bias.
+The drawn core holds the three leaves `trsw`, `lna1` and `bias`. `layout/devices.py` places each distinct device of `blocks/trsw.spice`, `blocks/lna1.spice` and `blocks/bias.spice` once from the kit's PCells, and `layout/core.py` draws the leaves from those cells with straight wires. Repeat counts and sizes are read from the block netlists, so a changed count or capacitor redraws without edits. The signal-path transistors are rfnmos rows with shared guard rings. Cex sits at the right end of the M1 row, fed from the g1 and s1 buses by plate tabs of equal length, which leaves the left end free for the bias's M1 reference. In `bias` every reference is a column of single fingers turned so that its gates run along x like those of the device it sets, with dummies at both ends, and the mirror fingers Mp0, Mp1 and Mp3 and the pair Mn0 and Mn1 are interleaved about a common centre. The assembled `core` places the bias with its M1 reference column facing the M1 row of `lna1`, and the switch below both.
 
 ![core](doc/layout-core.png)
 
