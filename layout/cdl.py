@@ -63,14 +63,14 @@ def subcircuit(block, layout):
     return lines
 
 
-def write(cell, path, layout):
+def write(cell, path, layout, blocks=netlist.BLOCKS):
     banner = [f"* {cell}: written by layout/cdl.py from blocks/*.spice", ""]
     if cell in LEAVES:
-        body = subcircuit(netlist.read(cell), layout)
+        body = subcircuit(netlist.read(cell, blocks), layout)
     elif cell == "core":
         body = []
         for leaf in LEAVES:
-            body += subcircuit(netlist.read(leaf), layout) + [""]
+            body += subcircuit(netlist.read(leaf, blocks), layout) + [""]
         body.append(f".SUBCKT core {' '.join(CORE_PORTS)}")
         body += [f"{name} {' '.join(nets)} {leaf}" for name, leaf, nets in CORE_INSTANCES]
         body.append(".ENDS core")
@@ -85,8 +85,9 @@ def main():
     parser.add_argument("cell")
     parser.add_argument("path")
     parser.add_argument("--layout", default="build/layout", help="folder of the drawn layout")
+    parser.add_argument("--blocks", default=str(netlist.BLOCKS), help="folder of the block netlists")
     args = parser.parse_args()
-    write(args.cell, Path(args.path), args.layout)
+    write(args.cell, Path(args.path), args.layout, Path(args.blocks))
 
 
 if __name__ == "__main__":

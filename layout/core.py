@@ -128,6 +128,8 @@ class Leaf:
         self.library = library
         self.cell = gdstk.Cell(name)
         self.ports = {}
+        self.anchors = {}
+        self.dummies = {}
 
     # ------------------------------------------------------------ shapes
     def place(self, variant, x, y, turns=0):
@@ -254,8 +256,8 @@ def row_span(row):
 
 
 # ---------------------------------------------------------------- trsw
-def trsw(library):
-    block = netlist.read("trsw")
+def trsw(library, blocks):
+    block = netlist.read("trsw", blocks)
     leaf = Leaf("trsw", library)
     series, shunt = block.group("Mser"), block.group("Msh")
     variant = library.variant(series[0])
@@ -310,8 +312,8 @@ def trsw(library):
 
 
 # ---------------------------------------------------------------- lna1
-def lna1(library):
-    block = netlist.read("lna1")
+def lna1(library, blocks):
+    block = netlist.read("lna1", blocks)
     leaf = Leaf("lna1", library)
     inputs, cascodes = block.group("M1"), block.group("M2")
 
@@ -351,12 +353,14 @@ def lna1(library):
     g1 = leaf.hwire(2, input_span.x0 - 1.6, stack_x + 0.65, gate_y, GATE_BUS)
     s1 = leaf.hwire(3, input_span.x0, stack_x + 0.65, source_y, 1.5)
 
-    # Cdc under the M1 row, its bottom plate (g1) up to the g1 bus
+    # Cdc under the M1 row, its bottom plate (g1) up to the g1 bus, and under Cex where it reaches that far
     cdc = block.device("Cdc")
     cdc_entry = library.entry(library.variant(cdc))
     cdc_top = source_y - 1.5 / 2 - 1.0
-    cdc_placed = leaf.place(library.variant(cdc), input_span.x0 - 1.6 - cdc_entry["bbox"][0],
-                            cdc_top - cdc_entry["bbox"][3])
+    cdc_x0 = input_span.x0 - 1.6 - cdc_entry["bbox"][0]
+    if cdc_x0 + cdc_entry["bbox"][2] > cex_placed.bbox.x0 - 1.0:
+        cdc_top = min(cdc_top, cex_placed.bbox.y0 - 1.0)
+    cdc_placed = leaf.place(library.variant(cdc), cdc_x0, cdc_top - cdc_entry["bbox"][3])
     cdc_landing = Box(input_span.x0 - 1.6, gate_y - 0.5, input_span.x0 - 0.6, gate_y + 0.5)
     tab(leaf, 5, cdc_placed.pin("bottom"), cdc_landing, 1.0)
     leaf.stack(2, 5, cdc_landing)
@@ -376,10 +380,11 @@ def lna1(library):
     leaf.stack(1, 2, vb1_landing)
 
     # cascode gate: Rc from vdd and Cc to vss, right of the rows
-    leaf.hwire(2, cascode_span.x0, input_span.x1 + 6.0, gc_y, GATE_BUS)
+    right = max(input_span.x1, cascode_span.x1)
+    leaf.hwire(2, cascode_span.x0, right + 6.0, gc_y, GATE_BUS)
     rc = block.device("Rc")
     rc_entry = library.entry(library.variant(rc))
-    rc_x = input_span.x1 + 2.0
+    rc_x = right + 2.0
     rc_placed = leaf.place(library.variant(rc), rc_x, gc_y + 0.6 - rc_entry["pins"]["a"][0][1])
     low_end, high_end = sorted((rc_placed.pin("a"), rc_placed.pin("b")), key=lambda b: b.cy)
     rc_low = Box(low_end.x0 - 0.07, gc_y - GATE_BUS / 2, low_end.x1 + 0.07, low_end.y1)
@@ -391,7 +396,7 @@ def lna1(library):
 
     cc = block.device("Cc")
     cc_entry = library.entry(library.variant(cc))
-    cc_stack_x = input_span.x1 + 6.0
+    cc_stack_x = right + 6.0
     cc_placed = leaf.place(library.variant(cc), cc_stack_x + 0.65 + 1.5 - cc_entry["bbox"][0],
                            gc_y - 4.0 - cc_entry["pins"]["mim"][0][1])
     gc_landing = landing(cc_stack_x, gc_y)
@@ -425,7 +430,7 @@ def lna1(library):
     leaf.label(2, vdd_landing, "vdd")
     leaf.label(1, Box(ring.x1 - 0.32, ring.y0, ring.x1, ring.y1), "vss")
     first = row_input[0].pin("B")
-    leaf.vss_left = Box(first.x0, first.y0, first.x0 + 0.32, first.y1)
+    leaf.anchors["vss_left"] = Box(first.x0, first.y0, first.x0 + 0.32, first.y1)
     leaf.label(3, x1, "x1")
     leaf.label(2, g1, "g1")
     return leaf
@@ -570,8 +575,8 @@ def mirror_order(groups):
 
 
 # ---------------------------------------------------------------- bias
-def bias(library):
-    block = netlist.read("bias")
+def bias(library, blocks):
+    block = netlist.read("bias", blocks)
     leaf = Leaf("bias", library)
 
     def units(group):
@@ -731,7 +736,7 @@ def core(library, leaves):
     # vss: bias rail to the M1 row's guard ring
     x = channel + 2.5
     rail = from_rail("vss", x)
-    left_ring = shifted(leaves["lna1"].vss_left, *offsets["lna1"])
+    left_ring = shifted(leaves["lna1"].anchors["vss_left"], *offsets["lna1"])
     stub_x = left_ring.x0 - 1.5
     top.metal(1, Box(stub_x - 0.4, left_ring.cy - 0.4, left_ring.x1, left_ring.cy + 0.4))
     corner(1, 4, stub_x, left_ring.cy)
@@ -782,17 +787,18 @@ def core(library, leaves):
 
 # ---------------------------------------------------------------- main
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Draw the leaf cells and the core from the device library")
     parser.add_argument("--out", default="build/layout")
+    parser.add_argument("--blocks", default=str(netlist.BLOCKS), help="folder of the block netlists")
     args = parser.parse_args()
     out = Path(args.out)
     library = Library(out)
     leaves = {}
     for build in (trsw, lna1, bias):
-        leaf = build(library)
+        leaf = build(library, Path(args.blocks))
         leaves[leaf.name] = leaf
         leaf.write(out / f"{leaf.name}.gds")
-        if getattr(leaf, "dummies", None):
+        if leaf.dummies:
             lines = [line for group in leaf.dummies.values() for line in group]
             (out / f"{leaf.name}.dummies.spice").write_text(
                 f"* {leaf.name}: dummies drawn by layout/core.py\n" + "\n".join(lines) + "\n")

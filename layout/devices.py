@@ -2,7 +2,7 @@
 # Kit PCells of the core, one variant a cell
 #
 # Run by KLayout in batch, with the kit's PCell library on KLAYOUT_PATH:
-#   klayout -zz -rd out=build/layout -r layout/devices.py
+#   klayout -zz -rd out=build/layout [-rd blocks=FOLDER] -r layout/devices.py
 import json
 import sys
 from pathlib import Path
@@ -133,14 +133,14 @@ def _hole(ring):
 
 
 # ---------------------------------------------------------------- library
-def build(out):
+def build(out, blocks):
     layout = pya.Layout()
     layout.dbu = 0.001
     wanted = {}
     instances = {}
     for block in BLOCKS:
         instances[block] = {}
-        for device in netlist.read(block).devices:
+        for device in netlist.read(block, blocks).devices:
             name, kind, params = variant(device)
             wanted.setdefault(name, (kind, params))
             instances[block][device.name] = name
@@ -176,4 +176,4 @@ def build(out):
     print(f"devices: {len(table)} cells in {out / 'devices.gds'}")
 
 
-build(Path(globals().get("out", "build/layout")))
+build(Path(globals().get("out", "build/layout")), Path(globals().get("blocks", netlist.BLOCKS)))
