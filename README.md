@@ -104,6 +104,6 @@ The dummies of `bias` are listed in no block netlist yet. The kit's KLayout LVS 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |-----|-------|----|---------|--------|---------|
 | Switch insertion loss, 2.44 GHz | at most 1.0 dB | 0.40 dB | 0.46 dB | 0.54 dB | 0.33 dB |
-| Stage 1 input resistance, 2.44 GHz | 25 to 100 ohm | 36.4 ohm | 36.5 ohm | 35.0 ohm | 38.0 ohm |
+| Stage 1 input resistance, 2.44 GHz | 25 to 100 ohm | 36.3 ohm | 36.4 ohm | 34.9 ohm | 37.9 ohm |
 | Bias output vb1 from 20 uA | 0.45 to 0.85 V | 0.619 V | 0.706 V | 0.650 V | 0.597 V |
 | Cex at half area (planted fault) | fails LVS | caught | | | |
