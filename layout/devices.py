@@ -25,9 +25,6 @@ MIM = (36, 0)
 TEXT = (63, 0)
 SUBSTRATE = (40, 0)
 
-# per-instance limits that the kit's technology file gives and its PCell code does not enforce
-LIMITS = {"rfnmos": (40, 10.0), "nmos": (100, 10.0), "pmos": (100, 10.0)}
-
 # tie cells, each 1 um square so that an ntap1 meets NBL.a
 TIES = {"ptap": ("ptap1", {"w": "1u", "l": "1u"}), "ntap": ("ntap1", {"w": "1u", "l": "1u"})}
 
@@ -39,12 +36,7 @@ def number(um):
 def variant(device):
     """Cell name, PCell and parameters that draw one unit of DEVICE."""
     kind = device.kind
-    if kind in LIMITS:
-        gates, width = LIMITS[kind]
-        ng = int(netlist.value(device.params.get("ng", "1")))
-        if ng > gates or device.um("w") > width + 1e-9:
-            raise netlist.NetlistError(f"{device.block} {device.name}: {kind} with ng={ng} and w={device.um('w'):g}u "
-                                       f"exceeds the kit's {gates} gates and {width:g} um an instance")
+    device.check_limits()
     if kind == "rfnmos":
         w, l, ng = device.um("w"), device.um("l"), int(netlist.value(device.params.get("ng", "1")))
         name = f"rfnmos_w{number(w)}_l{number(l)}_ng{ng}"

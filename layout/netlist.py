@@ -12,6 +12,9 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg
 # terminal count of each kit device that a block may use
 TERMINALS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "cap_cmim": 2, "rppd": 3}
 
+# gates and total width in um of one instance, from the kit's technology file; the PCells do not enforce them
+LIMITS = {"rfnmos": (40, 10.0), "nmos": (100, 10.0), "pmos": (100, 10.0)}
+
 
 class NetlistError(ValueError):
     pass
@@ -57,6 +60,15 @@ class Device:
         if self.model == "rppd":
             return "rppd"
         raise NetlistError(f"{self.name}: no layout for model {self.model}")
+
+    def check_limits(self):
+        if self.kind not in LIMITS:
+            return
+        gates, width = LIMITS[self.kind]
+        ng = int(value(self.params.get("ng", "1")))
+        if ng > gates or self.um("w") > width + 1e-9:
+            raise NetlistError(f"{self.block} {self.name}: {self.kind} with ng={ng} and w={self.um('w'):g}u "
+                               f"exceeds the kit's {gates} gates and {width:g} um an instance")
 
     @property
     def dummy(self):

@@ -64,6 +64,23 @@ def test_leaves_read():
         assert all(device.block == leaf for device in block.devices)
 
 
+@pytest.mark.parametrize("params, fits", [({"w": "10u", "ng": "40"}, True), ({"w": "10.5u", "ng": "10"}, False),
+                                          ({"w": "10u", "ng": "41"}, False)])
+def test_rf_instance_limits(params, fits):
+    device = netlist.Device("XM1_1", ["d", "g", "s", "b"], "sg13_lv_nmos", dict(params, l="0.13u", rfmode="1"))
+    if fits:
+        device.check_limits()
+    else:
+        with pytest.raises(netlist.NetlistError, match="exceeds the kit's 40 gates and 10 um"):
+            device.check_limits()
+
+
+def test_leaves_within_kit_limits():
+    for leaf in cdl.LEAVES:
+        for device in netlist.read(leaf).devices:
+            device.check_limits()
+
+
 # ---------------------------------------------------------------- LVS netlist
 def test_cdl_elements():
     block = netlist.read("good", CASES / "blocks")
