@@ -52,4 +52,16 @@ XRo2 r3 vb2 vss rppd w=0.5u l=2u
 XMpd1 vb1 enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMpd2 vb2 enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
+* array-end dummies, drawn at both ends of each array
+XMpdum_1 vdd vdd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+XMpdum_2 vdd vdd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+XMndum_1 vss vss vss vss sg13_lv_nmos w=5u l=2u ng=1
+XMndum_2 vss vss vss vss sg13_lv_nmos w=5u l=2u ng=1
+XM1rdum_1 vss vss vss vss sg13_lv_nmos w=5u l=0.13u ng=1
+XM1rdum_2 vss vss vss vss sg13_lv_nmos w=5u l=0.13u ng=1
+XM2rdum_1 vss vss vss vss sg13_lv_nmos w=5u l=0.13u ng=1
+XM2rdum_2 vss vss vss vss sg13_lv_nmos w=5u l=0.13u ng=1
+XM3rdum_1 vss vss vss vss sg13_lv_nmos w=5u l=0.13u ng=1
+XM3rdum_2 vss vss vss vss sg13_lv_nmos w=5u l=0.13u ng=1
+
 .ends bias

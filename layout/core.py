@@ -531,8 +531,10 @@ class Column:
         if self.y1 - tie_ys[-1] > TIE_STEP / 2:
             tie_ys.append(self.y1 - 1.0)
         entry = leaf.library.entry(tie)
+        tie_top = self.y1
         for tie_y in tie_ys:
             placed = leaf.place(tie, tie_x - entry["bbox"][0], tie_y - entry["pins"]["T"][0][1])
+            tie_top = max(tie_top, tie_y - entry["pins"]["T"][0][1] + entry["bbox"][3])
             contact = placed.pin("T")
             pad = Box(contact.cx - 0.3, contact.cy - 0.3, contact.cx + 0.3, contact.cy + 0.3)
             leaf.stack(1, 3, pad)
@@ -540,9 +542,11 @@ class Column:
             leaf.hwire(3, bar - BAR / 2, pad.x1, contact.cy, 0.6)
             leaf.vias(2, Box(bar - BAR / 2, contact.cy - 0.3, bar + BAR / 2, contact.cy + 0.3), (0.05, 0.06))
 
+        # The deck grows nBuLay from NWell less 1 um and adds each ntap's own
+        # nBuLay, so the well runs 1 um past the ties to leave no thin sliver.
         if self.well == "n":
             leaf.rect(NWELL, Box(self.right - max(p.pin("A").width for p in self.placed) - 0.31,
-                                 self.y0 - 0.5, self.tie_x1 + 0.3, self.y1 + 0.5))
+                                 self.y0 - 0.5, self.tie_x1 + 1.0, max(self.y1 + 0.5, tie_top + 1.0)))
 
         # bars up to the rails
         for net, xs in self.bars.items():
