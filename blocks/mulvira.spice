@@ -24,7 +24,9 @@ XLs2  s3 vss coil l=0.8n
 XLd2  vdd rfout coil l=1.5n
 
 * ---------------------------------------------------------------- wire loads
-* estimates for routing between blocks, removed once a block is drawn
+* The core (trsw, lna1, bias) is drawn and extracted, so vb1 between bias and
+* lna1 carries no estimate. These stay, because each net leaves the core for
+* a coil, the pad and ESD pair, or lna2, which are not drawn.
 XWant  ant    vss cparasitic c=20f
 XWin   lna_in vss cparasitic c=15f
 XWg    g      vss cparasitic c=15f
@@ -32,7 +34,6 @@ XWs1   s1     vss cparasitic c=10f
 XWd1   d1     vss cparasitic c=20f
 XWs3   s3     vss cparasitic c=10f
 XWout  rfout  vss cparasitic c=20f
-XWvb1  vb1    vss cparasitic c=5f
 XWvb2  vb2    vss cparasitic c=5f
 
 .ends mulvira
