@@ -4,7 +4,7 @@
 .subckt lna2 in out s3 vb2 vdd vss
 
 * stage-1 tank and interstage divider
-XCd in vss cap_cmim w=32u l=32u
+XCd in vss cap_cmim w=32.8u l=32.8u
 XCc in g3 cap_cmim w=14.1u l=14.1u
 XCp g3 vss cap_cmim w=24u l=24u
 
@@ -25,6 +25,6 @@ XM3_10 out g3 s3 vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
 XM3_11 out g3 s3 vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
 
 * output tuning
-XCt out vss cap_cmim w=42u l=42u
+XCt out vss cap_cmim w=43.0u l=43.0u
 
 .ends lna2

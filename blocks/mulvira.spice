@@ -15,7 +15,7 @@ Xbias iref rx_on vb1 vb2 vdd vss bias
 
 * ---------------------------------------------------------------- signal path
 Xsw   ant lna_in rx_on rx_off vss trsw
-XLg   lna_in g coil l=8.02n
+XLg   lna_in g coil l=8.3n
 Xlna1 g s1 d1 vb1 vdd vss lna1
 XLs   s1 vss coil l=0.57n
 XLd1  vdd d1 coil l=2.1n
