@@ -19,10 +19,10 @@ SOURCE_OHMS    = 50.0
 SOURCE_KELVIN  = 290.0
 COIL_Q         = 10.0        # every coil a series L and R, R = omega L / Q
 SWITCH_OHMS    = 4.0         # Mser on resistance, first estimate
-REFERENCE_AMPS = 20e-6
+REFERENCE_AMPS = {"M1": 220e-6, "M3": 200e-6}   # 20 uA through the 11:1 and 10:1 pre-mirror
 CORRELATION    = 0.395j      # gate-drain noise correlation c, see network()
 M3_GM_ID       = 10.0        # stage 2 runs below M1's gm/ID to keep its intercept
-FINGER_UM      = 2.0
+FINGER_UM      = 5.0
 FINGER_COUNTS  = range(20, 1001, 4)
 CEX_MAX        = 1e-12
 CEX_STEPS      = 41
@@ -300,7 +300,7 @@ def sweep(corner):
 def mirror_widths(chosen):
     """Output and diode-connected reference widths of the M1 and M3 mirrors.
 
-    Each reference carries 20 uA at the Vgs its output needs, with its drain
+    Each reference carries its pre-mirror current at the Vgs its output needs, with its drain
     at that Vgs, so its width is 20 uA over the density at Vds = Vgs.
     """
     corner = chosen["corner"]
@@ -309,14 +309,14 @@ def mirror_widths(chosen):
     widths = {}
     for name, width, vgs in (("M1", chosen["width_um"], chosen["vgs"]),
                              ("M3", STAGE2_AMPS / m3["id_per_w"], m3["vgs"])):
-        widths[name] = (width, REFERENCE_AMPS / current_density(corner, vgs, vgs))
+        widths[name] = (width, REFERENCE_AMPS[name] / current_density(corner, vgs, vgs))
     return widths
 
 
 def mirror(corner, name, output_width, reference_width):
     """Output current and ID(vds_out) / ID(vds_ref) of one mirror at a corner."""
     vdd = spice.corners()[corner]["vdd"]
-    reference_density = REFERENCE_AMPS / reference_width
+    reference_density = REFERENCE_AMPS[name] / reference_width
     vgs = diode_gate(corner, reference_density)
     density = reference_density
     for _ in range(ITERATIONS):
@@ -393,7 +393,8 @@ def report(corner, width_um=None):
 
     widths = mirror_widths(chosen)
     print()
-    print(f"Mirrors from {REFERENCE_AMPS * 1e6:g} uA, widths at {corner}, diode-connected references")
+    print(f"Mirrors from {REFERENCE_AMPS['M1'] * 1e6:g} and {REFERENCE_AMPS['M3'] * 1e6:g} uA, widths at {corner}, "
+          f"diode-connected references")
     for name, (output_width, reference_width) in widths.items():
         print(f"  {name}: output {output_width:.1f} um, reference {reference_width:.3f} um, "
               f"ratio {output_width / reference_width:.1f}")
