@@ -8,6 +8,10 @@ XMinvp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMinvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * pre-mirror
+* Long-L devices take the 20 uA and copy it 11 and 10 times into the two
+* references, so each reference is wide enough that mismatch keeps every row
+* (one-finger references gave an 11 % current sigma). Wide Mn0 keeps the pin
+* low for the outside reference's compliance.
 XMn0 iref iref vss vss sg13_lv_nmos w=10u l=2u ng=2
 XMn1 pd iref vss vss sg13_lv_nmos w=10u l=2u ng=2
 XMp0 pd pd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
@@ -34,6 +38,9 @@ XMp3_9 r3 pd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 XMp3_10 r3 pd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 
 * stage-1 reference
+* 2 fingers of M1 under 2 of M2, gate taken from the top, so M1r
+* sits near M1's Vds with no amplifier in the loop; 11 x 20 uA into
+* 2 x 5 um is M1's current density
 XM2r_1 r1 vdd x1r vss sg13_lv_nmos w=5u l=0.13u ng=1
 XM2r_2 r1 vdd x1r vss sg13_lv_nmos w=5u l=0.13u ng=1
 XM1r_1 x1r r1 vss vss sg13_lv_nmos w=5u l=0.13u ng=1
@@ -41,6 +48,8 @@ XM1r_2 x1r r1 vss vss sg13_lv_nmos w=5u l=0.13u ng=1
 XCb1 r1 vss cap_cmim w=20u l=20u
 
 * stage-2 reference
+* diode near 0.57 V while M3's drain sits at vdd, so M3's finger count
+* carries the tables' ID ratio between the two (about 1.35 at tt)
 XM3r_1 r3 r3 vss vss sg13_lv_nmos w=5u l=0.13u ng=1
 XM3r_2 r3 r3 vss vss sg13_lv_nmos w=5u l=0.13u ng=1
 XCb2 r3 vss cap_cmim w=20u l=20u

@@ -4,6 +4,8 @@
 .subckt trsw ant lna_in rx_on rx_off vss
 
 * series switch
+* 16 x 10 um of 5 um fingers: about 6 ohm on at ss_hot, so the switch
+* adds under 0.2 to the noise factor; rfmode=1 instances of at most 10 um
 XMser_1 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
 XMser_2 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
 XMser_3 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
@@ -21,8 +23,10 @@ XMser_14 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
 XMser_15 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
 XMser_16 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
 XRser rx_on gser vss rppd w=0.5u l=19u
+* 10 kohm holds the gate at AC, so the on switch follows the pin
 
 * shunt switch
+* 3 x 10 um shorts lna_in in transmit, about 38 dB past the off Mser
 XMsh_1 lna_in gsh vss vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
 XMsh_2 lna_in gsh vss vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
 XMsh_3 lna_in gsh vss vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
