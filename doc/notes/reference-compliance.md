@@ -6,4 +6,4 @@ The first bias block placed an NMOS enable switch in series with the `iref` pin.
 
 ## Fix
 
-No switch sits in series with the pin. In sleep an NMOS shunts the pin to `vss`, and the pull-downs on `vb1` and `vb2` hold both stages off. The pin now sits at the reference device's gate voltage, 0.73 V at `ss_cold` and 0.64 V at `tt` (`headroom` bench, figure `iref_v`). The own row `iref_compliance` in `signoff/mulvira.toml` keeps it at least 300 mV below `vdd` at every corner.
+No switch sits in series with the pin. In sleep an NMOS shunts the pin to `vss`, and the pull-downs on `vb1` and `vb2` hold both stages off. The pin sat at the reference device's gate voltage, 0.73 V at `ss_cold` and 0.64 V at `tt`. Since the references moved behind a pre-mirror, the pin sits at the gate of the wide long-L diode Mn0, 0.36 V at `tt` (`headroom` bench, figure `iref_v`, schematic). The own row `iref_compliance` in `signoff/mulvira.toml` keeps it at least 300 mV below `vdd` at every corner.
