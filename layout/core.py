@@ -200,6 +200,7 @@ class Leaf:
 # ---------------------------------------------------------------- RF transistor rows
 BUS = 1.0
 GATE_BUS = 0.6
+PLATE_SPACE = 1.0
 
 
 def rf_pitch(entry):
@@ -240,10 +241,22 @@ def tab(leaf, level, plate, landing, width):
     """A straight strip on LEVEL from PLATE out to the LANDING box beside it."""
     if landing.x0 >= plate.x1 or landing.x1 <= plate.x0:
         x0, x1 = (plate.x1 - 0.1, landing.cx) if landing.x0 >= plate.x1 else (landing.cx, plate.x0 + 0.1)
-        leaf.metal(level, Box(x0, landing.cy - width / 2, x1, landing.cy + width / 2))
+        strip = Box(x0, landing.cy - width / 2, x1, landing.cy + width / 2)
+        lands = plate.y0 - 1e-6 <= strip.y0 and strip.y1 <= plate.y1 + 1e-6
     else:
         y0, y1 = (plate.y1 - 0.1, landing.cy) if landing.y0 >= plate.y1 else (landing.cy, plate.y0 + 0.1)
-        leaf.metal(level, Box(landing.cx - width / 2, y0, landing.cx + width / 2, y1))
+        strip = Box(landing.cx - width / 2, y0, landing.cx + width / 2, y1)
+        lands = plate.x0 - 1e-6 <= strip.x0 and strip.x1 <= plate.x1 + 1e-6
+    if not lands:
+        raise ValueError(f"{leaf.name}: metal {level} tab {strip} runs past the side of plate {plate}")
+    leaf.metal(level, strip)
+
+
+def clear(leaf, first, second, space):
+    """Fail unless boxes FIRST and SECOND stand at least SPACE apart in x or in y."""
+    gap = max(second.x0 - first.x1, first.x0 - second.x1, second.y0 - first.y1, first.y0 - second.y1)
+    if gap < space - 1e-6:
+        raise ValueError(f"{leaf.name}: {first} and {second} are {gap:.3f} um apart, under {space} um")
 
 
 def landing(x, y, size=1.3):
@@ -336,13 +349,14 @@ def lna1(library, blocks):
     rf_bars(leaf, row_cascode, x1_y, d1_y, gc_y)
 
     # Cex at the right end of the M1 row, both plates fed straight from the g1 and s1 buses,
-    # so that the left end stays free for the bias's M1 reference
+    # so that the left end stays free for the bias's M1 reference. Its top plate ends just above
+    # the g1 feed, which leaves room over it for the vss landing of Cc beside a short M1 row.
     stack_x = input_span.x1 + 3.6
     cex = block.device("Cex")
     cex_entry = library.entry(library.variant(cex))
-    mim = cex_entry["pins"]["mim"][0]
+    cex_top = cex_entry["pins"]["top"][0]
     cex_x = stack_x + 1.5 - cex_entry["bbox"][0]
-    cex_placed = leaf.place(library.variant(cex), cex_x, gate_y + 3.0 - mim[3])
+    cex_placed = leaf.place(library.variant(cex), cex_x, gate_y + TOPMETAL1_WIDTH / 2 + 0.5 - cex_top[3])
     g1_landing = landing(stack_x, gate_y)
     s1_landing = landing(stack_x, source_y)
     tab(leaf, 6, cex_placed.pin("top"), g1_landing, TOPMETAL1_WIDTH)
@@ -358,9 +372,10 @@ def lna1(library, blocks):
     cdc_entry = library.entry(library.variant(cdc))
     cdc_top = source_y - 1.5 / 2 - 1.0
     cdc_x0 = input_span.x0 - 1.6 - cdc_entry["bbox"][0]
-    if cdc_x0 + cdc_entry["bbox"][2] > cex_placed.bbox.x0 - 1.0:
-        cdc_top = min(cdc_top, cex_placed.bbox.y0 - 1.0)
+    if cdc_x0 + cdc_entry["bbox"][2] > cex_placed.bbox.x0 - PLATE_SPACE:
+        cdc_top = min(cdc_top, cex_placed.bbox.y0 - PLATE_SPACE)
     cdc_placed = leaf.place(library.variant(cdc), cdc_x0, cdc_top - cdc_entry["bbox"][3])
+    clear(leaf, cdc_placed.bbox, cex_placed.bbox, PLATE_SPACE)
     cdc_landing = Box(input_span.x0 - 1.6, gate_y - 0.5, input_span.x0 - 0.6, gate_y + 0.5)
     tab(leaf, 5, cdc_placed.pin("bottom"), cdc_landing, 1.0)
     leaf.stack(2, 5, cdc_landing)
@@ -394,19 +409,26 @@ def lna1(library, blocks):
     leaf.metal(1, vdd_landing)
     leaf.stack(1, 2, vdd_landing)
 
+    # Cc over Cex, with its vss landing between Cex and the gc landing. A row of wide fingers is
+    # too short to hold them apart, so the heights are taken from Cex and checked.
+    cc_stack_x = right + 6.0
+    ring = row_input[-1].pin("B")
+    vss_y = max(input_span.cy, cex_placed.bbox.y1 + PLATE_SPACE + 0.5)
+    vss_landing = landing(cc_stack_x, vss_y, 1.0)
+    gc_landing = landing(cc_stack_x, gc_y)
+    clear(leaf, vss_landing, gc_landing, 0.3)
+    if vss_landing.y1 > ring.y1 - 0.1:
+        raise ValueError(f"lna1: the M1 row's guard ring ends at {ring.y1}, below the vss landing {vss_landing}")
+
     cc = block.device("Cc")
     cc_entry = library.entry(library.variant(cc))
-    cc_stack_x = right + 6.0
     cc_placed = leaf.place(library.variant(cc), cc_stack_x + 0.65 + 1.5 - cc_entry["bbox"][0],
-                           gc_y - 4.0 - cc_entry["pins"]["mim"][0][1])
-    gc_landing = landing(cc_stack_x, gc_y)
+                           vss_landing.y0 - cc_entry["bbox"][1])
+    clear(leaf, cc_placed.bbox, cex_placed.bbox, PLATE_SPACE)
     tab(leaf, 6, cc_placed.pin("top"), gc_landing, TOPMETAL1_WIDTH)
     leaf.stack(2, 6, gc_landing)
 
     # Cc bottom plate and the guard rings on vss
-    ring = row_input[-1].pin("B")
-    vss_y = input_span.cy
-    vss_landing = landing(cc_stack_x, vss_y, 1.0)
     leaf.metal(1, Box(ring.x1 - 0.32, vss_y - 0.5, vss_landing.x1, vss_y + 0.5))
     leaf.stack(1, 5, vss_landing)
     tab(leaf, 5, cc_placed.pin("bottom"), vss_landing, 1.0)

@@ -184,3 +184,31 @@ def test_mirror_order_pair():
     import core
 
     assert core.mirror_order([("Mn0", 2), ("Mn1", 2)]) == ["Mn0", "Mn1", "Mn1", "Mn0"]
+
+
+# ---------------------------------------------------------------- plate feeds and clearances
+def test_tab_meets_plate_side():
+    import core
+
+    leaf = core.Leaf("t", None)
+    core.tab(leaf, 5, core.Box(0, 0, 10, 10), core.landing(-3.0, 2.0, 1.0), 1.0)
+    (x0, y0), (x1, y1) = leaf.cell.polygons[0].bounding_box()
+    assert (x0, y0, x1, y1) == pytest.approx((-3.0, 1.5, 0.1, 2.5))
+
+
+@pytest.mark.parametrize("x, y", [(-3.0, 9.8), (-3.0, -0.2), (9.8, 13.0)])
+def test_tab_past_plate_side(x, y):
+    import core
+
+    with pytest.raises(ValueError, match="runs past the side of plate"):
+        core.tab(core.Leaf("t", None), 5, core.Box(0, 0, 10, 10), core.landing(x, y, 1.0), 1.0)
+
+
+def test_clear_in_either_order():
+    import core
+
+    low, high = core.Box(0, 0, 10, 10), core.Box(2, 10.5, 8, 20)
+    for first, second in ((low, high), (high, low)):
+        core.clear(core.Leaf("t", None), first, second, 0.5)
+        with pytest.raises(ValueError, match="0.500 um apart, under 1.0 um"):
+            core.clear(core.Leaf("t", None), first, second, 1.0)
