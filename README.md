@@ -85,7 +85,7 @@ The folders hold the following.
 
 ## 6 Layout
 
-The drawn core holds the three leaves `trsw`, `lna1` and `bias`. `layout/devices.py` places each distinct device of `blocks/trsw.spice`, `blocks/lna1.spice` and `blocks/bias.spice` once from the kit's PCells, and `layout/core.py` draws the leaves from those cells with straight wires. Repeat counts and sizes are read from the block netlists, so a changed count or capacitor redraws without edits. The signal-path transistors are rfnmos rows with shared guard rings. Cex sits at the right end of the M1 row, fed from the g1 and s1 buses by plate tabs of equal length, which leaves the left end free for the bias's M1 reference. In `bias` every reference is a column of single fingers turned so that its gates run along x like those of the device it sets, with dummies at both ends, and the mirror fingers Mp0, Mp1 and Mp3 and the pair Mn0 and Mn1 are interleaved about a common centre. The assembled `core` places the bias with its M1 reference column facing the M1 row of `lna1`, and the switch below both.
+The drawn core holds the three leaves `trsw`, `lna1` and `bias`. `layout/devices.py` places each distinct device of `blocks/trsw.spice`, `blocks/lna1.spice` and `blocks/bias.spice` once from the kit's PCells, and `layout/core.py` draws the leaves from those cells with straight wires. Repeat counts and sizes are read from the block netlists, so a changed count or capacitor redraws without edits. The signal-path transistors are rfnmos rows with shared guard rings. Cex sits at the right end of the M1 row, fed from the g1 and s1 buses by plate tabs of equal length, which leaves the left end free for the bias's M1 reference. Cc stands above Cex with its vss landing between the two, and their heights are taken from Cex rather than from the row, so that a short row of wide fingers keeps them apart. In `bias` every reference is a column of single fingers turned so that its gates run along x like those of the device it sets, with dummies at both ends, and the mirror fingers Mp0, Mp1 and Mp3 and the pair Mn0 and Mn1 are interleaved about a common centre. The assembled `core` places the bias with its M1 reference column facing the M1 row of `lna1`, and the switch below both.
 
 ![core](doc/layout-core.png)
 
@@ -99,11 +99,11 @@ The labelled nets of each leaf are given below. Ports are labelled on metal in e
 
 The dummies of `bias` are listed in no block netlist yet. The kit's KLayout LVS keeps a device whose terminals share one net, so `layout/cdl.py` adds the dummies that `layout/core.py` drew (`build/layout/bias.dummies.spice`) to the LVS netlist, unless the block netlist already lists them under the array's name with the suffix `dum`.
 
-`signoff/core.toml` runs DRC, LVS and extraction of the three leaves and one row on each leaf alone, at the four corners of the specification. It also plants the layout fault, Cex drawn at half its area, which LVS must catch. The figures below come from `signoff run signoff/core.toml` on 2026-12-22, on the extracted leaves, with the verdict SIGNOFF PASS. `make drc` and `make lvs` found every leaf and the core clean and matched.
+`signoff/core.toml` runs DRC, LVS and extraction of the three leaves and one row on each leaf alone, at the four corners of the specification. It also plants the layout fault, Cex drawn at half its area, which LVS must catch. The figures below come from `signoff run signoff/core.toml` on 2026-12-23, on the extracted leaves of the netlists with two 5 um fingers on each RF device, with the verdict SIGNOFF PASS. `make drc` and `make lvs` found every leaf and the core clean and matched.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |-----|-------|----|---------|--------|---------|
-| Switch insertion loss, 2.44 GHz | at most 1.0 dB | 0.40 dB | 0.46 dB | 0.54 dB | 0.33 dB |
-| Stage 1 input resistance, 2.44 GHz | 25 to 100 ohm | 36.3 ohm | 36.4 ohm | 34.9 ohm | 37.9 ohm |
-| Bias output vb1 from 20 uA | 0.45 to 0.85 V | 0.619 V | 0.706 V | 0.650 V | 0.597 V |
+| Switch insertion loss, 2.44 GHz | at most 1.0 dB | 0.39 dB | 0.43 dB | 0.52 dB | 0.32 dB |
+| Stage 1 input resistance, 2.44 GHz | 25 to 100 ohm | 40.1 ohm | 40.7 ohm | 37.8 ohm | 42.5 ohm |
+| Bias output vb1 from 20 uA | 0.45 to 0.85 V | 0.594 V | 0.676 V | 0.621 V | 0.577 V |
 | Cex at half area (planted fault) | fails LVS | caught | | | |
