@@ -5,7 +5,7 @@ Mulvira design review findings
 1 Findings
 ==========
 
-Findings R1 to R8 come from the design review of the plan, which worked concrete cases through it by hand before any design work, with no simulation. Cases C1 and C2 come from a second reading of the plan and the specification, also without simulation, and each was then run here on the schematic as its row states. The table below keeps each finding with its failing case, severity, fix and the test or run that covers it. The last column says whether that test or run exists in the project now.
+Findings R1 to R8 come from the design review of the plan, which worked concrete cases through it by hand before any design work, with no simulation. Cases C1 and C2 come from a second reading of the plan and the specification, also without simulation, and each was then run here on the schematic as its row states. Findings D1 to D6 come from the review of the first cut, each shown there by a short simulation of the schematic, and each was fixed and run again here as its row states. The table below keeps each finding with its failing case, severity, fix and the test or run that covers it. The last column says whether that test or run exists in the project now.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +22,7 @@ Findings R1 to R8 come from the design review of the plan, which worked concrete
      - high
      - The drawn leaves also get ``signoff/core.toml`` of kind ``analog``, which holds the layout fault.
      - ``signoff run signoff/core.toml``, the Cex-at-half-area fault
-     - no (core not drawn)
+     - yes
    * - R2
      - A budget written at one corner misses at another, since gm at fixed current moves with temperature.
      - high
@@ -77,3 +77,40 @@ Findings R1 to R8 come from the design review of the plan, which worked concrete
      - No amplifier loop is used. M3's reference sits at its own gate voltage and the ratio carries the tables' Vds correction, so the residual error is the ``vdd`` slope (6.31 mA at 1.08 V, 6.89 mA at 1.32 V). The bench reference is a PMOS mirror with real compliance, and the pin reaches at most 0.73 V (``ss_cold``). The own rows ``iref_compliance`` and ``turn_on`` run at every corner.
      - ``headroom.iref_headroom_mv`` and ``function.ton_ns`` at every corner
      - yes
+   * - D1
+     - M1, M2, M3, Mser, Msh and the mixer's input device used the standard model (``rfmode=0``), with no gate resistance and no RF charge. Switching the model alone gave NF 3.68 dB at ``tt`` and 5.69 dB at ``ss_hot`` and 11.8 dB of least gain at ``ss_hot``.
+     - high
+     - Every signal-path device is a set of ``rfmode=1`` instances of at most 10 um and 10 fingers, drawn with the rfnmos cell. Fingers of 5 um keep the extra charge width small. Tables and sizing run on the RF model, and the design was re-centred (``doc/notes/rf-model.md``).
+     - every locked row in ``signoff/mulvira.toml`` on the extracted core; ``tests/test_rf_model.py`` (gate resistance per instance)
+     - yes
+   * - D2
+     - ``Rsource ... temp=16.85`` put the noise source at 317 K.
+     - high
+     - The source is ``noisy=0`` and ``mulvira/noisefig.py`` adds its 290 K term from the reported transfer (``doc/notes/noise-source-temperature.md``).
+     - ``tests/test_noisefig.py``: 6 and 3 dB pads at 290 K, a 6 dB pad at 85 C reading 6.70 dB, the 317 K deck
+     - yes
+   * - D3
+     - One-finger references gave an 11 % current sigma, 33 of 40 samples meeting gain and S11 at ``ss_hot`` and one of 40 above 8 mA at ``tt``.
+     - high
+     - A long-L pre-mirror feeds 220 and 200 uA into references of two 5 um fingers, each the finger of the device it sets, drawn with dummies and an interleaved mirror (``doc/notes/reference-mismatch.md``).
+     - own rows ``mismatch_hot``, ``mismatch_nf`` (40 samples at ``ss_hot``) and ``mismatch_supply`` (40 at ``tt``)
+     - yes
+   * - D4
+     - Zopt of the whole front end sat near 105 + j28 ohm against a 50 ohm match, NF at 50 ohm 0.40 dB above NFmin at ``ss_hot``.
+     - high
+     - ``python3 -m mulvira.sizing --network`` solves Cex, Ls and Lg on the whole front end (ESD pair, switch, Cdc, coil losses, RF model) for Zin near 40 ohm and NF at 50 ohm 0.15 dB above NFmin at ``tt`` (``doc/notes/simultaneous-match.md``).
+     - ``bench/sourcepull.sp`` with ``mulvira/noiseparams.py``; own row ``snim`` at ``tt`` and ``ss_hot``; ``tests/test_noiseparams.py``
+     - yes
+   * - D5
+     - Both tanks moved about 5 % with cap_cmim, leaving 15.07 dB of gain at ``ss_hot``.
+     - medium
+     - Both tanks are centred between the slow corners' cap_cmim extremes rather than at ``tt`` (``doc/notes/tank-centring.md``).
+     - ``ac`` at the four corners and the crossings on the extracted core
+     - yes
+   * - D6
+     - ``function.tx_iso_db`` read about 156 dB because the whole receive path is off in transmit.
+     - low
+     - ``tx_iso_db`` now reads the antenna swing over the LNA-input swing in the transmit window, which shows the shunt switch holding the input down.
+     - ``function`` bench
+     - yes
+

@@ -7,3 +7,11 @@ Stage 1 (Ld1 tank) and stage 2 (Ld2 tank) each have a loaded Q near 9, set by th
 ## Fix
 
 The Ld1 tank was recentred at 2.44 GHz at `tt` by trimming the tank capacitor Cd, and stage 2 was given more gain (Ls2 from 2 to 0.8 nH, Ld2 from 1.2 to 1.5 nH with its tuning capacitor resized), leaving the gain ahead of M3 unchanged. The least in-band gain is now 15.0 dB at `ss_hot` and 16.8 dB at `ss_cold`, and the crossings with low cap_cmim at the slow corners hold too (`runs/crossings.md`). Resistive de-Q was not used, because a resistor that sets gain follows the rppd corner.
+
+## Failure on the RF model
+
+With the RF model the same centring left both tanks at 2.32 GHz at the slow corners (high cap_cmim) and 2.52 to 2.58 GHz at `ff_cold`, and the least gain at `ss_hot` fell to 11.8 dB. cap_cmim moves by 10 % each way, so a tank moves by about 5 %, and two tanks with a loaded Q near 8 lose about 4 dB at that offset. A sweep of the gain from 2.0 to 2.9 GHz at each corner showed that the slow die with low cap_cmim (crossing `ss_hot_lowcap`) peaks 9 % above the slow die with high cap_cmim.
+
+## Fix on the RF model
+
+Both tanks are now centred for the slow die, midway between its two cap_cmim extremes (about 2.40 GHz with high cap_cmim and 2.62 GHz with low), because the fast corners keep several dB of spare gain. The divider was opened (Cp from 32 to 24 um square) to lift the gain ahead of M3. On the extracted core the least gain is 16.96 dB at `ss_hot` and 17.32 dB at `ss_hot_lowcap`, and the noise figure at most 3.84 dB at `ss_hot` and 3.98 dB at `ss_hot_lowcap` (`signoff sim`, one bench at one corner).
