@@ -1,16 +1,29 @@
 # Corner crossings
 
-These figures come from `signoff run signoff/crossings.toml` on the schematic (every block as transistors, estimated wire loads), run on 2026-12-22. The configuration holds the crossings that the locked corners leave out: the slow corners with low cap_cmim, the fast cold corner with high cap_cmim, and the plan's crossings (ss at 85 C with wcs passives, ff at 85 C and 1.08 V, ff at -40 C with bcs passives). IIP3 is not given, because the model does not exist yet.
+These figures come from `signoff run signoff/crossings.toml`, run on 2026-12-23 as part of `.ci/run` on a clean clone, with the core (trsw, lna1, bias) extracted from its layout and lna2, the decoder and the fixtures as schematic. The configuration holds the crossings that the locked corners leave out: the slow corners with low cap_cmim, the fast cold corner with high cap_cmim, and the plan's crossings (ss at 85 C with wcs passives, ff at 85 C and 1.08 V, ff at -40 C with bcs passives). Its verdict was SIGNOFF PASS, and the spec check took 556 s on 8 cores. Each drawn leaf's shortest bench runs there too, with the row it holds in `signoff/core.toml`.
 
-The table lists each crossing with its figures.
+The crossings are defined as follows.
 
-| Crossing | Conditions | Gain, least in band (dB) | S11, worst in band (dB) | NF at 2.44 GHz (dB) | mu, least |
-|---|---|---|---|---|---|
-| `ss_hot_lowcap` | ss, 1.08 V, 85 C, res bcs, cap bcs | 15.28 | -12.06 | 4.25 | 1.0036 |
-| `ss_cold_lowcap` | ss, 1.08 V, -40 C, res wcs, cap bcs | 17.03 | -13.42 | 2.72 | 1.0035 |
-| `ff_cold_highcap` | ff, 1.32 V, -40 C, res wcs, cap wcs | 18.64 | -17.46 | 2.34 | 1.0030 |
-| `ss_hot_wcs` | ss, 1.08 V, 85 C, res wcs, cap wcs | 15.10 | -19.20 | 4.21 | 1.0031 |
-| `ff_hot_low` | ff, 1.08 V, 85 C, typical passives | 21.36 | -20.79 | 3.54 | 1.0033 |
-| `ff_cold_bcs` | ff, 1.32 V, -40 C, res bcs, cap bcs | 18.89 | -14.09 | 2.34 | 1.0034 |
+| Crossing          | MOS | Supply | Temperature | res | cap |
+|-------------------|-----|--------|-------------|-----|-----|
+| `ss_hot_lowcap`   | ss  | 1.08 V | 85 C        | bcs | bcs |
+| `ss_cold_lowcap`  | ss  | 1.08 V | -40 C       | wcs | bcs |
+| `ff_cold_highcap` | ff  | 1.32 V | -40 C       | wcs | wcs |
+| `ss_hot_wcs`      | ss  | 1.08 V | 85 C        | wcs | wcs |
+| `ff_hot_low`      | ff  | 1.08 V | 85 C        | typ | typ |
+| `ff_cold_bcs`     | ff  | 1.32 V | -40 C       | bcs | bcs |
 
-Every crossing meets the gain (at least 14 dB), S11 (at most -8 dB), noise figure (at most 4.5 dB) and mu (above 1) limits of the specification. The tightest are the gain at `ss_hot_wcs` and the noise figure at `ss_hot_lowcap`.
+The table below gives each row at each crossing, from the run's `spec/values.csv`. Gain is the least over 2.40 to 2.48 GHz (dB), S11 the worst in band (dB), NF at 2.44 GHz (dB), stability the least mu from 0.1 to 10 GHz, IIP3 the two-tone transistor figure at -30 dBm a tone (dBm), switch loss in dB, stage-1 input resistance in ohm and vb1 in V.
+
+| Row | ss_hot_lowcap | ss_cold_lowcap | ff_cold_highcap | ss_hot_wcs | ff_hot_low | ff_cold_bcs |
+|---|---|---|---|---|---|---|
+| gain | 17.31 | 18.99 | 21.09 | 16.98 | 23.28 | 21.17 |
+| s11 | -12.9 | -13.92 | -17.99 | -17.95 | -17.2 | -14.52 |
+| nf | 3.98 | 2.555 | 2.135 | 3.824 | 3.311 | 2.19 |
+| stability | 1.004 | 1.004 | 1.003 | 1.004 | 1.004 | 1.004 |
+| iip3_transistor | -2.574 | -4.138 | -4.396 | -2.785 | -5.756 | -3.727 |
+| switch_loss | 0.516 | 0.4342 | 0.3168 | 0.5125 | 0.4701 | 0.3204 |
+| stage1_input | 39.48 | 42.55 | 40.68 | 37.7 | 38.03 | 42.59 |
+| bias_vb1 | 0.6208 | 0.6761 | 0.5774 | 0.6208 | 0.5116 | 0.5774 |
+
+Every crossing meets every row. The tightest are the gain at `ss_hot_wcs` (16.98 dB against 14), the noise figure at `ss_hot_lowcap` (3.98 dB against 4.5) and S11 at `ss_hot_lowcap` (-12.9 dB against -8), where the low cap_cmim moves the input resonance up.
