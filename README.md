@@ -1,6 +1,6 @@
 # Mulvira
 
-Mulvira is the 2.4 GHz receive front end of a wireless microcontroller on IHP SG13G2. The antenna pin is shared with the transmitter through a series-shunt NMOS switch. In receive mode the switch feeds a two-stage low-noise amplifier whose output drives the input transistor of the on-chip mixer. Stage 1 is an inductively degenerated cascode with an added gate-source capacitor Cex (cap_cmim), sized for simultaneous noise and input matching. Its tank Ld1 feeds a cap_cmim divider into stage 2, a common-source amplifier with source degeneration Ls2 and an inductive load Ld2. A mirror bias from a 20 uA reference sets both stages, and a two-cell decoder turns `en` and `tx` into the switch drives and the bias enable.
+Mulvira is the 2.4 GHz receive front end of a wireless microcontroller on IHP SG13G2. The antenna pin is shared with the transmitter through a series-shunt NMOS switch. In receive mode the switch feeds a two-stage low-noise amplifier whose output drives the input transistor of the on-chip mixer. Stage 1 is an inductively degenerated cascode with an added gate-source capacitor Cex (cap_cmim), sized for simultaneous noise and input matching on the whole front end. Every signal-path transistor is the kit's RF MOS (`sg13_lv_nmos` with `rfmode=1`), built from repeated instances of two 5 um fingers. Its tank Ld1 feeds a cap_cmim divider into stage 2, a common-source amplifier with source degeneration Ls2 and an inductive load Ld2. A mirror bias from a 20 uA reference, multiplied by a long-L pre-mirror into wide references, sets both stages, and a two-cell decoder turns `en` and `tx` into the switch drives and the bias enable.
 
 ## 1 Block diagram
 
@@ -28,29 +28,41 @@ The top-level subcircuit `mulvira` in `blocks/mulvira.spice` has these ports.
 | `rfout` | output    | mixer input transistor, DC at `vdd`                    |
 | `en`    | input     | CMOS, high enables the front end                       |
 | `tx`    | input     | CMOS, high selects transmit mode and wins over `en`    |
-| `iref`  | input     | 20 uA into the pin; the pin sits at most 0.73 V        |
+| `iref`  | input     | 20 uA into the pin; the pin sits near 0.4 V            |
 | `vdd`   | supply    | 1.08 to 1.32 V                                         |
 | `vss`   | ground    | substrate and return                                   |
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/mulvira.toml` on 2026-12-22, on the schematic (every block as transistors, the decoder mapped to kit cells, estimated wire loads), over the four locked corners. The core is drawn (section 6) but these rows do not use its extraction yet, and no figure comes from the model, which does not exist yet. `runs/signoff-mulvira.md` holds the whole table.
+The figures below come from `signoff run signoff/mulvira.toml` on 2026-12-23, run by `.ci/run` on a clean clone. The core (trsw, lna1, bias) was simulated from its extracted layout (capacitance only, RF transistors finger by finger), and lna2, the decoder and the fixtures from their schematics, so each figure is marked extracted. No figure comes from the model, which does not exist yet. `runs/signoff-mulvira.md` holds the whole table and the mismatch spread, `runs/crossings.md` the crossings and `runs/signoff-core.md` the drawn leaves alone.
 
 | Row | Limit | tt | Worst | Worst at | Source |
 |-----|-------|----|-------|----------|--------|
-| Gain, 2.40 to 2.48 GHz | at least 14 dB | 22.58 dB | 15.07 dB | ss_hot | schematic |
-| Noise figure, 2.44 GHz | at most 4.5 dB | 2.84 dB | 4.22 dB | ss_hot | schematic |
-| S11, 2.40 to 2.48 GHz | at most -8 dB | -21.70 dB | -14.05 dB | ff_cold | schematic |
-| Transmit isolation | at least 20 dB | 47.36 dB | 46.17 dB | ss_hot | schematic |
-| Mismatch yield, 40 samples | at least 38 of 40 | | 40 of 40 | ss_cold | schematic |
-| Supply current | at most 8 mA | 6.59 mA | | tt only | schematic |
-| Least mu, 0.1 to 10 GHz | above 1 | 1.0033 | 1.0030 | ss_cold | schematic |
-| M1 saturation margin | at least 0 mV | 289 mV | 125 mV | ss_cold | schematic |
-| Receive gain in transient | at least 14 dB | 23.11 dB | 16.13 dB | ss_hot | schematic |
-| IIP3 | at least -12 dBm | | | | not built (model) |
-| Noise figure, stretch | 3.0 dB at tt | 2.84 dB | | tt only | schematic |
+| Gain, 2.40 to 2.48 GHz | at least 14 dB | 24.41 dB | 16.96 dB | ss_hot | extracted |
+| Noise figure, 2.44 GHz | at most 4.5 dB | 2.70 dB | 3.84 dB | ss_hot | extracted |
+| S11, 2.40 to 2.48 GHz | at most -8 dB | -17.28 dB | -14.48 dB | ff_cold | extracted |
+| Transmit isolation | at least 20 dB | 39.35 dB | 38.08 dB | ff_cold | extracted |
+| Mismatch yield, 40 samples | at least 38 of 40 | | 40 of 40 | ss_cold | extracted |
+| Supply current | at most 8 mA | 6.95 mA | | tt only | extracted |
+| Least mu, 0.1 to 10 GHz | above 1 | 1.0042 | 1.0036 | ss_cold | extracted |
+| M1 saturation margin | at least 0 mV | 349 mV | 203 mV | ss_cold | extracted |
+| Receive gain in transient | at least 14 dB | 24.92 dB | 17.98 dB | ss_hot | extracted |
+| IIP3 (model) | at least -12 dBm | | | | not built (model) |
+| Noise figure, stretch | 3.0 dB at tt | 2.70 dB | | tt only | extracted |
 
-`signoff/pending` lists every row that is not met and every part not built yet. CI prints it.
+The project's own rows, from the same run, are given below.
+
+| Row | Limit | tt | Worst | Worst at |
+|-----|-------|----|-------|----------|
+| Two-tone IIP3 of the transistors, -30 dBm a tone | at least -12 dBm | -3.26 dBm | -4.53 dBm | ss_cold |
+| NF at 50 ohm less NFmin (source pull) | at most 0.2 dB | 0.138 dB | 0.138 dB | tt |
+| Gain and S11, 40 samples at ss_hot | at least 38 of 40 | | 40 of 40 | ss_hot |
+| Noise figure, 40 samples at ss_hot | at least 38 of 40 | | 40 of 40 | ss_hot |
+| Supply current, 40 samples at tt | at least 38 of 40 | | 40 of 40 | tt |
+| Reference pin below vdd | at least 300 mV | 837 mV | 660 mV | ss_cold |
+| Turn-on from the enable edge | at most 280 ns | 200 ns | 245 ns | ss_cold |
+
+Every crossing of `signoff/crossings.toml` meets the gain, S11, noise-figure, mu and transistor IIP3 rows, the tightest being 16.98 dB of gain at `ss_hot_wcs` and 3.98 dB of noise figure at `ss_hot_lowcap` (extracted). Between -30 and -35 dBm a tone the IM3 products fall 2.94 times as fast as the tones at `ss_cold`, `ss_hot` and `ff_cold`, but only 2.52 times at `tt`, where the -35 dBm run reads IIP3 1.2 dB lower (-4.46 dBm). A higher-order term partly cancels the third-order one there, so the -35 dBm figure is the more cautious at `tt`. `signoff/pending` lists every row that is not met and every part not built yet. CI prints it.
 
 ## 4 Set-up
 
@@ -97,7 +109,7 @@ The labelled nets of each leaf are given below. Ports are labelled on metal in e
 | `lna1` | `g s1 d1 vb1 vdd vss`                   | `x1`, `g1`   |
 | `bias` | `iref en vb1 vb2 vdd vss`               | `r1`, `r3`   |
 
-The dummies of `bias` are listed in no block netlist yet. The kit's KLayout LVS keeps a device whose terminals share one net, so `layout/cdl.py` adds the dummies that `layout/core.py` drew (`build/layout/bias.dummies.spice`) to the LVS netlist, unless the block netlist already lists them under the array's name with the suffix `dum`.
+The dummies of `bias` are listed in `blocks/bias.spice` under each array's name with the suffix `dum`, with gate, drain and source on one supply. The kit's KLayout LVS keeps such a device, so the schematic must list it.
 
 `signoff/core.toml` runs DRC, LVS and extraction of the three leaves and one row on each leaf alone, at the four corners of the specification. It also plants the layout fault, Cex drawn at half its area, which LVS must catch. The figures below come from `signoff run signoff/core.toml` on 2026-12-23, on the extracted leaves of the netlists with two 5 um fingers on each RF device, with the verdict SIGNOFF PASS. `make drc` and `make lvs` found every leaf and the core clean and matched.
 

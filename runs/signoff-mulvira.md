@@ -1,22 +1,22 @@
 # signoff run signoff/mulvira.toml
 
-The table below is the `spec/table.md` that `signoff run signoff/mulvira.toml` wrote on 2026-12-22 (schematic, four locked corners and 40 mismatch samples at ss_cold), copied unchanged.
+The table below is the `spec/table.md` that `signoff run signoff/mulvira.toml` wrote on 2026-12-23, as part of `.ci/run` on a clean clone of the project, copied unchanged. The core (trsw, lna1, bias) was simulated from netlists extracted from its layout, with capacitance only, and lna2, the decoder and the bench fixtures from their schematics, so signoff marks each row "met on the schematic". Four locked corners were run, with 40 fixed-seed mismatch samples at `ss_cold` (locked row) and at `ss_hot` and `tt` (own rows). The verdict was SIGNOFF OPEN, and every open row stands in `signoff/pending` because its bench (model, logic, flow) is not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Voltage gain, antenna pin to mixer input, 2.40 to 2.48 GHz | at least 14 | 15.073 | dB | ss_hot | 15.073 | 22.582 | met on the schematic |
-| Noise figure at 2.44 GHz, switch included | at most 4.5 | 4.2232 | dB | ss_hot | 2.3234 | 4.2232 | met on the schematic |
-| Input reflection, 2.40 to 2.48 GHz | at most -8 | -14.052 | dB | ff_cold | -21.703 | -14.052 | met on the schematic |
-| Transmit-mode isolation, antenna pin to LNA input, 2.44 GHz | at least 20 | 46.166 | dB | ss_hot | 46.166 | 48.298 | met on the schematic |
+| Voltage gain, antenna pin to mixer input, 2.40 to 2.48 GHz | at least 14 | 16.964 | dB | ss_hot | 16.964 | 24.409 | met on the schematic |
+| Noise figure at 2.44 GHz, switch included | at most 4.5 | 3.8376 | dB | ss_hot | 2.1794 | 3.8376 | met on the schematic |
+| Input reflection, 2.40 to 2.48 GHz | at most -8 | -14.48 | dB | ff_cold | -17.972 | -14.48 | met on the schematic |
+| Transmit-mode isolation, antenna pin to LNA input, 2.44 GHz | at least 20 | 38.082 | dB | ff_cold | 38.082 | 40.223 | met on the schematic |
 | Input third-order intercept, tones at 2.440 and 2.445 GHz (model) | at least -12 |  | dBm |  |  |  | not measured |
 | Share of 40 mismatch samples that meet the gain and S11 rows | at least 0.95 | 1 |  | ss_cold, mean of 40 samples | 1 | 1 | met on the schematic |
-| Supply current in receive mode | at most 8 | 6.5858 | mA | tt | 6.5858 | 6.5858 | met on the schematic |
-| Noise figure at 2.44 GHz, typical (stretch) | at most 3 | 2.8427 | dB | tt | 2.8427 | 2.8427 | met on the schematic (stretch) |
+| Supply current in receive mode | at most 8 | 6.9549 | mA | tt | 6.9549 | 6.9549 | met on the schematic |
+| Noise figure at 2.44 GHz, typical (stretch) | at most 3 | 2.7046 | dB | tt | 2.7046 | 2.7046 | met on the schematic (stretch) |
 | Input third-order intercept (model, stretch) | at least -8 |  | dBm |  |  |  | not measured (stretch) |
-| Least mu factor, 0.1 to 10 GHz, mixer load and 50-ohm probe at the output | at least 1 | 1.003 |  | ss_cold | 1.003 | 1.0034 | met on the schematic |
-| Stage-1 input device Vds less its saturation voltage | at least 0 | 125.08 | mV | ss_cold | 125.08 | 432.29 | met on the schematic |
-| Whole circuit in transient, receive-mode gain after enable (typical) | at least 14 | 23.112 | dB | tt | 23.112 | 23.112 | met on the schematic |
-| Whole circuit in transient, receive-mode gain after enable | at least 14 | 16.127 | dB | ss_hot | 16.127 | 23.112 | met on the schematic |
+| Least mu factor, 0.1 to 10 GHz, mixer load and 50-ohm probe at the output | at least 1 | 1.0036 |  | ss_cold | 1.0036 | 1.0042 | met on the schematic |
+| Stage-1 input device Vds less its saturation voltage | at least 0 | 203.11 | mV | ss_cold | 203.11 | 475.22 | met on the schematic |
+| Whole circuit in transient, receive-mode gain after enable (typical) | at least 14 | 24.92 | dB | tt | 24.92 | 24.92 | met on the schematic |
+| Whole circuit in transient, receive-mode gain after enable | at least 14 | 17.979 | dB | ss_hot | 17.979 | 24.92 | met on the schematic |
 | Model less transistors, band-centre gain | at least -0.5, at most 0.5 |  | dB |  |  |  | not measured |
 | Model less a transistor two-tone run, IIP3 | at least -1.5, at most 1.5 |  | dB |  |  |  | not measured |
 | Block figures outside their error-budget allocation | at most 0 |  |  |  |  |  | not measured |
@@ -25,5 +25,37 @@ The table below is the `spec/table.md` that `signoff run signoff/mulvira.toml` w
 | Routing violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | Worst setup or hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup or hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Reference pin below vdd, room for a PMOS reference output | at least 300 | 349.99 | mV | ss_cold | 349.99 | 714.44 | met on the schematic |
-| Enable edge to 90 % of the receive swing, inside the 650 ns before the gain window | at most 600 | 361.82 | ns | ss_cold | 262.87 | 361.82 | met on the schematic |
+| Reference pin below vdd, room for a PMOS reference output | at least 300 | 659.88 | mV | ss_cold | 659.88 | 977.97 | met on the schematic |
+| Enable edge to 90 % of the receive swing, inside the 300 ns before the gain window | at most 280 | 245.11 | ns | ss_cold | 194.52 | 245.11 | met on the schematic |
+| Share of 40 mismatch samples that meet the gain and S11 rows at ss_hot | at least 0.95 | 1 |  | ss_hot, mean of 40 samples | 1 | 1 | met on the schematic |
+| Share of 40 mismatch samples that meet the noise-figure row at ss_hot | at least 0.95 | 1 |  | ss_hot, mean of 40 samples | 1 | 1 | met on the schematic |
+| Share of 40 mismatch samples that meet the supply-current row at tt | at least 0.95 | 1 |  | tt, mean of 40 samples | 1 | 1 | met on the schematic |
+| Noise figure at 50 ohm less NFmin, 2.44 GHz | at most 0.2 | 0.1384 | dB | tt | 0.0933 | 0.1384 | met on the schematic |
+| Two-tone IIP3 of the transistors at -30 dBm a tone | at least -12 | -4.5275 | dBm | ss_cold | -4.5275 | -2.7426 | met on the schematic |
+
+The values at each corner, from `spec/values.csv` of the same run, are given below in the row's unit.
+
+| Row | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| gain | 24.41 | 18.76 | 16.96 | 21.19 |
+| nf | 2.705 | 2.458 | 3.838 | 2.179 |
+| s11 | -17.28 | -17.6 | -17.97 | -14.48 |
+| isolation | 39.35 | 40.22 | 39.72 | 38.08 |
+| stability | 1.004 | 1.004 | 1.004 | 1.004 |
+| headroom | 348.7 | 203.1 | 217 | 475.2 |
+| function | 24.92 | 19.68 | 17.98 | 24.19 |
+| iref_compliance | 836.9 | 659.9 | 692.7 | 978 |
+| turn_on | 199.9 | 245.1 | 203.3 | 194.5 |
+| snim | 0.1384 |  | 0.0933 |  |
+| iip3_transistor | -3.262 | -4.527 | -2.743 | -3.686 |
+
+The mismatch samples spread as follows (from the sample logs of the same run). At `ss_hot` the least in-band gain of the 40 samples runs from 16.46 to 17.53 dB, the worst S11 from -18.49 to -17.57 dB and the noise figure from 3.72 to 3.95 dB. At `ss_cold` the least gain runs from 18.13 to 19.43 dB. At `tt` the supply current at the operating point runs from 6.57 to 7.44 mA. Every sample meets every row.
+
+The two-tone bench printed these figures besides `iip3_dbm` (same run, dBm and ratio of dB changes).
+
+| Corner    | IIP3 at -30 dBm | IIP3 at -35 dBm | IM3 slope |
+|-----------|-----------------|-----------------|-----------|
+| `tt`      | -3.26           | -4.46           | 2.52      |
+| `ss_cold` | -4.53           | -4.66           | 2.94      |
+| `ss_hot`  | -2.74           | -2.87           | 2.94      |
+| `ff_cold` | -3.69           | -3.81           | 2.94      |
