@@ -10,7 +10,7 @@ Switching the model alone, with M1 as 16 instances of 10 fingers of 1 um and not
 
 Every signal-path device is now a set of repeated `rfmode=1` instances of at most 10 um and 10 fingers, so the gate resistance divides down (16 instances of M1 give about 2.5 ohm). The gm/ID tables are swept on the RF model with M1's finger geometry. The divider Cc/Cp was opened (Cp 32 to 24 um), both tanks were re-centred for the slow corners with the high cap_cmim, and Cex, Ls and Lg were solved on the whole front end (`python3 -m mulvira.sizing --network`).
 
-The same re-centred netlist on both models reads as below (schematic, direct ngspice runs of the `ac`, `noise` and `sourcepull` decks).
+The re-centred netlist of 1 um fingers, before the move to 5 um fingers, reads as below on both models (schematic, direct ngspice runs of the `ac`, `noise` and `sourcepull` decks on 2026-12-22).
 
 | Figure                      | Corner   | `rfmode=0`    | `rfmode=1`    |
 |-----------------------------|----------|---------------|---------------|
@@ -22,4 +22,4 @@ The same re-centred netlist on both models reads as below (schematic, direct ngs
 | Zopt at the antenna         | `tt`     | 77.8 + j39.2 ohm | 70.1 + j20.0 ohm |
 | S11, worst in band          | `tt`     | -10.8 dB      | -16.8 dB      |
 
-The standard model reads about 0.5 dB of NF and 1 to 2.7 dB of gain too well, which is why the first cut's margins did not hold.
+The standard model reads about 0.5 dB of NF and 1 to 2.7 dB of gain too well, which is why the first cut's margins did not hold. Moving to fingers of 5 um then cut the extra charge and gave back 0.2 to 0.4 dB of NF (2.84 dB at `tt` and 3.66 dB at `ss_hot`, schematic). On the extracted core the final design reads 2.70 and 3.84 dB (`runs/signoff-mulvira.md`).
