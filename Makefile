@@ -12,7 +12,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl tables sizing budget typical layout drc lvs plot test pytest signoff clean
+.PHONY: all rtl logic flow tables sizing budget typical layout drc lvs plot test pytest signoff clean
 
 all: rtl tables sizing budget typical
 
@@ -21,6 +21,12 @@ rtl: build/rtl/trx_ctrl.spice
 
 build/rtl/trx_ctrl.spice: rtl/trx_ctrl.sv rtl/synth.tcl mulvira/netlist.py mulvira/spice.py
 	$(PYTHON) -m mulvira.netlist rtl/trx_ctrl.sv $@
+
+logic:
+	$(PYTHON) -m mulvira.logic
+
+flow:
+	$(PYTHON) -m mulvira.flow
 
 # ---------------------------------------------------------------- design scripts
 tables: $(TABLES)

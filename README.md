@@ -54,10 +54,12 @@ The figures below come from `signoff run signoff/mulvira.toml` on 2026-12-22, on
 
 ## 4 Set-up
 
-The project needs ngspice, Yosys, Icarus Verilog, KLayout with its Python module, gdstk, the IHP SG13G2 PDK under `$PDK_ROOT` and the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+The project needs ngspice, Yosys, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout with its Python module, gdstk, the IHP SG13G2 PDK under `$PDK_ROOT` and the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
 ```
 make          # decoder netlist, gm/ID tables, sizing, budget, typical-corner results
+make logic    # decoder testbench and reset test in Icarus
+make flow     # decoder through the stock OpenROAD flow in build/flow/
 make layout   # device library and the GDS of trsw, lna1, bias and core in build/layout/
 make drc      # the kit's KLayout DRC on each leaf and on core
 make lvs      # the kit's KLayout LVS on each leaf and on core
@@ -75,7 +77,8 @@ The folders hold the following.
 |------------|-------------------------------------------------------------------|
 | `blocks/`  | one SPICE subcircuit a file, the coil model and the top level     |
 | `rtl/`     | decoder RTL and its Yosys script                                  |
-| `bench/`   | ngspice testbenches, the mixer load and the shared bench fixture  |
+| `bench/`   | ngspice testbenches, the mixer load, the shared bench fixture and the decoder testbench (`bench/logic/`) |
+| `flow/`    | OpenROAD flow configuration, constraints and script of the decoder |
 | `mulvira/` | Python: ngspice runner, tables, sizing, budget, noise figure, netlist writer |
 | `layout/`  | device library, leaf and core layouts, LVS netlists, DRC and LVS runs |
 | `signoff/` | locked limits copy, configurations, `pending`                     |
@@ -107,3 +110,17 @@ The dummies of `bias` are listed in no block netlist yet. The kit's KLayout LVS 
 | Stage 1 input resistance, 2.44 GHz | 25 to 100 ohm | 40.1 ohm | 40.7 ohm | 37.8 ohm | 42.5 ohm |
 | Bias output vb1 from 20 uA | 0.45 to 0.85 V | 0.594 V | 0.676 V | 0.621 V | 0.577 V |
 | Cex at half area (planted fault) | fails LVS | caught | | | |
+
+## 7 Decoder
+
+`rtl/trx_ctrl.sv` sets `rx_on = en & !tx` and `rx_off = !rx_on`. The testbench in `bench/logic/` compares it in Icarus with a reference model over every start and end pair of `en` and `tx`, reached by changing either input first, and checks both outputs after each change (96 checks). The reset test holds `en` low with `tx` at x and then z, and counts x or z on either output. `flow/run.sh` takes the same RTL through the stock OpenROAD flow on ihp-sg13g2 in `build/flow/`, with a 10 ns virtual clock, 2 ns input and output budgets, a 5 % early and late derate on cells and nets, and the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries. A step after the flow's final report writes the worst setup and hold slack at each corner on the extracted parasitics.
+
+The figures below come from `signoff sim signoff/mulvira.toml logic` and `signoff sim signoff/mulvira.toml flow`. The planted fault, a decoder that ignores `tx`, gives 48 failures.
+
+| Row | Limit | Figure |
+|-----|-------|--------|
+| Testbench failures | 0 | 0 of 96 checks |
+| Unknown outputs with `en` low | 0 | 0 |
+| Routing violations | 0 | 0 |
+| Worst slack, slow corner | at least 0 ns | 0.384 ns (hold) |
+| Worst slack, fast corner | at least 0 ns | 0.219 ns (hold) |
