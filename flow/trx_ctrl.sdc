@@ -6,6 +6,7 @@ current_design trx_ctrl
 # ---------------------------------------------------------------- virtual clock
 # The decoder has no clock. A virtual clock times the paths from en and tx
 # to rx_on and rx_off against the budgets below.
+# The stock flow reads clk_period from this file as the synthesis target.
 set clk_period 10.0
 create_clock -name virtual -period $clk_period
 
