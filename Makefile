@@ -12,7 +12,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl tables sizing budget typical layout drc lvs plot test pytest signoff clean
+.PHONY: all rtl tables sizing budget typical txpower layout drc lvs plot test pytest signoff clean
 
 all: rtl tables sizing budget typical
 
@@ -69,6 +69,11 @@ typical: rtl
 	    || { cat build/typical-$$bench.log; exit 1; }; \
 	  head -n 1 build/typical-$$bench.log; \
 	done
+
+# ---------------------------------------------------------------- transmit level
+# Kept out of sign-off: one corner takes several minutes of transient.
+txpower: rtl
+	$(PYTHON) -m mulvira.txpower run tt ss_hot
 
 # ---------------------------------------------------------------- tests and sign-off
 test: pytest drc lvs signoff
