@@ -31,7 +31,7 @@ Xdut ant rfout en tx iref vdd 0 mulvira
 set wr_singlescale
 set wr_vecnames
 
-* 5 ps as in the iip3 bench, where 10 ps under gear damped the carrier
+* 5 ps as in the iip3 bench, where 10 ps under gear damped the tones
 let stop = levels*dwell
 tran 5p $&stop 0 5p
 linearize v(ant) v(xdut.xlna1.g1)
