@@ -26,8 +26,9 @@ XRser rx_on gser vss rppd w=0.5u l=19u
 * 10 kohm holds the gate at AC, so the on switch follows the pin
 
 * shunt switch
-* 3 x 10 um shorts lna_in in transmit. The off Mser alone gives about
-* 27 dB, the shunt about 10 dB more (isolation near 39 dB at tt)
+* 3 x 10 um shorts lna_in in transmit. The off Mser against the
+* series-resonant stage-1 input already gives about 37 dB; the shunt adds
+* about 6 dB (43 dB at tt on the schematic)
 XMsh_1 lna_in gsh vss vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
 XMsh_2 lna_in gsh vss vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
 XMsh_3 lna_in gsh vss vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
