@@ -2,6 +2,7 @@
 # Block model of the receive chain from in-situ benches
 import math
 import os
+from concurrent.futures import ThreadPoolExecutor
 import re
 import sys
 from pathlib import Path
@@ -15,11 +16,12 @@ SOURCE_OHM = 50.0
 REFERENCE_KELVIN = 290.0
 BOLTZMANN = 1.380649e-23
 
-# single-tone levels at the antenna, available power in dBm
-LEVELS_DBM = (-40, -31, -26, -22, -19, -16)
+# single-tone levels at the antenna, available power in dBm, in two decks
+# that run side by side
+LEVELS_DBM = ((-36, -26, -20), (-30, -23))
 STEP_S = 5e-12
-SETTLE_S = 12e-9
-PERIODS = 12
+SETTLE_S = 10e-9
+PERIODS = 6
 
 TOP = ("blocks/coil.spice", "blocks/mulvira.spice", "bench/mixer_load.spice", "bench/fixture.spice")
 
@@ -208,6 +210,11 @@ def cascade(blocks):
     return budget.cascade(stages)
 
 
+def gain_error(result, transistors_db):
+    """Model less transistors, band-centre gain in dB."""
+    return result["gain_db"] - transistors_db
+
+
 def misses(result):
     """Stage and cascade figures outside their allocation at this corner."""
     rows = result["stages"] + [{"name": "cascade", **result}]
@@ -278,10 +285,10 @@ print all
 """
 
 
-def tone_body():
+def tone_body(levels):
     stop = SETTLE_S + PERIODS / FREQUENCY
     nodes = " ".join(NODES.values())
-    levels = " ".join(str(level) for level in LEVELS_DBM)
+    levels = " ".join(str(level) for level in levels)
     return CHAIN + f"""\
 .param emf=10m
 Vtone src 0 dc 0 sin(0 {{emf}} {FREQUENCY:g})
@@ -308,11 +315,12 @@ end
 TONE_LINE = re.compile(r"^\s*tone record (\S+) level_dbm (\S+) points (\S+)\s*$", re.M)
 
 
-def tone_records(folder, log_text):
-    """Phasors of every node at every level, from the logged records."""
+def tone_records(folder, log_text, expected):
+    """Phasors of every node at each expected level, from the logged records."""
     found = TONE_LINE.findall(log_text)
-    if len(found) != len(LEVELS_DBM):
-        raise ModelError(f"expected {len(LEVELS_DBM)} tone records, found {len(found)}")
+    if sorted(float(level) for _, level, _ in found) != sorted(expected):
+        raise ModelError(f"expected tone records at {sorted(expected)} dBm, "
+                         f"found {len(found)} in {folder}")
     levels = []
     for name, level, points in found:
         try:
@@ -332,7 +340,7 @@ def tone_records(folder, log_text):
             phasors[node] = phasor(time, values)
         phasors["source"] /= 2
         levels.append((level, phasors))
-    return sorted(levels)
+    return levels
 
 
 def blocks_from(levels, shares):
@@ -362,19 +370,28 @@ def chain_gain(log_text):
     return values[0]
 
 
-def evaluate(files):
+def evaluate(files, workers=2):
     """Model figures at the corner that signoff set, as a dict."""
-    _, ac_log = simulate("ac", "model: whole chain, AC gain at 2.44 GHz", AC_BODY, files)
-    _, noise_log = simulate("noise", "model: block noise at 2.44 GHz", NOISE_BODY, files)
-    tone_folder, tone_log = simulate("tone", "model: single-tone sweep at 2.44 GHz", tone_body(), files)
+    runs = [(f"tone{index}", "model: single-tone sweep at 2.44 GHz", tone_body(levels))
+            for index, levels in enumerate(LEVELS_DBM)]
+    runs += [("ac", "model: whole chain, AC gain at 2.44 GHz", AC_BODY),
+             ("noise", "model: block noise at 2.44 GHz", NOISE_BODY)]
 
-    blocks = blocks_from(tone_records(tone_folder, tone_log), noise_shares(noise_log))
+    # two ngspice processes at most, one thread each
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        done = list(pool.map(lambda run: simulate(*run, files), runs))
+    ac_log, noise_log = done[-2][1], done[-1][1]
+    levels = []
+    for (folder, log), expected in zip(done, LEVELS_DBM):
+        levels += tone_records(folder, log, expected)
+
+    blocks = blocks_from(sorted(levels), noise_shares(noise_log))
     result = cascade(blocks)
     count, missed = misses(result)
     transistors = chain_gain(ac_log)
     return {"blocks": blocks, "result": result, "missed": missed,
             "figures": {"iip3_dbm": result["iip3_dbm"],
-                        "gain_error_db": result["gain_db"] - transistors,
+                        "gain_error_db": gain_error(result, transistors),
                         "budget_misses": count,
                         "gain_db": result["gain_db"],
                         "chain_gain_db": transistors,
