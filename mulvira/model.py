@@ -198,8 +198,7 @@ def noise_shares(log_text):
 
 # ---------------------------------------------------------------- cascade
 def cascade(blocks):
-    """Stages for budget.cascade(); each block gives gain_db, added at the
-    antenna and iip3_dbm at its own input."""
+    """budget.cascade() of blocks with added noise at the antenna and IIP3 at their own input."""
     stages = []
     ahead_db = 0.0
     for block in blocks:
