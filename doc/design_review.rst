@@ -28,7 +28,7 @@ Findings R1 to R8 come from the design review of the plan, which worked concrete
      - high
      - Each row is budgeted at the corner that binds it, and ``mulvira/budget.py`` recomputes the cascade at every corner. Ls2 degenerates M3.
      - ``tests/test_budget.py``; ``model.budget_misses`` at every corner
-     - test yes, model no
+     - test yes; the model counts 3 to 4 misses at every corner, listed in ``signoff/pending``
    * - R3
      - Gain set by rppd shunts moves with the rppd corner, and the first corner pairing hid the gain floor and the IIP3 ceiling.
      - high
@@ -52,19 +52,19 @@ Findings R1 to R8 come from the design review of the plan, which worked concrete
      - medium
      - The model fault is a one-digit slip in Cp, chosen once the model exists.
      - ``[[fault]]`` in ``signoff/mulvira.toml``
-     - no (model not built)
+     - model yes; the fault no, because no one-digit slip of Cp takes the model below -12 dBm (``signoff/pending``)
    * - R7
      - A max-only agreement row accepts any negative model error.
      - medium
      - Both agreement rows have a minimum and a maximum, and the errors are signed as model less transistors.
      - locked rows; a test of the error code with +1 and -1 dB offsets
-     - rows yes, test no
+     - yes
    * - R8
      - A large transmit carrier forward-biases the ESD diode and the off series switch, which no bench showed.
      - medium
      - No row is locked, since the transmit level is not specified. The ``txpower`` bench prints the pin's 1 dB compression and M1's peak gate voltage.
-     - ``txpower`` bench
-     - no
+     - ``make txpower`` (``runs/txpower.md``), outside sign-off because a corner takes 8 minutes
+     - yes
    * - C1
      - No run paired slow devices with low cap_cmim or fast devices with high. A tank centred for high cap_cmim loses gain at a slow, hot die with low cap_cmim.
      - high
