@@ -34,7 +34,7 @@ The top-level subcircuit `mulvira` in `blocks/mulvira.spice` has these ports.
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/mulvira.toml` on 2026-12-23, run by `.ci/run` on a clean clone. The core (trsw, lna1, bias) was simulated from its extracted layout (capacitance only, RF transistors finger by finger), and lna2, the decoder and the fixtures from their schematics, so each figure is marked extracted. No figure comes from the model, which does not exist yet. `runs/signoff-mulvira.md` holds the whole table and the mismatch spread, `runs/crossings.md` the crossings and `runs/signoff-core.md` the drawn leaves alone.
+The figures below come from `signoff run signoff/mulvira.toml` on 2026-12-23, run by `.ci/run` on a clean clone. The core (trsw, lna1, bias) was simulated from its extracted layout (capacitance only, RF transistors finger by finger), and lna2, the decoder and the fixtures from their schematics, so each transistor figure is marked extracted. The IIP3 and agreement rows come from the model in `mulvira/model.py`, whose block parameters were simulated on the same extracted core in the same run. The whole of `.ci/run` took 22 min 48 s on 8 cores. `runs/signoff-mulvira.md` holds the whole table and the mismatch spread, `runs/crossings.md` the crossings and `runs/signoff-core.md` the drawn leaves alone.
 
 | Row | Limit | tt | Worst | Worst at | Source |
 |-----|-------|----|-------|----------|--------|
@@ -47,7 +47,15 @@ The figures below come from `signoff run signoff/mulvira.toml` on 2026-12-23, ru
 | Least mu, 0.1 to 10 GHz | above 1 | 1.0042 | 1.0036 | ss_cold | extracted |
 | M1 saturation margin | at least 0 mV | 349 mV | 203 mV | ss_cold | extracted |
 | Receive gain in transient | at least 14 dB | 24.92 dB | 17.98 dB | ss_hot | extracted |
-| IIP3 (model) | at least -12 dBm | | | | not built (model) |
+| IIP3 | at least -12 dBm | -3.87 dBm | -6.27 dBm | ss_cold | model |
+| IIP3, stretch | at least -8 dBm | -3.87 dBm | -6.27 dBm | ss_cold | model |
+| Model less transistors, band-centre gain | -0.5 to 0.5 dB | -0.02 dB | -0.28 dB | ss_cold | model and extracted |
+| Model less two-tone transistors, IIP3 | -1.5 to 1.5 dB | -0.61 dB | | tt only | model and extracted |
+| Stage figures outside the budget | none | 3 | 4 | ss_hot | model, missed |
+| Decoder testbench failures | none | 0 | | RTL | Icarus |
+| Unknown outputs after reset | none | 0 | | RTL | Icarus |
+| Routing violations | none | 0 | | flow | OpenROAD |
+| Worst slack, slow and fast, 5 % derate | at least 0 ns | 0.384 and 0.219 ns | | flow | OpenROAD |
 | Noise figure, stretch | 3.0 dB at tt | 2.70 dB | | tt only | extracted |
 
 The project's own rows, from the same run, are given below.
@@ -62,7 +70,7 @@ The project's own rows, from the same run, are given below.
 | Reference pin below vdd | at least 300 mV | 837 mV | 660 mV | ss_cold |
 | Turn-on from the enable edge | at most 280 ns | 200 ns | 245 ns | ss_cold |
 
-Every crossing of `signoff/crossings.toml` meets the gain, S11, noise-figure, mu and transistor IIP3 rows, the tightest being 16.98 dB of gain at `ss_hot_wcs` and 3.98 dB of noise figure at `ss_hot_lowcap` (extracted). Between -30 and -35 dBm a tone the IM3 products fall 2.94 times as fast as the tones at `ss_cold`, `ss_hot` and `ff_cold`, but only 2.52 times at `tt`, where the -35 dBm run reads IIP3 1.2 dB lower (-4.46 dBm). A higher-order term partly cancels the third-order one there, so the -35 dBm figure is the more cautious at `tt`. `signoff/pending` lists every row that is not met and every part not built yet. CI prints it.
+Every crossing of `signoff/crossings.toml` meets the gain, S11, noise-figure, mu and transistor IIP3 rows, the tightest being 16.98 dB of gain at `ss_hot_wcs` and 3.98 dB of noise figure at `ss_hot_lowcap` (extracted). Between -30 and -35 dBm a tone the IM3 products fall 2.94 times as fast as the tones at `ss_cold`, `ss_hot` and `ff_cold`, but only 2.52 times at `tt`, where the -35 dBm run reads IIP3 1.2 dB lower (-4.46 dBm). A higher-order term partly cancels the third-order one there, so the -35 dBm figure is the more cautious at `tt`. The `budget` row is missed at every corner: the switch's in-situ gain (-1.4 to -1.8 dB), its intercept at the antenna (+5.6 to +8.7 dBm) and the gain ahead of M3 (11.2 to 13.8 dB) lie outside the allocation of `mulvira/budget.py`, which was written for the first cut, although the cascade meets every row. `signoff/pending` lists it with every part not built yet (yield, datasheet, and the isolation and divider faults, neither of which the present design lets fail its row). CI prints the list. The transmit level is measured by `make txpower` outside sign-off (`runs/txpower.md`, schematic): the pin compresses by 1 dB at 5.6 dBm at `tt` and 5.2 dBm at `ss_hot`.
 
 ## 4 Set-up
 

@@ -1,6 +1,6 @@
 # signoff run signoff/mulvira.toml
 
-The table below is the `spec/table.md` that `signoff run signoff/mulvira.toml` wrote on 2026-12-23, as part of `.ci/run` on a clean clone of the project, copied unchanged. The core (trsw, lna1, bias) was simulated from netlists extracted from its layout, with capacitance only, and lna2, the decoder and the bench fixtures from their schematics, so signoff marks each row "met on the schematic". Four locked corners were run, with 40 fixed-seed mismatch samples at `ss_cold` (locked row) and at `ss_hot` and `tt` (own rows). The verdict was SIGNOFF OPEN, and every open row stands in `signoff/pending` because its bench (model, logic, flow) is not built yet.
+The table below is the `spec/table.md` that `signoff run signoff/mulvira.toml` wrote on 2026-12-23, as part of `.ci/run` on a clean clone of the project (22 min 48 s for the whole of `.ci/run` on 8 cores), copied unchanged. The core (trsw, lna1, bias) was simulated from netlists extracted from its layout, with capacitance only, and lna2, the decoder and the bench fixtures from their schematics, so signoff marks each row "met on the schematic". Four locked corners were run, with 40 fixed-seed mismatch samples at `ss_cold` (locked row) and at `ss_hot` and `tt` (own rows). The model rows come from `mulvira/model.py`, whose block parameters were simulated in the same run. The verdict was SIGNOFF OPEN: the one failing row, `budget`, stands in `signoff/pending`. The planted decoder fault was caught by `logic_bench`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -8,23 +8,23 @@ The table below is the `spec/table.md` that `signoff run signoff/mulvira.toml` w
 | Noise figure at 2.44 GHz, switch included | at most 4.5 | 3.8376 | dB | ss_hot | 2.1794 | 3.8376 | met on the schematic |
 | Input reflection, 2.40 to 2.48 GHz | at most -8 | -14.48 | dB | ff_cold | -17.972 | -14.48 | met on the schematic |
 | Transmit-mode isolation, antenna pin to LNA input, 2.44 GHz | at least 20 | 38.082 | dB | ff_cold | 38.082 | 40.223 | met on the schematic |
-| Input third-order intercept, tones at 2.440 and 2.445 GHz (model) | at least -12 |  | dBm |  |  |  | not measured |
+| Input third-order intercept, tones at 2.440 and 2.445 GHz (model) | at least -12 | -6.2683 | dBm | ss_cold | -6.2683 | -3.477 | met on the schematic |
 | Share of 40 mismatch samples that meet the gain and S11 rows | at least 0.95 | 1 |  | ss_cold, mean of 40 samples | 1 | 1 | met on the schematic |
 | Supply current in receive mode | at most 8 | 6.9549 | mA | tt | 6.9549 | 6.9549 | met on the schematic |
 | Noise figure at 2.44 GHz, typical (stretch) | at most 3 | 2.7046 | dB | tt | 2.7046 | 2.7046 | met on the schematic (stretch) |
-| Input third-order intercept (model, stretch) | at least -8 |  | dBm |  |  |  | not measured (stretch) |
+| Input third-order intercept (model, stretch) | at least -8 | -6.2683 | dBm | ss_cold | -6.2683 | -3.477 | met on the schematic (stretch) |
 | Least mu factor, 0.1 to 10 GHz, mixer load and 50-ohm probe at the output | at least 1 | 1.0036 |  | ss_cold | 1.0036 | 1.0042 | met on the schematic |
 | Stage-1 input device Vds less its saturation voltage | at least 0 | 203.11 | mV | ss_cold | 203.11 | 475.22 | met on the schematic |
 | Whole circuit in transient, receive-mode gain after enable (typical) | at least 14 | 24.92 | dB | tt | 24.92 | 24.92 | met on the schematic |
 | Whole circuit in transient, receive-mode gain after enable | at least 14 | 17.979 | dB | ss_hot | 17.979 | 24.92 | met on the schematic |
-| Model less transistors, band-centre gain | at least -0.5, at most 0.5 |  | dB |  |  |  | not measured |
-| Model less a transistor two-tone run, IIP3 | at least -1.5, at most 1.5 |  | dB |  |  |  | not measured |
-| Block figures outside their error-budget allocation | at most 0 |  |  |  |  |  | not measured |
-| Self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup or hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup or hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Model less transistors, band-centre gain | at least -0.5, at most 0.5 | -0.2832 | dB | ss_cold | -0.2832 | 0.2386 | met on the schematic |
+| Model less a transistor two-tone run, IIP3 | at least -1.5, at most 1.5 | -0.6075 | dB | tt | -0.6075 | -0.6075 | met on the schematic |
+| Block figures outside their error-budget allocation | at most 0 | 4 |  | ss_hot | 3 | 4 | missed on the schematic |
+| Self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup or hold slack, slow corner, 5% derate | at least 0 | 0.3841 | ns | tt | 0.3841 | 0.3841 | met |
+| Worst setup or hold slack, fast corner, 5% derate | at least 0 | 0.2186 | ns | tt | 0.2186 | 0.2186 | met |
 | Reference pin below vdd, room for a PMOS reference output | at least 300 | 659.88 | mV | ss_cold | 659.88 | 977.97 | met on the schematic |
 | Enable edge to 90 % of the receive swing, inside the 300 ns before the gain window | at most 280 | 245.11 | ns | ss_cold | 194.52 | 245.11 | met on the schematic |
 | Share of 40 mismatch samples that meet the gain and S11 rows at ss_hot | at least 0.95 | 1 |  | ss_hot, mean of 40 samples | 1 | 1 | met on the schematic |
@@ -41,9 +41,19 @@ The values at each corner, from `spec/values.csv` of the same run, are given bel
 | nf | 2.705 | 2.458 | 3.838 | 2.179 |
 | s11 | -17.28 | -17.6 | -17.97 | -14.48 |
 | isolation | 39.35 | 40.22 | 39.72 | 38.08 |
+| iip3 | -3.87 | -6.268 | -3.477 | -4.481 |
+| supply_current | 6.955 |  |  |  |
 | stability | 1.004 | 1.004 | 1.004 | 1.004 |
 | headroom | 348.7 | 203.1 | 217 | 475.2 |
 | function | 24.92 | 19.68 | 17.98 | 24.19 |
+| model_gain | -0.0162 | -0.2832 | -0.2811 | 0.2386 |
+| model_iip3 | -0.6075 |  |  |  |
+| budget | 3 | 3 | 4 | 3 |
+| logic_bench | 0 |  |  |  |
+| logic_reset | 0 |  |  |  |
+| flow_route | 0 |  |  |  |
+| flow_slack_slow | 0.3841 |  |  |  |
+| flow_slack_fast | 0.2186 |  |  |  |
 | iref_compliance | 836.9 | 659.9 | 692.7 | 978 |
 | turn_on | 199.9 | 245.1 | 203.3 | 194.5 |
 | snim | 0.1384 |  | 0.0933 |  |
@@ -51,11 +61,11 @@ The values at each corner, from `spec/values.csv` of the same run, are given bel
 
 The mismatch samples spread as follows (from the sample logs of the same run). At `ss_hot` the least in-band gain of the 40 samples runs from 16.46 to 17.53 dB, the worst S11 from -18.49 to -17.57 dB and the noise figure from 3.72 to 3.95 dB. At `ss_cold` the least gain runs from 18.13 to 19.43 dB. At `tt` the supply current at the operating point runs from 6.57 to 7.44 mA. Every sample meets every row.
 
-The two-tone bench printed these figures besides `iip3_dbm` (same run, dBm and ratio of dB changes).
+The two-tone bench printed these figures besides `iip3_dbm` (dBm, and the ratio of dB changes).
 
 | Corner    | IIP3 at -30 dBm | IIP3 at -35 dBm | IM3 slope |
 |-----------|-----------------|-----------------|-----------|
-| `tt`      | -3.26           | -4.46           | 2.52      |
-| `ss_cold` | -4.53           | -4.66           | 2.94      |
-| `ss_hot`  | -2.74           | -2.87           | 2.94      |
-| `ff_cold` | -3.69           | -3.81           | 2.94      |
+| `tt`    | -3.26           | -4.46           | 2.52      |
+| `ss_cold`    | -4.53           | -4.66           | 2.94      |
+| `ss_hot`    | -2.74           | -2.87           | 2.94      |
+| `ff_cold`    | -3.69           | -3.81           | 2.94      |
