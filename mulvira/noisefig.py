@@ -1,10 +1,10 @@
 # ---------------------------------------------------------------- mulvira/noisefig.py
 # Noise figure from an ngspice noise log
 import math
-import os
 import re
 import sys
-from pathlib import Path
+
+from mulvira import spice
 
 BOLTZMANN = 1.380649e-23
 REFERENCE_KELVIN = 290.0
@@ -83,14 +83,9 @@ def noise_figure_db(log_text):
 
 
 def log_path(arguments):
-    if len(arguments) > 1:
-        raise NoiseFigureError("usage: python3 -m mulvira.noisefig [LOG]")
     if arguments:
-        return Path(arguments[0])
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise NoiseFigureError("no log given and SIGNOFF_DIR is not set")
-    return Path(folder) / "run.log"
+        return spice.run_folder(arguments, "python3 -m mulvira.noisefig [LOG]", NoiseFigureError)
+    return spice.run_folder(arguments, "python3 -m mulvira.noisefig [LOG]", NoiseFigureError) / "run.log"
 
 
 def main(arguments=None):

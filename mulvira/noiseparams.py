@@ -1,14 +1,13 @@
 # ---------------------------------------------------------------- mulvira/noiseparams.py
 # Noise parameters fitted to a source-pull log
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy
 
+from mulvira import spice
 from mulvira.noisefig import noise_factor
 
 UNKNOWNS = 4
@@ -158,14 +157,9 @@ def figures(log_text):
 
 # ---------------------------------------------------------------- command
 def log_path(arguments):
-    if len(arguments) > 1:
-        raise NoiseParameterError("usage: python3 -m mulvira.noiseparams [LOG]")
     if arguments:
-        return Path(arguments[0])
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise NoiseParameterError("no log given and SIGNOFF_DIR is not set")
-    return Path(folder) / "run.log"
+        return spice.run_folder(arguments, "python3 -m mulvira.noiseparams [LOG]", NoiseParameterError)
+    return spice.run_folder(arguments, "python3 -m mulvira.noiseparams [LOG]", NoiseParameterError) / "run.log"
 
 
 def main(arguments=None):

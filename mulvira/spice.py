@@ -101,3 +101,14 @@ def figures(log):
         except ValueError:
             continue
     return found
+
+
+def run_folder(arguments, usage, error):
+    """The run folder a post script reads: its one argument, else $SIGNOFF_DIR."""
+    if len(arguments) > 1:
+        raise error(f"usage: {usage}")
+    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise error("no folder given and SIGNOFF_DIR is not set")
+    return Path(folder)
+

@@ -1,12 +1,13 @@
 # ---------------------------------------------------------------- mulvira/twotone.py
 # Two-tone IIP3 from transient records
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from mulvira import spice
 
 TONES_HZ = (2.440e9, 2.445e9)
 IM3_HZ = (2 * TONES_HZ[0] - TONES_HZ[1], 2 * TONES_HZ[1] - TONES_HZ[0])
@@ -167,12 +168,8 @@ def measure(folder, log_text):
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
     try:
-        if len(arguments) > 1:
-            raise TwoToneError("usage: python3 -m mulvira.twotone [FOLDER]")
-        folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise TwoToneError("no folder given and SIGNOFF_DIR is not set")
-        log = Path(folder) / "run.log"
+        folder = spice.run_folder(arguments, "python3 -m mulvira.twotone [FOLDER]", TwoToneError)
+        log = folder / "run.log"
         if not log.is_file():
             raise TwoToneError(f"no log at {log}")
         figures = measure(folder, log.read_text(errors="replace"))

@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------- mulvira/txpower.py
 # Pin compression and M1 gate peak in transmit
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -199,12 +198,9 @@ def main(arguments=None):
 
         table = "--table" in arguments
         arguments = [argument for argument in arguments if argument != "--table"]
-        if len(arguments) > 1:
-            raise TxPowerError("usage: python3 -m mulvira.txpower [--table] [FOLDER] | run [CORNER ...]")
-        folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise TxPowerError("no folder given and SIGNOFF_DIR is not set")
-        log = Path(folder) / "run.log"
+        folder = spice.run_folder(arguments, "python3 -m mulvira.txpower [--table] [FOLDER] | run [CORNER ...]",
+                                  TxPowerError)
+        log = folder / "run.log"
         if not log.is_file():
             raise TxPowerError(f"no log at {log}")
         rows, figures = measure(folder, log.read_text(errors="replace"))
