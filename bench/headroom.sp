@@ -17,7 +17,7 @@ Xdut ant rfout en tx iref vdd 0 mulvira
 Erd rd 0 xdut.xlna1.x1 0 1
 Erg rg 0 xdut.xlna1.g1 0 1
 Ers rs 0 xdut.s1 0 1
-XMrep rd rg rs 0 sg13_lv_nmos w=10u l=0.13u ng=10 rfmode=1
+XMrep rd rg rs 0 sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
 
 .control
 op
