@@ -34,7 +34,7 @@ The top-level subcircuit `mulvira` in `blocks/mulvira.spice` has these ports.
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/mulvira.toml` on 2026-12-23, run by `.ci/run` on a clean clone. The core (trsw, lna1, bias) was simulated from its extracted layout (capacitance only, RF transistors finger by finger), and lna2, the decoder and the fixtures from their schematics, so each transistor figure is marked extracted. The IIP3 and agreement rows come from the model in `mulvira/model.py`, whose block parameters were simulated on the same extracted core in the same run. The whole of `.ci/run` took 22 min 48 s on 8 cores. `runs/signoff-mulvira.md` holds the whole table and the mismatch spread, `runs/crossings.md` the crossings and `runs/signoff-core.md` the drawn leaves alone.
+The figures below come from `signoff run signoff/mulvira.toml` on 2026-12-23, run by `.ci/run` on a clean clone. The core (trsw, lna1, bias) was simulated from its extracted layout (capacitance only, RF transistors finger by finger), and lna2, the decoder and the fixtures from their schematics, so each transistor figure is marked extracted. The IIP3 and agreement rows come from the model in `mulvira/model.py`, whose block parameters were simulated on the same extracted core in the same run. The whole of `.ci/run` took 23 min 27 s on 8 cores. `runs/signoff-mulvira.md` holds the whole table and the mismatch spread, `runs/crossings.md` the crossings and `runs/signoff-core.md` the drawn leaves alone.
 
 | Row | Limit | tt | Worst | Worst at | Source |
 |-----|-------|----|-------|----------|--------|
@@ -45,7 +45,7 @@ The figures below come from `signoff run signoff/mulvira.toml` on 2026-12-23, ru
 | Mismatch yield, 40 samples | at least 38 of 40 | | 40 of 40 | ss_cold | extracted |
 | Supply current | at most 8 mA | 6.95 mA | | tt only | extracted |
 | Least mu, 0.1 to 10 GHz | above 1 | 1.0042 | 1.0036 | ss_cold | extracted |
-| M1 saturation margin | at least 0 mV | 349 mV | 203 mV | ss_cold | extracted |
+| M1 saturation margin | at least 0 mV | 339 mV | 190 mV | ss_cold | extracted |
 | Receive gain in transient | at least 14 dB | 24.92 dB | 17.98 dB | ss_hot | extracted |
 | IIP3 | at least -12 dBm | -3.87 dBm | -6.27 dBm | ss_cold | model |
 | IIP3, stretch | at least -8 dBm | -3.87 dBm | -6.27 dBm | ss_cold | model |

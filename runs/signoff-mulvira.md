@@ -1,6 +1,6 @@
 # signoff run signoff/mulvira.toml
 
-The table below is the `spec/table.md` that `signoff run signoff/mulvira.toml` wrote on 2026-12-23, as part of `.ci/run` on a clean clone of the project (22 min 48 s for the whole of `.ci/run` on 8 cores), copied unchanged. The core (trsw, lna1, bias) was simulated from netlists extracted from its layout, with capacitance only, and lna2, the decoder and the bench fixtures from their schematics, so signoff marks each row "met on the schematic". Four locked corners were run, with 40 fixed-seed mismatch samples at `ss_cold` (locked row) and at `ss_hot` and `tt` (own rows). The model rows come from `mulvira/model.py`, whose block parameters were simulated in the same run. The verdict was SIGNOFF OPEN: the one failing row, `budget`, stands in `signoff/pending`. The planted decoder fault was caught by `logic_bench`.
+The table below is the `spec/table.md` that `signoff run signoff/mulvira.toml` wrote on 2026-12-23, as part of `.ci/run` on a clean clone of the project (23 min 27 s for the whole of `.ci/run` on 8 cores), copied unchanged. The core (trsw, lna1, bias) was simulated from netlists extracted from its layout, with capacitance only, and lna2, the decoder and the bench fixtures from their schematics, so signoff marks each row "met on the schematic". Four locked corners were run, with 40 fixed-seed mismatch samples at `ss_cold` (locked row) and at `ss_hot` and `tt` (own rows). The model rows come from `mulvira/model.py`, whose block parameters were simulated in the same run. The verdict was SIGNOFF OPEN: the one failing row, `budget`, stands in `signoff/pending`. The planted decoder fault was caught by `logic_bench`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -14,7 +14,7 @@ The table below is the `spec/table.md` that `signoff run signoff/mulvira.toml` w
 | Noise figure at 2.44 GHz, typical (stretch) | at most 3 | 2.7046 | dB | tt | 2.7046 | 2.7046 | met on the schematic (stretch) |
 | Input third-order intercept (model, stretch) | at least -8 | -6.2683 | dBm | ss_cold | -6.2683 | -3.477 | met on the schematic (stretch) |
 | Least mu factor, 0.1 to 10 GHz, mixer load and 50-ohm probe at the output | at least 1 | 1.0036 |  | ss_cold | 1.0036 | 1.0042 | met on the schematic |
-| Stage-1 input device Vds less its saturation voltage | at least 0 | 203.11 | mV | ss_cold | 203.11 | 475.22 | met on the schematic |
+| Stage-1 input device Vds less its saturation voltage | at least 0 | 189.79 | mV | ss_cold | 189.79 | 466.19 | met on the schematic |
 | Whole circuit in transient, receive-mode gain after enable (typical) | at least 14 | 24.92 | dB | tt | 24.92 | 24.92 | met on the schematic |
 | Whole circuit in transient, receive-mode gain after enable | at least 14 | 17.979 | dB | ss_hot | 17.979 | 24.92 | met on the schematic |
 | Model less transistors, band-centre gain | at least -0.5, at most 0.5 | -0.2832 | dB | ss_cold | -0.2832 | 0.2386 | met on the schematic |
@@ -44,7 +44,7 @@ The values at each corner, from `spec/values.csv` of the same run, are given bel
 | iip3 | -3.87 | -6.268 | -3.477 | -4.481 |
 | supply_current | 6.955 |  |  |  |
 | stability | 1.004 | 1.004 | 1.004 | 1.004 |
-| headroom | 348.7 | 203.1 | 217 | 475.2 |
+| headroom | 339.2 | 189.8 | 206.4 | 466.2 |
 | function | 24.92 | 19.68 | 17.98 | 24.19 |
 | model_gain | -0.0162 | -0.2832 | -0.2811 | 0.2386 |
 | model_iip3 | -0.6075 |  |  |  |

@@ -4,8 +4,8 @@ The receive-mode supply current was taken at the operating point from the `headr
 
 | vdd (V) | Supply current (mA) | M1 saturation margin (mV) | iref pin below vdd (mV) |
 |---------|---------------------|---------------------------|-------------------------|
-| 1.08    | 6.48                | 245                       | 717                     |
-| 1.20    | 6.97                | 349                       | 837                     |
-| 1.32    | 7.47                | 451                       | 957                     |
+| 1.08    | 6.48                | 236                       | 717                     |
+| 1.20    | 6.97                | 339                       | 837                     |
+| 1.32    | 7.47                | 442                       | 957                     |
 
 The current moves by 15 % over the supply range. M3's reference diode does not follow its drain, which sits at `vdd`, and the pre-mirror's PMOS copies see their Vds change with `vdd`. All three stay below the 8 mA row, which the specification states at 1.2 V only. The row `supply_current` reads the `function` bench, a transient, in `runs/signoff-mulvira.md`.
