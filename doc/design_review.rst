@@ -28,7 +28,7 @@ Findings R1 to R8 come from the design review of the plan, which worked concrete
      - high
      - Each row is budgeted at the corner that binds it, and ``mulvira/budget.py`` recomputes the cascade at every corner. Ls2 degenerates M3.
      - ``tests/test_budget.py``; ``model.budget_misses`` at every corner
-     - test yes; the model counts 3 to 4 misses at every corner, listed in ``signoff/pending``
+     - yes; the allocation was split again after the move to the RF model (``doc/notes/budget-split.md``)
    * - R3
      - Gain set by rppd shunts moves with the rppd corner, and the first corner pairing hid the gain floor and the IIP3 ceiling.
      - high

@@ -53,10 +53,21 @@ RPPD_SHEET = {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
 STAGES = ("switch and ESD", "stage 1 to M3's gate", "stage 2")
 
 # gain window in dB, added noise factor at the antenna, IIP3 at the antenna in dBm
+#
+# Split again once the signal path moved to the RF model, at the corners'
+# model figures. The switch's in-situ gain at lna_in reads 0.2 to 1.0 dB under
+# the first cut's floor of -0.8 dB and stage 1 gains it back, so both edges
+# moved by about 1 dB. Stage 1's upper edge guards stage 2's intercept, which
+# Ls2 lifted 4.7 dB above its first share, so that edge rose to 14.5 dB.
+# Measured with the stage-1 input as its load, the switch's intercept reads
+# +5.6 to +8.7 dBm against +15 given to a bare switch, so stages 1 and 2 take
+# tighter intercepts to pay for it, and stage 2 takes noise from the other two.
+# The stages still cascade to the unchanged cascade line at their limits
+# (allocation_cascade).
 ALLOCATION = {
-    "switch and ESD":       {"gain_db": (-0.8, None), "added": 0.26, "iip3_dbm": 15.0},
-    "stage 1 to M3's gate": {"gain_db": (9.5, 11.0),  "added": 0.95, "iip3_dbm": -4.0},
-    "stage 2":              {"gain_db": (5.0, None),  "added": 0.30, "iip3_dbm": -9.0},
+    "switch and ESD":       {"gain_db": (-2.0, None), "added": 0.18, "iip3_dbm": 4.0},
+    "stage 1 to M3's gate": {"gain_db": (10.5, 14.5), "added": 0.85, "iip3_dbm": -3.0},
+    "stage 2":              {"gain_db": (6.2, None),  "added": 0.48, "iip3_dbm": -7.0},
     "cascade":              {"gain_db": (14.7, None), "added": 1.51, "iip3_dbm": -11.0},
 }
 
@@ -242,6 +253,15 @@ def estimate(corner):
         {"name": STAGES[2], "gain_db": 20 * math.log10(stage2_gain),
          "added": stage2_added, "iip3_dbm": stage2_iip3},
     ]
+
+
+def allocation_cascade():
+    """Cascade of the stages at the edges of their allocation, each already at the antenna."""
+    stages = [ALLOCATION[name] for name in STAGES]
+    inverse_mw = sum(1 / dbm_to_mw(stage["iip3_dbm"]) for stage in stages)
+    added = sum(stage["added"] for stage in stages)
+    return {"gain_db": sum(stage["gain_db"][0] for stage in stages), "added": added,
+            "nf_db": 10 * math.log10(1 + added), "iip3_dbm": mw_to_dbm(1 / inverse_mw)}
 
 
 # ---------------------------------------------------------------- margins

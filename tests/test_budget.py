@@ -39,6 +39,21 @@ def test_cascade_is_consistent_with_its_stages(results):
         assert result["nf_db"] == pytest.approx(10 * math.log10(1 + result["added"]))
 
 
+def test_allocation_at_its_limits_meets_the_cascade_line():
+    edge = budget.allocation_cascade()
+    line = budget.ALLOCATION["cascade"]
+    assert edge["gain_db"] >= line["gain_db"][0] - 1e-9
+    assert edge["added"] <= line["added"] + 1e-9
+    assert edge["iip3_dbm"] >= line["iip3_dbm"]
+
+
+def test_allocation_cascade_counts_every_stage():
+    edge = budget.allocation_cascade()
+    stages = [budget.ALLOCATION[name] for name in budget.STAGES]
+    assert edge["gain_db"] == pytest.approx(sum(stage["gain_db"][0] for stage in stages))
+    assert edge["iip3_dbm"] < min(stage["iip3_dbm"] for stage in stages)
+
+
 def test_report_prints_every_corner():
     text = budget.allocation_report()
     assert "stage 1 to M3's gate" in text

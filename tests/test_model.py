@@ -107,15 +107,16 @@ def test_gain_and_intercept_errors_carry_their_sign():
 
 
 def test_misses_count_each_figure_outside_its_allocation():
+    # intercepts at each block's own input, 0.5 dB of switch loss ahead of stage 1
     inside = model.cascade([block("switch and ESD", -0.5, 20, added=0.1),
-                            block("stage 1 to M3's gate", 10.0, -3, added=0.5),
-                            block("stage 2", 6.0, 5, added=0.2)])
+                            block("stage 1 to M3's gate", 12.0, -3, added=0.5),
+                            block("stage 2", 6.5, 5, added=0.2)])
     assert model.misses(inside)[0] == 0
 
     # stage 1 above its window and the switch below its intercept
-    outside = model.cascade([block("switch and ESD", -0.5, 10, added=0.1),
-                             block("stage 1 to M3's gate", 12.0, -3, added=0.5),
-                             block("stage 2", 6.0, 5, added=0.2)])
+    outside = model.cascade([block("switch and ESD", -0.5, 3, added=0.1),
+                             block("stage 1 to M3's gate", 15.0, -3, added=0.5),
+                             block("stage 2", 6.5, 8, added=0.2)])
     count, found = model.misses(outside)
     assert count == 2
     assert any(text.startswith("switch and ESD iip3_dbm") for text in found)
