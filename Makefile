@@ -48,7 +48,7 @@ build/layout/devices.gds: layout/devices.py layout/netlist.py $(LEAVES:%=blocks/
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=build/layout -r layout/devices.py 2>&1 \
 	  | grep -v 'Box.destroy'; test -s $@
 
-build/layout/core.gds: build/layout/devices.gds layout/core.py layout/netlist.py
+build/layout/core.gds: build/layout/devices.gds layout/core.py layout/netlist.py $(LEAVES:%=blocks/%.spice)
 	$(PYTHON) layout/core.py --out build/layout
 
 # each target runs every cell, then fails if any cell failed

@@ -269,10 +269,43 @@ def row_span(row):
 
 
 # ---------------------------------------------------------------- trsw
+def switch_nets(block, series, shunt):
+    """Shared drain bus, antenna bus and body of the switch rows, from the devices' nets."""
+    body = series.nets[3]
+    if shunt.nets[3] != body:
+        raise netlist.NetlistError(f"{block.name}: the rows share one guard ring, but {series.name} has "
+                                   f"body {body} and {shunt.name} {shunt.nets[3]}")
+    shunt_channel = {shunt.nets[0], shunt.nets[2]}
+    if body not in shunt_channel or len(shunt_channel) != 2:
+        raise netlist.NetlistError(f"{block.name}: {shunt.name} must have one channel end on its body {body}")
+    shared = (shunt_channel - {body}).pop()
+    series_channel = [series.nets[0], series.nets[2]]
+    if shared not in series_channel or body in series_channel or len(set(series_channel)) != 2:
+        raise netlist.NetlistError(f"{block.name}: {series.name} must run from {shared} to a net of its own")
+    antenna = series_channel[1] if series_channel[0] == shared else series_channel[0]
+    if series.nets[1] == shunt.nets[1]:
+        raise netlist.NetlistError(f"{block.name}: the rows' gates are drawn as two buses, not one net "
+                                   f"{series.nets[1]}")
+    return shared, antenna, body
+
+
+def gate_feed(block, gate):
+    """The rppd that feeds GATE, and the net at its other end."""
+    found = [device for device in block.devices if device.kind == "rppd" and gate in device.nets[:2]]
+    if len(found) != 1:
+        raise netlist.NetlistError(f"{block.name}: gate net {gate} needs one rppd, found {len(found)}")
+    resistor = found[0]
+    ends = resistor.nets[:2]
+    if ends[0] == ends[1]:
+        raise netlist.NetlistError(f"{block.name}: {resistor.name} has both ends on {gate}")
+    return resistor, ends[1] if ends[0] == gate else ends[0]
+
+
 def trsw(library, blocks):
     block = netlist.read("trsw", blocks)
     leaf = Leaf("trsw", library)
     series, shunt = block.group("Mser"), block.group("Msh")
+    shared, antenna, body = switch_nets(block, series[0], shunt[0])
     variant = library.variant(series[0])
 
     # transistor rows
@@ -306,8 +339,9 @@ def trsw(library, blocks):
 
     # gate resistors, turned to lie along the rows
     resistor_y = source_y - BUS / 2 - 1.5
-    for step, (device, bus, net) in enumerate(((block.device("Rsh"), gsh, "rx_off"),
-                                               (block.device("Rser"), gser, "rx_on"))):
+    controls = {}
+    for step, (transistor, bus) in enumerate(((shunt[0], gsh), (series[0], gser))):
+        device, net = gate_feed(block, transistor.nets[1])
         placed = leaf.place(library.variant(device), bus.x1 - 1.0, resistor_y - 2.0 * step, turns=1)
         near, far = placed.pin("a"), placed.pin("b")
         # end a (x largest after the turn) meets the gate bus, end b is the control port
@@ -315,12 +349,30 @@ def trsw(library, blocks):
         other = far if end is near else near
         leaf.stack(1, 2, end.grow(0.05))
         leaf.vwire(2, end.cx, end.y0, bus.y1, 0.3)
-        leaf.label(1, other, net)
+        if net not in controls:
+            leaf.label(1, other, net)
+        controls.setdefault(net, []).append(other)
 
-    leaf.label(3, lna_in, "lna_in")
-    leaf.label(3, ant, "ant")
+    # control ends on one net, joined in Metal3 under the resistors
+    lowest = min(end.y0 for ends in controls.values() for end in ends)
+    join_y = lowest - 1.5
+    for ends in controls.values():
+        if len(ends) < 2:
+            continue
+        for end in ends:
+            leaf.stack(1, 3, end.grow(0.05))
+            leaf.vwire(3, end.cx, join_y - 0.15, end.cy, 0.3)
+        leaf.hwire(3, min(end.cx for end in ends) - 0.15, max(end.cx for end in ends) + 0.15, join_y, 0.3)
+
+    leaf.label(3, lna_in, shared)
+    leaf.label(3, ant, antenna)
     ring = row_series[0].pin("B")
-    leaf.label(1, Box(ring.x0, ring.y0, ring.x0 + 0.32, ring.y1), "vss")
+    leaf.label(1, Box(ring.x0, ring.y0, ring.x0 + 0.32, ring.y1), body)
+
+    # a port that no device uses keeps a pad of its own, so the cell keeps every port
+    for step, net in enumerate(port for port in block.ports if port not in leaf.ports):
+        x = left.x0 + 1.0 + 2.0 * step
+        leaf.label(1, leaf.metal(1, Box(x, join_y - 2.0, x + 0.8, join_y - 1.2)), net)
     return leaf
 
 
