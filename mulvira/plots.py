@@ -1,0 +1,725 @@
+# ---------------------------------------------------------------- mulvira/plots.py
+# Datasheet curves from runs on the extracted core
+import datetime
+import json
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from mulvira import model, noisefig, spice, twotone
+
+CONFIG = "signoff/mulvira.toml"
+BUILD = spice.ROOT / "build" / "plots"
+OUT = spice.ROOT / "doc" / "plots"
+YIELD = spice.ROOT / "build" / "yield" / "samples.npz"
+LAYOUT_PICTURE = spice.ROOT / "doc" / "layout-core.png"
+GENERATOR = "mulvira/plots.py"
+
+CORE = ("trsw", "lna1", "bias")
+YIELD_CORNERS = ("ss_cold", "ss_hot")
+TWO_TONE_CORNER = "tt"
+
+BAND_HZ = (2.40e9, 2.48e9)
+CENTRE_HZ = 2.44e9
+SOURCE_OHM = 50.0
+
+# sweeps on 5 MHz grids that hold both band edges and the centre
+AC_SWEEP = "lin 181 2.0e9 2.9e9"
+NOISE_SWEEP = "lin 61 2.3e9 2.6e9"
+MU_SWEEP = "dec 100 0.1e9 10e9"
+
+# tone levels a deck, two decks side by side; the intercept lines pass
+# through the level of the sign-off row
+TONE_LEVELS_DBM = ((-35, -25), (-30, -20))
+ANCHOR_DBM = -30
+
+FIGURE_INCHES = (6, 4)
+DPI = 100
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ss_hot": "tab:red", "ff_cold": "tab:purple"}
+
+RECORD_LINE = re.compile(r"^\s*plots record (\S+) points (\S+)\s*$", re.M)
+SCHEMATIC_LINE = re.compile(r"Schematic of ([^;\n]*);")
+FIGURE_LINE = re.compile(r"^ac (\S+): (.*)$", re.M)
+
+
+class PlotError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- limits
+def limit(row, key):
+    """A bound of one specification row of the locked limits file."""
+    with open(spice.LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    for spec in table.get("spec", []):
+        if spec["name"] == row:
+            if key not in spec:
+                raise PlotError(f"row {row} has no {key} bound")
+            return float(spec[key])
+    raise PlotError(f"no row {row} in {spice.LIMITS.name}")
+
+
+def corner_names():
+    return list(spice.corners())
+
+
+# ---------------------------------------------------------------- records
+def record_points(log_text, name):
+    """Point count that the deck logged for one wrdata file."""
+    counts = [points for record, points in RECORD_LINE.findall(log_text) if record == name]
+    if len(counts) != 1:
+        raise PlotError(f"the log holds {len(counts)} record lines for {name}, expected one")
+    try:
+        return int(float(counts[0]))
+    except ValueError:
+        raise PlotError(f"unreadable point count for {name}: {counts[0]!r}") from None
+
+
+def read_record(path, points):
+    """Columns of a wrdata file by vector name.
+
+    wrdata writes a complex vector as two columns of the same name, real
+    then imaginary, so such a pair is read back as one complex column.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"no record at {path}")
+    text = path.read_text(errors="replace")
+    if not text.endswith("\n"):
+        raise PlotError(f"{path}: empty or cut short")
+    lines = text.splitlines()
+    names = lines[0].split()
+    if len(names) < 2 or names[0] not in ("frequency", "time"):
+        raise PlotError(f"{path}: header must start with the scale, got {lines[0]!r}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise PlotError(f"{path}:{number}: {len(fields)} fields against {len(names)} in the header")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise PlotError(f"{path}:{number}: not a number in {line!r}") from None
+    if len(rows) != points:
+        raise PlotError(f"{path}: {len(rows)} rows against {points} points written (truncated)")
+    table = np.array(rows, dtype=float)
+    if not np.all(np.isfinite(table)):
+        raise PlotError(f"{path}: NaN or infinite value in the record")
+
+    columns = {}
+    index = 0
+    while index < len(names):
+        name = names[index]
+        if name in columns:
+            raise PlotError(f"{path}: {name} appears twice apart")
+        if index + 1 < len(names) and names[index + 1] == name:
+            columns[name] = table[:, index] + 1j * table[:, index + 1]
+            index += 2
+        else:
+            columns[name] = table[:, index]
+            index += 1
+    scale = columns[names[0]]
+    if np.any(np.diff(scale) <= 0):
+        raise PlotError(f"{path}: {names[0]} is not increasing")
+    return columns
+
+
+def load(folder, name):
+    """A record of a finished run in folder, checked against its log."""
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise PlotError(f"no log at {log}; run python3 -m mulvira.plots run")
+    return read_record(Path(folder) / name, record_points(log.read_text(errors="replace"), name))
+
+
+# ---------------------------------------------------------------- figures
+def gain_db(rfout):
+    """Voltage gain from the available source voltage (half the 1 V EMF)."""
+    return 20 * np.log10(np.abs(rfout) / 0.5)
+
+
+def s11_db(ant):
+    return 20 * np.log10(np.abs(2 * ant - 1))
+
+
+def s_parameters(forward, reverse):
+    """S-parameters from the node voltages of the port-1 and port-2 driven runs."""
+    return {"s11": 2 * forward["v(ant)"] - 1, "s21": 2 * forward["v(probe)"],
+            "s12": 2 * reverse["v(ant)"], "s22": 2 * reverse["v(probe)"] - 1}
+
+
+def mu_factor(s11, s12, s21, s22):
+    """Edwards-Sinsky mu of port 1."""
+    s11, s12, s21, s22 = (np.asarray(value, dtype=complex) for value in (s11, s12, s21, s22))
+    delta = s11 * s22 - s12 * s21
+    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+
+
+def noise_figure_db(inoise, source_ohm):
+    return np.array([10 * math.log10(noisefig.noise_factor(float(value), source_ohm)) for value in inoise])
+
+
+def in_band(frequency, values, band=BAND_HZ):
+    """Frequencies and values inside the band, edges included."""
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(frequency) != len(values):
+        raise PlotError(f"{len(frequency)} frequencies against {len(values)} values")
+    low, high = band
+    tolerance = 1e-9 * high
+    if frequency.min() > low + tolerance or frequency.max() < high - tolerance:
+        raise PlotError(f"sweep {frequency.min():.4g} to {frequency.max():.4g} Hz does not "
+                        f"cover {low:.4g} to {high:.4g} Hz")
+    inside = (frequency >= low - tolerance) & (frequency <= high + tolerance)
+    if inside.sum() < 2:
+        raise PlotError("fewer than two sweep points in the band")
+    return frequency[inside], values[inside]
+
+
+def least(frequency, values):
+    """Least value and its frequency."""
+    values = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise PlotError("NaN or infinite value in a curve")
+    index = int(np.argmin(values))
+    return float(values[index]), float(np.asarray(frequency)[index])
+
+
+def most(frequency, values):
+    value, at = least(frequency, -np.asarray(values, dtype=float))
+    return -value, at
+
+
+def value_at(frequency, values, target):
+    """Value at a sweep point, which must lie on the grid."""
+    frequency = np.asarray(frequency, dtype=float)
+    index = int(np.argmin(np.abs(frequency - target)))
+    if abs(frequency[index] - target) > 1e-6 * target:
+        raise PlotError(f"{target:.6g} Hz is not a sweep point")
+    return float(np.asarray(values)[index])
+
+
+def line_through(level_dbm, output_db, slope, inputs_dbm):
+    """Output of a line of this slope through one measured point."""
+    return output_db + slope * (np.asarray(inputs_dbm, dtype=float) - level_dbm)
+
+
+# ---------------------------------------------------------------- extracted netlists
+def extracted_netlists(corners, folder=BUILD):
+    """Corner header and cells of the extracted core from one signoff sim of ac.
+
+    The ac bench of signoff/mulvira.toml is run at every corner, and the
+    header of each run.sp up to its cells include is kept, with cells.spice.
+    """
+    out = folder / "signoff"
+    command = ["signoff", "sim", CONFIG, "ac", "--corner", ",".join(corners),
+               "--samples", "0", "-j", "2", "--out", str(out)]
+    try:
+        done = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise PlotError("signoff is not installed") from None
+    text = done.stdout + done.stderr
+    (folder / "signoff.log").write_text(text)
+    if done.returncode != 0:
+        raise PlotError(f"{' '.join(command)} failed:\n{text[-2000:]}")
+    check_extracted(text)
+
+    figures = signoff_figures(text)
+    for corner in corners:
+        if corner not in figures:
+            raise PlotError(f"signoff printed no ac figures at {corner}")
+        runs = sorted(out.glob(f"**/ac/{corner}/run.sp"))
+        if len(runs) != 1:
+            raise PlotError(f"found {len(runs)} ac run decks at {corner} under {out}")
+        header, cells = split_run(runs[0].read_text(), runs[0].parent / "cells.spice")
+        target = folder / corner
+        target.mkdir(parents=True, exist_ok=True)
+        (target / "header.spice").write_text(header)
+        (target / "cells.spice").write_text(cells)
+        (target / "signoff.json").write_text(json.dumps(figures[corner], indent=1) + "\n")
+
+
+def check_extracted(text):
+    found = SCHEMATIC_LINE.search(text)
+    listed = {name.strip() for name in found.group(1).split(",")} if found else set()
+    schematic = sorted(listed & set(CORE))
+    if schematic:
+        raise PlotError(f"signoff ran {', '.join(schematic)} from the schematic")
+
+
+def signoff_figures(text):
+    figures = {}
+    for corner, rest in FIGURE_LINE.findall(text):
+        figures[corner] = {}
+        for pair in rest.split(","):
+            name, _, value = pair.strip().partition("=")
+            try:
+                figures[corner][name] = float(value)
+            except ValueError:
+                raise PlotError(f"unreadable ac figure at {corner}: {pair!r}") from None
+    return figures
+
+
+def split_run(run_text, cells_path):
+    """Header of a signoff run deck and its extracted cells."""
+    lines = run_text.splitlines()
+    cut = [index for index, line in enumerate(lines) if line.strip().lower() == ".include cells.spice"]
+    if len(cut) != 1:
+        raise PlotError("run deck has no single '.include cells.spice' line")
+    cells_path = Path(cells_path)
+    if not cells_path.is_file():
+        raise PlotError(f"no cells at {cells_path}")
+    cells = cells_path.read_text()
+
+    # an extracted leaf carries its wire capacitors, a schematic one none
+    for name in CORE:
+        body = re.search(rf"^\.subckt {name}\b(.*?)^\.ends", cells, re.M | re.S | re.I)
+        if not body:
+            raise PlotError(f"cells hold no subcircuit {name}")
+        if not re.search(r"^C", body.group(1), re.M | re.I):
+            raise PlotError(f"{name} in the cells has no extracted capacitor")
+    return "\n".join(lines[:cut[0]]) + "\n", cells
+
+
+# ---------------------------------------------------------------- decks
+def circuit(bench):
+    """A bench deck's circuit, without its title, includes and control section."""
+    text = (spice.ROOT / "bench" / f"{bench}.sp").read_text()
+    body = text.split("\n", 1)[1]
+    if ".control" not in body:
+        raise PlotError(f"bench/{bench}.sp has no control section")
+    return model.without_includes(body.split(".control", 1)[0])
+
+
+def record_echo(name, scale):
+    return f'let points = length({scale})\necho "plots record {name} points $&points"\n'
+
+
+AC_CONTROL = f"""\
+.control
+set wr_singlescale
+set wr_vecnames
+ac {AC_SWEEP}
+wrdata ac.txt v(rfout) v(ant)
+{record_echo("ac.txt", "frequency")}.endc
+"""
+
+NOISE_CONTROL = f"""\
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(rfout) vsource {NOISE_SWEEP}
+setplot noise1
+let source_ohm = @rsource[resistance]
+let source_noisy = @rsource[noisy]
+print source_ohm source_noisy
+wrdata noise.txt onoise_spectrum inoise_spectrum
+{record_echo("noise.txt", "frequency")}.endc
+"""
+
+MU_CONTROL = f"""\
+.control
+set wr_singlescale
+set wr_vecnames
+ac {MU_SWEEP}
+wrdata forward.txt v(ant) v(probe)
+{record_echo("forward.txt", "frequency")}alter vport1 ac = 0
+alter vport2 ac = 1
+ac {MU_SWEEP}
+wrdata reverse.txt v(ant) v(probe)
+{record_echo("reverse.txt", "frequency")}.endc
+"""
+
+
+def two_tone_body(levels):
+    """bench/iip3.sp with its own tone levels."""
+    text = (spice.ROOT / "bench" / "iip3.sp").read_text().split("\n", 1)[1]
+    text, count = re.subn(r"^foreach level .*$", "foreach level " + " ".join(str(level) for level in levels),
+                          text, flags=re.M)
+    if count != 1:
+        raise PlotError("bench/iip3.sp has no single 'foreach level' line")
+    return text
+
+
+def sweeps():
+    """Name, bench circuit and control of each small-signal run."""
+    return (("ac", circuit("ac") + AC_CONTROL),
+            ("noise", circuit("noise") + NOISE_CONTROL),
+            ("stability", circuit("stability") + MU_CONTROL))
+
+
+def simulate(corner, name, body, folder=BUILD):
+    cells = folder / corner
+    text = model.deck(f"plots: {name} at {corner}, extracted core", body,
+                      cells / "header.spice", cells / "cells.spice")
+    try:
+        spice.run(text, cells / name, "run")
+    except spice.SpiceError as error:
+        raise PlotError(f"{name} at {corner}: {error}") from None
+    return corner, name
+
+
+# ---------------------------------------------------------------- run
+def git(*arguments):
+    done = subprocess.run(["git", *arguments], cwd=spice.ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise PlotError(f"git {' '.join(arguments)} failed: {done.stderr.strip()}")
+    return done.stdout.strip()
+
+
+def run(corners):
+    BUILD.mkdir(parents=True, exist_ok=True)
+    extracted_netlists(corners)
+
+    jobs = [(corner, name, body) for corner in corners for name, body in sweeps()]
+    jobs += [(TWO_TONE_CORNER, f"twotone{index}", two_tone_body(levels))
+             for index, levels in enumerate(TONE_LEVELS_DBM)]
+
+    # two ngspice processes at most, one thread each
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for corner, name in pool.map(lambda job: simulate(*job), jobs):
+            print(f"plots: ran {name} at {corner}")
+
+    changed = [line for line in git("status", "--porcelain").splitlines()
+               if not line[3:].startswith(("doc/plots/", "doc/layout-core.png"))]
+    stamp = {"date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+             "commit": git("rev-parse", "--short=10", "HEAD"),
+             "changed": bool(changed), "corners": list(corners)}
+    (BUILD / "run.json").write_text(json.dumps(stamp, indent=1) + "\n")
+
+
+# ---------------------------------------------------------------- curves
+def curves(corner, folder=BUILD):
+    """Every small-signal curve at one corner, from its finished runs."""
+    ac = load(folder / corner / "ac", "ac.txt")
+    noise_folder = folder / corner / "noise"
+    noise = load(noise_folder, "noise.txt")
+    noise_log = (noise_folder / "run.log").read_text(errors="replace")
+    try:
+        source_ohm = noisefig.positive(noise_log, noisefig.SOURCE_OHM)
+        if noisefig.printed(noise_log, noisefig.SOURCE_NOISY) != 0:
+            raise PlotError(f"the noise source at {corner} is not noisy=0")
+        nf = noise_figure_db(noise["inoise_spectrum"], source_ohm)
+    except noisefig.NoiseFigureError as error:
+        raise PlotError(f"noise at {corner}: {error}") from None
+    forward = load(folder / corner / "stability", "forward.txt")
+    reverse = load(folder / corner / "stability", "reverse.txt")
+    if not np.allclose(forward["frequency"], reverse["frequency"], rtol=1e-9):
+        raise PlotError(f"forward and reverse sweeps at {corner} differ in frequency")
+    return {"ac_hz": ac["frequency"], "gain_db": gain_db(ac["v(rfout)"]), "s11_db": s11_db(ac["v(ant)"]),
+            "noise_hz": noise["frequency"], "nf_db": nf,
+            "mu_hz": forward["frequency"], "mu": mu_factor(**s_parameters(forward, reverse))}
+
+
+def figures_of(curve):
+    gain, _ = least(*in_band(curve["ac_hz"], curve["gain_db"]))
+    s11, _ = most(*in_band(curve["ac_hz"], curve["s11_db"]))
+    mu, mu_hz = least(curve["mu_hz"], curve["mu"])
+    return {"gain_min_db": gain, "s11_max_db": s11,
+            "nf_db": value_at(curve["noise_hz"], curve["nf_db"], CENTRE_HZ),
+            "mu_min": mu, "mu_min_hz": mu_hz}
+
+
+def agree_with_signoff(corner, figures, folder=BUILD):
+    """The plotted curves must read the sign-off ac bench's own figures."""
+    path = folder / corner / "signoff.json"
+    if not path.is_file():
+        raise PlotError(f"no sign-off figures at {path}")
+    signed = json.loads(path.read_text())
+    for name in ("gain_min_db", "s11_max_db"):
+        if name not in signed:
+            raise PlotError(f"signoff printed no {name} at {corner}")
+        if abs(signed[name] - figures[name]) > 0.01:
+            raise PlotError(f"{name} at {corner} reads {figures[name]:.3f} dB on the plot "
+                            f"against {signed[name]:.3f} dB from signoff")
+
+
+def two_tone(folder=BUILD / TWO_TONE_CORNER):
+    """Tone level, output fundamental and IM3 in dB(V) of each two-tone run."""
+    points = []
+    for index, levels in enumerate(TONE_LEVELS_DBM):
+        run_folder = folder / f"twotone{index}"
+        log = run_folder / "run.log"
+        if not log.is_file():
+            raise PlotError(f"no log at {log}; run python3 -m mulvira.plots run")
+        found = {float(level): (name, int(float(count)))
+                 for name, level, count in twotone.RECORD_LINE.findall(log.read_text(errors="replace"))}
+        if sorted(found) != sorted(float(level) for level in levels):
+            raise PlotError(f"{log} holds records at {sorted(found)} dBm, expected {sorted(levels)}")
+        for level, (name, count) in found.items():
+            try:
+                columns = twotone.load_record(run_folder / name, count)
+                if twotone.OUTPUT not in columns:
+                    raise PlotError(f"{name} holds no {twotone.OUTPUT}")
+                points.append((level, *twotone.tone_levels(columns["time"], columns[twotone.OUTPUT])))
+            except twotone.TwoToneError as error:
+                raise PlotError(f"two-tone: {error}") from None
+    return sorted(points)
+
+
+# ---------------------------------------------------------------- drawing
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def save(figure, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=DPI, metadata={"Software": None, "Comment": f"generated by {GENERATOR}"})
+    pyplot().close(figure)
+    return path
+
+
+def corner_set(corners):
+    return ", ".join(corners)
+
+
+def draw_gain_s11(data, path):
+    plt = pyplot()
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=FIGURE_INCHES)
+    for corner, curve in data.items():
+        upper.plot(curve["ac_hz"] / 1e9, curve["gain_db"], color=COLOURS.get(corner), label=corner)
+        lower.plot(curve["ac_hz"] / 1e9, curve["s11_db"], color=COLOURS.get(corner), label=corner)
+    for axes in (upper, lower):
+        axes.axvspan(BAND_HZ[0] / 1e9, BAND_HZ[1] / 1e9, color="0.9")
+        axes.grid(True, linewidth=0.3)
+    upper.axhline(limit("gain", "min"), color="k", linestyle="--", linewidth=1)
+    lower.axhline(limit("s11", "max"), color="k", linestyle="--", linewidth=1)
+    upper.set_ylabel("Gain (dB)")
+    lower.set_ylabel("S11 (dB)")
+    lower.set_xlabel("Frequency (GHz)")
+    lower.set_xlim(2.0, 2.9)
+    upper.legend(fontsize=7, ncol=4, loc="lower center")
+    upper.set_title(f"Gain and S11, {corner_set(data)}, extracted core", fontsize=10)
+    figure.tight_layout()
+    return save(figure, path)
+
+
+def draw_noise(data, path):
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=FIGURE_INCHES)
+    for corner, curve in data.items():
+        axes.plot(curve["noise_hz"] / 1e9, curve["nf_db"], color=COLOURS.get(corner), label=corner)
+    axes.axhline(limit("nf", "max"), color="k", linestyle="--", linewidth=1)
+    axes.axvline(CENTRE_HZ / 1e9, color="0.6", linestyle=":", linewidth=1)
+    axes.set_xlim(2.3, 2.6)
+    axes.set_ylim(0, None)
+    axes.set_xlabel("Frequency (GHz)")
+    axes.set_ylabel("Noise figure (dB)")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, ncol=4, loc="lower center")
+    axes.set_title(f"Noise figure, {corner_set(data)}, extracted core", fontsize=10)
+    figure.tight_layout()
+    return save(figure, path)
+
+
+def draw_mu(data, path):
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=FIGURE_INCHES)
+    for corner, curve in data.items():
+        axes.plot(curve["mu_hz"] / 1e9, curve["mu"], color=COLOURS.get(corner), label=corner)
+    axes.axhline(limit("stability", "min"), color="k", linestyle="--", linewidth=1)
+    axes.set_xscale("log")
+    axes.set_yscale("log")
+    axes.set_xlim(0.1, 10)
+    axes.set_xlabel("Frequency (GHz)")
+    axes.set_ylabel("mu")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, ncol=4)
+    axes.set_title(f"Stability factor mu, {corner_set(data)}, extracted core", fontsize=10)
+    figure.tight_layout()
+    return save(figure, path)
+
+
+def draw_two_tone(points, path, anchor=ANCHOR_DBM):
+    plt = pyplot()
+    levels = [point[0] for point in points]
+    if anchor not in levels:
+        raise PlotError(f"no two-tone run at {anchor} dBm")
+    _, fundamental, im3 = points[levels.index(anchor)]
+    iip3 = twotone.intercept_dbm(anchor, fundamental, im3)
+
+    figure, axes = plt.subplots(figsize=FIGURE_INCHES)
+    span = np.array([min(levels) - 5, iip3 + 5])
+    axes.plot(span, line_through(anchor, fundamental, 1, span), color="tab:blue", linewidth=1, linestyle="--")
+    axes.plot(span, line_through(anchor, im3, 3, span), color="tab:red", linewidth=1, linestyle="--")
+    axes.plot(levels, [point[1] for point in points], "o", color="tab:blue", label="fundamental")
+    axes.plot(levels, [point[2] for point in points], "s", color="tab:red", label="IM3")
+    axes.axvline(iip3, color="0.5", linestyle=":", linewidth=1)
+    axes.annotate(f"IIP3 {iip3:.1f} dBm", (iip3, float(line_through(anchor, fundamental, 1, iip3))),
+                  textcoords="offset points", xytext=(-80, 8), fontsize=8)
+    axes.set_xlabel("Input power a tone (dBm)")
+    axes.set_ylabel("Output a tone at rfout (dBV)")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8, loc="lower right")
+    axes.set_title(f"Two tones at 2.440 and 2.445 GHz, {TWO_TONE_CORNER}, extracted core", fontsize=10)
+    figure.tight_layout()
+    return save(figure, path), iip3
+
+
+def yield_samples(path=YIELD):
+    """Gain, NF and S11 samples at each yield corner from the make yield file."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"no {path}; run make yield first")
+    try:
+        archive = np.load(path)
+    except (OSError, ValueError) as error:
+        raise PlotError(f"{path} is not a readable npz: {error}") from None
+    samples = {}
+    with archive:
+        for corner in YIELD_CORNERS:
+            samples[corner] = {}
+            for figure in ("gain_db", "nf_db", "s11_db"):
+                key = f"{corner}_{figure}"
+                if key not in archive.files:
+                    raise PlotError(f"{path} holds no {key}")
+                values = np.asarray(archive[key], dtype=float).ravel()
+                if len(values) == 0 or not np.all(np.isfinite(values)):
+                    raise PlotError(f"{path}: {key} is empty or not finite")
+                samples[corner][figure] = values
+    return samples
+
+
+def draw_yield(samples, path):
+    plt = pyplot()
+    figure, panels = plt.subplots(1, 3, figsize=FIGURE_INCHES)
+    rows = (("gain_db", "Gain (dB)", limit("gain", "min")),
+            ("nf_db", "NF at 2.44 GHz (dB)", limit("nf", "max")),
+            ("s11_db", "S11 (dB)", limit("s11", "max")))
+    for axes, (figure_name, label, bound) in zip(panels, rows):
+        for corner, values in samples.items():
+            axes.hist(values[figure_name], bins=40, histtype="step", color=COLOURS.get(corner), label=corner)
+        axes.axvline(bound, color="k", linestyle="--", linewidth=1)
+        axes.set_xlabel(label, fontsize=8)
+        axes.tick_params(labelsize=7)
+    panels[0].set_ylabel("Samples")
+    panels[0].legend(fontsize=7)
+    counts = ", ".join(f"{len(values['gain_db'])} at {corner}" for corner, values in samples.items())
+    figure.suptitle(f"Mismatch samples ({counts}), extracted core", fontsize=10)
+    figure.tight_layout()
+    return save(figure, path)
+
+
+# ---------------------------------------------------------------- figures table
+def table_row(label, unit, values, form):
+    cells = " | ".join(f"{form.format(value)} {unit}".strip() for value in values)
+    return f"| {label} | {cells} |"
+
+
+def figures_table(figures, points, stamp):
+    corners = list(figures)
+    head = "| Figure | " + " | ".join(corners) + " |"
+    rule = "|---" * (len(corners) + 1) + "|"
+    gain, s11, nf = limit("gain", "min"), limit("s11", "max"), limit("nf", "max")
+    rows = [
+        table_row(f"Least gain, 2.40 to 2.48 GHz (at least {gain:g} dB)", "dB",
+                  [figures[corner]["gain_min_db"] for corner in corners], "{:.2f}"),
+        table_row(f"Worst S11, 2.40 to 2.48 GHz (at most {s11:g} dB)", "dB",
+                  [figures[corner]["s11_max_db"] for corner in corners], "{:.2f}"),
+        table_row(f"Noise figure, 2.44 GHz (at most {nf:g} dB)", "dB",
+                  [figures[corner]["nf_db"] for corner in corners], "{:.2f}"),
+        table_row("Least mu, 0.1 to 10 GHz (above 1)", "",
+                  [figures[corner]["mu_min"] for corner in corners], "{:.4f}"),
+        table_row("Frequency of least mu", "GHz",
+                  [figures[corner]["mu_min_hz"] / 1e9 for corner in corners], "{:.3f}"),
+    ]
+    tones = [f"| {level:g} dBm | {fundamental:.2f} dBV | {im3:.2f} dBV | "
+             f"{twotone.intercept_dbm(level, fundamental, im3):.2f} dBm |"
+             for level, fundamental, im3 in points]
+    anchor = [point for point in points if point[0] == ANCHOR_DBM][0]
+    iip3 = twotone.intercept_dbm(*anchor)
+    changed = ", with uncommitted changes to the sources" if stamp["changed"] else ""
+
+    text = f"""\
+<!-- generated by {GENERATOR} (make plots); edits are overwritten -->
+# Plot figures
+
+The curves in this folder were simulated on {stamp['date']} at commit {stamp['commit']}{changed}.
+Every run used the extracted core (trsw, lna1 and bias from their layouts with capacitance), with lna2, the decoder and the bench fixture from their schematics.
+
+## 1 Small-signal figures
+
+The figures below are read from the plotted curves at each corner.
+
+{head}
+{rule}
+{chr(10).join(rows)}
+
+## 2 Two-tone
+
+The two-tone runs at {TWO_TONE_CORNER} give the output levels below, with the tones at 2.440 and 2.445 GHz.
+The intercept lines of the plot pass through the {ANCHOR_DBM} dBm run, which gives an IIP3 of {iip3:.2f} dBm.
+
+| Input a tone | Fundamental at rfout | IM3 at rfout | IIP3 |
+|---|---|---|---|
+{chr(10).join(tones)}
+
+## 3 Figures
+
+The pictures are listed below.
+
+| File | Content |
+|---|---|
+| `gain_s11.png` | gain and S11 from 2.0 to 2.9 GHz |
+| `noise_figure.png` | noise figure from 2.3 to 2.6 GHz |
+| `stability.png` | mu from 0.1 to 10 GHz |
+| `twotone.png` | fundamental and IM3 against input level at {TWO_TONE_CORNER} |
+| `yield.png` | mismatch samples of gain, NF and S11 from `make yield` |
+| `../layout-core.png` | drawn core from `make plot` |
+"""
+    return text
+
+
+# ---------------------------------------------------------------- draw
+def draw(out=OUT, folder=BUILD, yield_path=YIELD):
+    """Every picture and the figures table; the yield picture last, so its absence stops nothing else."""
+    stamp_path = folder / "run.json"
+    if not stamp_path.is_file():
+        raise PlotError(f"no {stamp_path}; run python3 -m mulvira.plots run")
+    stamp = json.loads(stamp_path.read_text())
+
+    data = {corner: curves(corner, folder) for corner in stamp["corners"]}
+    figures = {corner: figures_of(curve) for corner, curve in data.items()}
+    for corner, found in figures.items():
+        agree_with_signoff(corner, found, folder)
+    points = two_tone(folder / TWO_TONE_CORNER)
+
+    for path in (draw_gain_s11(data, out / "gain_s11.png"), draw_noise(data, out / "noise_figure.png"),
+                 draw_mu(data, out / "stability.png"), draw_two_tone(points, out / "twotone.png")[0]):
+        print(f"plots: wrote {path.relative_to(spice.ROOT) if path.is_relative_to(spice.ROOT) else path}")
+    (out / "figures.md").write_text(figures_table(figures, points, stamp))
+    print(f"plots: wrote {out / 'figures.md'}")
+
+    path = draw_yield(yield_samples(yield_path), out / "yield.png")
+    print(f"plots: wrote {path}")
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if arguments not in ([], ["run"], ["draw"]):
+        print("usage: python3 -m mulvira.plots [run | draw]", file=sys.stderr)
+        return 2
+    try:
+        if arguments != ["draw"]:
+            run(corner_names())
+        if arguments != ["run"]:
+            draw()
+    except (PlotError, spice.SpiceError, model.ModelError) as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
