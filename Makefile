@@ -12,7 +12,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl logic flow tables sizing budget typical txpower layout drc lvs plot plots test pytest signoff clean
+.PHONY: all rtl logic flow tables sizing budget typical txpower yield layout drc lvs plot plots test pytest signoff clean
 
 all: rtl tables sizing budget typical
 
@@ -80,6 +80,11 @@ typical: rtl
 # Kept out of sign-off: one corner takes several minutes of transient.
 txpower: rtl
 	$(PYTHON) -m mulvira.txpower run tt ss_hot
+
+# ---------------------------------------------------------------- yield
+# Kept out of sign-off: 80 mismatch samples of the model's benches take over half an hour.
+yield: rtl layout
+	$(PYTHON) -m mulvira.montecarlo
 
 # ---------------------------------------------------------------- datasheet plots
 # Kept out of sign-off: the two-tone runs at tt take several minutes.

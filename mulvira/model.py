@@ -23,6 +23,10 @@ STEP_S = 5e-12
 SETTLE_S = 10e-9
 PERIODS = 6
 
+# whole-chain AC over the band, 5 MHz steps with the band centre on a point
+BAND_HZ = (2.40e9, 2.48e9)
+BAND_POINTS = 17
+
 TOP = ("blocks/coil.spice", "blocks/mulvira.spice", "bench/mixer_load.spice", "bench/fixture.spice")
 
 # ---------------------------------------------------------------- blocks
@@ -262,13 +266,16 @@ Vtxb txdrv 0 {vdd}
 Xdut ant rfout en tx iref vdd 0 mulvira
 """
 
-AC_BODY = CHAIN + """\
+AC_BODY = CHAIN + f"""\
 Vsource src 0 dc 0 ac 1
 Rsource src ant 50
 .control
-ac lin 1 2.44e9 2.44e9
-let gain = db(v(rfout)/0.5)
-echo "chain_gain_db = $&gain"
+ac lin {BAND_POINTS} {BAND_HZ[0]:g} {BAND_HZ[1]:g}
+set wr_singlescale
+set wr_vecnames
+wrdata chain.txt v(src) v(ant) v(rfout)
+let points = length(frequency)
+echo "ac record chain.txt points $&points"
 .endc
 """
 
@@ -362,24 +369,100 @@ def simulate(name, title, body, files):
         raise ModelError(f"{name} run failed: {error}") from None
 
 
-def chain_gain(log_text):
-    values = [value for key, value in spice.figures(log_text).items() if key == "chain_gain_db"]
-    if len(values) != 1 or not math.isfinite(values[0]):
-        raise ModelError("the whole-chain AC run printed no chain_gain_db")
-    return values[0]
+AC_LINE = re.compile(r"^\s*ac record (\S+) points (\S+)\s*$", re.M)
+
+
+def ac_record(folder, log_text):
+    """Frequency and complex node voltages of the logged wrdata record of an AC run."""
+    found = AC_LINE.findall(log_text)
+    if len(found) != 1:
+        raise ModelError(f"the whole-chain AC run logged {len(found)} records in {folder}, not one")
+    name, points = found[0]
+    try:
+        points = int(float(points))
+    except ValueError:
+        raise ModelError(f"unreadable AC record line for {name}") from None
+    path = Path(folder) / name
+    if not path.is_file():
+        raise ModelError(f"no record at {path}")
+    text = path.read_text(errors="replace")
+    if not text.endswith("\n"):
+        raise ModelError(f"{path}: last line is cut short (truncated)")
+    lines = text.splitlines()
+
+    # wrdata gives a complex vector as two columns under one name, real then imaginary
+    names = lines[0].split()
+    if len(names) < 3 or names[0] != "frequency" or len(names) % 2 == 0 \
+            or names[1::2] != names[2::2]:
+        raise ModelError(f"{path}: header is not frequency and complex pairs: {lines[0]!r}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise ModelError(f"{path}:{number}: {len(fields)} fields against {len(names)} in the header")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ModelError(f"{path}:{number}: not a number in {line!r}") from None
+    if len(rows) != points:
+        raise ModelError(f"{path}: {len(rows)} rows against {points} points written (truncated)")
+    table = np.array(rows, dtype=float)
+    if not np.all(np.isfinite(table)):
+        raise ModelError(f"{path}: NaN or infinite value in the record")
+
+    columns = {"frequency": table[:, 0]}
+    for index, node in enumerate(names[1::2]):
+        columns[node] = table[:, 1 + 2 * index] + 1j * table[:, 2 + 2 * index]
+    return columns
+
+
+def input_impedance(source, port, source_ohm=SOURCE_OHM):
+    """Impedance into a port fed from source through a series source_ohm."""
+    source, port = np.asarray(source, dtype=complex), np.asarray(port, dtype=complex)
+    return port * source_ohm / (source - port)
+
+
+def reflection_db(impedance, reference_ohm=SOURCE_OHM):
+    """Reflection coefficient of an impedance against the reference, in dB."""
+    impedance = np.asarray(impedance, dtype=complex)
+    return 20 * np.log10(np.abs((impedance - reference_ohm) / (impedance + reference_ohm)))
+
+
+def chain_figures(columns):
+    """Band-centre gain, least in-band gain less it, and the largest S11, in dB."""
+    for vector in ("frequency", "v(src)", "v(ant)", "v(rfout)"):
+        if vector not in columns:
+            raise ModelError(f"the whole-chain AC record holds no {vector}")
+    frequency = columns["frequency"]
+    if not (math.isclose(frequency[0], BAND_HZ[0], rel_tol=1e-6)
+            and math.isclose(frequency[-1], BAND_HZ[1], rel_tol=1e-6)):
+        raise ModelError(f"the whole-chain AC record spans {frequency[0]:g} to {frequency[-1]:g} Hz, "
+                         f"not the band")
+    centre = np.flatnonzero(np.isclose(frequency, FREQUENCY, rtol=1e-6))
+    if len(centre) != 1:
+        raise ModelError("the whole-chain AC record has no point at the band centre")
+
+    # gain against the available voltage, half the source EMF
+    gain = 20 * np.log10(np.abs(columns["v(rfout)"] / (columns["v(src)"] / 2)))
+    s11 = reflection_db(input_impedance(columns["v(src)"], columns["v(ant)"]))
+    if not (np.all(np.isfinite(gain)) and np.all(np.isfinite(s11))):
+        raise ModelError("the whole-chain AC record gives a gain or S11 that is not finite")
+    return {"chain_gain_db": float(gain[centre[0]]),
+            "droop_db": float(gain.min() - gain[centre[0]]),
+            "s11_db": float(s11.max())}
 
 
 def evaluate(files, workers=2):
     """Model figures at the corner that signoff set, as a dict."""
     runs = [(f"tone{index}", "model: single-tone sweep at 2.44 GHz", tone_body(levels))
             for index, levels in enumerate(LEVELS_DBM)]
-    runs += [("ac", "model: whole chain, AC gain at 2.44 GHz", AC_BODY),
+    runs += [("ac", "model: whole chain, AC gain and S11, 2.40 to 2.48 GHz", AC_BODY),
              ("noise", "model: block noise at 2.44 GHz", NOISE_BODY)]
 
     # two ngspice processes at most, one thread each
     with ThreadPoolExecutor(max_workers=workers) as pool:
         done = list(pool.map(lambda run: simulate(*run, files), runs))
-    ac_log, noise_log = done[-2][1], done[-1][1]
+    (ac_folder, ac_log), noise_log = done[-2], done[-1][1]
     levels = []
     for (folder, log), expected in zip(done, LEVELS_DBM):
         levels += tone_records(folder, log, expected)
@@ -387,14 +470,16 @@ def evaluate(files, workers=2):
     blocks = blocks_from(sorted(levels), noise_shares(noise_log))
     result = cascade(blocks)
     count, missed = misses(result)
-    transistors = chain_gain(ac_log)
-    return {"blocks": blocks, "result": result, "missed": missed,
+    chain = chain_figures(ac_record(ac_folder, ac_log))
+    return {"blocks": blocks, "result": result, "missed": missed, "chain": chain,
             "figures": {"iip3_dbm": result["iip3_dbm"],
-                        "gain_error_db": gain_error(result, transistors),
+                        "gain_error_db": gain_error(result, chain["chain_gain_db"]),
                         "budget_misses": count,
                         "gain_db": result["gain_db"],
-                        "chain_gain_db": transistors,
-                        "nf_db": result["nf_db"]}}
+                        "chain_gain_db": chain["chain_gain_db"],
+                        "nf_db": result["nf_db"],
+                        "droop_db": chain["droop_db"],
+                        "s11_db": chain["s11_db"]}}
 
 
 def report(found):

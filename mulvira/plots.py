@@ -623,7 +623,7 @@ def draw_yield(samples, path):
         axes.tick_params(labelsize=7)
     panels[0].set_ylabel("Samples")
     panels[0].legend(fontsize=7)
-    counts = ", ".join(f"{len(values['gain_db'])} at {corner}" for corner, values in samples.items())
+    counts = ", ".join(f"{len(values['gain_db']):,} at {corner}" for corner, values in samples.items())
     figure.suptitle(f"Mismatch samples ({counts}), extracted core", fontsize=10)
     figure.tight_layout()
     return save(figure, path)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mulvira import budget, iip3, model
+from mulvira import budget, iip3, model, spice
 
 CASES = Path(__file__).resolve().parent / "cases" / "model"
 STEP = 5e-12
@@ -184,3 +184,79 @@ def test_model_outside_signoff_fails(monkeypatch, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "SIGNOFF_HEADER is not set" in captured.err
+
+
+# ---------------------------------------------------------------- whole-chain AC
+def test_known_impedances_give_known_reflection():
+    # 100 and 25 ohm both reflect a third of the wave, 50 + 50j ohm 1/sqrt(5)
+    assert model.reflection_db(100.0) == pytest.approx(20 * math.log10(1 / 3), abs=1e-9)
+    assert model.reflection_db(25.0) == pytest.approx(-9.5424, abs=1e-4)
+    assert model.reflection_db(50 + 50j) == pytest.approx(10 * math.log10(1 / 5), abs=1e-9)
+
+
+def test_port_voltage_and_current_give_the_load():
+    load = 30 - 40j
+    port = load / (load + 50)
+    assert model.input_impedance(1.0, port) == pytest.approx(load)
+    assert model.input_impedance(2.0, 2 * port) == pytest.approx(load)
+
+
+def chain_record(folder, rfout, ant, points=model.BAND_POINTS, cut=0):
+    """A wrdata AC record of the band with the source at 1 V, and its log line."""
+    frequency = np.linspace(*model.BAND_HZ, points)
+    lines = [" frequency v(src) v(src) v(ant) v(ant) v(rfout) v(rfout)"]
+    for index, value in enumerate(frequency):
+        columns = (value, 1.0, 0.0, ant.real, ant.imag, rfout[index].real, rfout[index].imag)
+        lines.append(" ".join(f"{column:.9e}" for column in columns))
+    text = "\n".join(lines[:len(lines) - cut]) + "\n"
+    (folder / "chain.txt").write_text(text)
+    return f"ac record chain.txt points {points}\n"
+
+
+def test_chain_figures_read_centre_gain_droop_and_s11(tmp_path):
+    # 20 dB at the centre falling to 18 dB at the top edge, 100 ohm at the port
+    gain_db = 20 - np.concatenate([np.linspace(1.0, 0.0, 9), np.linspace(0.25, 2.0, 8)])
+    rfout = 0.5 * 10 ** (gain_db / 20) * np.exp(1j * 0.4)
+    log = chain_record(tmp_path, rfout, 2 / 3 + 0j)
+    figures = model.chain_figures(model.ac_record(tmp_path, log))
+    assert figures["chain_gain_db"] == pytest.approx(20.0, abs=1e-6)
+    assert figures["droop_db"] == pytest.approx(-2.0, abs=1e-6)
+    assert figures["s11_db"] == pytest.approx(20 * math.log10(1 / 3), abs=1e-6)
+
+
+@pytest.mark.parametrize("cut, garble, message", [
+    (1, None, "truncated"),
+    (0, ("1.000000000e+00", "1.0000x0000e+00"), "not a number"),
+    (0, (" v(ant) v(ant)", " v(ant)"), "complex pairs"),
+])
+def test_bad_chain_record_fails(tmp_path, cut, garble, message):
+    rfout = np.full(model.BAND_POINTS, 5.0 + 0j)
+    log = chain_record(tmp_path, rfout, 0.5 + 0j, cut=cut)
+    if garble:
+        path = tmp_path / "chain.txt"
+        path.write_text(path.read_text().replace(*garble, 1))
+    with pytest.raises(model.ModelError, match=message):
+        model.ac_record(tmp_path, log)
+
+
+def test_chain_record_off_the_band_fails(tmp_path):
+    log = chain_record(tmp_path, np.full(16, 5.0 + 0j), 0.5 + 0j, points=16)
+    with pytest.raises(model.ModelError, match="band centre"):
+        model.chain_figures(model.ac_record(tmp_path, log))
+
+
+def test_chain_run_prints_a_known_load(tmp_path):
+    # the model's own AC control lines on 100 ohm and 1 pF behind the 50 ohm port
+    circuit = (CASES.parent / "yield" / "ac" / "load.cir").read_text()
+    control = model.AC_BODY[model.AC_BODY.index(".control"):]
+    log = spice.run(circuit + control + ".end\n", tmp_path, "load")
+    columns = model.ac_record(tmp_path, log)
+    omega = 2 * math.pi * columns["frequency"]
+    load = 1 / (1 / 100 + 1j * omega * 1e-12)
+    expected = 20 * np.log10(np.abs((load - 50) / (load + 50)))
+    found = model.reflection_db(model.input_impedance(columns["v(src)"], columns["v(ant)"]))
+    assert found == pytest.approx(expected, abs=1e-3)
+    figures = model.chain_figures(columns)
+    assert figures["s11_db"] == pytest.approx(expected.max(), abs=1e-3)
+    assert figures["chain_gain_db"] == pytest.approx(
+        20 * math.log10(abs(2 * load[8] / (load[8] + 50))), abs=0.02)
