@@ -624,7 +624,7 @@ def draw_yield(samples, path):
     panels[0].set_ylabel("Samples")
     panels[0].legend(fontsize=7)
     counts = ", ".join(f"{len(values['gain_db']):,} at {corner}" for corner, values in samples.items())
-    figure.suptitle(f"Mismatch samples ({counts}), extracted core", fontsize=10)
+    figure.suptitle(f"Model samples from the mismatch spread ({counts})", fontsize=10)
     figure.tight_layout()
     return save(figure, path)
 
@@ -693,7 +693,7 @@ The pictures are listed below.
 | `noise_figure.png` | noise figure from 2.3 to 2.6 GHz |
 | `stability.png` | mu from 0.1 to 10 GHz |
 | `twotone.png` | fundamental and IM3 against input level at {TWO_TONE_CORNER} |
-| `yield.png` | mismatch samples of gain, NF and S11 from `make yield` |
+| `yield.png` | model samples of gain, NF and S11 from `make yield`, drawn from the spread of a mismatch run on the extracted core |
 | `../layout-core.png` | drawn core from `make plot` |
 """
     return text
