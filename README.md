@@ -70,7 +70,7 @@ The project's own rows, from the same run, are given below.
 | Reference pin below vdd | at least 300 mV | 837 mV | 660 mV | ss_cold |
 | Turn-on from the enable edge | at most 280 ns | 200 ns | 245 ns | ss_cold |
 
-Every crossing of `signoff/crossings.toml` meets the gain, S11, noise-figure, mu and transistor IIP3 rows, the tightest being 16.98 dB of gain at `ss_hot_wcs` and 3.98 dB of noise figure at `ss_hot_lowcap` (extracted). Between -30 and -35 dBm a tone the IM3 products fall 2.94 times as fast as the tones at `ss_cold`, `ss_hot` and `ff_cold`, but only 2.52 times at `tt`, where the -35 dBm run reads IIP3 1.2 dB lower (-4.46 dBm). A higher-order term partly cancels the third-order one there, so the -35 dBm figure is the more cautious at `tt`. The `budget` row is missed at every corner: the switch's in-situ gain (-1.4 to -1.8 dB), its intercept at the antenna (+5.6 to +8.7 dBm) and the gain ahead of M3 (11.2 to 13.8 dB) lie outside the allocation of `mulvira/budget.py`, which was written for the first cut, although the cascade meets every row. `signoff/pending` lists it with every part not built yet (yield, datasheet, and the isolation and divider faults, neither of which the present design lets fail its row). CI prints the list. The transmit level is measured by `make txpower` outside sign-off (`runs/txpower.md`, schematic): the pin compresses by 1 dB at 5.6 dBm at `tt` and 5.2 dBm at `ss_hot`.
+Every crossing of `signoff/crossings.toml` meets the gain, S11, noise-figure, mu and transistor IIP3 rows, the tightest being 16.98 dB of gain at `ss_hot_wcs` and 3.98 dB of noise figure at `ss_hot_lowcap` (extracted). Between -30 and -35 dBm a tone the IM3 products fall 2.94 times as fast as the tones at `ss_cold`, `ss_hot` and `ff_cold`, but only 2.52 times at `tt`, where the -35 dBm run reads IIP3 1.2 dB lower (-4.46 dBm). A higher-order term partly cancels the third-order one there, so the -35 dBm figure is the more cautious at `tt`. The `budget` row checks the model's stage figures against the split of `mulvira/budget.py`, which was made again for the RF model (`doc/notes/budget-split.md`). `signoff/pending` lists what is still unmet: the isolation and divider faults, neither of which the present design lets fail its own row, so each is caught by another row (s11 and budget). CI prints the list. The transmit level is measured by `make txpower` outside sign-off (`runs/txpower.md`, schematic): the pin compresses by 1 dB at 5.6 dBm at `tt` and 5.2 dBm at `ss_hot`.
 
 ## 4 Set-up
 
@@ -84,10 +84,13 @@ make layout   # device library and the GDS of trsw, lna1, bias and core in build
 make drc      # the kit's KLayout DRC on each leaf and on core
 make lvs      # the kit's KLayout LVS on each leaf and on core
 make plot     # doc/layout-core.png
+make txpower  # transmit-mode pin compression and M1 gate swing, runs/txpower.md
+make yield    # model yield from a fixed-seed mismatch spread, runs/yield.md
+make plots    # datasheet curves in doc/plots/ from runs on the extracted core
 make test     # pytest, DRC, LVS, then signoff run on each configuration in signoff/
 ```
 
-`.ci/run` installs the Python packages, checks the tools and calls `make test`.
+`.ci/run` installs the Python packages, checks the tools and calls `make test`. `make txpower`, `make yield` and `make plots` take too long for CI and are run by hand.
 
 ## 5 Repository
 
@@ -99,11 +102,11 @@ The folders hold the following.
 | `rtl/`     | decoder RTL and its Yosys script                                  |
 | `bench/`   | ngspice testbenches, the mixer load, the shared bench fixture and the decoder testbench (`bench/logic/`) |
 | `flow/`    | OpenROAD flow configuration, constraints and script of the decoder |
-| `mulvira/` | Python: ngspice runner, tables, sizing, budget, noise figure, netlist writer |
+| `mulvira/` | Python: ngspice runner, tables, sizing, budget, block model, yield, plots, netlist writer |
 | `layout/`  | device library, leaf and core layouts, LVS netlists, DRC and LVS runs |
 | `signoff/` | locked limits copy, configurations, `pending`                     |
-| `tests/`   | pytest, with test inputs in `tests/cases/`                        |
-| `doc/`     | design review table and design notes                              |
+| `tests/`   | pytest, with test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/`     | datasheet and its plots, design review table and design notes     |
 | `runs/`    | recorded results                                                  |
 
 ## 6 Layout
