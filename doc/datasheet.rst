@@ -1,0 +1,635 @@
+=====================================================
+Mulvira 2.4 GHz receive front end, IHP SG13G2
+=====================================================
+
+1 Description
+=============
+
+Mulvira is the receive front end of a 2.4 GHz wireless microcontroller on IHP SG13G2. The antenna pin is shared with the transmitter through a series-shunt NMOS switch. In receive mode the switch feeds an inductively degenerated cascode whose added gate-source capacitor Cex sets a simultaneous noise and input match at 2.44 GHz. Its tank Ld1 drives a cap_cmim divider into a common-source second stage with source degeneration Ls2, whose tank Ld2 drives the input transistor of the mixer. A mirror bias, multiplied from a 20 uA reference by a long-L pre-mirror, sets both stages, and a two-gate decoder of ``en`` and ``tx`` drives the switches and the bias enable. Every signal-path transistor is the kit's RF MOS (``sg13_lv_nmos``, ``rfmode=1``), built from repeated instances of two 5 um fingers.
+
+The coils are lumped elements with a Q of 10 at 2.44 GHz and sit outside the drawn core. There is no trim, so every figure in this datasheet is untrimmed.
+
+Each figure is marked with its source:
+
+- *extracted*: transistor-level ngspice with the core (``trsw``, ``lna1``, ``bias``) extracted from its layout with capacitance, and ``lna2``, the decoder and the bench fixtures from their schematics;
+- *schematic*: transistor-level ngspice with every block from its schematic;
+- *model*: the block model of ``mulvira/model.py``, whose parameters come from block benches on the extracted core at the same corner.
+
+Unless a figure names another run, it comes from ``signoff run signoff/mulvira.toml`` in the clean-clone ``.ci/run`` of commit RUNCOMMIT on 2026-12-23, called *the sign-off run* below.
+
+2 Block diagram
+===============
+
+The signal path and the control are shown below.
+
+.. code-block:: text
+
+               ESD pair       Lg             Ld1 (vdd)                Ld2 (vdd)
+                  |  +------+      +-------+   |   +--------------+     |
+    ant ----------+--| trsw |------| lna1  |-d1+---| lna2         |-----+---- rfout --> mixer
+                     | Mser |lna_in| M1 M2 |       | Cd, Cc/Cp    |
+                     | Msh  |      | Cex   |       | Rb2 M3 Ct    |
+                     +------+      +-------+       +--------------+
+                      ^    ^        |    ^ vb1        |     ^ vb2
+                  rx_on    rx_off   Ls   |            Ls2   |
+     en, tx --> trx_ctrl --+-----------> bias <-- iref (20 uA into the pin)
+
+3 Ports
+=======
+
+The top-level subcircuit ``mulvira`` in ``blocks/mulvira.spice`` has the ports below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 60
+
+   * - Port
+     - Direction
+     - Level or load
+   * - ``ant``
+     - inout
+     - 50 ohm antenna, DC at 0 V, shared with the transmitter, ESD pair to ``vdd`` and ``vss``
+   * - ``rfout``
+     - output
+     - gate of the mixer's input transistor, DC at ``vdd`` through Ld2
+   * - ``en``
+     - input
+     - CMOS, high enables the front end
+   * - ``tx``
+     - input
+     - CMOS, high selects transmit mode
+   * - ``iref``
+     - input
+     - 20 uA into the pin from a PMOS reference output, pin at least 300 mV below ``vdd``
+   * - ``vdd``
+     - supply
+     - 1.08 to 1.32 V
+   * - ``vss``
+     - ground
+     - substrate and return
+
+4 Operating modes
+=================
+
+The decoder sets ``rx_on = en & !tx`` and ``rx_off = !rx_on``. The modes are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 14 22 22 26
+
+   * - ``en``
+     - ``tx``
+     - Mode
+     - Series switch Mser
+     - Shunt switch Msh
+     - Bias
+   * - 0
+     - x
+     - off
+     - off
+     - on, LNA input held at ``vss``
+     - off, every output known whatever ``tx`` is
+   * - 1
+     - 0
+     - receive
+     - on
+     - off
+     - on
+   * - 1
+     - 1
+     - transmit
+     - off
+     - on, LNA input held at ``vss``
+     - off
+
+The supply current in each mode is given below (``signoff sim signoff/mulvira.toml modes``, extracted, 2026-12-23). The mixer load and the 20 uA reference have their own supplies and are not counted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16
+
+   * - Mode
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - receive
+     - 6.97 mA
+     - 5.97 mA
+     - 6.26 mA
+     - 7.77 mA
+   * - off
+     - 118 nA
+     - 0.7 nA
+     - 356 nA
+     - 24 nA
+   * - transmit
+     - 118 nA
+     - 0.7 nA
+     - 357 nA
+     - 24 nA
+
+After a rising ``en`` the receive gain reaches 90 % of its swing within 245 ns at the slowest corner (``ss_cold``, extracted). In transmit mode the antenna pin carries the transmitter's carrier across the off front end (section 10).
+
+5 Electrical characteristics
+============================
+
+The table below holds every row of the specification. The limits apply at the four corners of the specification (``tt`` at 1.2 V and 27 C, ``ss_cold`` at 1.08 V and -40 C, ``ss_hot`` at 1.08 V and 85 C, ``ff_cold`` at 1.32 V and -40 C, each with its resistor and capacitor corners), unless a row names one corner. Typical is ``tt``, and worst is the worst over the corners that the row covers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 11 11 10 12
+
+   * - Row
+     - Limit
+     - Typical
+     - Worst
+     - Where
+     - Source
+   * - Voltage gain, ``ant`` to mixer input, 2.40 to 2.48 GHz
+     - at least 14 dB
+     - 24.41 dB
+     - 16.96 dB
+     - ss_hot
+     - extracted
+   * - Noise figure at 2.44 GHz, switch included
+     - at most 4.5 dB
+     - 2.70 dB
+     - 3.84 dB
+     - ss_hot
+     - extracted
+   * - Noise figure at 2.44 GHz (stretch)
+     - at most 3.0 dB at tt
+     - 2.70 dB
+     -
+     - tt
+     - extracted
+   * - Input reflection S11, 2.40 to 2.48 GHz
+     - at most -8 dB
+     - -17.28 dB
+     - -14.48 dB
+     - ff_cold
+     - extracted
+   * - Transmit isolation, ``ant`` to LNA input, 2.44 GHz
+     - at least 20 dB
+     - 39.35 dB
+     - 38.08 dB
+     - ff_cold
+     - extracted
+   * - IIP3, tones at 2.440 and 2.445 GHz
+     - at least -12 dBm
+     - -3.87 dBm
+     - -6.27 dBm
+     - ss_cold
+     - model
+   * - IIP3 (stretch)
+     - at least -8 dBm
+     - -3.87 dBm
+     - -6.27 dBm
+     - ss_cold
+     - model
+   * - Mismatch, 40 samples meeting gain and S11
+     - at least 95 %
+     -
+     - 40 of 40
+     - ss_cold
+     - extracted
+   * - Supply current in receive mode
+     - at most 8 mA at tt
+     - 6.95 mA
+     -
+     - tt
+     - extracted
+   * - Least mu, 0.1 to 10 GHz, mixer load and 50 ohm probe at the output
+     - at least 1
+     - 1.0042
+     - 1.0036
+     - ss_cold
+     - extracted
+   * - M1 Vds less its saturation voltage
+     - at least 0 mV
+     - 339 mV
+     - 190 mV
+     - ss_cold
+     - extracted
+   * - Receive gain in transient after enable (typical)
+     - at least 14 dB at tt
+     - 24.92 dB
+     -
+     - tt
+     - extracted
+   * - Receive gain in transient after enable
+     - at least 14 dB
+     - 24.92 dB
+     - 17.98 dB
+     - ss_hot
+     - extracted
+   * - Model less transistors, band-centre gain
+     - -0.5 to 0.5 dB
+     - -0.02 dB
+     - -0.28 dB
+     - ss_cold
+     - model and extracted
+   * - Model less two-tone transistors, IIP3
+     - -1.5 to 1.5 dB at tt
+     - -0.61 dB
+     -
+     - tt
+     - model and extracted
+   * - Stage figures outside the error budget
+     - none
+     - BUDGETTT
+     - BUDGETWORST
+     - every corner
+     - model
+   * - Decoder testbench failures
+     - none
+     - 0 of 96 checks
+     -
+     - RTL
+     - Icarus
+   * - Unknown decoder outputs with ``en`` low
+     - none
+     - 0
+     -
+     - RTL
+     - Icarus
+   * - Routing violations of the decoder
+     - none
+     - 0
+     -
+     - flow
+     - OpenROAD
+   * - Worst setup or hold slack, slow corner, 5 % derate
+     - at least 0 ns
+     - 0.384 ns
+     -
+     - flow
+     - OpenROAD
+   * - Worst setup or hold slack, fast corner, 5 % derate
+     - at least 0 ns
+     - 0.219 ns
+     -
+     - flow
+     - OpenROAD
+
+The values at each corner are given below, in the row's unit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12
+
+   * - Row
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Gain, least in band (dB)
+     - 24.41
+     - 18.76
+     - 16.96
+     - 21.19
+   * - Noise figure (dB)
+     - 2.705
+     - 2.458
+     - 3.838
+     - 2.179
+   * - S11, worst in band (dB)
+     - -17.28
+     - -17.60
+     - -17.97
+     - -14.48
+   * - Isolation (dB)
+     - 39.35
+     - 40.22
+     - 39.72
+     - 38.08
+   * - IIP3, model (dBm)
+     - -3.87
+     - -6.27
+     - -3.48
+     - -4.48
+   * - Least mu
+     - 1.004
+     - 1.004
+     - 1.004
+     - 1.004
+   * - M1 saturation margin (mV)
+     - 339
+     - 190
+     - 206
+     - 466
+   * - Receive gain in transient (dB)
+     - 24.92
+     - 19.68
+     - 17.98
+     - 24.19
+   * - Model less transistors, gain (dB)
+     - -0.02
+     - -0.28
+     - -0.28
+     - 0.24
+
+The supply current moves with ``vdd`` at ``tt`` as given below (``signoff sim`` of the ``headroom`` bench at 1.08, 1.2 and 1.32 V, extracted, ``runs/supply_current_vdd.md``). The mixer load and the 20 uA reference are not counted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - ``vdd``
+     - 1.08 V
+     - 1.20 V
+     - 1.32 V
+   * - Supply current
+     - 6.48 mA
+     - 6.97 mA
+     - 7.47 mA
+
+6 Own rows
+==========
+
+The project holds the rows below beside the specification's, in the same sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 12 12 10 10
+
+   * - Row
+     - Limit
+     - Typical
+     - Worst
+     - Where
+     - Source
+   * - Two-tone IIP3 of the transistors, -30 dBm a tone
+     - at least -12 dBm
+     - -3.26 dBm
+     - -4.53 dBm
+     - ss_cold
+     - extracted
+   * - Noise figure at 50 ohm less NFmin (source pull)
+     - at most 0.2 dB, tt and ss_hot
+     - 0.138 dB
+     - 0.138 dB
+     - tt
+     - extracted
+   * - Gain and S11, 40 samples at ss_hot
+     - at least 95 %
+     -
+     - 40 of 40
+     - ss_hot
+     - extracted
+   * - Noise figure, 40 samples at ss_hot
+     - at least 95 %
+     -
+     - 40 of 40
+     - ss_hot
+     - extracted
+   * - Supply current, 40 samples at tt
+     - at least 95 %
+     - 40 of 40
+     -
+     - tt
+     - extracted
+   * - ``iref`` pin below ``vdd``
+     - at least 300 mV
+     - 837 mV
+     - 660 mV
+     - ss_cold
+     - extracted
+   * - Turn-on, enable edge to 90 % of the receive swing
+     - at most 280 ns
+     - 200 ns
+     - 245 ns
+     - ss_cold
+     - extracted
+
+The error budget splits the gain, noise and IIP3 rows across the switch and the two stages. The model's stage figures and the allocation are given below, with the added noise factor and IIP3 referred to the antenna. MODELSTAGES
+
+Between -30 and -35 dBm a tone the two-tone IM3 products fall 2.94 times as fast as the tones at ``ss_cold``, ``ss_hot`` and ``ff_cold``, and 2.52 times at ``tt``, where the -35 dBm run reads an IIP3 1.2 dB lower (-4.46 dBm, extracted).
+
+7 Corner crossings
+==================
+
+``signoff/crossings.toml`` runs the crossings that the four corners leave out. They are defined below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 12 14 10 10
+
+   * - Crossing
+     - MOS
+     - Supply
+     - Temperature
+     - res
+     - cap
+   * - ``ss_hot_lowcap``
+     - ss
+     - 1.08 V
+     - 85 C
+     - bcs
+     - bcs
+   * - ``ss_cold_lowcap``
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+     - bcs
+   * - ``ff_cold_highcap``
+     - ff
+     - 1.32 V
+     - -40 C
+     - wcs
+     - wcs
+   * - ``ss_hot_wcs``
+     - ss
+     - 1.08 V
+     - 85 C
+     - wcs
+     - wcs
+   * - ``ff_hot_low``
+     - ff
+     - 1.08 V
+     - 85 C
+     - typ
+     - typ
+   * - ``ff_cold_bcs``
+     - ff
+     - 1.32 V
+     - -40 C
+     - bcs
+     - bcs
+
+The figures below come from ``signoff run signoff/crossings.toml`` in the same ``.ci/run``, extracted, with the verdict SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 12 12 12 12 12
+
+   * - Row
+     - ss_hot_lowcap
+     - ss_cold_lowcap
+     - ff_cold_highcap
+     - ss_hot_wcs
+     - ff_hot_low
+     - ff_cold_bcs
+   * - Gain, least in band (dB)
+     - 17.31
+     - 18.99
+     - 21.09
+     - 16.98
+     - 23.28
+     - 21.17
+   * - S11, worst in band (dB)
+     - -12.90
+     - -13.92
+     - -17.99
+     - -17.95
+     - -17.20
+     - -14.52
+   * - Noise figure (dB)
+     - 3.98
+     - 2.56
+     - 2.14
+     - 3.82
+     - 3.31
+     - 2.19
+   * - Least mu
+     - 1.004
+     - 1.004
+     - 1.003
+     - 1.004
+     - 1.004
+     - 1.004
+   * - Two-tone IIP3 (dBm)
+     - -2.57
+     - -4.14
+     - -4.40
+     - -2.79
+     - -5.76
+     - -3.73
+
+Every crossing meets every row. The low cap_cmim of ``ss_hot_lowcap`` moves the input resonance up, which gives the highest noise figure and the worst S11 of all runs.
+
+8 Mismatch and yield
+====================
+
+Each mismatch row draws 40 fixed-seed samples of the kit's mismatch models (seeds 1 to 40) on the extracted core. Every sample met its rows: gain and S11 at ``ss_cold`` and ``ss_hot``, the noise figure at ``ss_hot`` and the supply current at ``tt`` (sections 5 and 6).
+
+``make yield`` estimates the yield of the gain, S11 and noise-figure rows from the model (``runs/yield.md``, commit 7b872dd, 2026-12-23). A fixed-seed mismatch run of the ``ac`` bench at ``ss_cold`` and ``ss_hot`` (40 samples a corner, seeds 1 to 40, extracted) gave each sample's corner and cells, on which the model's block benches were run. The mean and covariance of eleven parameters (the gain, added noise factor and IIP3 of each block, with the chain's S11 and band-edge droop) were fitted at each corner. 100,000 vectors were then drawn at each corner (seeds 2440 and 2441) and cascaded with the model's equations. The drawn samples are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 16 16 16 14
+
+   * - Corner
+     - Samples
+     - Gain, least and mean
+     - Noise figure, greatest and mean
+     - S11, greatest and mean
+     - Met all three rows
+   * - ss_cold
+     - 100,000
+     - 17.10, 18.47 dB
+     - 2.66, 2.46 dB
+     - -16.36, -17.64 dB
+     - 100,000
+   * - ss_hot
+     - 100,000
+     - 15.52, 16.69 dB
+     - 4.09, 3.83 dB
+     - -16.95, -18.00 dB
+     - 100,000
+
+No drawn sample missed a row, so the estimated yield of the three rows is 100 % at both corners, with no failure in 200,000 samples. The least drawn gain lies 1.5 dB above its row at ``ss_hot`` and the greatest noise figure 0.41 dB below its row. The model's least in-band gain of each simulated sample lies 0.28 dB below the ``ac`` bench's figure of the same sample, so the model's gain margin is the more cautious. The spread is fitted as a joint normal distribution from 40 samples a corner, so its tails are an extrapolation.
+
+9 Planted faults
+================
+
+Each planted fault is a patch that sign-off applies to a copy of the project, which must then fail the named check. The faults and their outcome in the sign-off run are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 14 26
+
+   * - Fault
+     - Patch
+     - Must fail
+     - Outcome
+   * - Decoder that ignores ``tx``
+     - ``tests/faults/decoder_ignores_tx.patch``
+     - ``logic_bench``
+     - FAULTLOGIC
+   * - Divider capacitor Cp drawn 2 um wide instead of 24 um
+     - ``tests/faults/divider_cp_slip.patch``
+     - ``budget``
+     - FAULTDIVIDER
+   * - Shunt switch's gate resistor fed from ``rx_on``, layout redrawn
+     - ``tests/faults/shunt_gate_from_rx_on.patch``
+     - ``s11``
+     - FAULTSHUNT
+   * - Cex drawn at half its area (``signoff/core.toml``)
+     - ``tests/faults/cex_half_area.patch``
+     - LVS
+     - FAULTCEX
+
+The specification meant the divider slip to fail the IIP3 row and the shunt gate fault to fail the isolation row. Neither fault can fail its planned row in this design, so each is caught by another row, and both shortfalls stay in ``signoff/pending``. No one-digit slip of Cp takes the model's IIP3 below -12 dBm. The nearest is -11.45 dBm at ``ss_cold`` with Cp at 2 um, the best of three recorded attempts (``runs/fault-divider.md``), while the slip takes stage 1 out of its gain window at every corner. With the shunt gate fault both switches are off in transmit mode, and the off series switch alone still gives 34.7 dB of isolation at ``tt`` and 31.6 dB at ``ff_cold`` (extracted, ``doc/notes/isolation-fault.md``). In receive mode the on shunt loads the LNA input, and S11 rises to -6.06 dB at ``tt`` and -5.20 dB at ``ff_cold``.
+
+10 Transmit level
+=================
+
+In transmit mode the series switch is off, the shunt switch holds the LNA input down and the bias is off, so the antenna pin carries the transmitter's carrier across the off front end. ``make txpower`` sweeps a 2.44 GHz carrier at ``ant`` from -10 to +20 dBm of available power with ``en`` and ``tx`` high (``runs/txpower.md``, schematic, 2026-12-23). It runs outside sign-off, because a corner takes about 8 minutes of transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - Pin 1 dB compression, available power
+     - 5.57 dBm
+     - 5.22 dBm
+   * - M1 gate peak at +20 dBm
+     - 0.639 V
+     - 0.591 V
+   * - M1 gate peak at 0 dBm
+     - 0.018 V
+     - 0.021 V
+
+The pin compresses where the ESD pair and the off switch's junctions begin to conduct, near 0.9 V of pin amplitude. M1's gate stays below 0.64 V peak at +20 dBm.
+
+11 Layout
+=========
+
+The drawn core holds ``trsw``, ``lna1`` and ``bias`` in 250.9 um by 157.5 um (0.040 mm2), drawn by ``layout/core.py`` from the block netlists with the kit's PCells. The leaves take 1585 um2 (``trsw``), 12133 um2 (``lna1``) and 7413 um2 (``bias``). The kit's KLayout DRC finds each leaf and the core clean, and its LVS matches them to their netlists (``make drc lvs`` in ``.ci/run``). ``signoff run signoff/core.toml`` in the same run passed with the layout fault Cex at half area caught by LVS. The coils, the ESD pair, ``lna2`` and the decoder are not drawn.
+
+.. image:: layout-core.png
+   :width: 90 %
+
+12 Typical curves
+=================
+
+The curves below were made by ``make plots`` (``mulvira/plots.py``) from runs that started on 2026-12-23 04:25 UTC from commit 36829d7, with the core extracted from its layout. ``doc/plots/figures.md``, written by the same script, holds the figures read from them. The gain and S11 at the four corners are shown below, with the band shaded and the limits dashed.
+
+.. image:: plots/gain_s11.png
+   :width: 80 %
+
+The noise figure against frequency at the four corners is shown below.
+
+.. image:: plots/noise_figure.png
+   :width: 80 %
+
+mu from 0.1 to 10 GHz, with the mixer load and the 50 ohm probe at the output, is shown below. Its least value lies at 10 GHz at every corner.
+
+.. image:: plots/stability.png
+   :width: 80 %
+
+The two-tone output at ``tt`` is shown below, with the fundamental and IM3 lines of slope 1 and 3 through the -30 dBm run, which cross at an IIP3 of -3.26 dBm.
+
+.. image:: plots/twotone.png
+   :width: 80 %
+
+The histograms of the 100,000 model samples of ``make yield`` at each corner are shown below (model, section 8).
+
+.. image:: plots/yield.png
+   :width: 80 %
