@@ -15,7 +15,7 @@ Each figure is marked with its source:
 - *schematic*: transistor-level ngspice with every block from its schematic;
 - *model*: the block model of ``mulvira/model.py``, whose parameters come from block benches on the extracted core at the same corner.
 
-Unless a figure names another run, it comes from ``signoff run signoff/mulvira.toml`` in the clean-clone ``.ci/run`` of commit RUNCOMMIT on 2026-12-23, called *the sign-off run* below.
+Unless a figure names another run, it comes from ``signoff run signoff/mulvira.toml`` in the clean-clone ``.ci/run`` of commit 7609ef4 on 2026-12-23, called *the sign-off run* below.
 
 2 Block diagram
 ===============
@@ -202,7 +202,7 @@ The table below holds every row of the specification. The limits apply at the fo
      - extracted
    * - Least mu, 0.1 to 10 GHz, mixer load and 50 ohm probe at the output
      - at least 1
-     - 1.0042
+     - 1.0039
      - 1.0036
      - ss_cold
      - extracted
@@ -238,8 +238,8 @@ The table below holds every row of the specification. The limits apply at the fo
      - model and extracted
    * - Stage figures outside the error budget
      - none
-     - BUDGETTT
-     - BUDGETWORST
+     - 0
+     - 0
      - every corner
      - model
    * - Decoder testbench failures
@@ -403,7 +403,92 @@ The project holds the rows below beside the specification's, in the same sign-of
      - ss_cold
      - extracted
 
-The error budget splits the gain, noise and IIP3 rows across the switch and the two stages. The model's stage figures and the allocation are given below, with the added noise factor and IIP3 referred to the antenna. MODELSTAGES
+The error budget of ``mulvira/budget.py`` splits the gain, noise and IIP3 rows across the switch and the two stages. The model's block figures in the sign-off run's ``model`` bench and their allocation are given below (model, on block benches of the extracted core). The gain is each block's band-centre voltage gain, and the added noise factor and the IIP3 are referred to the antenna.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 10 10 10 10
+
+   * - Figure
+     - Allocation
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Switch and ESD pair, gain (dB)
+     - at least -2.0
+     - -1.72
+     - -1.03
+     - -1.38
+     - -1.81
+   * - Switch and ESD pair, added noise factor
+     - at most 0.18
+     - 0.092
+     - 0.081
+     - 0.150
+     - 0.057
+   * - Switch and ESD pair, IIP3 (dBm)
+     - at least 4.0
+     - 5.58
+     - 6.14
+     - 8.72
+     - 6.26
+   * - Stage 1 to M3's gate, gain (dB)
+     - 10.5 to 14.5
+     - 13.75
+     - 11.77
+     - 11.21
+     - 12.10
+   * - Stage 1, added noise factor
+     - at most 0.85
+     - 0.598
+     - 0.481
+     - 0.817
+     - 0.417
+   * - Stage 1, IIP3 (dBm)
+     - at least -3.0
+     - 1.71
+     - -1.07
+     - 0.77
+     - 4.23
+   * - Stage 2, gain (dB)
+     - at least 6.2
+     - 13.17
+     - 9.98
+     - 9.08
+     - 13.36
+   * - Stage 2, added noise factor
+     - at most 0.48
+     - 0.175
+     - 0.200
+     - 0.452
+     - 0.177
+   * - Stage 2, IIP3 (dBm)
+     - at least -7.0
+     - -1.72
+     - -4.33
+     - -0.99
+     - -3.41
+   * - Cascade, gain (dB)
+     - at least 14.7
+     - 25.20
+     - 20.72
+     - 18.90
+     - 23.66
+   * - Cascade, added noise factor
+     - at most 1.51
+     - 0.865
+     - 0.762
+     - 1.420
+     - 0.652
+   * - Cascade, IIP3 (dBm)
+     - at least -11.0
+     - -3.87
+     - -6.27
+     - -3.48
+     - -4.48
+
+Every figure lies inside its allocation at every corner, so the model's budget row reads no miss. The thinnest margins are stage 1's added noise factor at ``ss_hot`` (0.817 against 0.85) and the switch's gain at ``ff_cold`` (-1.81 dB against -2.0 dB).
 
 Between -30 and -35 dBm a tone the two-tone IM3 products fall 2.94 times as fast as the tones at ``ss_cold``, ``ss_hot`` and ``ff_cold``, and 2.52 times at ``tt``, where the -35 dBm run reads an IIP3 1.2 dB lower (-4.46 dBm, extracted).
 
@@ -558,19 +643,19 @@ Each planted fault is a patch that sign-off applies to a copy of the project, wh
    * - Decoder that ignores ``tx``
      - ``tests/faults/decoder_ignores_tx.patch``
      - ``logic_bench``
-     - FAULTLOGIC
+     - caught, 48 failures at ``tt``
    * - Divider capacitor Cp drawn 2 um wide instead of 24 um
      - ``tests/faults/divider_cp_slip.patch``
      - ``budget``
-     - FAULTDIVIDER
+     - caught, 2 to 5 stage figures outside the budget, 5 at ``ss_cold``
    * - Shunt switch's gate resistor fed from ``rx_on``, layout redrawn
      - ``tests/faults/shunt_gate_from_rx_on.patch``
      - ``s11``
-     - FAULTSHUNT
+     - caught, S11 -5.20 dB at ``ff_cold``, 3 corners outside
    * - Cex drawn at half its area (``signoff/core.toml``)
      - ``tests/faults/cex_half_area.patch``
      - LVS
-     - FAULTCEX
+     - caught, Cex area 231.04 um2 in the schematic and 115.56 um2 in the layout
 
 The specification meant the divider slip to fail the IIP3 row and the shunt gate fault to fail the isolation row. Neither fault can fail its planned row in this design, so each is caught by another row, and both shortfalls stay in ``signoff/pending``. No one-digit slip of Cp takes the model's IIP3 below -12 dBm. The nearest is -11.45 dBm at ``ss_cold`` with Cp at 2 um, the best of three recorded attempts (``runs/fault-divider.md``), while the slip takes stage 1 out of its gain window at every corner. With the shunt gate fault both switches are off in transmit mode, and the off series switch alone still gives 34.7 dB of isolation at ``tt`` and 31.6 dB at ``ff_cold`` (extracted, ``doc/notes/isolation-fault.md``). In receive mode the on shunt loads the LNA input, and S11 rises to -6.06 dB at ``tt`` and -5.20 dB at ``ff_cold``.
 

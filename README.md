@@ -34,7 +34,7 @@ The top-level subcircuit `mulvira` in `blocks/mulvira.spice` has these ports.
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/mulvira.toml` on 2026-12-23, run by `.ci/run` on a clean clone. The core (trsw, lna1, bias) was simulated from its extracted layout (capacitance only, RF transistors finger by finger), and lna2, the decoder and the fixtures from their schematics, so each transistor figure is marked extracted. The IIP3 and agreement rows come from the model in `mulvira/model.py`, whose block parameters were simulated on the same extracted core in the same run. The whole of `.ci/run` took 23 min 27 s on 8 cores. `runs/signoff-mulvira.md` holds the whole table and the mismatch spread, `runs/crossings.md` the crossings and `runs/signoff-core.md` the drawn leaves alone.
+The figures below come from `signoff run signoff/mulvira.toml` on 2026-12-23, run by `.ci/run` on a clean clone of commit 7609ef4, with the verdict SIGNOFF PASS. The core (trsw, lna1, bias) was simulated from its extracted layout (capacitance only, RF transistors finger by finger), and lna2, the decoder and the fixtures from their schematics, so each transistor figure is marked extracted. The IIP3 and agreement rows come from the model in `mulvira/model.py`, whose block parameters were simulated on the same extracted core in the same run. The whole of `.ci/run` took 27 min 38 s on 8 cores. `runs/signoff-mulvira.md` holds the whole table and the mismatch spread, `runs/crossings.md` the crossings and `runs/signoff-core.md` the drawn leaves alone.
 
 | Row | Limit | tt | Worst | Worst at | Source |
 |-----|-------|----|-------|----------|--------|
@@ -44,14 +44,14 @@ The figures below come from `signoff run signoff/mulvira.toml` on 2026-12-23, ru
 | Transmit isolation | at least 20 dB | 39.35 dB | 38.08 dB | ff_cold | extracted |
 | Mismatch yield, 40 samples | at least 38 of 40 | | 40 of 40 | ss_cold | extracted |
 | Supply current | at most 8 mA | 6.95 mA | | tt only | extracted |
-| Least mu, 0.1 to 10 GHz | above 1 | 1.0042 | 1.0036 | ss_cold | extracted |
+| Least mu, 0.1 to 10 GHz | above 1 | 1.0039 | 1.0036 | ss_cold | extracted |
 | M1 saturation margin | at least 0 mV | 339 mV | 190 mV | ss_cold | extracted |
 | Receive gain in transient | at least 14 dB | 24.92 dB | 17.98 dB | ss_hot | extracted |
 | IIP3 | at least -12 dBm | -3.87 dBm | -6.27 dBm | ss_cold | model |
 | IIP3, stretch | at least -8 dBm | -3.87 dBm | -6.27 dBm | ss_cold | model |
 | Model less transistors, band-centre gain | -0.5 to 0.5 dB | -0.02 dB | -0.28 dB | ss_cold | model and extracted |
 | Model less two-tone transistors, IIP3 | -1.5 to 1.5 dB | -0.61 dB | | tt only | model and extracted |
-| Stage figures outside the budget | none | 3 | 4 | ss_hot | model, missed |
+| Stage figures outside the budget | none | 0 | 0 | every corner | model |
 | Decoder testbench failures | none | 0 | | RTL | Icarus |
 | Unknown outputs after reset | none | 0 | | RTL | Icarus |
 | Routing violations | none | 0 | | flow | OpenROAD |

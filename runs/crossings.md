@@ -1,6 +1,6 @@
 # Corner crossings
 
-These figures come from `signoff run signoff/crossings.toml`, run on 2026-12-23 as part of `.ci/run` on a clean clone, with the core (trsw, lna1, bias) extracted from its layout and lna2, the decoder and the fixtures as schematic. The configuration holds the crossings that the locked corners leave out: the slow corners with low cap_cmim, the fast cold corner with high cap_cmim, and the plan's crossings (ss at 85 C with wcs passives, ff at 85 C and 1.08 V, ff at -40 C with bcs passives). Its verdict was SIGNOFF PASS, and the spec check took 556 s on 8 cores. Each drawn leaf's shortest bench runs there too, with the row it holds in `signoff/core.toml`.
+These figures come from `signoff run signoff/crossings.toml`, run on 2026-12-23 as part of `.ci/run` on a clean clone of commit 7609ef4, with the core (trsw, lna1, bias) extracted from its layout and lna2, the decoder and the fixtures as schematic. The configuration holds the crossings that the locked corners leave out: the slow corners with low cap_cmim, the fast cold corner with high cap_cmim, and the plan's crossings (ss at 85 C with wcs passives, ff at 85 C and 1.08 V, ff at -40 C with bcs passives). Its verdict was SIGNOFF PASS, and the spec check took 589 s on 8 cores. Each drawn leaf's shortest bench runs there too, with the row it holds in `signoff/core.toml`.
 
 The crossings are defined as follows.
 

@@ -1,6 +1,6 @@
 # signoff run signoff/mulvira.toml
 
-The table below is the `spec/table.md` that `signoff run signoff/mulvira.toml` wrote on 2026-12-23, as part of `.ci/run` on a clean clone of the project (23 min 27 s for the whole of `.ci/run` on 8 cores), copied unchanged. The core (trsw, lna1, bias) was simulated from netlists extracted from its layout, with capacitance only, and lna2, the decoder and the bench fixtures from their schematics, so signoff marks each row "met on the schematic". Four locked corners were run, with 40 fixed-seed mismatch samples at `ss_cold` (locked row) and at `ss_hot` and `tt` (own rows). The model rows come from `mulvira/model.py`, whose block parameters were simulated in the same run. The verdict was SIGNOFF OPEN: the one failing row, `budget`, stands in `signoff/pending`. The planted decoder fault was caught by `logic_bench`.
+The table below is the `spec/table.md` that `signoff run signoff/mulvira.toml` wrote on 2026-12-23, as part of `.ci/run` on a clean clone of commit 7609ef4 (27 min 38 s for the whole of `.ci/run` on 8 cores), copied unchanged. The core (trsw, lna1, bias) was simulated from netlists extracted from its layout, with capacitance only, and lna2, the decoder and the bench fixtures from their schematics, so signoff marks each row "met on the schematic". Four locked corners were run, with 40 fixed-seed mismatch samples at `ss_cold` (locked row) and at `ss_hot` and `tt` (own rows). The model rows come from `mulvira/model.py`, whose block parameters were simulated in the same run. The verdict was SIGNOFF PASS, with every row met. The three planted faults were caught: the decoder that ignores `tx` by `logic_bench` (48 failures), the divider slip by `budget` (2 to 5 figures outside the budget, 5 at `ss_cold`) and the shunt gate fed from `rx_on` by `s11` (-5.20 dB at `ff_cold`, 3 corners outside). Neither of the last two fails the row that the specification meant it for, so both stay in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -17,9 +17,9 @@ The table below is the `spec/table.md` that `signoff run signoff/mulvira.toml` w
 | Stage-1 input device Vds less its saturation voltage | at least 0 | 189.79 | mV | ss_cold | 189.79 | 466.19 | met on the schematic |
 | Whole circuit in transient, receive-mode gain after enable (typical) | at least 14 | 24.92 | dB | tt | 24.92 | 24.92 | met on the schematic |
 | Whole circuit in transient, receive-mode gain after enable | at least 14 | 17.979 | dB | ss_hot | 17.979 | 24.92 | met on the schematic |
-| Model less transistors, band-centre gain | at least -0.5, at most 0.5 | -0.2832 | dB | ss_cold | -0.2832 | 0.2386 | met on the schematic |
+| Model less transistors, band-centre gain | at least -0.5, at most 0.5 | -0.2833 | dB | ss_cold | -0.2833 | 0.2386 | met on the schematic |
 | Model less a transistor two-tone run, IIP3 | at least -1.5, at most 1.5 | -0.6075 | dB | tt | -0.6075 | -0.6075 | met on the schematic |
-| Block figures outside their error-budget allocation | at most 0 | 4 |  | ss_hot | 3 | 4 | missed on the schematic |
+| Block figures outside their error-budget allocation | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -46,9 +46,9 @@ The values at each corner, from `spec/values.csv` of the same run, are given bel
 | stability | 1.004 | 1.004 | 1.004 | 1.004 |
 | headroom | 339.2 | 189.8 | 206.4 | 466.2 |
 | function | 24.92 | 19.68 | 17.98 | 24.19 |
-| model_gain | -0.0162 | -0.2832 | -0.2811 | 0.2386 |
+| model_gain | -0.0162 | -0.2833 | -0.2811 | 0.2386 |
 | model_iip3 | -0.6075 |  |  |  |
-| budget | 3 | 3 | 4 | 3 |
+| budget | 0 | 0 | 0 | 0 |
 | logic_bench | 0 |  |  |  |
 | logic_reset | 0 |  |  |  |
 | flow_route | 0 |  |  |  |

@@ -25,3 +25,5 @@ The allocations were moved between the stages, as the plan allows, with the casc
 | cascade              | 14.7 dB or more | 1.51 or less     | -11 dBm or more     |
 
 The stages at the edges of their allocation cascade to 14.7 dB, 1.51 and -8.7 dBm, which `tests/test_budget.py` checks through `budget.allocation_cascade()`. The intercepts of stages 1 and 2 were tightened to pay for the switch's. The noise shares are tight at `ss_hot` (0.03 each), as is the cascade, whose NF of 3.84 dB there leaves 0.09 of added noise factor to the cascade line. With the new split the `model` bench counts no miss at `ss_hot` (`signoff sim signoff/mulvira.toml model --corner ss_hot`, extracted core), and the figures of the other three corners in the CI run of 717be82 also lie inside it.
+
+In the clean-clone `.ci/run` of 7609ef4 on 2026-12-23 the `budget` row read no miss at any of the four corners (model, extracted core), and the datasheet's section on the own rows gives each figure beside its allocation.
