@@ -657,7 +657,7 @@ Each planted fault is a patch that sign-off applies to a copy of the project, wh
      - LVS
      - caught, Cex area 231.04 um2 in the schematic and 115.56 um2 in the layout
 
-The specification meant the divider slip to fail the IIP3 row and the shunt gate fault to fail the isolation row. Neither fault can fail its planned row in this design, so each is caught by another row, and both shortfalls stay in ``signoff/pending``. No one-digit slip of Cp takes the model's IIP3 below -12 dBm. The nearest is -11.45 dBm at ``ss_cold`` with Cp at 2 um, the best of three recorded attempts (``runs/fault-divider.md``), while the slip takes stage 1 out of its gain window at every corner. With the shunt gate fault both switches are off in transmit mode, and the off series switch alone still gives 34.7 dB of isolation at ``tt`` and 31.6 dB at ``ff_cold`` (extracted, ``doc/notes/isolation-fault.md``). In receive mode the on shunt loads the LNA input, and S11 rises to -6.06 dB at ``tt`` and -5.20 dB at ``ff_cold``.
+The specification meant the divider slip to fail the IIP3 row and the shunt gate fault to fail the isolation row. Neither fault can fail its planned row in this design, so each is caught by another row, and both shortfalls stay in ``signoff/pending``. No one-digit slip of Cp takes the model's IIP3 below -12 dBm. The nearest is -11.45 dBm at ``ss_cold`` with Cp at 2 um, the best of three recorded attempts (``runs/fault-divider.md``), while the slip takes stage 1 out of its gain window at every corner. With the shunt gate fault both switches are off in transmit mode, and the off series switch alone still gives 34.7 dB of isolation at ``tt`` and 31.6 dB at ``ff_cold`` (extracted, ``doc/notes/isolation-fault.md``). Of three recorded attempts the least is 31.53 dB at the crossing ``ss_cold_lowcap`` (extracted, ``runs/fault-isolation.md``). In receive mode the on shunt loads the LNA input, and S11 rises to -6.06 dB at ``tt`` and -5.20 dB at ``ff_cold``.
 
 10 Transmit level
 =================

@@ -16,3 +16,5 @@ The clean figures come from the clean-clone sign-off run of the datasheet.
 ## Fix
 
 The design keeps its series switch. Before the fault could be planted, `layout/core.py` had to take the switch's gate-resistor nets from `blocks/trsw.spice` instead of fixing them, so that a patched netlist is drawn as patched. The fault (`tests/faults/shunt_gate_from_rx_on.patch`) is listed with `build = "make layout"` and is caught by the s11 row, because in receive mode the on shunt loads the LNA input. The shortfall against the isolation row stays in `signoff/pending`.
+
+Two more attempts followed, recorded in `runs/fault-isolation.md`: the same fault at the six crossings (least 31.53 dB at `ss_cold_lowcap`) and the shunt gates wired straight to `rx_on` (least 38.13 dB at `ff_cold`, schematic). Neither comes near 20 dB.
