@@ -1,6 +1,6 @@
 # signoff run signoff/mulvira.toml
 
-The table below is the `spec/table.md` that `signoff run signoff/mulvira.toml` wrote on 2026-12-23, as part of `.ci/run` on a clean clone of commit 7609ef4 (27 min 38 s for the whole of `.ci/run` on 8 cores), copied unchanged. The core (trsw, lna1, bias) was simulated from netlists extracted from its layout, with capacitance only, and lna2, the decoder and the bench fixtures from their schematics, so signoff marks each row "met on the schematic". Four locked corners were run, with 40 fixed-seed mismatch samples at `ss_cold` (locked row) and at `ss_hot` and `tt` (own rows). The model rows come from `mulvira/model.py`, whose block parameters were simulated in the same run. The verdict was SIGNOFF PASS, with every row met. The three planted faults were caught: the decoder that ignores `tx` by `logic_bench` (48 failures), the divider slip by `budget` (2 to 5 figures outside the budget, 5 at `ss_cold`) and the shunt gate fed from `rx_on` by `s11` (-5.20 dB at `ff_cold`, 3 corners outside). Neither of the last two fails the row that the specification meant it for, so both stay in `signoff/pending`.
+The table below is the `spec/table.md` that `signoff run signoff/mulvira.toml` wrote on 2026-12-23, as part of `.ci/run` on a clean clone of commit 7609ef4 (27 min 38 s for the whole of `.ci/run` on 8 cores), copied unchanged. A second clean-clone `.ci/run` of bb63b07, which changed only documents and run records, wrote the same `spec/values.csv` in 29 min 23 s. The core (trsw, lna1, bias) was simulated from netlists extracted from its layout, with capacitance only, and lna2, the decoder and the bench fixtures from their schematics, so signoff marks each row "met on the schematic". Four locked corners were run, with 40 fixed-seed mismatch samples at `ss_cold` (locked row) and at `ss_hot` and `tt` (own rows). The model rows come from `mulvira/model.py`, whose block parameters were simulated in the same run. The verdict was SIGNOFF PASS, with every row met. The three planted faults were caught: the decoder that ignores `tx` by `logic_bench` (48 failures), the divider slip by `budget` (2 to 5 figures outside the budget, 5 at `ss_cold`) and the shunt gate fed from `rx_on` by `s11` (-5.20 dB at `ff_cold`, 3 corners outside). Neither of the last two fails the row that the specification meant it for, so both stay in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
