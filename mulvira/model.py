@@ -383,32 +383,13 @@ def ac_record(folder, log_text):
     except ValueError:
         raise ModelError(f"unreadable AC record line for {name}") from None
     path = Path(folder) / name
-    if not path.is_file():
-        raise ModelError(f"no record at {path}")
-    text = path.read_text(errors="replace")
-    if not text.endswith("\n"):
-        raise ModelError(f"{path}: last line is cut short (truncated)")
-    lines = text.splitlines()
 
     # wrdata gives a complex vector as two columns under one name, real then imaginary
-    names = lines[0].split()
+    names, lines = spice.wrdata_header(path, ModelError)
     if len(names) < 3 or names[0] != "frequency" or len(names) % 2 == 0 \
             or names[1::2] != names[2::2]:
-        raise ModelError(f"{path}: header is not frequency and complex pairs: {lines[0]!r}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise ModelError(f"{path}:{number}: {len(fields)} fields against {len(names)} in the header")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise ModelError(f"{path}:{number}: not a number in {line!r}") from None
-    if len(rows) != points:
-        raise ModelError(f"{path}: {len(rows)} rows against {points} points written (truncated)")
-    table = np.array(rows, dtype=float)
-    if not np.all(np.isfinite(table)):
-        raise ModelError(f"{path}: NaN or infinite value in the record")
+        raise ModelError(f"{path}: header is not frequency and complex pairs: {' '.join(names)!r}")
+    table = spice.wrdata_table(path, names, lines, points, ModelError)
 
     columns = {"frequency": table[:, 0]}
     for index, node in enumerate(names[1::2]):

@@ -83,9 +83,9 @@ def noise_figure_db(log_text):
 
 
 def log_path(arguments):
-    if arguments:
-        return spice.run_folder(arguments, "python3 -m mulvira.noisefig [LOG]", NoiseFigureError)
-    return spice.run_folder(arguments, "python3 -m mulvira.noisefig [LOG]", NoiseFigureError) / "run.log"
+    """The log given as the one argument, else run.log in $SIGNOFF_DIR."""
+    given = spice.run_folder(arguments, "python3 -m mulvira.noisefig [LOG]", NoiseFigureError)
+    return given if arguments else given / "run.log"
 
 
 def main(arguments=None):

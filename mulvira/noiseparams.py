@@ -157,9 +157,9 @@ def figures(log_text):
 
 # ---------------------------------------------------------------- command
 def log_path(arguments):
-    if arguments:
-        return spice.run_folder(arguments, "python3 -m mulvira.noiseparams [LOG]", NoiseParameterError)
-    return spice.run_folder(arguments, "python3 -m mulvira.noiseparams [LOG]", NoiseParameterError) / "run.log"
+    """The log given as the one argument, else run.log in $SIGNOFF_DIR."""
+    given = spice.run_folder(arguments, "python3 -m mulvira.noiseparams [LOG]", NoiseParameterError)
+    return given if arguments else given / "run.log"
 
 
 def main(arguments=None):

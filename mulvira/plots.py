@@ -87,31 +87,10 @@ def read_record(path, points):
     wrdata writes a complex vector as two columns of the same name, real
     then imaginary, so such a pair is read back as one complex column.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise PlotError(f"no record at {path}")
-    text = path.read_text(errors="replace")
-    if not text.endswith("\n"):
-        raise PlotError(f"{path}: empty or cut short")
-    lines = text.splitlines()
-    names = lines[0].split()
+    names, lines = spice.wrdata_header(path, PlotError)
     if len(names) < 2 or names[0] not in ("frequency", "time"):
-        raise PlotError(f"{path}: header must start with the scale, got {lines[0]!r}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise PlotError(f"{path}:{number}: {len(fields)} fields against {len(names)} in the header")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise PlotError(f"{path}:{number}: not a number in {line!r}") from None
-    if len(rows) != points:
-        raise PlotError(f"{path}: {len(rows)} rows against {points} points written (truncated)")
-    table = np.array(rows, dtype=float)
-    if not np.all(np.isfinite(table)):
-        raise PlotError(f"{path}: NaN or infinite value in the record")
+        raise PlotError(f"{path}: header must start with the scale, got {' '.join(names)!r}")
+    table = spice.wrdata_table(path, names, lines, points, PlotError)
 
     columns = {}
     index = 0

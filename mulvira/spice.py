@@ -6,6 +6,8 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "mulvira.limits.toml"
 
@@ -112,3 +114,40 @@ def run_folder(arguments, usage, error):
         raise error("no folder given and SIGNOFF_DIR is not set")
     return Path(folder)
 
+
+# ---------------------------------------------------------------- wrdata records
+def wrdata_header(path, error):
+    """Vector names and data lines of a wrdata file written with wr_vecnames.
+
+    A missing, empty or cut-short file raises error, so a half-written
+    record is never read as a short one.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"no record at {path}")
+    text = path.read_text(errors="replace")
+    if not text:
+        raise error(f"{path} is empty")
+    if not text.endswith("\n"):
+        raise error(f"{path}: last line is cut short (truncated)")
+    lines = text.splitlines()
+    return lines[0].split(), lines[1:]
+
+
+def wrdata_table(path, names, lines, points, error):
+    """The data lines as a finite table of POINTS rows, one column a name."""
+    rows = []
+    for number, line in enumerate(lines, start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise error(f"{path}:{number}: {len(fields)} fields against {len(names)} in the header")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise error(f"{path}:{number}: not a number in {line!r}") from None
+    if len(rows) != points:
+        raise error(f"{path}: {len(rows)} rows against {points} points written (truncated)")
+    table = np.array(rows, dtype=float).reshape(len(rows), len(names))
+    if not np.all(np.isfinite(table)):
+        raise error(f"{path}: NaN or infinite value in the record")
+    return table

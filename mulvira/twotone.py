@@ -39,35 +39,10 @@ def db(amplitude):
 # ---------------------------------------------------------------- record file
 def load_record(path, points):
     """Time and columns of a wrdata file with one time scale and a header."""
-    path = Path(path)
-    if not path.is_file():
-        raise TwoToneError(f"no record at {path}")
-    text = path.read_text(errors="replace")
-    if not text:
-        raise TwoToneError(f"{path} is empty")
-    if not text.endswith("\n"):
-        raise TwoToneError(f"{path}: last line is cut short (truncated)")
-    lines = text.splitlines()
-
-    names = lines[0].split()
+    names, lines = spice.wrdata_header(path, TwoToneError)
     if len(names) < 2 or names[0] != "time":
-        raise TwoToneError(f"{path}: header must start with time, got {lines[0]!r}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise TwoToneError(f"{path}:{number}: {len(fields)} fields against {len(names)} in the header")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise TwoToneError(f"{path}:{number}: not a number in {line!r}") from None
-    if len(rows) != points:
-        raise TwoToneError(f"{path}: {len(rows)} rows against {points} points written (truncated)")
-
-    table = np.array(rows, dtype=float)
-    if not np.all(np.isfinite(table)):
-        raise TwoToneError(f"{path}: NaN or infinite value in the record")
+        raise TwoToneError(f"{path}: header must start with time, got {' '.join(names)!r}")
+    table = spice.wrdata_table(path, names, lines, points, TwoToneError)
     columns = {name: table[:, index] for index, name in enumerate(names)}
     check_time(columns["time"], path)
     return columns
