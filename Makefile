@@ -98,29 +98,13 @@ test: pytest drc lvs signoff
 pytest: rtl tables
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, since each leaves cores idle while its
-# longest transients finish. Each writes to a folder outside the tree while it
-# runs, because a [[fault]] copies the whole tree, build/ included. The
-# verdicts are then printed in turn, the folders moved to build/signoff/NAME,
-# and any failing run fails the target.
 signoff: rtl layout
-	@out=$$(mktemp -d); status=0; pids=; \
-	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  signoff run $$config --out $$out/$$name > $$out/$$name.log 2>&1 & \
-	  pids="$$pids $$!"; \
-	done; \
-	set -- $$pids; \
-	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  wait $$1 || status=1; shift; \
-	  echo "== signoff run $$config"; cat $$out/$$name.log; \
-	  mkdir -p build/signoff; rm -rf build/signoff/$$name; \
-	  if [ -d $$out/$$name ]; then mv $$out/$$name build/signoff/$$name; else status=1; fi; \
-	done; \
-	rm -rf $$out; \
-	echo "== open items (signoff/pending)"; cat signoff/pending; \
-	exit $$status
+	@set -e; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config; \
+	done
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
 
 clean:
 	rm -rf build

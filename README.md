@@ -87,7 +87,7 @@ make plot     # doc/layout-core.png
 make txpower  # transmit-mode pin compression and M1 gate swing, runs/txpower.md
 make yield    # model yield from a fixed-seed mismatch spread, runs/yield.md
 make plots    # datasheet curves in doc/plots/ from runs on the extracted core
-make test     # pytest, DRC, LVS, then signoff run on every configuration in signoff/, side by side
+make test     # pytest, DRC, LVS, then signoff run on each configuration in signoff/
 ```
 
 `.ci/run` installs the Python packages, checks the tools and calls `make test`. `make txpower`, `make yield` and `make plots` take too long for CI and are run by hand.
