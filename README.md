@@ -34,7 +34,7 @@ The top-level subcircuit `mulvira` in `blocks/mulvira.spice` has these ports.
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/mulvira.toml` on 2026-12-23, run by `.ci/run` on a clean clone of commit 7609ef4, with the verdict SIGNOFF PASS. The core (trsw, lna1, bias) was simulated from its extracted layout (capacitance only, RF transistors finger by finger), and lna2, the decoder and the fixtures from their schematics, so each transistor figure is marked extracted. The IIP3 and agreement rows come from the model in `mulvira/model.py`, whose block parameters were simulated on the same extracted core in the same run. The whole of `.ci/run` took 27 min 38 s on 8 cores. A second clean-clone run of bb63b07, which changed only documents and run records, gave the same figures in 29 min 23 s, so the run sits close to its 30-minute aim. `runs/signoff-mulvira.md` holds the whole table and the mismatch spread, `runs/crossings.md` the crossings and `runs/signoff-core.md` the drawn leaves alone.
+The figures below come from `signoff run signoff/mulvira.toml` on 2026-12-23, run by `.ci/run` on a clean clone of commit 7609ef4, with the verdict SIGNOFF PASS. The core (trsw, lna1, bias) was simulated from its extracted layout (capacitance only, RF transistors finger by finger), and lna2, the decoder and the fixtures from their schematics, so each transistor figure is marked extracted. The IIP3 and agreement rows come from the model in `mulvira/model.py`, whose block parameters were simulated on the same extracted core in the same run. The whole of `.ci/run` took 27 min 38 s on 8 cores. Later clean-clone runs of bb63b07 and d9aa91d gave the same figures in 29 min 23 s and 32 min 19 s, so the run does not keep within its 30-minute aim every time (`runs/ci-time.md`, `signoff/pending`). `runs/signoff-mulvira.md` holds the whole table and the mismatch spread, `runs/crossings.md` the crossings and `runs/signoff-core.md` the drawn leaves alone.
 
 | Row | Limit | tt | Worst | Worst at | Source |
 |-----|-------|----|-------|----------|--------|
