@@ -14,14 +14,14 @@ Xdut ant rfout en tx iref vdd 0 mulvira
 
 * replica of one M1 instance with its terminals forced to M1's labelled nodes, so the
 * saturation voltage still reads after extraction renumbers the devices
-Erd rd 0 xdut.xlna1.x1 0 1
-Erg rg 0 xdut.xlna1.g1 0 1
-Ers rs 0 xdut.s1 0 1
+Erd rd 0 xdut.xstage1.xlna1.x1 0 1
+Erg rg 0 xdut.xstage1.xlna1.g1 0 1
+Ers rs 0 xdut.xstage1.s1 0 1
 XMrep rd rg rs 0 sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
 
 .control
 op
-let vds = v(xdut.xlna1.x1) - v(xdut.s1)
+let vds = v(xdut.xstage1.xlna1.x1) - v(xdut.xstage1.s1)
 let vdsat = @n.xmrep.nsg13_lv_nmos[vdss]
 let margin = 1000*(vds - vdsat)
 let vds_mv = 1000*vds

@@ -15,7 +15,7 @@ Xdut ant rfout en tx iref vdd 0 mulvira
 .control
 ac lin 1 2.44e9 2.44e9
 let iso = db(v(ant)/v(xdut.lna_in))
-let iso_gate = db(v(ant)/v(xdut.xlna1.g1))
+let iso_gate = db(v(ant)/v(xdut.xstage1.xlna1.g1))
 echo "iso_db = $&iso"
 echo "iso_gate_db = $&iso_gate"
 .endc

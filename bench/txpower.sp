@@ -25,7 +25,7 @@ Rsource src ant 50
 Xdut ant rfout en tx iref vdd 0 mulvira
 
 .options method=gear reltol=1e-4 klu
-.save v(ant) v(xdut.xlna1.g1)
+.save v(ant) v(xdut.xstage1.xlna1.g1)
 
 .control
 set wr_singlescale
@@ -34,8 +34,8 @@ set wr_vecnames
 * 5 ps as in the iip3 bench, where 10 ps under gear damped the tones
 let stop = levels*dwell
 tran 5p $&stop 0 5p
-linearize v(ant) v(xdut.xlna1.g1)
-wrdata txpower.txt v(ant) v(xdut.xlna1.g1)
+linearize v(ant) v(xdut.xstage1.xlna1.g1)
+wrdata txpower.txt v(ant) v(xdut.xstage1.xlna1.g1)
 let points = length(time)
 echo "txpower record txpower.txt points $&points"
 echo "txpower schedule freq_hz $&freq first_dbm $&first_dbm step_db $&step_db levels $&levels dwell_periods $&dwell_periods"

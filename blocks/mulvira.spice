@@ -3,37 +3,54 @@
 
 .include coil.spice
 
-.subckt mulvira ant rfout en tx iref vdd vss
-
-* ---------------------------------------------------------------- pin protection
+* ---------------------------------------------------------------- antenna side
+* The switch with the pin's ESD pair, the block ahead of stage 1
+.subckt rfin ant lna_in rx_on rx_off vdd vss
 XDup vdd ant vss diodevdd_2kv
 XDdn vdd ant vss diodevss_2kv
+Xsw  ant lna_in rx_on rx_off vss trsw
 
-* ---------------------------------------------------------------- control
-Xctrl en tx rx_on rx_off vdd vss trx_ctrl
-Xbias iref rx_on vb1 vb2 vdd vss bias
+* wire load of the pad net, which leaves the core
+XWant ant vss cparasitic c=20f
+.ends rfin
 
-* ---------------------------------------------------------------- signal path
-Xsw   ant lna_in rx_on rx_off vss trsw
+* ---------------------------------------------------------------- stage 1
+* lna_in to M3's gate: Lg, the cascode with Ls, the Ld1 tank and the divider
+.subckt stage1 lna_in g3 vb1 vb2 vdd vss
 XLg   lna_in g coil l=8.3n
 Xlna1 g s1 d1 vb1 vdd vss lna1
 XLs   s1 vss coil l=0.57n
 XLd1  vdd d1 coil l=2.1n
-Xlna2 d1 rfout s3 vb2 vdd vss lna2
-XLs2  s3 vss coil l=0.8n
-XLd2  vdd rfout coil l=1.5n
+Xdiv  d1 g3 vb2 vss divider
 
-* ---------------------------------------------------------------- wire loads
+* wire loads
 * The core (trsw, lna1, bias) is drawn and extracted, so vb1 between bias and
 * lna1 carries no estimate. These stay, because each net leaves the core for
-* a coil, the pad and ESD pair, or lna2, which are not drawn.
-XWant  ant    vss cparasitic c=20f
-XWin   lna_in vss cparasitic c=15f
-XWg    g      vss cparasitic c=15f
-XWs1   s1     vss cparasitic c=10f
-XWd1   d1     vss cparasitic c=20f
-XWs3   s3     vss cparasitic c=10f
-XWout  rfout  vss cparasitic c=20f
-XWvb2  vb2    vss cparasitic c=5f
+* a coil or for the divider, which are not drawn.
+XWin  lna_in vss cparasitic c=15f
+XWg   g      vss cparasitic c=15f
+XWs1  s1     vss cparasitic c=10f
+XWd1  d1     vss cparasitic c=20f
+XWvb2 vb2    vss cparasitic c=5f
+.ends stage1
 
+* ---------------------------------------------------------------- stage 2
+* M3's gate to the mixer: M3 with Ls2 and the Ld2 load
+.subckt stage2 g3 out vdd vss
+Xlna2 g3 out s3 vdd vss lna2
+XLs2  s3 vss coil l=0.8n
+XLd2  vdd out coil l=1.5n
+
+* wire loads
+XWs3  s3  vss cparasitic c=10f
+XWout out vss cparasitic c=20f
+.ends stage2
+
+* ---------------------------------------------------------------- top level
+.subckt mulvira ant rfout en tx iref vdd vss
+Xctrl   en tx rx_on rx_off vdd vss trx_ctrl
+Xbias   iref rx_on vb1 vb2 vdd vss bias
+Xfront  ant lna_in rx_on rx_off vdd vss rfin
+Xstage1 lna_in g3 vb1 vb2 vdd vss stage1
+Xstage2 g3 rfout vdd vss stage2
 .ends mulvira

@@ -54,20 +54,14 @@ STAGES = ("switch and ESD", "stage 1 to M3's gate", "stage 2")
 
 # gain window in dB, added noise factor at the antenna, IIP3 at the antenna in dBm
 #
-# Split again once the signal path moved to the RF model, at the corners'
-# model figures. The switch's in-situ gain at lna_in reads 0.2 to 1.0 dB under
-# the first cut's floor of -0.8 dB and stage 1 gains it back, so both edges
-# moved by about 1 dB. Stage 1's upper edge guards stage 2's intercept, which
-# Ls2 lifted 4.7 dB above its first share, so that edge rose to 14.5 dB.
-# Measured with the stage-1 input as its load, the switch's intercept reads
-# +5.6 to +8.7 dBm against +15 given to a bare switch, so stages 1 and 2 take
-# tighter intercepts to pay for it, and stage 2 takes noise from the other two.
-# The stages still cascade to the unchanged cascade line at their limits
-# (allocation_cascade).
+# This is the split written before the first sizing, the one that the sizing
+# of the present design ran from, and the one the budget row judges. A split
+# written after the stage figures are known is a new budget, which needs a new
+# sizing run from it (doc/notes/budget-split.md keeps every split).
 ALLOCATION = {
-    "switch and ESD":       {"gain_db": (-2.0, None), "added": 0.18, "iip3_dbm": 4.0},
-    "stage 1 to M3's gate": {"gain_db": (10.5, 14.5), "added": 0.85, "iip3_dbm": -3.0},
-    "stage 2":              {"gain_db": (6.2, None),  "added": 0.48, "iip3_dbm": -7.0},
+    "switch and ESD":       {"gain_db": (-0.8, None), "added": 0.26, "iip3_dbm": 15.0},
+    "stage 1 to M3's gate": {"gain_db": (9.5, 11.0),  "added": 0.95, "iip3_dbm": -4.0},
+    "stage 2":              {"gain_db": (5.0, None),  "added": 0.30, "iip3_dbm": -9.0},
     "cascade":              {"gain_db": (14.7, None), "added": 1.51, "iip3_dbm": -11.0},
 }
 

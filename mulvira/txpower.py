@@ -10,7 +10,7 @@ import numpy as np
 from mulvira import frontend, spice, twotone
 
 PIN = "v(ant)"
-GATE = "v(xdut.xlna1.g1)"
+GATE = "v(xdut.xstage1.xlna1.g1)"
 FIT_PERIODS = 8
 HARMONICS = 5
 COMPRESSION_DB = 1.0

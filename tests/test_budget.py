@@ -39,6 +39,10 @@ def test_cascade_is_consistent_with_its_stages(results):
         assert result["nf_db"] == pytest.approx(10 * math.log10(1 + result["added"]))
 
 
+# A listed miss (signoff/pending, budget-edges): the split that the design was
+# sized from gives -0.8, 9.5 and 5 dB at the lower gain edges, 13.7 dB in all,
+# 1 dB under its own cascade line. The split is not moved to pass this test.
+@pytest.mark.xfail(strict=True, reason="the first split's lower gain edges add to 13.7 dB, under its 14.7 dB cascade line")
 def test_allocation_at_its_limits_meets_the_cascade_line():
     edge = budget.allocation_cascade()
     line = budget.ALLOCATION["cascade"]

@@ -56,7 +56,7 @@ def synthetic(compression, gate=lambda pin: 0.3 + 0.1 * pin, levels=LEVELS, sett
 
 def bench_folder(folder, compression=lambda level: 0.0, **options):
     time, pin, gate, dwell = synthetic(compression, **options)
-    lines = [" time            v(ant)          v(xdut.xlna1.g1) "]
+    lines = [" time            v(ant)          v(xdut.xstage1.xlna1.g1) "]
     lines += [f" {t:.10e} {p:.8e} {g:.8e} " for t, p, g in zip(time, pin, gate)]
     (folder / "txpower.txt").write_text("\n".join(lines) + "\n")
     levels = options.get("levels", LEVELS)

@@ -5,13 +5,17 @@
 .subckt mulvira ant rfout en tx iref vdd vss
 Rdivider ant vss 50
 Bclamp ant vss i = 0.1*v(ant)*v(ant)*v(ant)
-Xlna1 ant vss gate_follower
+Xstage1 ant vss stage_follower
 Rrfout rfout vss 1k
 Ren en vss 1k
 Rtx tx vss 1k
 Riref iref vss 1k
 Rvdd vdd vss 1k
 .ends mulvira
+
+.subckt stage_follower in vss
+Xlna1 in vss gate_follower
+.ends stage_follower
 
 .subckt gate_follower in vss
 Bgate g1 vss v = 0.3 + 0.1*v(in)
