@@ -36,7 +36,7 @@ TOP = ("blocks/coil.spice", "blocks/mulvira.spice", "bench/mixer_load.spice", "b
 NODES = {
     "source": "v(src)",
     "lna_in": "v(xdut.lna_in)",
-    "gate3": "v(xdut.xlna2.g3)",
+    "gate3": "v(xdut.g3)",
     "rfout": "v(rfout)",
 }
 
@@ -51,10 +51,9 @@ BLOCKS = (
 # vb1, vb2 and the switch gates. The bias and reference are counted in stage 1,
 # the decoder in the switch.
 NOISE_OWNERS = (
-    (budget.STAGES[0], ("xdut.xsw.", "xdut.xdup.", "xdut.xddn.", "xdut.xctrl.", "xien.", "xitx.")),
-    (budget.STAGES[1], ("xdut.xlg.", "xdut.xlna1.", "xdut.xls.", "xdut.xld1.", "xdut.xbias.",
-                        "xmpref.", "xmpout.", "isink")),
-    (budget.STAGES[2], ("xdut.xlna2.", "xdut.xls2.", "xdut.xld2.", "xmix.")),
+    (budget.STAGES[0], ("xdut.xfront.", "xdut.xctrl.", "xien.", "xitx.")),
+    (budget.STAGES[1], ("xdut.xstage1.", "xdut.xbias.", "xmpref.", "xmpout.", "isink")),
+    (budget.STAGES[2], ("xdut.xstage2.", "xmix.")),
 )
 NOISE_SUM_TOLERANCE = 0.01
 
