@@ -1,61 +1,51 @@
 # ---------------------------------------------------------------- mulvira/model.py
-# Block model of the receive chain from in-situ benches
+# Block model of the receive chain from block testbenches
 import math
 import os
-from concurrent.futures import ThreadPoolExecutor
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from mulvira import budget, spice, twotone
+from mulvira import budget, noisefig, spice, twotone
 
 FREQUENCY = 2.44e9
 SOURCE_OHM = 50.0
 REFERENCE_KELVIN = 290.0
 BOLTZMANN = 1.380649e-23
 
-# single-tone levels at the antenna, available power in dBm, in two decks
-# that run side by side
-LEVELS_DBM = ((-36, -26, -20), (-30, -23))
+# single-tone levels at the antenna, available power in dBm
+LEVELS_DBM = (-36, -30, -26, -23, -20)
 STEP_S = 5e-12
 SETTLE_S = 10e-9
 PERIODS = 6
 
-# whole-chain AC over the band, 5 MHz steps with the band centre on a point
+# two-port records over the band, 5 MHz steps with the band centre on a point
 BAND_HZ = (2.40e9, 2.48e9)
 BAND_POINTS = 17
 
-TOP = ("blocks/coil.spice", "blocks/mulvira.spice", "bench/mixer_load.spice", "bench/fixture.spice")
+# a block's gain between its equivalents in the tone records against its
+# two-port gain; the two differ by transient numerics alone when the
+# equivalents are right
+TONE_GAIN_TOLERANCE_DB = 0.2
+
+BLOCK_FILES = ("blocks/coil.spice", "blocks/mulvira.spice", "bench/reference.spice",
+               "bench/mixer_load.spice")
+CHAIN_FILES = BLOCK_FILES + ("bench/fixture.spice",)
 
 # ---------------------------------------------------------------- blocks
-# Each block runs from its input node to its output node in the whole chain,
-# so its source and load are the real ones. The switch's input is half the
-# source EMF, the available source voltage.
-NODES = {
-    "source": "v(src)",
-    "lna_in": "v(xdut.lna_in)",
-    "gate3": "v(xdut.g3)",
-    "rfout": "v(rfout)",
-}
-
+# Each block has its own testbench. Its tone input is its own input node,
+# except the switch's, which is half the antenna EMF (the available voltage).
 BLOCKS = (
-    (budget.STAGES[0], "source", "lna_in"),
-    (budget.STAGES[1], "lna_in", "gate3"),
-    (budget.STAGES[2], "gate3", "rfout"),
+    {"name": budget.STAGES[0], "deck": "bench/block_switch.sp",
+     "input": "v(src)", "output": "v(lna_in)", "halve": True},
+    {"name": budget.STAGES[1], "deck": "bench/block_stage1.sp",
+     "input": "v(lna_in)", "output": "v(g3)", "halve": False},
+    {"name": budget.STAGES[2], "deck": "bench/block_stage2.sp",
+     "input": "v(g3)", "output": "v(rfout)", "halve": False},
 )
-
-# Noise sources by block, from the instance path in the noise plot. The bias,
-# the bench's reference and the decoder's inverters reach the signal through
-# vb1, vb2 and the switch gates. The bias and reference are counted in stage 1,
-# the decoder in the switch.
-NOISE_OWNERS = (
-    (budget.STAGES[0], ("xdut.xfront.", "xdut.xctrl.", "xien.", "xitx.")),
-    (budget.STAGES[1], ("xdut.xstage1.", "xdut.xbias.", "xmpref.", "xmpout.", "isink")),
-    (budget.STAGES[2], ("xdut.xstage2.", "xmix.")),
-)
-NOISE_SUM_TOLERANCE = 0.01
 
 
 class ModelError(RuntimeError):
@@ -70,6 +60,8 @@ def available_amplitude(dbm):
 
 def amplitude_dbm(amplitude):
     """Available power in dBm of a source whose half EMF is this amplitude."""
+    if math.isinf(amplitude):
+        return math.inf
     return 10 * math.log10(amplitude ** 2 / (2 * SOURCE_OHM) / 1e-3)
 
 
@@ -91,12 +83,16 @@ def phasor(time, values, frequency=FREQUENCY, harmonics=3):
     return complex(solution[1], -solution[2])
 
 
-def whole_periods(time, values, frequency=FREQUENCY):
-    """The last whole number of tone periods of a uniform record."""
+def whole_periods(time, values, frequency=FREQUENCY, periods=PERIODS):
+    """The last given number of whole tone periods of a uniform record.
+
+    Only the last periods are kept, so a record that starts before the
+    block has settled is read where it has.
+    """
     step = float(np.median(np.diff(time)))
-    periods = math.floor(len(time) * step * frequency + 1e-6)
-    if periods < 2:
-        raise ModelError(f"tone record of {len(time)} points holds under two periods")
+    held = math.floor(len(time) * step * frequency + 1e-6)
+    if held < periods:
+        raise ModelError(f"tone record of {len(time)} points holds {held} periods, under {periods}")
     count = round(periods / frequency / step)
     return time[-count:], values[-count:]
 
@@ -126,7 +122,7 @@ def fit(inputs, outputs):
 def intercept_amplitude(a1, a3):
     """Input amplitude at which the third-order product meets the fundamental."""
     if abs(a3) == 0:
-        raise ModelError("a3 is zero, the block has no third-order intercept")
+        return math.inf
     return math.sqrt(4 / 3 * abs(a1) / abs(a3))
 
 
@@ -139,77 +135,123 @@ def block_figures(coefficients):
             "iip3_dbm": amplitude_dbm(intercept_amplitude(a1, a3))}
 
 
-# ---------------------------------------------------------------- noise
-def printed_values(log_text, prefix):
-    """'name = value' lines whose name starts with prefix, names may hold spaces."""
-    pattern = re.compile(rf"^({re.escape(prefix)}[^=\n]*?)\s*=\s*(\S+)\s*$", re.M)
-    found = {}
-    for name, text in pattern.findall(log_text):
-        try:
-            value = float(text)
-        except ValueError:
-            raise ModelError(f"noise line {name!r} is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise ModelError(f"noise line {name!r} is not finite")
-        found[name] = value
-    return found
+# ---------------------------------------------------------------- two-ports
+def chain_matrix(forward, reverse):
+    """ABCD matrices, one a frequency, from two drives of a two-port.
+
+    Each drive gives v1, i1 into port 1 and v2, i2 out of port 2, so that
+    [v1, i1] = [[A, B], [C, D]] [v2, i2] holds for both drives.
+    """
+    ports = np.stack([[forward["v1"], reverse["v1"]], [forward["i1"], reverse["i1"]]])
+    outputs = np.stack([[forward["v2"], reverse["v2"]], [forward["i2"], reverse["i2"]]])
+    ports = np.moveaxis(ports, -1, 0)
+    outputs = np.moveaxis(outputs, -1, 0)
+    if np.any(np.abs(np.linalg.det(outputs)) < 1e-30):
+        raise ModelError("the two drives of a two-port record are not independent")
+    return ports @ np.linalg.inv(outputs)
 
 
-def device_totals(densities):
-    """Densities of whole devices, leaving out their named parts (name_part)."""
-    names = set(densities)
-    totals = {}
-    for name, value in densities.items():
-        parts = name.split("_")
-        if any("_".join(parts[:cut]) in names for cut in range(1, len(parts))):
-            continue
-        totals[name] = value
-    return totals
+def loaded_gain(matrix, load):
+    """v2 over v1 with load on port 2."""
+    a, b = matrix[..., 0, 0], matrix[..., 0, 1]
+    return 1 / (a + b / load)
 
 
-def noise_shares(log_text):
-    """Added noise factor at the antenna of each block, source at 290 K."""
-    single = printed_values(log_text, "onoise_spectrum")
-    referred = printed_values(log_text, "inoise_spectrum")
-    if "onoise_spectrum" not in single or "inoise_spectrum" not in referred:
-        raise ModelError("noise log holds no onoise_spectrum or inoise_spectrum")
-    total, inverse = single["onoise_spectrum"], referred["inoise_spectrum"]
-    if total <= 0 or inverse <= 0:
-        raise ModelError("noise spectra must be positive")
+def input_impedance(matrix, load):
+    """Impedance into port 1 with load on port 2."""
+    a, b, c, d = matrix[..., 0, 0], matrix[..., 0, 1], matrix[..., 1, 0], matrix[..., 1, 1]
+    return (a * load + b) / (c * load + d)
 
-    devices = device_totals({name[len("onoise_"):]: value
-                             for name, value in printed_values(log_text, "onoise_").items()
-                             if name != "onoise_spectrum"})
-    if not devices:
-        raise ModelError("noise log holds no device contributions")
-    summed = sum(value ** 2 for value in devices.values())
-    if abs(summed / total ** 2 - 1) > NOISE_SUM_TOLERANCE:
-        raise ModelError(f"device noise sums to {summed:.4g} V^2/Hz against "
-                         f"{total ** 2:.4g} in onoise_spectrum")
 
-    transfer = (total / inverse) ** 2
-    source = 4 * BOLTZMANN * REFERENCE_KELVIN * SOURCE_OHM * transfer
-    shares = {name: 0.0 for name, _ in NOISE_OWNERS}
-    for device, value in devices.items():
-        path = device.split(".", 1)[1] if "." in device else device
-        owners = [name for name, prefixes in NOISE_OWNERS if path.startswith(prefixes)]
-        if len(owners) != 1:
-            raise ModelError(f"noise source {device} belongs to no block")
-        shares[owners[0]] += value ** 2 / source
-    return shares
+def output_impedance(matrix, source):
+    """Impedance into port 2 with source on port 1."""
+    a, b, c, d = matrix[..., 0, 0], matrix[..., 0, 1], matrix[..., 1, 0], matrix[..., 1, 1]
+    return (d * source + b) / (c * source + a)
+
+
+def open_gain(matrix, source):
+    """Open-circuit v2 over the EMF of a source of impedance source on port 1."""
+    a, c = matrix[..., 0, 0], matrix[..., 1, 0]
+    return 1 / (a + source * c)
+
+
+def available_gain(matrix, source):
+    """Available power gain of a two-port fed from source."""
+    out = output_impedance(matrix, source)
+    if np.any(np.real(source) <= 0) or np.any(np.real(out) <= 0):
+        raise ModelError("a source or output impedance has no positive real part")
+    return np.abs(open_gain(matrix, source)) ** 2 * np.real(source) / np.real(out)
+
+
+def reflection_db(impedance, reference_ohm=SOURCE_OHM):
+    """Reflection coefficient of an impedance against the reference, in dB."""
+    impedance = np.asarray(impedance, dtype=complex)
+    return 20 * np.log10(np.abs((impedance - reference_ohm) / (impedance + reference_ohm)))
+
+
+def linear_cascade(switch, stage1, stage2, source_ohm=SOURCE_OHM):
+    """Gains, impedances and available gains of the chain, one a frequency.
+
+    switch and stage1 are ABCD matrices, stage2 holds its input impedance
+    and its gain into the mixer. Each block is terminated in the input
+    impedance of the block behind and fed from the output impedance of the
+    block ahead, both from those blocks' own two-ports:
+      Zin1 = (A1 Z2 + B1) / (C1 Z2 + D1)         G1 = 1 / (A1 + B1 / Z2)
+      Gsw  = 2 / (As + Bs / Zin1 + Rs (Cs + Ds / Zin1))   against half the EMF
+      Zout = (D Zs + B) / (C Zs + A)             Ga = |1 / (A + Zs C)|^2 Re Zs / Re Zout
+    """
+    load2 = np.asarray(stage2["zin"], dtype=complex)
+    gain2 = np.asarray(stage2["gain"], dtype=complex)
+    gain1 = loaded_gain(stage1, load2)
+    load1 = input_impedance(stage1, load2)
+    a, b, c, d = switch[..., 0, 0], switch[..., 0, 1], switch[..., 1, 0], switch[..., 1, 1]
+    gain_switch = 2 / (a + b / load1 + source_ohm * (c + d / load1))
+    antenna = input_impedance(switch, load1)
+    out_switch = output_impedance(switch, source_ohm)
+    out1 = output_impedance(stage1, out_switch)
+    return {
+        "gains": (gain_switch, gain1, gain2),
+        "gain": gain_switch * gain1 * gain2,
+        "zin_antenna": antenna, "zin1": load1, "zin2": load2,
+        "zout_switch": out_switch, "zout1": out1,
+        "available": (available_gain(switch, source_ohm), available_gain(stage1, out_switch)),
+        "emf": (np.ones_like(antenna), open_gain(switch, source_ohm),
+                open_gain(switch, source_ohm) * open_gain(stage1, out_switch)),
+    }
 
 
 # ---------------------------------------------------------------- cascade
+def friis(factors, available):
+    """Noise factor of a cascade, each factor at the source impedance that its block sees.
+
+    F = F1 + (F2 - 1) / Ga1 + (F3 - 1) / (Ga1 Ga2), and the added factor of
+    each block referred to the antenna.
+    """
+    added, ahead = [], 1.0
+    for index, factor in enumerate(factors):
+        added.append((factor - 1) / ahead)
+        if index < len(available):
+            ahead *= available[index]
+    return 1 + sum(added), added
+
+
+def intercept(referred_dbm):
+    """Cascade IIP3 from intercepts at the antenna, reciprocals in mW add."""
+    return budget.mw_to_dbm(1 / sum(1 / budget.dbm_to_mw(value) for value in referred_dbm))
+
+
 def cascade(blocks):
-    """budget.cascade() of blocks with added noise at the antenna and IIP3 at their own input."""
+    """Cascade figures of blocks with voltage gain, added noise and IIP3 at the antenna."""
     stages = []
     ahead_db = 0.0
     for block in blocks:
         stages.append({"name": block["name"], "gain_db": block["gain_db"],
-                       "added": block["added"] * 10 ** (ahead_db / 10),
-                       "iip3_dbm": block["iip3_dbm"]})
+                       "added": block["added"], "iip3_dbm": block["iip3_dbm"]})
         ahead_db += block["gain_db"]
-    return budget.cascade(stages)
+    added = sum(stage["added"] for stage in stages)
+    return {"gain_db": ahead_db, "added": added, "factor": 1 + added,
+            "nf_db": 10 * math.log10(1 + added),
+            "iip3_dbm": intercept([stage["iip3_dbm"] for stage in stages]), "stages": stages}
 
 
 def gain_error(result, transistors_db):
@@ -250,12 +292,54 @@ def without_includes(text):
     return "\n".join(kept)
 
 
-def deck(title, body, header, netlist):
-    """Corner header, cells, top level, fixture and a bench body as one deck."""
-    parts = [f"* {title}", header.read_text(), netlist.read_text()]
-    parts += [without_includes((spice.ROOT / path).read_text()) for path in TOP]
-    parts += [without_includes(body), ".end", ""]
-    return "\n".join(parts)
+def deck(title, body, header, netlist, parts=CHAIN_FILES):
+    """Corner header, cells, the given top-level and bench files and a bench body as one deck."""
+    texts = [f"* {title}", header.read_text(), netlist.read_text()]
+    texts += [without_includes((spice.ROOT / path).read_text()) for path in parts]
+    texts += [without_includes(body), ".end", ""]
+    return "\n".join(texts)
+
+
+def bench_text(block):
+    """Title and body of a block's committed testbench."""
+    path = spice.ROOT / block["deck"]
+    if not path.is_file():
+        raise ModelError(f"missing block testbench {path}")
+    title, body = path.read_text().split("\n", 1)
+    return title.lstrip("* "), body
+
+
+def with_params(body, values):
+    """body with each name=value of its .param lines set from values."""
+    for name, value in values.items():
+        pattern = re.compile(rf"^(\.param\b.*?\b{re.escape(name)}\s*=\s*)\S+", re.M | re.I)
+        body, count = pattern.subn(rf"\g<1>{value:.9g}", body)
+        if count != 1:
+            raise ModelError(f".param {name} found {count} times in a block testbench, expected once")
+    return body
+
+
+def with_control(body, control):
+    """body with its .control section replaced."""
+    start, end = body.find(".control"), body.find(".endc")
+    if start < 0 or end < start:
+        raise ModelError("a block testbench has no .control section")
+    return body[:start] + control + body[end + len(".endc"):]
+
+
+def equivalent(prefix, impedance, frequency=FREQUENCY):
+    """A resistor with a coil or a capacitor of this impedance at frequency.
+
+    A 1 F capacitor stands in for the capacitor of an inductive equivalent
+    and blocks DC, so every equivalent keeps the operating point.
+    """
+    resistance, reactance = impedance.real, impedance.imag
+    if resistance <= 0:
+        raise ModelError(f"{prefix} equivalent has no positive resistance ({impedance:.4g} ohm)")
+    omega = 2 * math.pi * frequency
+    if reactance >= 0:
+        return {f"{prefix}_r": resistance, f"{prefix}_l": reactance / omega, f"{prefix}_c": 1.0}
+    return {f"{prefix}_r": resistance, f"{prefix}_l": 0.0, f"{prefix}_c": -1 / (omega * reactance)}
 
 
 CHAIN = """\
@@ -278,50 +362,124 @@ echo "ac record chain.txt points $&points"
 .endc
 """
 
-NOISE_BODY = CHAIN + """\
-* silent source, its 290 K noise is added from the transfer
-Vsource src 0 dc 0 ac 1
-Rsource src ant 50 noisy=0
-.control
-noise v(rfout) vsource lin 1 2.44e9 2.44e9 1
-setplot noise1
-print all
-.endc
-"""
 
-
-def tone_body(levels):
+def noise_tone_control(block, emfs):
+    """Noise at the band centre, then a single-tone record at each EMF amplitude."""
     stop = SETTLE_S + PERIODS / FREQUENCY
-    nodes = " ".join(NODES.values())
-    levels = " ".join(str(level) for level in levels)
-    return CHAIN + f"""\
-.param emf=10m
-Vtone src 0 dc 0 sin(0 {{emf}} {FREQUENCY:g})
-Rsource src ant 50
-.options method=gear reltol=1e-4 klu
-.save {nodes}
-.control
-set wr_singlescale
-set wr_vecnames
-foreach level {levels}
-  let emf = sqrt(8*50*1e-3*10^($level/10))
-  alterparam emf = $&emf
-  reset
-  tran {STEP_S:g} {stop:g} {SETTLE_S:g} {STEP_S:g}
-  linearize {nodes}
-  wrdata tone{{$level}}.txt {nodes}
-  let points = length(time)
-  echo "tone record tone{{$level}}.txt level_dbm $level points $&points"
-end
-.endc
-"""
+    nodes = " ".join(dict.fromkeys(("v(src)", block["input"], block["output"])))
+    output = block["output"]
+    # A .save line would leave the noise run with no vector, so the
+    # transients' save comes after it.
+    # Trapezoidal steps keep the tanks' gain: gear at 5 ps read stage 1
+    # 0.21 dB under its two-port gain at ss_hot, trap at 5 ps and gear at
+    # 2.5 ps both 0.05 dB under, trap in about half the time.
+    lines = [".options method=trap reltol=1e-4", ".control",
+             "set wr_singlescale", "set wr_vecnames",
+             f"noise {output} vsource lin 1 {FREQUENCY:g} {FREQUENCY:g} 1",
+             "setplot noise1", "print inoise_spectrum onoise_spectrum", f"save {nodes}"]
+    for index, (level, emf) in enumerate(zip(LEVELS_DBM, emfs)):
+        lines += [f"alterparam emf = {emf:.9g}", "reset",
+                  f"tran {STEP_S:g} {stop:g} {SETTLE_S:g} {STEP_S:g}",
+                  f"linearize {nodes}", f"wrdata tone{index}.txt {nodes}",
+                  "let points = length(time)",
+                  f'echo "tone record tone{index}.txt level_dbm {level} points $&points"']
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
 
 
+# ---------------------------------------------------------------- records
+PORTS_LINE = re.compile(r"^\s*ports record (\S+)(?: (\S+))? points (\S+)\s*$", re.M)
+AC_LINE = re.compile(r"^\s*ac record (\S+) points (\S+)\s*$", re.M)
 TONE_LINE = re.compile(r"^\s*tone record (\S+) level_dbm (\S+) points (\S+)\s*$", re.M)
 
 
-def tone_records(folder, log_text, expected):
-    """Phasors of every node at each expected level, from the logged records."""
+def complex_record(path, points):
+    """Frequency and complex columns of a wrdata AC record, by vector name."""
+    # wrdata gives a complex vector as two columns under one name, real then imaginary
+    names, lines = spice.wrdata_header(path, ModelError)
+    if len(names) < 3 or names[0] != "frequency" or len(names) % 2 == 0 \
+            or names[1::2] != names[2::2]:
+        raise ModelError(f"{path}: header is not frequency and complex pairs: {' '.join(names)!r}")
+    table = spice.wrdata_table(path, names, lines, points, ModelError)
+    columns = {"frequency": table[:, 0]}
+    for index, node in enumerate(names[1::2]):
+        columns[node] = table[:, 1 + 2 * index] + 1j * table[:, 2 + 2 * index]
+    return columns
+
+
+def band_check(frequency, source):
+    if not (math.isclose(frequency[0], BAND_HZ[0], rel_tol=1e-6)
+            and math.isclose(frequency[-1], BAND_HZ[1], rel_tol=1e-6)):
+        raise ModelError(f"{source} spans {frequency[0]:g} to {frequency[-1]:g} Hz, not the band")
+    centre = np.flatnonzero(np.isclose(frequency, FREQUENCY, rtol=1e-6))
+    if len(centre) != 1:
+        raise ModelError(f"{source} has no point at the band centre")
+    return int(centre[0])
+
+
+def logged_points(text, source):
+    try:
+        return int(float(text))
+    except ValueError:
+        raise ModelError(f"unreadable point count {text!r} in {source}") from None
+
+
+def ports_record(folder, log_text, two_drives):
+    """Forward (and reverse) port records of a block testbench's AC run."""
+    found = PORTS_LINE.findall(log_text)
+    if len(found) != 1:
+        raise ModelError(f"the block testbench in {folder} logged {len(found)} port records, not one")
+    forward, reverse, points = found[0]
+    if bool(reverse) != two_drives:
+        raise ModelError(f"the block testbench in {folder} logged "
+                         f"{'two drives' if reverse else 'one drive'}, expected "
+                         f"{'two' if two_drives else 'one'}")
+    points = logged_points(points, folder)
+    keys = ("v1", "i1", "v2", "i2") if two_drives else ("v1", "i1", "v2")
+    records = []
+    for name in [forward] + ([reverse] if reverse else []):
+        columns = complex_record(Path(folder) / name, points)
+        missing = [key for key in keys if key not in columns]
+        if missing:
+            raise ModelError(f"{Path(folder) / name} holds no {', '.join(missing)}")
+        records.append(columns)
+    frequency = records[0]["frequency"]
+    for columns in records[1:]:
+        if not np.allclose(columns["frequency"], frequency, rtol=1e-9):
+            raise ModelError(f"the two drives in {folder} differ in frequency")
+    band_check(frequency, f"the port record in {folder}")
+    return records
+
+
+def two_port(folder, log_text):
+    forward, reverse = ports_record(folder, log_text, True)
+    return forward["frequency"], chain_matrix(forward, reverse)
+
+
+def one_port(folder, log_text):
+    """Input impedance and gain into the mixer load of the last block."""
+    (forward,) = ports_record(folder, log_text, False)
+    if np.any(np.abs(forward["i1"]) == 0):
+        raise ModelError(f"no input current in the record of {folder}")
+    return forward["frequency"], {"zin": forward["v1"] / forward["i1"],
+                                  "gain": forward["v2"] / forward["v1"]}
+
+
+def input_density(log_text, source):
+    """Input-referred noise density of a block testbench's noise run, V/sqrt(Hz)."""
+    try:
+        return noisefig.positive(log_text, noisefig.INPUT)
+    except noisefig.NoiseFigureError as error:
+        raise ModelError(f"noise run of {source}: {error}") from None
+
+
+def tone_levels(folder, log_text, block, expected=LEVELS_DBM):
+    """Source, input and output phasors of a block at each logged level.
+
+    The source is the block's Thevenin EMF, halved for the switch so that it
+    is the available voltage at the antenna. Each record is read over its
+    last whole periods, so the settling at its start is left out.
+    """
     found = TONE_LINE.findall(log_text)
     if sorted(float(level) for _, level, _ in found) != sorted(expected):
         raise ModelError(f"expected tone records at {sorted(expected)} dBm, "
@@ -329,143 +487,205 @@ def tone_records(folder, log_text, expected):
     levels = []
     for name, level, points in found:
         try:
-            count = int(float(points))
-            level = float(level)
-        except ValueError:
-            raise ModelError(f"unreadable tone record line for {name}") from None
-        try:
-            columns = twotone.load_record(Path(folder) / name, count)
+            columns = twotone.load_record(Path(folder) / name, logged_points(points, name))
         except twotone.TwoToneError as error:
             raise ModelError(str(error)) from None
         phasors = {}
-        for node, vector in NODES.items():
+        for vector in dict.fromkeys(("v(src)", block["input"], block["output"])):
             if vector not in columns:
                 raise ModelError(f"{name} holds no {vector}")
             time, values = whole_periods(columns["time"], columns[vector])
-            phasors[node] = phasor(time, values)
-        phasors["source"] /= 2
-        levels.append((level, phasors))
-    return levels
+            phasors[vector] = phasor(time, values)
+        source = phasors["v(src)"] / 2 if block["halve"] else phasors["v(src)"]
+        node = source if block["input"] == "v(src)" else phasors[block["input"]]
+        levels.append((float(level), source, node, phasors[block["output"]]))
+    return sorted(levels, key=lambda level: level[0])
 
 
-def blocks_from(levels, shares):
+def tone_figures(levels):
+    """Node-to-node gain of a block, and its intercept at its own source, from its tone records.
+
+    The gain is the output over the block's input node. The intercept is
+    taken against the source, so that the block's input, which loads its
+    source nonlinearly, is part of it.
+    """
+    sources = [level[1] for level in levels]
+    nodes = [level[2] for level in levels]
+    outputs = [level[3] for level in levels]
+    through = fit(nodes, outputs)
+    overall = fit(sources, outputs)
+    return {"tone_gain_db": block_figures(through)["gain_db"],
+            "iip3_source_dbm": block_figures(overall)["iip3_dbm"], "coefficients": overall}
+
+
+def chain_figures(columns):
+    """Band-centre gain, least in-band gain and the largest S11 of the whole chain, in dB."""
+    for vector in ("frequency", "v(src)", "v(ant)", "v(rfout)"):
+        if vector not in columns:
+            raise ModelError(f"the whole-chain AC record holds no {vector}")
+    centre = band_check(columns["frequency"], "the whole-chain AC record")
+
+    # gain against the available voltage, half the source EMF
+    gain = 20 * np.log10(np.abs(columns["v(rfout)"] / (columns["v(src)"] / 2)))
+    port = columns["v(ant)"] * SOURCE_OHM / (columns["v(src)"] - columns["v(ant)"])
+    s11 = reflection_db(port)
+    if not (np.all(np.isfinite(gain)) and np.all(np.isfinite(s11))):
+        raise ModelError("the whole-chain AC record gives a gain or S11 that is not finite")
+    return {"chain_gain_db": float(gain[centre]), "chain_gain_min_db": float(gain.min()),
+            "chain_s11_db": float(s11.max())}
+
+
+def chain_record(folder, log_text):
+    found = AC_LINE.findall(log_text)
+    if len(found) != 1:
+        raise ModelError(f"the whole-chain AC run logged {len(found)} records in {folder}, not one")
+    name, points = found[0]
+    return complex_record(Path(folder) / name, logged_points(points, name))
+
+
+# ---------------------------------------------------------------- model
+def linear_figures(frequency, switch, stage1, stage2):
+    """Band figures of the cascade and the band-centre terminations of each block."""
+    centre = band_check(frequency, "the block records")
+    linear = linear_cascade(switch, stage1, stage2)
+    gain_db = 20 * np.log10(np.abs(linear["gain"]))
+    s11 = reflection_db(linear["zin_antenna"])
+    if not (np.all(np.isfinite(gain_db)) and np.all(np.isfinite(s11))):
+        raise ModelError("the cascade of the block two-ports is not finite")
+    at = {key: (value[centre] if not isinstance(value, tuple) else tuple(item[centre] for item in value))
+          for key, value in linear.items()}
+    return {"centre": at, "gain_db": float(gain_db[centre]), "gain_min_db": float(gain_db.min()),
+            "s11_db": float(s11.max()), "band_gain_db": gain_db, "band_s11_db": s11}
+
+
+def terminations(centre):
+    """Source and load of each block at the band centre, from its neighbours' two-ports."""
+    return (
+        {"source": complex(SOURCE_OHM), "load": centre["zin1"]},
+        {"source": centre["zout_switch"], "load": centre["zin2"]},
+        {"source": centre["zout1"], "load": None},
+    )
+
+
+def block_results(linear, densities, tones):
+    """Each block's gain, noise factor, available gain and intercept at the antenna.
+
+    The noise factor is taken at the source impedance that the block sees,
+    from its input-referred density over that of the source's resistance at
+    290 K. Each intercept is referred to the antenna by the open-circuit gain
+    from half the antenna EMF to the block's source EMF.
+    """
+    centre = linear["centre"]
+    ends = terminations(centre)
+    factors = [1 + density ** 2 / (4 * BOLTZMANN * REFERENCE_KELVIN * end["source"].real)
+               for density, end in zip(densities, ends)]
+    total, added = friis(factors, [float(value) for value in centre["available"]])
     blocks = []
-    for name, start, end in BLOCKS:
-        coefficients = fit([phasors[start] for _, phasors in levels],
-                           [phasors[end] for _, phasors in levels])
-        blocks.append({"name": name, **block_figures(coefficients), "added": shares[name],
-                       "coefficients": coefficients})
-    return blocks
+    for index, (block, levels) in enumerate(zip(BLOCKS, tones)):
+        figures = tone_figures(levels)
+        gain_db = 20 * math.log10(abs(centre["gains"][index]))
+        if abs(figures["tone_gain_db"] - gain_db) > TONE_GAIN_TOLERANCE_DB:
+            raise ModelError(f"{block['name']}: gain of {figures['tone_gain_db']:.3f} dB between "
+                             f"its equivalents against {gain_db:.3f} dB from the two-ports, so a "
+                             f"termination is wrong")
+        ahead_db = 20 * math.log10(abs(2 * centre["emf"][index])) if index else 0.0
+        blocks.append({"name": block["name"], "gain_db": gain_db, "factor": factors[index],
+                       "added": added[index], "iip3_dbm": figures["iip3_source_dbm"] - ahead_db,
+                       "iip3_source_dbm": figures["iip3_source_dbm"],
+                       "tone_gain_db": figures["tone_gain_db"],
+                       "source": ends[index]["source"], "load": ends[index]["load"],
+                       "available_gain": (float(centre["available"][index])
+                                          if index < len(centre["available"]) else None),
+                       "coefficients": figures["coefficients"]})
+    return blocks, total
 
 
-# ---------------------------------------------------------------- run
-def simulate(name, title, body, files):
+def simulate(name, title, body, files, parts):
     folder = files["SIGNOFF_DIR"] / name
-    text = deck(title, body, files["SIGNOFF_HEADER"], files["SIGNOFF_NETLIST"])
+    text = deck(title, body, files["SIGNOFF_HEADER"], files["SIGNOFF_NETLIST"], parts)
     try:
         return folder, spice.run(text, folder, name)
     except spice.SpiceError as error:
         raise ModelError(f"{name} run failed: {error}") from None
 
 
-AC_LINE = re.compile(r"^\s*ac record (\S+) points (\S+)\s*$", re.M)
+def committed_benches():
+    """Title, body and top-level files of each block testbench and of the whole chain."""
+    benches = [(*bench_text(block), BLOCK_FILES) for block in BLOCKS]
+    return benches + [("whole chain, AC gain and S11", AC_BODY, CHAIN_FILES)]
 
 
-def ac_record(folder, log_text):
-    """Frequency and complex node voltages of the logged wrdata record of an AC run."""
-    found = AC_LINE.findall(log_text)
-    if len(found) != 1:
-        raise ModelError(f"the whole-chain AC run logged {len(found)} records in {folder}, not one")
-    name, points = found[0]
-    try:
-        points = int(float(points))
-    except ValueError:
-        raise ModelError(f"unreadable AC record line for {name}") from None
-    path = Path(folder) / name
+def evaluate(files, workers=3, benches=None):
+    """Model figures at the corner that signoff set, as a dict.
 
-    # wrdata gives a complex vector as two columns under one name, real then imaginary
-    names, lines = spice.wrdata_header(path, ModelError)
-    if len(names) < 3 or names[0] != "frequency" or len(names) % 2 == 0 \
-            or names[1::2] != names[2::2]:
-        raise ModelError(f"{path}: header is not frequency and complex pairs: {' '.join(names)!r}")
-    table = spice.wrdata_table(path, names, lines, points, ModelError)
-
-    columns = {"frequency": table[:, 0]}
-    for index, node in enumerate(names[1::2]):
-        columns[node] = table[:, 1 + 2 * index] + 1j * table[:, 2 + 2 * index]
-    return columns
-
-
-def input_impedance(source, port, source_ohm=SOURCE_OHM):
-    """Impedance into a port fed from source through a series source_ohm."""
-    source, port = np.asarray(source, dtype=complex), np.asarray(port, dtype=complex)
-    return port * source_ohm / (source - port)
-
-
-def reflection_db(impedance, reference_ohm=SOURCE_OHM):
-    """Reflection coefficient of an impedance against the reference, in dB."""
-    impedance = np.asarray(impedance, dtype=complex)
-    return 20 * np.log10(np.abs((impedance - reference_ohm) / (impedance + reference_ohm)))
-
-
-def chain_figures(columns):
-    """Band-centre gain, least in-band gain less it, and the largest S11, in dB."""
-    for vector in ("frequency", "v(src)", "v(ant)", "v(rfout)"):
-        if vector not in columns:
-            raise ModelError(f"the whole-chain AC record holds no {vector}")
-    frequency = columns["frequency"]
-    if not (math.isclose(frequency[0], BAND_HZ[0], rel_tol=1e-6)
-            and math.isclose(frequency[-1], BAND_HZ[1], rel_tol=1e-6)):
-        raise ModelError(f"the whole-chain AC record spans {frequency[0]:g} to {frequency[-1]:g} Hz, "
-                         f"not the band")
-    centre = np.flatnonzero(np.isclose(frequency, FREQUENCY, rtol=1e-6))
-    if len(centre) != 1:
-        raise ModelError("the whole-chain AC record has no point at the band centre")
-
-    # gain against the available voltage, half the source EMF
-    gain = 20 * np.log10(np.abs(columns["v(rfout)"] / (columns["v(src)"] / 2)))
-    s11 = reflection_db(input_impedance(columns["v(src)"], columns["v(ant)"]))
-    if not (np.all(np.isfinite(gain)) and np.all(np.isfinite(s11))):
-        raise ModelError("the whole-chain AC record gives a gain or S11 that is not finite")
-    return {"chain_gain_db": float(gain[centre[0]]),
-            "droop_db": float(gain.min() - gain[centre[0]]),
-            "s11_db": float(s11.max())}
-
-
-def evaluate(files, workers=2):
-    """Model figures at the corner that signoff set, as a dict."""
-    runs = [(f"tone{index}", "model: single-tone sweep at 2.44 GHz", tone_body(levels))
-            for index, levels in enumerate(LEVELS_DBM)]
-    runs += [("ac", "model: whole chain, AC gain and S11, 2.40 to 2.48 GHz", AC_BODY),
-             ("noise", "model: block noise at 2.44 GHz", NOISE_BODY)]
-
-    # two ngspice processes at most, one thread each
+    benches holds the title, body and top-level files of the three block
+    testbenches and of the whole chain, the committed ones by default.
+    """
+    benches = committed_benches() if benches is None else benches
+    if len(benches) != len(BLOCKS) + 1:
+        raise ModelError(f"need {len(BLOCKS)} block testbenches and the whole chain, got {len(benches)}")
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        done = list(pool.map(lambda run: simulate(*run, files), runs))
-    (ac_folder, ac_log), noise_log = done[-2], done[-1][1]
-    levels = []
-    for (folder, log), expected in zip(done, LEVELS_DBM):
-        levels += tone_records(folder, log, expected)
 
-    blocks = blocks_from(sorted(levels), noise_shares(noise_log))
+        # two-port records of each block, and the whole chain for the transistor figure
+        runs = [pool.submit(simulate, f"ports{index}", f"model: {title}", body, files, parts)
+                for index, (title, body, parts) in enumerate(benches[:-1])]
+        title, body, parts = benches[-1]
+        runs.append(pool.submit(simulate, "chain", f"model: {title}", body, files, parts))
+        done = [run.result() for run in runs]
+        frequency, switch = two_port(*done[0])
+        frequency1, stage1 = two_port(*done[1])
+        frequency2, stage2 = one_port(*done[2])
+        if not (np.allclose(frequency, frequency1) and np.allclose(frequency, frequency2)):
+            raise ModelError("the block records differ in frequency")
+        chain = chain_figures(chain_record(*done[3]))
+        linear = linear_figures(frequency, switch, stage1, stage2)
+
+        # noise and single-tone records, each block between its equivalents
+        centre = linear["centre"]
+        runs = []
+        for index, (block, (title, body, parts), end) in enumerate(
+                zip(BLOCKS, benches, terminations(centre))):
+            values = {}
+            if index > 0:
+                values.update(equivalent("src", end["source"]))
+            if end["load"] is not None:
+                values.update(equivalent("load", end["load"]))
+            emfs = [2 * available_amplitude(level) * abs(centre["emf"][index]) for level in LEVELS_DBM]
+            text = with_control(with_params(body, values), noise_tone_control(block, emfs))
+            runs.append(pool.submit(simulate, f"block{index}", f"model: {title}", text, files, parts))
+        done = [run.result() for run in runs]
+
+    densities = [input_density(log, folder) for folder, log in done]
+    tones = [tone_levels(folder, log, block) for (folder, log), block in zip(done, BLOCKS)]
+    blocks, factor = block_results(linear, densities, tones)
     result = cascade(blocks)
+    if not math.isclose(factor, result["factor"], rel_tol=1e-9):
+        raise ModelError("Friis and the added factors disagree")
     count, missed = misses(result)
-    chain = chain_figures(ac_record(ac_folder, ac_log))
+    figures = {"iip3_dbm": result["iip3_dbm"],
+               "gain_error_db": gain_error(result, chain["chain_gain_db"]),
+               "budget_misses": count,
+               "gain_db": result["gain_db"],
+               "chain_gain_db": chain["chain_gain_db"],
+               "nf_db": result["nf_db"],
+               "gain_min_db": linear["gain_min_db"],
+               "s11_db": linear["s11_db"],
+               "chain_gain_min_db": chain["chain_gain_min_db"],
+               "chain_s11_db": chain["chain_s11_db"]}
     return {"blocks": blocks, "result": result, "missed": missed, "chain": chain,
-            "figures": {"iip3_dbm": result["iip3_dbm"],
-                        "gain_error_db": gain_error(result, chain["chain_gain_db"]),
-                        "budget_misses": count,
-                        "gain_db": result["gain_db"],
-                        "chain_gain_db": chain["chain_gain_db"],
-                        "nf_db": result["nf_db"],
-                        "droop_db": chain["droop_db"],
-                        "s11_db": chain["s11_db"]}}
+            "linear": linear, "figures": figures}
 
 
 def report(found):
-    lines = [f"  {'block':22s} {'gain dB':>8s} {'added F':>8s} {'IIP3 dBm':>9s}  (added and IIP3 at the antenna)"]
-    for stage in found["result"]["stages"]:
-        lines.append(f"  {stage['name']:22s} {stage['gain_db']:8.3f} {stage['added']:8.4f} {stage['iip3_dbm']:9.3f}")
+    lines = [f"  {'block':22s} {'gain dB':>8s} {'F':>7s} {'Ga dB':>7s} {'added':>7s} {'IIP3 dBm':>9s}"
+             f"  {'source ohm':>18s}  (added and IIP3 at the antenna)"]
+    for block in found["blocks"]:
+        available = ("" if block["available_gain"] is None
+                     else f"{10 * math.log10(block['available_gain']):.2f}")
+        source = block["source"]
+        lines.append(f"  {block['name']:22s} {block['gain_db']:8.3f} {block['factor']:7.4f} "
+                     f"{available:>7s} {block['added']:7.4f} {block['iip3_dbm']:9.3f}"
+                     f"  {source.real:8.2f} {source.imag:+8.2f}j")
     for miss in found["missed"]:
         lines.append(f"  outside allocation: {miss}")
     return "\n".join(lines)

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------- tests/test_model.py
-# Block model fit, cascade, noise shares and failures
+# Block model: fits, two-ports, cascade and bad block records
 import math
 from pathlib import Path
 
@@ -8,14 +8,18 @@ import pytest
 
 from mulvira import budget, iip3, model, spice
 
-CASES = Path(__file__).resolve().parent / "cases" / "model"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "model"
+WORK = ROOT / "build" / "budget-work" / "tests" / "model"
 STEP = 5e-12
+BOLTZMANN = 1.380649e-23
+KT0 = BOLTZMANN * 290.0
 
 
-# ---------------------------------------------------------------- synthetic blocks
-def tone(amplitude, phase=0.3, periods=6, step=STEP):
-    """A tone record of whole periods after 10 ns, at 2.44 GHz."""
-    time = 10e-9 + step * np.arange(round(periods / model.FREQUENCY / step))
+# ---------------------------------------------------------------- synthetic tones
+def tone(amplitude, phase=0.3, periods=6, step=STEP, start=10e-9):
+    """A tone record of whole periods at 2.44 GHz."""
+    time = start + step * np.arange(round(periods / model.FREQUENCY / step))
     return time, amplitude * np.cos(2 * math.pi * model.FREQUENCY * time + phase)
 
 
@@ -68,32 +72,277 @@ def test_expansion_reads_like_compression():
     assert expanding["iip3_dbm"] == pytest.approx(compressing["iip3_dbm"], abs=1e-6)
 
 
+def test_linear_block_has_no_intercept():
+    assert model.block_figures({"a1": 2.0, "a3": 0.0})["iip3_dbm"] == math.inf
+    assert model.intercept([math.inf, 10.0]) == pytest.approx(10.0)
+
+
 def test_fit_needs_four_levels():
     with pytest.raises(model.ModelError, match="four or more"):
         model.fit(*polynomial_phasors(10, -2, AMPLITUDES[:3]))
 
 
-# ---------------------------------------------------------------- cascade
+# ---------------------------------------------------------------- tone records
+def write_records(folder, block, columns_of, levels=model.LEVELS_DBM, periods=6, start=10e-9):
+    """wrdata tone records of a block at each level, and the log lines that name them."""
+    lines = []
+    for index, level in enumerate(levels):
+        amplitude = model.available_amplitude(level)
+        time = start + STEP * np.arange(round(periods / model.FREQUENCY / STEP))
+        columns = columns_of(time, amplitude)
+        names = list(dict.fromkeys(("v(src)", block["input"], block["output"])))
+        rows = [" time " + " ".join(names)]
+        rows += [" ".join(f"{value:.12e}" for value in (moment, *(columns[name][row] for name in names)))
+                 for row, moment in enumerate(time)]
+        (folder / f"tone{index}.txt").write_text("\n".join(rows) + "\n")
+        lines.append(f"tone record tone{index}.txt level_dbm {level} points {len(time)}")
+    return "\n".join(lines) + "\n"
+
+
+def wave(time, amplitude, phase=0.0):
+    return amplitude * np.cos(2 * math.pi * model.FREQUENCY * time + phase)
+
+
+def test_switch_gain_is_taken_against_half_the_source(tmp_path):
+    # the EMF is twice the available voltage, and lna_in carries 0.8 of the latter
+    block = model.BLOCKS[0]
+    log = write_records(tmp_path, block, lambda time, amplitude: {
+        "v(src)": wave(time, 2 * amplitude), "v(lna_in)": wave(time, 0.8 * amplitude, -0.4)})
+    figures = model.tone_figures(model.tone_levels(tmp_path, log, block))
+    assert figures["tone_gain_db"] == pytest.approx(20 * math.log10(0.8), abs=1e-6)
+
+
+def test_stage1_gain_is_read_from_lna_in_not_the_source(tmp_path):
+    # the source EMF is 1.5 times lna_in, and M3's gate carries 4 times lna_in
+    block = model.BLOCKS[1]
+    log = write_records(tmp_path, block, lambda time, amplitude: {
+        "v(src)": wave(time, 1.5 * amplitude), "v(lna_in)": wave(time, amplitude, 0.2),
+        "v(g3)": wave(time, 4 * amplitude, 1.1)})
+    figures = model.tone_figures(model.tone_levels(tmp_path, log, block))
+    assert figures["tone_gain_db"] == pytest.approx(20 * math.log10(4), abs=1e-6)
+
+
+def test_stage2_gain_is_read_from_gate_to_output(tmp_path):
+    block = model.BLOCKS[2]
+    log = write_records(tmp_path, block, lambda time, amplitude: {
+        "v(src)": wave(time, 3 * amplitude), "v(g3)": wave(time, amplitude),
+        "v(rfout)": wave(time, 5 * amplitude, 2.0)})
+    figures = model.tone_figures(model.tone_levels(tmp_path, log, block))
+    assert figures["tone_gain_db"] == pytest.approx(20 * math.log10(5), abs=1e-6)
+
+
+def test_settling_at_the_start_of_a_record_is_left_out(tmp_path):
+    # 20 periods, the output 50 % high at first and settled after about 12
+    block = model.BLOCKS[1]
+
+    def settling(time, amplitude):
+        start = time - time[0]
+        envelope = 1 + 0.5 * np.exp(-start / 0.4e-9)
+        return {"v(src)": wave(time, 2 * amplitude), "v(lna_in)": wave(time, amplitude),
+                "v(g3)": wave(time, 3 * amplitude) * envelope}
+
+    log = write_records(tmp_path, block, settling, periods=20, start=0.0)
+    figures = model.tone_figures(model.tone_levels(tmp_path, log, block))
+    assert figures["tone_gain_db"] == pytest.approx(20 * math.log10(3), abs=1e-4)
+
+
+def test_record_shorter_than_the_periods_read_fails():
+    time, values = tone(0.1, periods=4)
+    with pytest.raises(model.ModelError, match="under 6"):
+        model.whole_periods(time, values)
+
+
+def test_intercept_is_taken_against_the_source(tmp_path):
+    # a cubic from the source EMF to the output: y = 2 x - 8 x^3 of x = EMF
+    block = model.BLOCKS[1]
+    log = write_records(tmp_path, block, lambda time, amplitude: {
+        "v(src)": wave(time, 10 * amplitude), "v(lna_in)": wave(time, 5 * amplitude),
+        "v(g3)": 2 * wave(time, 10 * amplitude) - 8 * wave(time, 10 * amplitude) ** 3})
+    figures = model.tone_figures(model.tone_levels(tmp_path, log, block))
+    assert figures["iip3_source_dbm"] == pytest.approx(cubic_iip3_dbm(2, -8), abs=0.01)
+
+
+# ---------------------------------------------------------------- two-ports
+def pad_matrix(series, shunt):
+    """ABCD of a T pad of two series arms and one shunt arm, by hand."""
+    return np.array([[1 + series / shunt, series * (2 + series / shunt)],
+                     [1 / shunt, 1 + series / shunt]], dtype=complex)
+
+
+def transconductor_matrix(gm, rin, rout):
+    """ABCD of a shunt input resistor, a transconductance and a shunt output resistor."""
+    return np.array([[-1 / (gm * rout), -1 / gm],
+                     [-1 / (gm * rin * rout), -1 / (gm * rin)]], dtype=complex)
+
+
+def test_two_drives_give_the_pad_matrix():
+    matrix = pad_matrix(10.0, 100.0)
+    outputs = {"v2": np.array([0.3571, 21.43]), "i2": np.array([0.007143, -0.5714])}
+    ports = matrix @ np.stack([outputs["v2"], outputs["i2"]])
+    forward = {"v1": ports[0, :1], "i1": ports[1, :1], "v2": outputs["v2"][:1], "i2": outputs["i2"][:1]}
+    reverse = {"v1": ports[0, 1:], "i1": ports[1, 1:], "v2": outputs["v2"][1:], "i2": outputs["i2"][1:]}
+    assert model.chain_matrix(forward, reverse)[0] == pytest.approx(matrix)
+
+
+def test_dependent_drives_fail():
+    drive = {"v1": np.array([1.0]), "i1": np.array([0.01]), "v2": np.array([0.5]), "i2": np.array([0.01])}
+    with pytest.raises(model.ModelError, match="not independent"):
+        model.chain_matrix(drive, {key: 2 * value for key, value in drive.items()})
+
+
+PAD = (16.6139424583, 66.9310406477)      # 6 dB, 50 ohm
+GM, RIN, ROUT, STAGE2_OHM, STAGE2_GAIN = 20e-3, 100.0, 150.0, 200.0, 2.0
+
+
+def analytic_chain(load=STAGE2_OHM):
+    switch = pad_matrix(*PAD)[None]
+    stage1 = transconductor_matrix(GM, RIN, ROUT)[None]
+    stage2 = {"zin": np.array([load], dtype=complex), "gain": np.array([STAGE2_GAIN], dtype=complex)}
+    return model.linear_cascade(switch, stage1, stage2)
+
+
+def hand_gains(load=STAGE2_OHM):
+    """Pad into RIN from 50 ohm against half the EMF, then gm into ROUT || load, then 2."""
+    series, shunt = PAD
+    right = series + RIN
+    middle = shunt * right / (shunt + right)
+    switch = 2 * middle / (50 + series + middle) * RIN / right
+    stage1 = GM * ROUT * load / (ROUT + load)
+    return switch, stage1, STAGE2_GAIN
+
+
+def test_cascade_of_a_pad_and_a_transconductor_matches_the_hand_result():
+    linear = analytic_chain()
+    expected = 20 * math.log10(np.prod(hand_gains()))
+    assert 20 * math.log10(abs(linear["gain"][0])) == pytest.approx(expected, abs=0.01)
+    assert linear["zin1"][0] == pytest.approx(RIN)
+    assert linear["zout1"][0] == pytest.approx(ROUT)
+
+
+def test_termination_error_moves_the_prediction_as_the_equations_give():
+    # stage 2's input read 10 % high: stage 1 drives ROUT || 220 instead of ROUT || 200
+    right, wrong = analytic_chain(), analytic_chain(1.1 * STAGE2_OHM)
+    moved = 20 * math.log10(abs(wrong["gain"][0] / right["gain"][0]))
+    assert moved == pytest.approx(20 * math.log10(hand_gains(1.1 * STAGE2_OHM)[1] / hand_gains()[1]), abs=1e-9)
+    assert moved == pytest.approx(0.3452, abs=1e-3)
+
+
+def test_available_gain_of_a_matched_pad_is_its_loss():
+    assert analytic_chain()["available"][0][0] == pytest.approx(10 ** -0.6, rel=1e-6)
+
+
+def test_friis_with_available_gains():
+    total, added = model.friis([2.0, 3.0, 5.0], [0.5, 10.0])
+    assert added == pytest.approx([1.0, 4.0, 0.8])
+    assert total == pytest.approx(6.8)
+
+
+def test_wrong_tone_gain_between_the_equivalents_fails():
+    linear = {"centre": {"gains": (0.8, 4.0, 5.0), "available": (0.5, 10.0),
+                         "emf": (1.0, 0.9, 3.0), "zin1": 50.0, "zin2": 50.0,
+                         "zout_switch": 50.0, "zout1": 50.0}}
+    phasors = polynomial_phasors(1.0, -0.01, AMPLITUDES)
+    good = [[(level, x / 1, x, 0.8 * y) for level, x, y in zip(model.LEVELS_DBM, *phasors)],
+            [(level, x, x, 4 * y) for level, x, y in zip(model.LEVELS_DBM, *phasors)],
+            [(level, x, x, 5 * y) for level, x, y in zip(model.LEVELS_DBM, *phasors)]]
+    model.block_results(linear, [1e-9, 1e-9, 1e-9], good)
+    off = [good[0], [(level, x, x, 4.5 * y) for level, x, y in zip(model.LEVELS_DBM, *phasors)], good[2]]
+    with pytest.raises(model.ModelError, match="termination is wrong"):
+        model.block_results(linear, [1e-9, 1e-9, 1e-9], off)
+
+
+# ---------------------------------------------------------------- analytic blocks through ngspice
+BLOCK_DROPS = (".include", "xblock", "xctrl", "xbias", "xref", "xmix", "rfeed", "ven ", "vtx ", "vbench")
+
+# a pad, a cubic transconductor and a cubic voltage amplifier in place of the blocks
+# The cubes are written as products, because ngspice takes v^3 of a negative v
+# as |v|^3 (-0.5^3 reads +0.125 in an operating point).
+ANALYTIC = (
+    f"Rpad1 ant middle {PAD[0]}\nRpad2 middle 0 {PAD[1]}\nRpad3 middle lna_in {PAD[0]}\n",
+    f"Rin lna_in 0 {RIN}\nBgm g3 0 i = {GM}*v(lna_in) - 0.10666667*v(lna_in)*v(lna_in)*v(lna_in)\nRout g3 0 {ROUT}\n",
+    f"Rin2 g3 0 {STAGE2_OHM}\nBamp rfout 0 v = {STAGE2_GAIN}*v(g3) - 2.6666667*v(g3)*v(g3)*v(g3)\nRl rfout 0 1k\n",
+)
+STAGE1_INTERCEPT_V = 0.5     # sqrt(4/3 gm / 0.10667)
+STAGE2_INTERCEPT_V = 1.0     # sqrt(4/3 2 / 2.6667)
+
+
+def analytic_benches():
+    benches = []
+    for (title, body, _), circuit in zip(model.committed_benches()[:-1], ANALYTIC):
+        kept = [line for line in body.splitlines() if not line.lower().startswith(BLOCK_DROPS)]
+        benches.append((title, circuit + "\n".join(kept) + "\n", ()))
+    chain = "".join(ANALYTIC)
+    control = model.AC_BODY[len(model.CHAIN):]
+    benches.append(("analytic chain", chain + control, ()))
+    return benches
+
+
+@pytest.fixture(scope="module")
+def analytic():
+    folder = WORK / "analytic"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text("* 290 K, so that every resistor's noise is the reference's\n.temp 16.85\n.param vdd=1.2\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("* no cells\n")
+    files = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_DIR": folder}
+    return model.evaluate(files, workers=2, benches=analytic_benches())
+
+
+def test_analytic_cascade_gain_within_0_01_db(analytic):
+    expected = 20 * math.log10(np.prod(hand_gains()))
+    assert analytic["figures"]["gain_db"] == pytest.approx(expected, abs=0.01)
+    assert analytic["figures"]["gain_error_db"] == pytest.approx(0.0, abs=0.01)
+    for block, gain in zip(analytic["blocks"], hand_gains()):
+        assert block["gain_db"] == pytest.approx(20 * math.log10(gain), abs=0.01)
+
+
+def test_analytic_terminations_come_from_the_neighbours(analytic):
+    series, shunt = PAD
+    pad_out = series + shunt * (50 + series) / (shunt + 50 + series)
+    assert analytic["blocks"][0]["load"] == pytest.approx(RIN * 1e6 / (RIN + 1e6), rel=1e-4)
+    assert analytic["blocks"][1]["source"] == pytest.approx(pad_out, rel=1e-4)
+    assert analytic["blocks"][1]["load"] == pytest.approx(STAGE2_OHM, rel=1e-4)
+    assert analytic["blocks"][2]["source"] == pytest.approx(ROUT, rel=1e-4)
+
+
+def test_analytic_noise_figure_by_friis(analytic):
+    series, shunt = PAD
+    rs1 = series + shunt * (50 + series) / (shunt + 50 + series)
+    rin1 = RIN * 1e6 / (RIN + 1e6)
+    open_pad = shunt / (50 + series + shunt)
+    pad_available = open_pad ** 2 * 50 / rs1
+    factor_pad = 1 / pad_available
+    factor1 = 1 + rs1 / RIN + ((rs1 + rin1) / (GM * rin1)) ** 2 / (ROUT * rs1)
+    available1 = (GM * ROUT * rin1 / (rs1 + rin1)) ** 2 * rs1 / ROUT
+    factor2 = 1 + ROUT / STAGE2_OHM
+    total = factor_pad + (factor1 - 1) / pad_available + (factor2 - 1) / (pad_available * available1)
+    assert analytic["figures"]["nf_db"] == pytest.approx(10 * math.log10(total), abs=0.01)
+    assert analytic["blocks"][0]["factor"] == pytest.approx(10 ** 0.6, rel=1e-3)
+
+
+def test_analytic_intercepts_referred_to_the_antenna(analytic):
+    switch, stage1, _ = hand_gains()
+    stage1_dbm = model.amplitude_dbm(STAGE1_INTERCEPT_V / switch)
+    stage2_dbm = model.amplitude_dbm(STAGE2_INTERCEPT_V / (switch * stage1))
+    blocks = analytic["blocks"]
+    assert blocks[1]["iip3_dbm"] == pytest.approx(stage1_dbm, abs=0.1)
+    assert blocks[2]["iip3_dbm"] == pytest.approx(stage2_dbm, abs=0.1)
+    assert blocks[0]["iip3_dbm"] > stage1_dbm + 40
+    assert analytic["figures"]["iip3_dbm"] == pytest.approx(model.intercept([stage1_dbm, stage2_dbm]), abs=0.1)
+
+
+# ---------------------------------------------------------------- cascade and budget
 def block(name, gain_db, iip3_dbm, added=0.1):
     return {"name": name, "gain_db": gain_db, "iip3_dbm": iip3_dbm, "added": added}
 
 
 def test_intercepts_add_reciprocally_at_the_antenna():
-    # equal intercepts at the antenna: 0 dBm ahead of any gain, 10 dBm behind 10 dB
     result = model.cascade([block("switch and ESD", 10.0, 0.0),
-                            block("stage 1 to M3's gate", 6.0, 10.0),
+                            block("stage 1 to M3's gate", 6.0, 0.0),
                             block("stage 2", 0.0, 100.0)])
     assert result["iip3_dbm"] == pytest.approx(-10 * math.log10(2), abs=0.01)
     assert result["gain_db"] == pytest.approx(16.0)
-
-
-def test_added_noise_is_referred_to_each_block_input():
-    result = model.cascade([block("switch and ESD", -1.0, 30, added=0.1),
-                            block("stage 1 to M3's gate", 10.0, 0, added=0.5),
-                            block("stage 2", 6.0, 0, added=0.2)])
-    assert result["added"] == pytest.approx(0.8)
-    assert result["stages"][2]["added"] == pytest.approx(0.2)
-    assert result["stages"][2]["iip3_dbm"] == pytest.approx(-9.0)
 
 
 def test_gain_and_intercept_errors_carry_their_sign():
@@ -107,43 +356,47 @@ def test_gain_and_intercept_errors_carry_their_sign():
 
 
 def test_misses_count_each_figure_outside_its_allocation():
-    # intercepts at each block's own input, 0.5 dB of switch loss ahead of stage 1
+    # inside the split of budget.ALLOCATION, intercepts at the antenna
     inside = model.cascade([block("switch and ESD", -0.5, 20, added=0.1),
-                            block("stage 1 to M3's gate", 12.0, -3, added=0.5),
-                            block("stage 2", 6.5, 5, added=0.2)])
+                            block("stage 1 to M3's gate", 10.0, 0, added=0.5),
+                            block("stage 2", 6.5, -5, added=0.2)])
     assert model.misses(inside)[0] == 0
 
     # stage 1 above its window and the switch below its intercept
-    outside = model.cascade([block("switch and ESD", -0.5, 3, added=0.1),
-                             block("stage 1 to M3's gate", 15.0, -3, added=0.5),
-                             block("stage 2", 6.5, 8, added=0.2)])
+    outside = model.cascade([block("switch and ESD", -0.5, 10, added=0.1),
+                             block("stage 1 to M3's gate", 12.0, 0, added=0.5),
+                             block("stage 2", 6.5, -5, added=0.2)])
     count, found = model.misses(outside)
     assert count == 2
     assert any(text.startswith("switch and ESD iip3_dbm") for text in found)
     assert any(text.startswith("stage 1 to M3's gate gain_db") for text in found)
 
 
-# ---------------------------------------------------------------- noise
-def test_noise_shares_are_referred_to_the_source_at_290_k():
-    shares = model.noise_shares((CASES / "noise_good.log").read_text())
-    source = 4 * model.BOLTZMANN * 290 * 50 * 1.3 ** 2
-    assert shares[budget.STAGES[0]] == pytest.approx(0.09e-18 / source, rel=1e-6)
-    assert shares[budget.STAGES[1]] == pytest.approx(0.16e-18 / source, rel=1e-6)
-    assert shares[budget.STAGES[2]] == pytest.approx(1.44e-18 / source, rel=1e-6)
-
-
-@pytest.mark.parametrize("case, message", [
-    ("noise_missing.log", "inoise_spectrum"),
-    ("noise_garbled.log", "not finite"),
-    ("noise_unsummed.log", "sums to"),
-    ("noise_stranger.log", "belongs to no block"),
+# ---------------------------------------------------------------- equivalents and deck edits
+@pytest.mark.parametrize("impedance, expected", [
+    (50 - 20j, {"src_r": 50.0, "src_l": 0.0, "src_c": 1 / (2 * math.pi * 2.44e9 * 20)}),
+    (30 + 15j, {"src_r": 30.0, "src_l": 15 / (2 * math.pi * 2.44e9), "src_c": 1.0}),
 ])
-def test_bad_noise_log_fails(case, message):
-    with pytest.raises(model.ModelError, match=message):
-        model.noise_shares((CASES / case).read_text())
+def test_equivalent_of_both_signs(impedance, expected):
+    assert model.equivalent("src", impedance) == pytest.approx(expected)
 
 
-# ---------------------------------------------------------------- block-bench output
+def test_equivalent_without_resistance_fails():
+    with pytest.raises(model.ModelError, match="no positive resistance"):
+        model.equivalent("load", -2 + 10j)
+
+
+def test_params_and_control_are_replaced_once():
+    body = ".param src_r=50 load_r=50 emf=0\nR1 a b {src_r}\n.control\nop\n.endc\n"
+    changed = model.with_control(model.with_params(body, {"src_r": 12.5}), ".control\ntran 1n 2n\n.endc")
+    assert ".param src_r=12.5 load_r=50" in changed and "tran 1n 2n" in changed and "\nop\n" not in changed
+    with pytest.raises(model.ModelError, match="found 0 times"):
+        model.with_params(body, {"src_l": 1e-9})
+    with pytest.raises(model.ModelError, match="no .control"):
+        model.with_control("R1 a b 1\n", ".control\n.endc")
+
+
+# ---------------------------------------------------------------- bad block output
 @pytest.mark.parametrize("case, message", [
     ("garbled", "not a number"),
     ("truncated", "truncated"),
@@ -152,13 +405,30 @@ def test_bad_noise_log_fails(case, message):
 def test_bad_tone_record_fails(case, message):
     folder = CASES / case
     with pytest.raises(model.ModelError, match=message):
-        model.tone_records(folder, (folder / "tone0.log").read_text(), (-36,))
+        model.tone_levels(folder, (folder / "block1.log").read_text(), model.BLOCKS[1], (-36,))
 
 
 def test_missing_level_fails():
     folder = CASES / "truncated"
     with pytest.raises(model.ModelError, match="expected tone records"):
-        model.tone_records(folder, (folder / "tone0.log").read_text(), (-36, -26))
+        model.tone_levels(folder, (folder / "block1.log").read_text(), model.BLOCKS[1])
+
+
+def test_garbled_port_record_fails():
+    folder = CASES / "ports_garbled"
+    with pytest.raises(model.ModelError, match="not a number"):
+        model.two_port(folder, (folder / "ports1.log").read_text())
+
+
+def test_port_record_of_one_drive_fails_for_a_two_port():
+    folder = CASES / "ports_one_drive"
+    with pytest.raises(model.ModelError, match="one drive, expected two"):
+        model.two_port(folder, (folder / "ports1.log").read_text())
+
+
+def test_noise_run_without_its_density_fails():
+    with pytest.raises(model.ModelError, match="inoise_spectrum is missing"):
+        model.input_density((CASES / "noise_missing.log").read_text(), "stage 1")
 
 
 def test_failed_block_bench_prints_no_figure(monkeypatch, capsys, tmp_path):
@@ -168,14 +438,15 @@ def test_failed_block_bench_prints_no_figure(monkeypatch, capsys, tmp_path):
         monkeypatch.setenv(key, str(path))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
 
-    def garbled(name, title, body, files):
-        return CASES / "garbled", (CASES / "garbled" / "tone0.log").read_text()
+    def garbled(name, title, body, files, parts):
+        folder = CASES / "ports_garbled"
+        return folder, (folder / "ports1.log").read_text()
 
     monkeypatch.setattr(model, "simulate", garbled)
     assert model.main() == 1
     captured = capsys.readouterr()
     assert captured.out == ""
-    assert "model:" in captured.err and "expected tone records" in captured.err
+    assert "model:" in captured.err and "not a number" in captured.err
 
 
 def test_model_outside_signoff_fails(monkeypatch, capsys):
@@ -186,19 +457,17 @@ def test_model_outside_signoff_fails(monkeypatch, capsys):
     assert "SIGNOFF_HEADER is not set" in captured.err
 
 
+def test_model_names_no_node_inside_the_whole_chain():
+    # a figure read from inside the whole chain would agree with it by construction
+    assert "xdut." not in (ROOT / "mulvira" / "model.py").read_text()
+
+
 # ---------------------------------------------------------------- whole-chain AC
 def test_known_impedances_give_known_reflection():
     # 100 and 25 ohm both reflect a third of the wave, 50 + 50j ohm 1/sqrt(5)
     assert model.reflection_db(100.0) == pytest.approx(20 * math.log10(1 / 3), abs=1e-9)
     assert model.reflection_db(25.0) == pytest.approx(-9.5424, abs=1e-4)
     assert model.reflection_db(50 + 50j) == pytest.approx(10 * math.log10(1 / 5), abs=1e-9)
-
-
-def test_port_voltage_and_current_give_the_load():
-    load = 30 - 40j
-    port = load / (load + 50)
-    assert model.input_impedance(1.0, port) == pytest.approx(load)
-    assert model.input_impedance(2.0, 2 * port) == pytest.approx(load)
 
 
 def chain_record(folder, rfout, ant, points=model.BAND_POINTS, cut=0):
@@ -213,15 +482,15 @@ def chain_record(folder, rfout, ant, points=model.BAND_POINTS, cut=0):
     return f"ac record chain.txt points {points}\n"
 
 
-def test_chain_figures_read_centre_gain_droop_and_s11(tmp_path):
+def test_chain_figures_read_centre_gain_least_gain_and_s11(tmp_path):
     # 20 dB at the centre falling to 18 dB at the top edge, 100 ohm at the port
     gain_db = 20 - np.concatenate([np.linspace(1.0, 0.0, 9), np.linspace(0.25, 2.0, 8)])
     rfout = 0.5 * 10 ** (gain_db / 20) * np.exp(1j * 0.4)
     log = chain_record(tmp_path, rfout, 2 / 3 + 0j)
-    figures = model.chain_figures(model.ac_record(tmp_path, log))
+    figures = model.chain_figures(model.chain_record(tmp_path, log))
     assert figures["chain_gain_db"] == pytest.approx(20.0, abs=1e-6)
-    assert figures["droop_db"] == pytest.approx(-2.0, abs=1e-6)
-    assert figures["s11_db"] == pytest.approx(20 * math.log10(1 / 3), abs=1e-6)
+    assert figures["chain_gain_min_db"] == pytest.approx(18.0, abs=1e-6)
+    assert figures["chain_s11_db"] == pytest.approx(20 * math.log10(1 / 3), abs=1e-6)
 
 
 @pytest.mark.parametrize("cut, garble, message", [
@@ -236,27 +505,25 @@ def test_bad_chain_record_fails(tmp_path, cut, garble, message):
         path = tmp_path / "chain.txt"
         path.write_text(path.read_text().replace(*garble, 1))
     with pytest.raises(model.ModelError, match=message):
-        model.ac_record(tmp_path, log)
+        model.chain_record(tmp_path, log)
 
 
 def test_chain_record_off_the_band_fails(tmp_path):
     log = chain_record(tmp_path, np.full(16, 5.0 + 0j), 0.5 + 0j, points=16)
     with pytest.raises(model.ModelError, match="band centre"):
-        model.chain_figures(model.ac_record(tmp_path, log))
+        model.chain_figures(model.chain_record(tmp_path, log))
 
 
 def test_chain_run_prints_a_known_load(tmp_path):
     # the model's own AC control lines on 100 ohm and 1 pF behind the 50 ohm port
-    circuit = (CASES.parent / "yield" / "ac" / "load.cir").read_text()
+    circuit = (ROOT / "tests" / "cases" / "yield" / "ac" / "load.cir").read_text()
     control = model.AC_BODY[model.AC_BODY.index(".control"):]
     log = spice.run(circuit + control + ".end\n", tmp_path, "load")
-    columns = model.ac_record(tmp_path, log)
+    columns = model.chain_record(tmp_path, log)
     omega = 2 * math.pi * columns["frequency"]
     load = 1 / (1 / 100 + 1j * omega * 1e-12)
     expected = 20 * np.log10(np.abs((load - 50) / (load + 50)))
-    found = model.reflection_db(model.input_impedance(columns["v(src)"], columns["v(ant)"]))
-    assert found == pytest.approx(expected, abs=1e-3)
     figures = model.chain_figures(columns)
-    assert figures["s11_db"] == pytest.approx(expected.max(), abs=1e-3)
+    assert figures["chain_s11_db"] == pytest.approx(expected.max(), abs=1e-3)
     assert figures["chain_gain_db"] == pytest.approx(
         20 * math.log10(abs(2 * load[8] / (load[8] + 50))), abs=0.02)

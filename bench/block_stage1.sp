@@ -1,0 +1,53 @@
+* Mulvira stage 1 block: lna_in to M3's gate, with its bias
+.include blocks/mulvira.spice
+.include bench/reference.spice
+
+* supplies, 20 uA reference and the enabled bias
+Vdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+Xref iref vbench reference
+Xbias iref vdd vb1 vb2 vdd 0 bias
+
+* switch output at 2.44 GHz, as its passive equivalent
+* Silent, with the 290 K term of its resistance added by the model. The
+* capacitor or a 1 F stand-in blocks DC, and 1 Mohm returns lna_in to
+* ground as the on switch does.
+.param src_r=50 src_l=0 src_c=1 load_r=50 load_l=0 load_c=1 emf=0
+Vsource src 0 dc 0 ac 1 sin(0 {emf} 2.44e9)
+Rsource src srcl {src_r} noisy=0
+Lsource srcl srcc {src_l}
+Csource srcc port1 {src_c}
+Vport1 port1 lna_in dc 0
+Rreturn lna_in 0 1meg noisy=0
+
+Xblock lna_in g3 vb1 vb2 vdd 0 stage1
+
+* stage 2's input at 2.44 GHz, as its passive equivalent
+Vport2 g3 port2 dc 0
+Rload port2 loadl {load_r} noisy=0
+Lload loadl loadc {load_l}
+Cload loadc 0 {load_c}
+Ireverse 0 port2 dc 0 ac 0
+
+* two-port record, 2.40 to 2.48 GHz, driven from either port
+.control
+set wr_singlescale
+set wr_vecnames
+ac lin 17 2.40e9 2.48e9
+let v1 = v(lna_in)
+let i1 = i(vport1)
+let v2 = v(g3)
+let i2 = i(vport2)
+wrdata forward.txt v1 i1 v2 i2
+alter @vsource[acmag] = 0
+alter @ireverse[acmag] = 1
+ac lin 17 2.40e9 2.48e9
+let v1 = v(lna_in)
+let i1 = i(vport1)
+let v2 = v(g3)
+let i2 = i(vport2)
+wrdata reverse.txt v1 i1 v2 i2
+let points = length(frequency)
+echo "ports record forward.txt reverse.txt points $&points"
+.endc
+.end

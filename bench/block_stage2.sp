@@ -1,0 +1,39 @@
+* Mulvira stage 2 block: M3's gate into the mixer load, with its bias
+.include blocks/mulvira.spice
+.include bench/reference.spice
+.include bench/mixer_load.spice
+
+* supplies, 20 uA reference and the enabled bias
+Vdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+Xref iref vbench reference
+Xbias iref vdd vb1 vb2 vdd 0 bias
+
+* stage 1's output at 2.44 GHz, as its passive equivalent
+* Silent, with the 290 K term of its resistance added by the model. Rb2 is
+* part of stage 1, so M3's gate takes vb2 through a silent 1 Mohm instead,
+* about 1500 times the gate's reactance.
+.param src_r=50 src_l=0 src_c=1 emf=0
+Vsource src 0 dc 0 ac 1 sin(0 {emf} 2.44e9)
+Rsource src srcl {src_r} noisy=0
+Lsource srcl srcc {src_l}
+Csource srcc port1 {src_c}
+Vport1 port1 g3 dc 0
+Rfeed vb2 g3 1meg noisy=0
+
+Xblock g3 rfout vdd 0 stage2
+Xmix rfout 0 mixer_load
+
+* input impedance and gain, 2.40 to 2.48 GHz
+.control
+set wr_singlescale
+set wr_vecnames
+ac lin 17 2.40e9 2.48e9
+let v1 = v(g3)
+let i1 = i(vport1)
+let v2 = v(rfout)
+wrdata forward.txt v1 i1 v2
+let points = length(frequency)
+echo "ports record forward.txt points $&points"
+.endc
+.end

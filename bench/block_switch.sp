@@ -1,0 +1,49 @@
+* Mulvira switch block: antenna pin to lna_in, ESD pair included
+.include blocks/mulvira.spice
+
+* supply and receive-mode decoder inputs
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vtx tx 0 0
+Xctrl en tx rx_on rx_off vdd 0 trx_ctrl
+
+* antenna, silent
+* Its 290 K term is added by the model from the input-referred density.
+.param load_r=50 load_l=0 load_c=1 emf=0
+Vsource src 0 dc 0 ac 1 sin(0 {emf} 2.44e9)
+Rsource src port1 50 noisy=0
+Vport1 port1 ant dc 0
+
+Xblock ant lna_in rx_on rx_off vdd 0 rfin
+
+* stage 1's input at 2.44 GHz, as its passive equivalent
+* The equivalent is silent, because its resistance is no resistor in the
+* stage it stands for.
+Vport2 lna_in port2 dc 0
+Rload port2 loadl {load_r} noisy=0
+Lload loadl loadc {load_l}
+Cload loadc 0 {load_c}
+Ireverse 0 port2 dc 0 ac 0
+
+* two-port record, 2.40 to 2.48 GHz, driven from either port
+.control
+set wr_singlescale
+set wr_vecnames
+ac lin 17 2.40e9 2.48e9
+let v1 = v(ant)
+let i1 = i(vport1)
+let v2 = v(lna_in)
+let i2 = i(vport2)
+wrdata forward.txt v1 i1 v2 i2
+alter @vsource[acmag] = 0
+alter @ireverse[acmag] = 1
+ac lin 17 2.40e9 2.48e9
+let v1 = v(ant)
+let i1 = i(vport1)
+let v2 = v(lna_in)
+let i2 = i(vport2)
+wrdata reverse.txt v1 i1 v2 i2
+let points = length(frequency)
+echo "ports record forward.txt reverse.txt points $&points"
+.endc
+.end
