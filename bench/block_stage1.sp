@@ -3,6 +3,8 @@
 .include bench/reference.spice
 
 * supplies, 20 uA reference and the enabled bias
+* These come first in both stage testbenches, so that a mismatch sample draws
+* the same reference and bias devices in each, as the stages share them.
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 Xref iref vbench reference

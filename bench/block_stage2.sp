@@ -4,6 +4,8 @@
 .include bench/mixer_load.spice
 
 * supplies, 20 uA reference and the enabled bias
+* These come first in both stage testbenches, so that a mismatch sample draws
+* the same reference and bias devices in each, as the stages share them.
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 Xref iref vbench reference
@@ -12,7 +14,7 @@ Xbias iref vdd vb1 vb2 vdd 0 bias
 * stage 1's output at 2.44 GHz, as its passive equivalent
 * Silent, with the 290 K term of its resistance added by the model. Rb2 is
 * part of stage 1, so M3's gate takes vb2 through a silent 1 Mohm instead,
-* about 1500 times the gate's reactance.
+* thousands of times the gate's input impedance at 2.44 GHz.
 .param src_r=50 src_l=0 src_c=1 emf=0
 Vsource src 0 dc 0 ac 1 sin(0 {emf} 2.44e9)
 Rsource src srcl {src_r} noisy=0

@@ -1,5 +1,6 @@
 # ---------------------------------------------------------------- mulvira/model.py
 # Block model of the receive chain from block testbenches
+import json
 import math
 import os
 import re
@@ -691,15 +692,31 @@ def report(found):
     return "\n".join(lines)
 
 
+def record(found):
+    """Block parameters and figures of one run as plain numbers, for the yield."""
+    def impedance(value):
+        return None if value is None else [value.real, value.imag]
+
+    blocks = [{"name": block["name"], "gain_db": block["gain_db"], "factor": block["factor"],
+               "available_gain": block["available_gain"], "added": block["added"],
+               "iip3_dbm": block["iip3_dbm"], "tone_gain_db": block["tone_gain_db"],
+               "source_ohm": impedance(block["source"]), "load_ohm": impedance(block["load"])}
+              for block in found["blocks"]]
+    return {"blocks": blocks, "figures": found["figures"],
+            "droop_db": found["linear"]["gain_min_db"] - found["linear"]["gain_db"]}
+
+
 def main():
     try:
-        found = evaluate(signoff_files())
+        files = signoff_files()
+        found = evaluate(files)
         figures = found["figures"]
         if not all(math.isfinite(value) for value in figures.values()):
             raise ModelError(f"figure is not finite: {figures}")
     except (ModelError, spice.SpiceError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    (files["SIGNOFF_DIR"] / "model.json").write_text(json.dumps(record(found), indent=1) + "\n")
     print(report(found), file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
