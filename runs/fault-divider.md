@@ -1,22 +1,27 @@
-# Divider capacitor slip and the model's IIP3
+# Divider slips and the model's IIP3
 
-The planted divider fault shrinks Cp, the capacitor from M3's gate to ground in `blocks/lna2.spice` (cap_cmim, 24 um square), by one slipped digit. A smaller Cp raises Cc/(Cc+Cp+Cgs3), so more gain lands ahead of M3 and stage 2's distortion, referred to the antenna, grows. The slip was meant to take the model's IIP3 below the -12 dBm row. The three slips below were run through the `model` bench with `signoff sim signoff/mulvira.toml model --samples 0` on copies of the project, the core simulated from its layout. The first was run before the budget was split again, on the same circuit.
+The planted divider fault must move a figure of the model past a row that the clean design meets. The `budget` row can no longer serve, because the clean design misses the split it was sized from (`signoff/pending`), so the row aimed at is the specification's IIP3 row, at least -12 dBm from the model. The slips below were each applied to `blocks/divider.spice` in a copy of the project and run with `signoff sim signoff/mulvira.toml model --corner CORNER --samples 0`, the core extracted from its layout, on 2026-12-23. The model is the block-testbench model of `mulvira/model.py`.
 
 ## 1 Attempts
 
-Each attempt changed only the width of Cp. The table below gives the model's IIP3 at the antenna and the stage-1 gain to M3's gate.
+The table below gives the model's IIP3 at the antenna, the stage-1 gain to M3's gate and the count of budget misses for each slip, with the clean design beside them.
 
-| Attempt | Cp        | Corner  | Model IIP3  | Stage 1 to M3's gate | Budget misses |
-|---------|-----------|---------|-------------|----------------------|---------------|
-| clean   | 24 x 24 um | ss_cold | -6.27 dBm  | 11.77 dB             | 0             |
-| 1       | 2.4 x 24 um | tt     | -9.36 dBm  | not kept             | not kept      |
-| 1       | 2.4 x 24 um | ff_cold | -10.70 dBm | not kept            | not kept      |
-| 1       | 2.4 x 24 um | ss_cold | -11.27 dBm | not kept            | not kept      |
-| 2       | 2 x 24 um  | ss_cold | -11.45 dBm  | 19.33 dB             | 5             |
-| 3       | 4 x 24 um  | ss_cold | -10.54 dBm  | 18.48 dB             | 3             |
+| Attempt | Slip in the divider                         | Corner  | Model IIP3 | Stage 1 to M3's gate | Budget misses |
+|---------|---------------------------------------------|---------|------------|----------------------|---------------|
+| clean   | none                                        | ff_cold | -3.87 dBm  | 12.00 dB             | 2             |
+| clean   | none                                        | ss_cold | -4.88 dBm  | 11.96 dB             | 2             |
+| 1       | Cp 2 um wide for 24 um                      | ff_cold | -7.97 dBm  | 16.96 dB             | 2             |
+| 2       | Cc 141 um long for 14.1 um                  | ff_cold | -9.26 dBm  | 19.35 dB             | 3             |
+| 2       | Cc 141 um long for 14.1 um                  | ss_cold | -4.64 dBm  | 13.02 dB             | 2             |
+| 3       | Cc and Cp swapped (24 and 14.1 um squares)  | ff_cold | -13.25 dBm | 23.28 dB             | 4             |
+| 3       | Cc and Cp swapped (24 and 14.1 um squares)  | ss_cold | -6.79 dBm  | 18.31 dB             | 2             |
 
-The clean figures are those of the CI run of 717be82 at `ss_cold`. Attempts 2 and 3 were run on 2026-12-23.
+The ss_cold runs of attempts 2 and 3 were made with the model's tone records under gear integration, before the model moved to trapezoidal steps. That move changed the stage-1 gain by under 0.2 dB and the intercept by under 0.5 dB at the corners run both ways. The ff_cold rows were run again under trapezoidal steps.
 
 ## 2 Result
 
-No one-digit slip of Cp takes the model's IIP3 below -12 dBm. A dropped or changed digit in the width or the length gives at least 2 um for 24 um (attempt 2), the smallest Cp that such a slip can make, and that reads -11.45 dBm. Only a Cp far below 75 fF, which no one-digit slip gives, would come nearer the row. It does move the figure past the -11 dBm cascade line of the error budget, which sits 1 dB inside the row, and it lifts stage 1 far out of its 10.5 to 14.5 dB window, so the model's `budget` row fails with 5 misses at `ss_cold`. The planted fault `tests/faults/divider_cp_slip.patch` is that slip, listed in `signoff/mulvira.toml` as failing `spec:budget`. The shortfall against the IIP3 row itself stays in `signoff/pending`.
+A larger Cc, or a smaller Cp, also loads the Ld1 tank and detunes it, so much of the gain it adds ahead of M3 is lost at the band centre (attempts 1 and 2). Swapping the two capacitors keeps their series value within about 65 fF, so the tank stays near its centre while the divider passes about 11 dB more to M3's gate. At ff_cold, the corner with the most gain, the model's IIP3 then falls to -13.25 dBm, below the -12 dBm row, while the model still agrees with the whole chain's AC gain within 0.001 dB. The planted fault `tests/faults/divider_swapped.patch` is that swap, listed in `signoff/mulvira.toml` as failing `spec:iip3`.
+
+## 3 Earlier attempts with the in-situ model
+
+Before the model was built from block testbenches, three slips of Cp were run through the in-situ model of the whole chain. The least IIP3 was -11.45 dBm at ss_cold, with Cp 2 um wide for 24 um, against -6.27 dBm clean, and the fault was then caught only by the `budget` row against a split made after the stage figures were known.
