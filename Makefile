@@ -36,6 +36,7 @@ $(TABLES) &: mulvira/tables.py mulvira/spice.py signoff/mulvira.limits.toml
 
 sizing: $(TABLES)
 	$(PYTHON) -m mulvira.sizing --corner tt --width 159.6
+	$(PYTHON) -m mulvira.sizing --split
 
 budget:
 	$(PYTHON) -m mulvira.budget

@@ -1,14 +1,17 @@
 # ---------------------------------------------------------------- mulvira/sizing.py
-# SNIM input stage and mirror ratios from the gm/ID tables
+# Stage sizes from the gm/ID tables and the budget split
 import argparse
 import math
+import os
+import re
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
 from concurrent.futures import ThreadPoolExecutor
 
-from mulvira import frontend, noiseparams, spice, tables
+from mulvira import budget, frontend, noiseparams, spice, tables
 
 # ---------------------------------------------------------------- inputs
 FREQUENCY      = 2.44e9      # Hz
@@ -68,20 +71,20 @@ def diode_gate(corner, density):
 
 
 # ---------------------------------------------------------------- input device
-def input_device(corner, width_um):
-    """M1 at a width, current fixed, from the tables of one corner.
+def input_device(corner, width_um, amps=STAGE1_AMPS):
+    """M1 at a width and current, from the tables of one corner.
 
     M2 has M1's width and current and its gate at vdd, so its Vds equals its
     own Vgs and M1 sits at Vds1 = vdd - Vgs2.
     """
     settings = spice.corners()[corner]
-    density = STAGE1_AMPS / width_um
+    density = amps / width_um
     cascode_vgs = diode_gate(corner, density)
     vds = settings["vdd"] - cascode_vgs
     gm_id = gm_id_at(corner, vds, density)
     point = tables.lookup(corner, LENGTH_UM, vds, gm_id)
 
-    gm = gm_id * STAGE1_AMPS
+    gm = gm_id * amps
     # alpha = gm / gd0, with gd0 taken as 2 ID / Vdsat (square law at the
     # saturation edge), so alpha tends to 1 at low overdrive as it should
     alpha = min(1.0, gm_id * point["vdsat"] / 2)
@@ -407,6 +410,525 @@ def report(corner, width_um=None):
                   f"{point['vds']:>9.3f} {point['current'] * 1e3:>9.3f} {point['correction']:>15.3f}")
 
 
+# ---------------------------------------------------------------- stage 2 and divider inputs
+BLOCKS         = spice.ROOT / "blocks"
+SIZES          = spice.ROOT / "build" / "sizing" / "sizes.toml"
+CMIM_AREA      = 1.5e-15                                 # F/um^2, typical
+CMIM_EDGE      = 0.04e-15                                # F/um of perimeter
+CMIM_SCALE     = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}    # area term by cap corner
+FIT_POINTS     = 9           # gate points of the gm fit for an intercept
+LS2_LIMIT      = 10e-9       # far below Ls2's series resonance with Cgs3
+DENSITY_STEP   = 1.005
+DENSITY_STEPS  = 800
+SUFFIXES       = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+# Ld1 and Ld2 centres by cap_cmim corner on the slow die, as the divider
+# netlist places them. Typical cap_cmim sits at their geometric mean.
+TANK_CENTRE_HZ = {"wcs": 2.40e9, "typ": math.sqrt(2.40e9 * 2.62e9), "bcs": 2.62e9}
+
+# The switch's allocation has no upper edge. A matched lossless switch passes
+# the available voltage, so the gain ahead of M3 is 0 dB plus stage 1's edge.
+SWITCH_CEILING_DB = 0.0
+
+
+# ---------------------------------------------------------------- present netlist
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.strip().lower())
+    if not match:
+        raise SizingError(f"cannot read {text!r} as a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def instances(block):
+    """Instance lines of blocks/BLOCK.spice as {name: {parameter: text}}."""
+    path = BLOCKS / f"{block}.spice"
+    if not path.is_file():
+        raise SizingError(f"{path}: no such netlist")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0][0] not in "xX+":
+            continue
+        if fields[0][0] == "+":
+            raise SizingError(f"{path}:{number}: continuation lines are not read")
+        if fields[0] in found:
+            raise SizingError(f"{path}:{number}: {fields[0]} appears twice")
+        found[fields[0]] = {key.lower(): value for key, _, value in
+                            (field.partition("=") for field in fields[1:] if "=" in field)}
+    return found
+
+
+def parameter(block, name, key):
+    values = instances(block).get(name)
+    if values is None or key not in values:
+        raise SizingError(f"blocks/{block}.spice: no {key}= on {name}")
+    return spice_number(values[key])
+
+
+def square_side(block, name):
+    """Side in um of a square cap_cmim instance."""
+    width, length = parameter(block, name, "w") * 1e6, parameter(block, name, "l") * 1e6
+    if not math.isclose(width, length, rel_tol=1e-9):
+        raise SizingError(f"blocks/{block}.spice: {name} is {width:g} by {length:g} um, not square")
+    return width
+
+
+def array(block, prefix):
+    """Total width in um and finger count of the repeated instances PREFIX_1, PREFIX_2, ..."""
+    found = [values for name, values in instances(block).items()
+             if re.fullmatch(rf"{re.escape(prefix)}_\d+", name)]
+    if not found:
+        raise SizingError(f"blocks/{block}.spice: no {prefix}_N instances")
+    for values in found:
+        if not math.isclose(spice_number(values.get("l", "0")) * 1e6, LENGTH_UM):
+            raise SizingError(f"blocks/{block}.spice: {prefix} is not at L = {LENGTH_UM:g} um")
+    width = sum(spice_number(values["w"]) for values in found) * 1e6
+    fingers = sum(int(spice_number(values.get("ng", "1"))) for values in found)
+    return width, fingers
+
+
+def present_design():
+    """Netlist values that the split sizing starts from or is compared with."""
+    w1_um, _ = array("lna1", "XM1")
+    m3_width_um, m3_fingers = array("lna2", "XM3")
+    return {
+        "w1_um": w1_um, "cex_um": square_side("lna1", "XCex"), "cdc_um": square_side("lna1", "XCdc"),
+        "lg": parameter("mulvira", "XLg", "l"), "ls": parameter("mulvira", "XLs", "l"),
+        "ld1": parameter("mulvira", "XLd1", "l"), "ld2": parameter("mulvira", "XLd2", "l"),
+        "ls2": parameter("mulvira", "XLs2", "l"),
+        "cd_um": square_side("divider", "XCd"), "cc_um": square_side("divider", "XCc"),
+        "cp_um": square_side("divider", "XCp"),
+        "m3_width_um": m3_width_um, "m3_fingers": m3_fingers,
+    }
+
+
+# ---------------------------------------------------------------- passives
+def cmim(side_um, scale=1.0):
+    """cap_cmim square: area term at the cap corner's scale, perimeter term fixed."""
+    return scale * CMIM_AREA * side_um ** 2 + CMIM_EDGE * 4 * side_um
+
+
+def cmim_side(capacitance):
+    """Side in um of the typical cap_cmim square of a capacitance, the inverse of cmim()."""
+    if capacitance <= 0:
+        raise SizingError(f"no cap_cmim square has {capacitance * 1e15:.1f} fF")
+    edge = 4 * CMIM_EDGE
+    return (-edge + math.sqrt(edge ** 2 + 4 * CMIM_AREA * capacitance)) / (2 * CMIM_AREA)
+
+
+def cap_scale(corner):
+    cap = spice.corners()[corner]["cap"]
+    if cap not in CMIM_SCALE:
+        raise SizingError(f"no cap_cmim scale for cap corner {cap} at {corner}")
+    return CMIM_SCALE[cap]
+
+
+def tank_centre(corner):
+    cap = spice.corners()[corner]["cap"]
+    if cap not in TANK_CENTRE_HZ:
+        raise SizingError(f"no tank centre for cap corner {cap} at {corner}")
+    return TANK_CENTRE_HZ[cap]
+
+
+def tank(inductance, centre_hz):
+    """Coil across the capacitance that tunes it to centre_hz, at the band centre.
+
+      C = 1 / (w0^2 L),   R = w L / Q
+      Z = (R + jwL) / (1 - w^2 L C + jwRC)
+    """
+    capacitance = 1 / ((2 * math.pi * centre_hz) ** 2 * inductance)
+    coil = complex(OMEGA * inductance / COIL_Q, OMEGA * inductance)
+    return coil / (1 - OMEGA ** 2 * inductance * capacitance + 1j * OMEGA * coil.real * capacitance)
+
+
+def corner_amps(corner, name, amps, width_um):
+    """Drain current at a corner of a device mirrored to amps at tt.
+
+      I(corner) = amps Imirror(corner) / Imirror(tt)
+
+    with the mirror's reference at the device's own density (mirror()).
+    """
+    reference_um = width_um * REFERENCE_AMPS[name] / amps
+    typical = mirror("tt", name, width_um, reference_um)["current"]
+    return amps * mirror(corner, name, width_um, reference_um)["current"] / typical
+
+
+# ---------------------------------------------------------------- stage 1 to M3's gate
+def drain_transconductance(device, cex, ls, series):
+    """Current into d1 per volt at a node that drives M1's gate through series.
+
+    The cascode passes gm2 v(D) on to d1:
+      Gm1 = gm2 v(D) / v(drive)
+    """
+    matrix, _ = network(device, cex, ls, series)
+    nodes = np.linalg.solve(matrix, np.array([1 / series, 0, 0]))
+    return device["cascode_gm"] * nodes[2]
+
+
+def stage1_transfer(corner, design):
+    """v(d1) / v(lna_in) of the present input stage at one corner.
+
+    lna_in drives M1's gate through Lg (with its loss) and Cdc, and the Ld1
+    tank's only loss is its coil:
+      G1 = |Gm1 Z_d1|
+    """
+    scale = cap_scale(corner)
+    device = input_device(corner, design["w1_um"],
+                          corner_amps(corner, "M1", STAGE1_AMPS, design["w1_um"]))
+    series = budget.coil(design["lg"]) + 1 / (1j * OMEGA * cmim(design["cdc_um"], scale))
+    current = drain_transconductance(device, cmim(design["cex_um"], scale), design["ls"], series)
+    return abs(current * tank(design["ld1"], tank_centre(corner)))
+
+
+def divider_ratio(coupling, shunt, gate):
+    """k = Cc / (Cc + Cp + Cg), with Cg the gate capacitance of M3."""
+    return coupling / (coupling + shunt + gate)
+
+
+def series_capacitance(coupling, shunt, gate):
+    """Cs, the divider's capacitance seen from d1: Cc in series with Cp + Cg."""
+    return coupling * (shunt + gate) / (coupling + shunt + gate)
+
+
+def divider_caps(ratio, series, gate):
+    """Cc and Cp that give ratio k and show Cs to the tank.
+
+      Cs = Cc (Cp + Cg) / (Cc + Cp + Cg) = Cc (1 - k)
+      Cc = Cs / (1 - k),   Cp = Cs / k - Cg
+    """
+    if not 0 < ratio < 1:
+        raise SizingError(f"a divider ratio of {ratio:.4f} cannot be built")
+    shunt = series / ratio - gate
+    if shunt <= 0:
+        raise SizingError(f"k = {ratio:.4f} needs Cp = {shunt * 1e15:.1f} fF, since M3's "
+                          f"Cgs of {gate * 1e15:.1f} fF alone exceeds the divider's lower arm")
+    return series / (1 - ratio), shunt
+
+
+def window_ratio(low_db, high_db, gain_transfer, iip3_transfer):
+    """Divider ratio inside stage 1's gain window.
+
+    A1 = k G. The whole window holds at the gain corner, and its upper edge
+    also at the intercept corner, where it guards stage 2's intercept:
+      L / G_gain <= k <= min(H / G_gain, H / G_iip3)
+    k is the geometric middle of that range, so the nearer bound keeps the
+    most margin in dB.
+    """
+    low, high = 10 ** (low_db / 20), 10 ** (high_db / 20)
+    least = low / gain_transfer
+    most = min(high / gain_transfer, high / iip3_transfer)
+    if least > most:
+        rise = 20 * math.log10(iip3_transfer / gain_transfer)
+        raise SizingError(f"stage 1's gain to M3's gate at one divider ratio is {rise:.2f} dB higher at the "
+                          f"intercept corner than at the gain corner, more than its {low_db:g} to "
+                          f"{high_db:g} dB window allows")
+    return math.sqrt(least * most)
+
+
+# ---------------------------------------------------------------- stage 2
+def gate_coefficients(vgs, gm, at):
+    """g1 and g3 of i = g1 v + g2 v^2 + g3 v^3 about Vgs = at, from gm(Vgs).
+
+    A fourth-order fit of gm over the FIT_POINTS gate points nearest to the bias:
+      g1 = gm(at),   g3 = gm''(at) / 6
+    """
+    vgs, gm = np.asarray(vgs, dtype=float), np.asarray(gm, dtype=float)
+    nearest = np.sort(np.argsort(abs(vgs - at))[:FIT_POINTS])
+    if len(nearest) < FIT_POINTS or not vgs[nearest[0]] < at < vgs[nearest[-1]]:
+        raise SizingError(f"Vgs = {at:.3f} V has no {FIT_POINTS} gate points around it for the intercept fit")
+    coefficients = np.polyfit(vgs[nearest] - at, gm[nearest], 4)
+    return coefficients[-1], coefficients[-3] / 3
+
+
+def bare_intercept(g1, g3):
+    """V_IIP3 = sqrt(4/3 |g1 / g3|), the peak gate amplitude of each tone."""
+    return math.inf if g3 == 0 else math.sqrt(4 / 3 * abs(g1 / g3))
+
+
+def degenerated_intercept(bare, gm, cgs, source):
+    """Gate intercept of a device with a source impedance Zs.
+
+    The gate voltage is vgs F with F = 1 + Zs (gm + jwCgs), and the
+    third-order current fed back through Zs leaves
+    id3 = g3 vgs^3 (1 + jwCgs Zs) / F, so
+      V_IIP3 = V_bare |F|^(3/2) / |1 + jwCgs Zs|^(1/2)
+    which is V_bare (1 + gm Zs)^(3/2) without Cgs. The second-order
+    current's share through Zs is left out.
+    """
+    feedback = 1 + source * (gm + 1j * OMEGA * cgs)
+    return bare * abs(feedback) ** 1.5 / abs(1 + 1j * OMEGA * cgs * source) ** 0.5
+
+
+def intercept_amplitude(dbm):
+    """Peak node amplitude of an intercept stated at the 50 ohm level, P = V^2 / 2R."""
+    return math.sqrt(2 * SOURCE_OHMS * 1e-3 * 10 ** (dbm / 10))
+
+
+def amplitude_dbm(amplitude):
+    return 10 * math.log10(amplitude ** 2 / (2 * SOURCE_OHMS) / 1e-3)
+
+
+def stage2_device(corner, density):
+    """M3 at a design density (STAGE2_AMPS at tt over its width), at one corner.
+
+    The drain rests at vdd through Ld2 and the source at vss through Ls2.
+    """
+    width = STAGE2_AMPS / density
+    amps = corner_amps(corner, "M3", STAGE2_AMPS, width)
+    vds = spice.corners()[corner]["vdd"]
+    sweep = tables.curve(corner, LENGTH_UM, vds)
+    vgs = gate_voltage(corner, vds, amps / width)
+    g1, g3 = gate_coefficients(sweep["vgs"], sweep["gm_id"] * sweep["id_per_w"], vgs)
+    at = lambda name: float(np.interp(vgs, sweep["vgs"], sweep[name]))
+    gm = at("gm_id") * amps
+    return {"corner": corner, "density": density, "width_um": width, "amps": amps, "vgs": vgs,
+            "gm_id": at("gm_id"), "gm": gm, "gds": gm / at("gm_gds"),
+            "cgs": at("cgs_per_w") * width * 1e-15, "g3_sign": float(np.sign(g3)),
+            "bare": bare_intercept(g1, g3)}
+
+
+def stage2_figures(device, ls2, design):
+    """Gate intercept and voltage gain of stage 2 at the device's corner.
+
+      F  = 1 + Zs (gm + jwCgs),   Zs = Ls2 with its loss
+      A2 = |gm / F| |Z_out|,      Z_out = Ld2 tank || 1/gds || mixer bias
+    """
+    corner = spice.corners()[device["corner"]]
+    source = budget.coil(ls2)
+    feedback = 1 + source * (device["gm"] + 1j * OMEGA * device["cgs"])
+    mixer = budget.MIXER_BIAS * budget.RPPD_SHEET[corner["res"]] / budget.RPPD_SHEET["typ"]
+    load = budget.parallel(tank(design["ld2"], tank_centre(device["corner"])), 1 / device["gds"], mixer)
+    return {"intercept": degenerated_intercept(device["bare"], device["gm"], device["cgs"], source),
+            "gain": abs(device["gm"] / feedback) * abs(load)}
+
+
+def degeneration(device, target, design):
+    """Least Ls2 that lifts M3's gate intercept to target, 0 if the bare device holds it."""
+    excess = lambda ls2: stage2_figures(device, ls2, design)["intercept"] - target
+    if excess(0.0) >= 0:
+        return 0.0
+    if excess(LS2_LIMIT) < 0:
+        return None
+    return brentq(excess, 0.0, LS2_LIMIT, xtol=1e-15)
+
+
+def stage2_size(targets, design):
+    """M3's density and Ls2 from stage 2's intercept target.
+
+    At the intercept corner M3's gate must hold
+      IIP3(gate) = IIP3(antenna) + switch ceiling + stage 1's upper edge.
+    M3 starts at M1's gm/ID at the gain corner, since it may run lower but
+    not higher, and Ls2 is the least coil that lifts its gate intercept to
+    that level. Only where that Ls2 takes stage 2's gain at the gain corner
+    under its floor does M3 step to higher densities. The steps end where g3
+    changes sign at any corner, because an intercept read near that null
+    rests on a cancellation that moves with the corner.
+    """
+    gain_corner, iip3_corner = targets["gain_corner"], targets["iip3_corner"]
+    m1_amps = corner_amps(gain_corner, "M1", STAGE1_AMPS, design["w1_um"])
+    ceiling = input_device(gain_corner, design["w1_um"], m1_amps)["gm_id"]
+
+    # design densities of 1 to 150 uA/um lie inside every corner's tables
+    above = lambda density: stage2_device(gain_corner, density)["gm_id"] - ceiling
+    low, high = 1e-6, 150e-6
+    if above(low) < 0 or above(high) > 0:
+        raise SizingError(f"M1's gm/ID of {ceiling:.2f} lies outside M3's tables at {gain_corner}")
+    start = brentq(above, low, high, xtol=1e-12)
+
+    gate_dbm = targets["stage2_iip3_dbm"] + SWITCH_CEILING_DB + targets["stage1_gain_db"][1]
+    target = intercept_amplitude(gate_dbm)
+    floor = 10 ** (targets["stage2_gain_db"] / 20)
+    for step in range(DENSITY_STEPS):
+        density = start * DENSITY_STEP ** step
+        try:
+            devices = {corner: stage2_device(corner, density) for corner in spice.corners()}
+        except tables.TableError:
+            break
+        if any(device["g3_sign"] <= 0 for device in devices.values()):
+            break
+        gain_device, iip3_device = devices[gain_corner], devices[iip3_corner]
+        ls2 = degeneration(iip3_device, target, design)
+        if ls2 is None:
+            continue
+        gain = stage2_figures(gain_device, ls2, design)["gain"]
+        if gain >= floor:
+            return {"density": density, "ls2": ls2, "gm_id_ceiling": ceiling, "gate_dbm": gate_dbm,
+                    "devices": {gain_corner: gain_device, iip3_corner: iip3_device},
+                    "intercept_dbm": amplitude_dbm(stage2_figures(iip3_device, ls2, design)["intercept"]),
+                    "gain_db": 20 * math.log10(gain)}
+    raise SizingError(f"no M3 density from gm/ID {ceiling:.2f} at {gain_corner} up to its g3 null "
+                      f"holds {gate_dbm:+.1f} dBm at M3's gate at {iip3_corner} with Ls2 while stage 2 "
+                      f"keeps {targets['stage2_gain_db']:g} dB at {gain_corner}")
+
+
+# ---------------------------------------------------------------- divider
+def divider_size(targets, design, stage2):
+    """Cc and Cp from stage 1's gain window, with the Ld1 tank held where it is.
+
+    k comes from window_ratio() with G at the gain and intercept corners.
+    Cd is held at its netlist value and Cs at the present divider's, so the
+    tank keeps its present centring. Both are taken at typical cap_cmim with
+    M3's Cgs at the gain corner.
+    """
+    gain_corner, iip3_corner = targets["gain_corner"], targets["iip3_corner"]
+    low_db, high_db = targets["stage1_gain_db"]
+    transfer = {corner: stage1_transfer(corner, design) for corner in (gain_corner, iip3_corner)}
+    ratio = window_ratio(low_db, high_db, transfer[gain_corner], transfer[iip3_corner])
+    if ratio >= 1:
+        raise SizingError(f"stage 1 gives {20 * math.log10(transfer[gain_corner]):.2f} dB to d1 at "
+                          f"{gain_corner}, so no divider reaches its {low_db:g} to {high_db:g} dB window")
+
+    present_gate = stage2_device(gain_corner, STAGE2_AMPS / design["m3_width_um"])["cgs"]
+    series = series_capacitance(cmim(design["cc_um"]), cmim(design["cp_um"]), present_gate)
+    coupling, shunt = divider_caps(ratio, series, stage2["devices"][gain_corner]["cgs"])
+    sides = {"cc_um": cmim_side(coupling), "cp_um": cmim_side(shunt), "cd_um": design["cd_um"]}
+
+    # each corner scales cap_cmim but not Cgs3, so the edges are checked again
+    gains = {}
+    for corner in transfer:
+        scale = cap_scale(corner)
+        gate = stage2_device(corner, stage2["density"])["cgs"]
+        corner_ratio = divider_ratio(cmim(sides["cc_um"], scale), cmim(sides["cp_um"], scale), gate)
+        gains[corner] = 20 * math.log10(corner_ratio * transfer[corner])
+    if not low_db <= gains[gain_corner] <= high_db or gains[iip3_corner] > high_db:
+        raise SizingError(f"with cap_cmim at its corners stage 1 reads {gains[gain_corner]:.2f} dB at "
+                          f"{gain_corner} and {gains[iip3_corner]:.2f} dB at {iip3_corner}, "
+                          f"past its {low_db:g} to {high_db:g} dB window")
+    return {"ratio": ratio, **sides, "gains_db": gains, "transfer": transfer}
+
+
+# ---------------------------------------------------------------- split sizing
+def split_targets(allocation, binding):
+    """The targets that the divider and stage 2 are sized from."""
+    stage1, stage2 = allocation[budget.STAGES[1]], allocation[budget.STAGES[2]]
+    low, high = stage1["gain_db"]
+    if high is None or low >= high:
+        raise SizingError(f"the split gives {budget.STAGES[1]} no gain window ({low} to {high} dB)")
+    targets = {"gain_corner": binding["gain_db"], "iip3_corner": binding["iip3_dbm"],
+               "stage1_gain_db": (low, high), "stage2_iip3_dbm": stage2["iip3_dbm"],
+               "stage2_gain_db": stage2["gain_db"][0]}
+    for key in ("gain_corner", "iip3_corner"):
+        if targets[key] not in spice.corners():
+            raise SizingError(f"the split binds at {targets[key]}, which is not a locked corner")
+    return targets
+
+
+def present_figures(targets, design, transfer):
+    """The same first-order figures for the netlist as it stands."""
+    density = STAGE2_AMPS / design["m3_width_um"]
+    devices = {corner: stage2_device(corner, density) for corner in transfer}
+    gains = {}
+    for corner, device in devices.items():
+        scale = cap_scale(corner)
+        ratio = divider_ratio(cmim(design["cc_um"], scale), cmim(design["cp_um"], scale), device["cgs"])
+        gains[corner] = 20 * math.log10(ratio * transfer[corner])
+    gain_device, iip3_device = devices[targets["gain_corner"]], devices[targets["iip3_corner"]]
+    return {
+        "ratio": divider_ratio(cmim(design["cc_um"]), cmim(design["cp_um"]), gain_device["cgs"]),
+        "gains_db": gains, "devices": devices, "density": density,
+        "intercept_dbm": amplitude_dbm(stage2_figures(iip3_device, design["ls2"], design)["intercept"]),
+        "gain_db": 20 * math.log10(stage2_figures(gain_device, design["ls2"], design)["gain"]),
+    }
+
+
+def split_sizes(allocation=None, binding=None):
+    """Divider and stage 2 sized from a split, budget.ALLOCATION and budget.BINDING unless given."""
+    targets = split_targets(budget.ALLOCATION if allocation is None else allocation,
+                            budget.BINDING if binding is None else binding)
+    design = present_design()
+    stage2 = stage2_size(targets, design)
+    divider = divider_size(targets, design, stage2)
+    width = STAGE2_AMPS / stage2["density"]
+    fingers = 2 * max(1, round(width / (2 * FINGER_UM)))
+    return {"targets": targets, "design": design, "stage2": stage2, "divider": divider,
+            "width_um": width, "fingers": fingers,
+            "present": present_figures(targets, design, divider["transfer"])}
+
+
+def write_sizes(sizes, path):
+    targets, stage2, divider = sizes["targets"], sizes["stage2"], sizes["divider"]
+    gm_ids = ", ".join(f"{corner} = {device['gm_id']:.3f}" for corner, device in stage2["devices"].items())
+    stage1 = ", ".join(f"{corner} = {gain:.3f}" for corner, gain in divider["gains_db"].items())
+    low, high = targets["stage1_gain_db"]
+    lines = [
+        "# Generated by mulvira/sizing.py (make sizing) from the split in mulvira/budget.py, not edited by hand",
+        "",
+        "[targets]",
+        f"gain_corner      = \"{targets['gain_corner']}\"",
+        f"iip3_corner      = \"{targets['iip3_corner']}\"",
+        f"stage1_gain_db   = [{low:.2f}, {high:.2f}]",
+        f"stage2_iip3_dbm  = {targets['stage2_iip3_dbm']:.2f}",
+        f"stage2_gain_db   = {targets['stage2_gain_db']:.2f}",
+        f"m3_gate_iip3_dbm = {stage2['gate_dbm']:.3f}",
+        "",
+        "[divider]",
+        f"ratio            = {divider['ratio']:.5f}",
+        f"cc_um            = {divider['cc_um']:.3f}",
+        f"cp_um            = {divider['cp_um']:.3f}",
+        f"cd_um            = {divider['cd_um']:.3f}",
+        "",
+        "[stage2]",
+        f"ls2_nh           = {stage2['ls2'] * 1e9:.4f}",
+        f"m3_gm_id         = {{ {gm_ids} }}",
+        f"m3_density_ua_um = {stage2['density'] * 1e6:.3f}",
+        f"m3_width_um      = {sizes['width_um']:.2f}",
+        f"m3_fingers       = {sizes['fingers']}",
+        "",
+        "[figures]",
+        f"stage1_gain_db   = {{ {stage1} }}",
+        f"m3_gate_iip3_dbm = {stage2['intercept_dbm']:.3f}",
+        f"stage2_gain_db   = {stage2['gain_db']:.3f}",
+        "",
+    ]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_suffix(".toml.partial")
+    partial.write_text("\n".join(lines))
+    os.replace(partial, path)
+    return path
+
+
+def split_report(path=None, allocation=None, binding=None):
+    path = Path(SIZES if path is None else path)
+
+    # an old file would outlive a failed run and read as its result
+    path.unlink(missing_ok=True)
+    sizes = split_sizes(allocation, binding)
+    targets, design, stage2, divider, present = (sizes[key] for key in
+                                                 ("targets", "design", "stage2", "divider", "present"))
+    gain_corner, iip3_corner = targets["gain_corner"], targets["iip3_corner"]
+    low, high = targets["stage1_gain_db"]
+    print(f"Stage 2 and divider from the split: gain binds at {gain_corner}, IIP3 at {iip3_corner}")
+    print(f"  stage 1 to M3's gate {low:g} to {high:g} dB, stage 2 at least {targets['stage2_gain_db']:g} dB "
+          f"and {targets['stage2_iip3_dbm']:g} dBm at the antenna, so {stage2['gate_dbm']:+.2f} dBm "
+          f"({intercept_amplitude(stage2['gate_dbm']):.3f} V) at M3's gate with "
+          f"{SWITCH_CEILING_DB + high:g} dB ahead")
+    print(f"  M3's gm/ID ceiling is M1's at {gain_corner}: {stage2['gm_id_ceiling']:.2f}")
+
+    def row(label, sized, netlist, digits):
+        print(f"  {label:<32} {sized:>10.{digits}f} {netlist:>10.{digits}f} {sized - netlist:>+10.{digits}f}")
+
+    print(f"  {'':<32} {'sized':>10} {'netlist':>10} {'difference':>10}")
+    row("Cc/(Cc+Cp+Cgs3)", divider["ratio"], present["ratio"], 4)
+    row("Cc side, um", divider["cc_um"], design["cc_um"], 2)
+    row("Cp side, um", divider["cp_um"], design["cp_um"], 2)
+    row("Cd side, um (held)", divider["cd_um"], design["cd_um"], 2)
+    row("Ls2, nH", stage2["ls2"] * 1e9, design["ls2"] * 1e9, 3)
+    for corner, device in stage2["devices"].items():
+        row(f"M3 gm/ID at {corner}", device["gm_id"], present["devices"][corner]["gm_id"], 2)
+    row(f"M3 ID/W at {STAGE2_AMPS * 1e3:g} mA, uA/um", stage2["density"] * 1e6, present["density"] * 1e6, 2)
+    row("M3 fingers of 5 um", sizes["fingers"], design["m3_fingers"], 0)
+    print("  first-order figures")
+    for corner in (gain_corner, iip3_corner):
+        row(f"stage 1 gain at {corner}, dB", divider["gains_db"][corner], present["gains_db"][corner], 2)
+    row(f"M3 gate IIP3 at {iip3_corner}, dBm", stage2["intercept_dbm"], present["intercept_dbm"], 2)
+    row(f"stage 2 gain at {gain_corner}, dB", stage2["gain_db"], present["gain_db"], 2)
+
+    written = write_sizes(sizes, path)
+    print(f"wrote {written.relative_to(spice.ROOT) if written.is_relative_to(spice.ROOT) else written}")
+    return sizes
+
+
 # ---------------------------------------------------------------- network solve
 # The hand model above leaves out the ESD pair, the switch, Cdc and the RF
 # model's gate network, which moved Zopt to about 105 + j28 ohm in the first
@@ -490,14 +1012,18 @@ def network_report(corner, start):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="SNIM input stage and mirror ratios")
+    parser = argparse.ArgumentParser(description="SNIM input stage, mirror ratios, stage 2 and divider")
     parser.add_argument("--corner", default="tt", choices=list(spice.corners()))
     parser.add_argument("--width", type=float, help="solve at this W1 in um instead of the lowest NF")
     parser.add_argument("--network", nargs=3, type=float, metavar=("CEX_UM", "LS_NH", "LG_NH"),
                         help="solve Cex, Ls and Lg on the whole front end from this start")
+    parser.add_argument("--split", action="store_true",
+                        help="size stage 2 and the divider from the budget split into build/sizing/sizes.toml")
     arguments = parser.parse_args()
     try:
-        if arguments.network:
+        if arguments.split:
+            split_report()
+        elif arguments.network:
             network_report(arguments.corner, arguments.network)
         else:
             report(arguments.corner, arguments.width)
