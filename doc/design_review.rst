@@ -5,7 +5,7 @@ Mulvira design review findings
 1 Findings
 ==========
 
-Findings R1 to R8 come from the design review of the plan, which worked concrete cases through it by hand before any design work, with no simulation. Cases C1 and C2 come from a second reading of the plan and the specification, also without simulation, and each was then run here on the schematic as its row states. Findings D1 to D6 come from the review of the first cut, each shown there by a short simulation of the schematic, and each was fixed and run again here as its row states. The table below keeps each finding with its failing case, severity, fix and the test or run that covers it. The last column says whether that test or run exists in the project now.
+Findings R1 to R8 come from the design review of the plan, which worked concrete cases through it by hand before any design work, with no simulation. Cases C1 and C2 come from a second reading of the plan and the specification, also without simulation, and each was then run here on the schematic as its row states. Findings D1 to D6 come from the review of the first cut, each shown there by a short simulation of the schematic, and each was fixed and run again here as its row states. Findings E1 to E5 come from the review of the completed design, each shown there by a run on the extracted core, a test in a scratch copy or the repository's history. E6 to E8 of that review are not repaired yet and are not listed here. The table below keeps each finding with its failing case, severity, fix and the test or run that covers it. The last column says whether that test or run exists in the project now.
 
 .. list-table::
    :header-rows: 1
@@ -113,4 +113,21 @@ Findings R1 to R8 come from the design review of the plan, which worked concrete
      - ``tx_iso_db`` now reads the antenna swing over the LNA-input swing in the transmit window, which shows the shunt switch holding the input down.
      - ``function`` bench
      - yes
-
+   * - E1
+     - The error budget was split again after the stage figures were known, moving every missed edge just past the worst figure, so the ``budget`` row could only pass.
+     - high
+     - The row judges the split written before the sizing that made the design (``doc/notes/budget-split.md`` keeps both splits). ``mulvira/sizing.py --split`` reads the gain window ahead of M3 and stage 2's intercept from ``mulvira/budget.py`` and writes the divider and stage-2 sizes. The design misses the split (2 or 3 figures a corner), and the row stands missed in ``signoff/pending``. The divider fault is now Cc and Cp swapped, caught by the model's IIP3 row (``runs/fault-divider.md``).
+     - ``model.budget_misses`` at every corner; ``tests/test_sizing.py`` (a moved target moves the written sizes); the divider ``[[fault]]`` on ``spec:iip3``
+     - yes; the row is missed and pending
+   * - E2
+     - The model's block gains were ratios of nodes of one whole-chain transient, so its gain matched the chain by construction.
+     - high
+     - Three block testbenches (``bench/block_switch.sp``, ``bench/block_stage1.sp``, ``bench/block_stage2.sp``), each block between passive equivalents of its neighbours taken from their own two-ports at the same corner. The model cascades two-ports over the band, noise factors by Friis with available gains and intercepts referred to the antenna (``doc/notes/block-model.md``). The divider was cut out of ``lna2`` so that M3's gate is a port.
+     - ``model`` bench (``gain_error_db``); ``tests/test_model.py``: a pad, a cubic transconductor and a cubic amplifier through ngspice within 0.01 dB of the hand result, a termination error of 10 % moving the gain by the 0.345 dB the equations give
+     - yes
+   * - E3
+     - Three mutants of the tone-record path passed every model test.
+     - medium
+     - Tone records with known node ratios and a record with a decaying start assert every block's gain.
+     - ``tests/test_model.py``; the three mutants (source phasor not halved, settling periods kept, stage 1 read from its source node) were each made once in a scratch copy and each failed a test
+     - yes
