@@ -33,10 +33,9 @@ AC_SWEEP = "lin 181 2.0e9 2.9e9"
 NOISE_SWEEP = "lin 61 2.3e9 2.6e9"
 MU_SWEEP = "dec 100 0.1e9 10e9"
 
-# tone levels a deck, two decks side by side; the intercept lines pass
-# through the level of the sign-off row
-TONE_LEVELS_DBM = ((-35, -25), (-30, -20))
-ANCHOR_DBM = -30
+# one tone level a deck, two decks side by side; the intercept lines pass
+# through the level at which the sign-off row's stepping settles
+TONE_LEVELS_DBM = (-20, -25, -30, -35) + twotone.LEVELS_DBM
 
 FIGURE_INCHES = (6, 4)
 DPI = 100
@@ -317,14 +316,13 @@ wrdata reverse.txt v(ant) v(probe)
 """
 
 
-def two_tone_body(levels):
-    """bench/iip3.sp with its own tone levels."""
+def two_tone_body(tone_dbm):
+    """bench/iip3.sp at one tone level."""
     text = (spice.ROOT / "bench" / "iip3.sp").read_text().split("\n", 1)[1]
-    text, count = re.subn(r"^foreach level .*$", "foreach level " + " ".join(str(level) for level in levels),
-                          text, flags=re.M)
-    if count != 1:
-        raise PlotError("bench/iip3.sp has no single 'foreach level' line")
-    return text
+    try:
+        return twotone.level_deck(text, tone_dbm)
+    except twotone.TwoToneError as error:
+        raise PlotError(f"bench/iip3.sp: {error}") from None
 
 
 def sweeps():
@@ -364,8 +362,8 @@ def run(corners):
     extracted_netlists(corners)
 
     jobs = [(corner, name, body) for corner in corners for name, body in sweeps()]
-    jobs += [(TWO_TONE_CORNER, f"twotone{index}", two_tone_body(levels))
-             for index, levels in enumerate(TONE_LEVELS_DBM)]
+    jobs += [(TWO_TONE_CORNER, twotone.level_folder("", level).name, two_tone_body(level))
+             for level in TONE_LEVELS_DBM]
 
     # two ngspice processes at most, one thread each
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -423,27 +421,29 @@ def agree_with_signoff(corner, figures, folder=BUILD):
 def two_tone(folder=BUILD / TWO_TONE_CORNER):
     """Tone level, output fundamental and IM3 in dB(V) of each two-tone run."""
     points = []
-    for index, levels in enumerate(TONE_LEVELS_DBM):
-        run_folder = folder / f"twotone{index}"
-        log = run_folder / "run.log"
-        if not log.is_file():
-            raise PlotError(f"no log at {log}; run python3 -m mulvira.plots run")
+    for level in TONE_LEVELS_DBM:
+        run_folder = twotone.level_folder(folder, level)
+        if not (run_folder / "run.log").is_file():
+            raise PlotError(f"no log at {run_folder / 'run.log'}; run python3 -m mulvira.plots run")
         try:
-            found = {float(level): (name, int(float(count)))
-                     for name, level, count in twotone.RECORD_LINE.findall(log.read_text(errors="replace"))}
-        except ValueError:
-            raise PlotError(f"{log} holds an unreadable record line") from None
-        if sorted(found) != sorted(float(level) for level in levels):
-            raise PlotError(f"{log} holds records at {sorted(found)} dBm, expected {sorted(levels)}")
-        for level, (name, count) in found.items():
-            try:
-                columns = twotone.load_record(run_folder / name, count)
-                if twotone.OUTPUT not in columns:
-                    raise PlotError(f"{name} holds no {twotone.OUTPUT}")
-                points.append((level, *twotone.tone_levels(columns["time"], columns[twotone.OUTPUT])))
-            except twotone.TwoToneError as error:
-                raise PlotError(f"two-tone: {error}") from None
+            points.append((float(level), *twotone.read_level(run_folder, level)))
+        except twotone.TwoToneError as error:
+            raise PlotError(f"two-tone: {error}") from None
     return sorted(points)
+
+
+def settled_level(points):
+    """The level at which the iip3 bench's stepping settles on these points."""
+    found = {level: (fundamental, im3) for level, fundamental, im3 in points}
+
+    def measure(level):
+        if level not in found:
+            raise PlotError(f"no two-tone run at {level:g} dBm")
+        return found[level]
+    try:
+        return twotone.step_levels(measure, workers=1)["figures"]["level_dbm"]
+    except twotone.TwoToneError as error:
+        raise PlotError(f"two-tone: {error}") from None
 
 
 # ---------------------------------------------------------------- drawing
@@ -536,8 +536,9 @@ def draw_mu(data, path):
     return save(figure, path)
 
 
-def draw_two_tone(points, path, anchor=ANCHOR_DBM):
+def draw_two_tone(points, path):
     plt = pyplot()
+    anchor = settled_level(points)
     levels = [point[0] for point in points]
     if anchor not in levels:
         raise PlotError(f"no two-tone run at {anchor} dBm")
@@ -634,8 +635,8 @@ def figures_table(figures, points, stamp):
     tones = [f"| {level:g} dBm | {fundamental:.2f} dBV | {im3:.2f} dBV | "
              f"{twotone.intercept_dbm(level, fundamental, im3):.2f} dBm |"
              for level, fundamental, im3 in points]
-    anchor = [point for point in points if point[0] == ANCHOR_DBM][0]
-    iip3 = twotone.intercept_dbm(*anchor)
+    anchor = settled_level(points)
+    iip3 = twotone.intercept_dbm(*[point for point in points if point[0] == anchor][0])
     changed = ", with uncommitted changes to the sources" if stamp["changed"] else ""
 
     text = f"""\
@@ -656,7 +657,7 @@ The figures below are read from the plotted curves at each corner.
 ## 2 Two-tone
 
 The two-tone runs at {TWO_TONE_CORNER} give the output levels below, with the tones at 2.440 and 2.445 GHz.
-The intercept lines of the plot pass through the {ANCHOR_DBM} dBm run, which gives an IIP3 of {iip3:.2f} dBm.
+The intercept lines of the plot pass through the {anchor:g} dBm run, the lower level of the first pair from -40 dBm down whose IM3 slope lies within {twotone.SLOPE:g} +/- {twotone.SLOPE_TOLERANCE:g}, which gives an IIP3 of {iip3:.2f} dBm.
 
 | Input a tone | Fundamental at rfout | IM3 at rfout | IIP3 |
 |---|---|---|---|

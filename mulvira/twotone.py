@@ -3,6 +3,7 @@
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,7 +18,13 @@ MAX_STEP_S = 5e-12
 STEP_TOLERANCE = 1e-3
 OUTPUT = "v(rfout)"
 
+# pairs step down by 5 dB from the first, three pairs at most
+LEVELS_DBM = (-40, -45, -50, -55)
+SLOPE = 3.0
+SLOPE_TOLERANCE = 0.2
+
 RECORD_LINE = re.compile(r"^\s*twotone record (\S+) tone_dbm (\S+) points (\S+)\s*$", re.M)
+LEVEL_LINE = re.compile(r"^\.param tone_dbm\s*=.*$", re.M)
 
 
 class TwoToneError(ValueError):
@@ -103,56 +110,122 @@ def intercept_dbm(tone_dbm, fundamental_db, im3_db):
     return tone_dbm + (fundamental_db - im3_db) / 2
 
 
-# ---------------------------------------------------------------- bench
-def records(log_text):
-    """Record file, tone level and point count of each run, as the deck logged them."""
-    found = []
-    for name, level, points in RECORD_LINE.findall(log_text):
-        try:
-            found.append((name, float(level), int(float(points))))
-        except ValueError:
-            raise TwoToneError(f"unreadable record line for {name}: {level} {points}") from None
-    if len(found) != 2:
-        raise TwoToneError(f"expected two logged records, found {len(found)}")
-    found.sort(key=lambda record: record[1], reverse=True)
-    if found[0][1] - found[1][1] < 1:
-        raise TwoToneError("the two runs must differ in tone level")
-    return found
+# ---------------------------------------------------------------- one level
+def level_deck(text, tone_dbm):
+    """Deck text with its tone_dbm parameter set to this level."""
+    text, count = LEVEL_LINE.subn(f".param tone_dbm={tone_dbm:g}", text)
+    if count != 1:
+        raise TwoToneError(f"deck has {count} '.param tone_dbm' lines, expected one")
+    return text
 
 
-def measure(folder, log_text):
-    runs = []
-    for name, level, points in records(log_text):
-        columns = load_record(Path(folder) / name, points)
-        if OUTPUT not in columns:
-            raise TwoToneError(f"{name} holds no {OUTPUT}")
-        fundamental, im3 = tone_levels(columns["time"], columns[OUTPUT])
-        runs.append((level, fundamental, im3))
+def level_folder(folder, tone_dbm):
+    return Path(folder) / f"tone{tone_dbm:+g}"
 
-    (high, fund_high, im3_high), (low, fund_low, im3_low) = runs
-    step = high - low
-    return {
-        "iip3_dbm": intercept_dbm(high, fund_high, im3_high),
-        "iip3_low_dbm": intercept_dbm(low, fund_low, im3_low),
-        "im3_slope": (im3_high - im3_low) / step,
-        "fund_slope": (fund_high - fund_low) / step,
-        "gain_db": fund_high - db(emf_amplitude(high) / 2),
-    }
+
+def logged_record(log_text, tone_dbm):
+    """Record file and point count of the one run, as the deck logged it."""
+    found = RECORD_LINE.findall(log_text)
+    if len(found) != 1:
+        raise TwoToneError(f"expected one logged record at {tone_dbm:g} dBm, found {len(found)}")
+    name, level, points = found[0]
+    try:
+        level, points = float(level), int(float(points))
+    except ValueError:
+        raise TwoToneError(f"unreadable record line for {name}: {level} {points}") from None
+    if abs(level - tone_dbm) > 1e-6:
+        raise TwoToneError(f"{name} was run at {level:g} dBm, expected {tone_dbm:g} dBm")
+    return name, points
+
+
+def read_level(folder, tone_dbm):
+    """Output fundamental and IM3 in dB(V) of the run in folder."""
+    folder = Path(folder)
+    log = folder / "run.log"
+    if not log.is_file():
+        raise TwoToneError(f"no log at {log}")
+    name, points = logged_record(log.read_text(errors="replace"), tone_dbm)
+    columns = load_record(folder / name, points)
+    if OUTPUT not in columns:
+        raise TwoToneError(f"{name} holds no {OUTPUT}")
+    return tone_levels(columns["time"], columns[OUTPUT])
+
+
+# ---------------------------------------------------------------- level stepping
+class UnsettledError(TwoToneError):
+    def __init__(self, stepped):
+        self.stepped = stepped
+        slopes = stepped["slopes"]
+        seen = ", ".join(f"{high:g}/{low:g} dBm {slope:.3f}" for high, low, slope in slopes)
+        super().__init__(f"IM3 slope did not settle within {SLOPE:g} +/- {SLOPE_TOLERANCE:g} "
+                         f"in {len(slopes)} pairs: {seen}")
+
+
+def settled(slope):
+    return abs(slope - SLOPE) <= SLOPE_TOLERANCE
+
+
+def step_levels(measure, levels=LEVELS_DBM, workers=2):
+    """Intercept at the lower level of the first pair whose IM3 slope settles.
+
+    measure(tone_dbm) gives the output fundamental and IM3 in dB(V) at one
+    level. The first pair is measured side by side, then each step down
+    measures only its new lower level.
+    """
+    levels = list(levels)
+    if len(levels) < 2 or any(high <= low for high, low in zip(levels, levels[1:])):
+        raise TwoToneError(f"levels {levels} must fall, at least two of them")
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        found = dict(zip(levels[:2], pool.map(measure, levels[:2])))
+
+    slopes = []
+    for high, low in zip(levels, levels[1:]):
+        if low not in found:
+            found[low] = measure(low)
+        (fund_high, im3_high), (fund_low, im3_low) = found[high], found[low]
+        slope = (im3_high - im3_low) / (high - low)
+        slopes.append((high, low, slope))
+        if settled(slope):
+            figures = {
+                "iip3_dbm": intercept_dbm(low, fund_low, im3_low),
+                "im3_slope": slope,
+                "level_dbm": float(low),
+                "fund_slope": (fund_high - fund_low) / (high - low),
+                "gain_db": fund_low - db(emf_amplitude(low) / 2),
+            }
+            return {"figures": figures, "levels": found, "slopes": slopes}
+    raise UnsettledError({"levels": found, "slopes": slopes})
+
+
+def report(stepped):
+    lines = [f"  {'tone dBm':>8s} {'fund dBV':>9s} {'IM3 dBV':>9s} {'IIP3 dBm':>9s}"]
+    for level, (fundamental, im3) in sorted(stepped["levels"].items(), reverse=True):
+        lines.append(f"  {level:8g} {fundamental:9.3f} {im3:9.3f} {intercept_dbm(level, fundamental, im3):9.3f}")
+    for high, low, slope in stepped["slopes"]:
+        lines.append(f"  IM3 slope {high:g}/{low:g} dBm: {slope:.3f}")
+    return "\n".join(lines)
+
+
+def measure(folder, levels=LEVELS_DBM):
+    """Stepped figures of the per-level run folders under folder."""
+    return step_levels(lambda tone_dbm: read_level(level_folder(folder, tone_dbm), tone_dbm), levels)
 
 
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
     try:
         folder = spice.run_folder(arguments, "python3 -m mulvira.twotone [FOLDER]", TwoToneError)
-        log = folder / "run.log"
-        if not log.is_file():
-            raise TwoToneError(f"no log at {log}")
-        figures = measure(folder, log.read_text(errors="replace"))
+        stepped = measure(folder)
+        figures = stepped["figures"]
         if not all(math.isfinite(value) for value in figures.values()):
             raise TwoToneError(f"figure is not finite: {figures}")
     except TwoToneError as error:
+        if isinstance(error, UnsettledError):
+            print(report(error.stepped), file=sys.stderr)
         print(f"twotone: {error}", file=sys.stderr)
         return 1
+    print(report(stepped), file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return 0
