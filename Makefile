@@ -82,7 +82,7 @@ txpower: rtl
 	$(PYTHON) -m mulvira.txpower run tt ss_hot
 
 # ---------------------------------------------------------------- yield
-# Kept out of sign-off: 80 mismatch samples of the model's benches take over half an hour.
+# Kept out of sign-off: 120 runs of the model bench, one at a time, take nearly two hours.
 yield: rtl layout
 	$(PYTHON) -m mulvira.montecarlo
 

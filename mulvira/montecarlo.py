@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------- mulvira/montecarlo.py
-# Model yield of the gain, S11 and noise-figure rows
+# Mismatch yield of the model rows
 import argparse
 import json
 import math
@@ -8,34 +8,43 @@ import subprocess
 import sys
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy import stats
 
 from mulvira import budget, model, spice
 
-CORNERS          = ("ss_cold", "ss_hot")
+CORNERS          = ("ss_cold", "ss_hot", "ff_cold")
 MISMATCH_SAMPLES = 40           # a corner, signoff's seeds 1 to 40
-DRAWS            = 100_000      # model samples a corner
-DRAW_SEED        = 2440         # ss_cold, and one more for ss_hot
-SAMPLES_AT_ONCE  = 2            # each runs two ngspice processes
+DRAWS            = 100_000      # model draws a corner
+DRAW_SEED        = 2440         # first corner, one more for each next corner
+CONFIDENCE       = 0.95
+PARALLEL_RUNS    = 1            # each model run holds three ngspice processes
 
 CONFIG = "signoff/mulvira.toml"
+BENCH  = "model"
 BUILD  = spice.ROOT / "build" / "yield"
 RECORD = spice.ROOT / "runs" / "yield.md"
+CORE   = ("trsw", "lna1", "bias")
 
-ROWS    = ("gain", "s11", "nf")
-FIGURES = {"gain": "gain_db", "s11": "s11_db", "nf": "nf_db"}
+# row of the limits file and the cascade figure that it is judged on
+ROWS = {"gain": "gain_min_db", "s11": "s11_db", "nf": "nf_db", "iip3": "iip3_dbm"}
 
-# A sample's vector holds the gain, the added noise at the antenna and the
-# IIP3 of each block, then the input reflection and the band-edge droop.
+# A vector holds the gain, the added noise factor and the IIP3 at the
+# antenna of each block, then the band droop and the largest S11.
 BLOCK_KEYS = ("gain_db", "added", "iip3_dbm")
-CHAIN_KEYS = ("s11_db", "droop_db")
+CHAIN_KEYS = ("droop_db", "s11_db")
 PARAMETERS = tuple((stage, key) for stage in budget.STAGES for key in BLOCK_KEYS) \
     + tuple(("chain", key) for key in CHAIN_KEYS)
 
-BENCH_FIGURES = ("gain_min_db", "s11_max_db")
+# figures of model.json that the record shows, model and whole chain
+SAMPLE_FIGURES = ("gain_db", "gain_min_db", "s11_db", "nf_db", "iip3_dbm",
+                  "chain_gain_db", "chain_gain_min_db", "chain_s11_db")
+
+# A sample's own cascade must give its recorded figures, so a record whose
+# parameters and figures disagree is caught as garbled.
+SELF_TOLERANCE = 1e-6
 
 
 class YieldError(RuntimeError):
@@ -44,17 +53,25 @@ class YieldError(RuntimeError):
 
 # ---------------------------------------------------------------- limits
 def row_limits(path=spice.LIMITS):
-    """Figure, least and greatest value of the gain, S11 and noise-figure rows."""
+    """Figure, least and greatest value of each counted row."""
     with open(path, "rb") as handle:
         rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
     limits = {}
-    for name in ROWS:
+    for name, figure in ROWS.items():
         if name not in rows:
             raise YieldError(f"{path} holds no row {name}")
-        limits[name] = {"figure": FIGURES[name], "min": rows[name].get("min"),
-                        "max": rows[name].get("max"), "unit": rows[name].get("unit", ""),
-                        "about": rows[name].get("about", name)}
+        row = rows[name]
+        if (row.get("min") is None) == (row.get("max") is None):
+            raise YieldError(f"row {name} of {path} needs exactly one of min and max")
+        limits[name] = {"figure": figure, "min": row.get("min"), "max": row.get("max"),
+                        "unit": row.get("unit", ""), "about": row.get("about", name)}
     return limits
+
+
+def limit_text(limit):
+    if limit["min"] is not None:
+        return f"at least {limit['min']:g} {limit['unit']}"
+    return f"at most {limit['max']:g} {limit['unit']}"
 
 
 # ---------------------------------------------------------------- counter
@@ -103,30 +120,51 @@ def count(sets, limits):
             "yield": {name: value / total for name, value in passed.items()}}
 
 
+# ---------------------------------------------------------------- statistics
+def failure_bound(failed, samples, confidence=CONFIDENCE):
+    """Upper bound on the failure rate from failed of samples, one-sided Clopper-Pearson."""
+    if samples < 1 or not 0 <= failed <= samples:
+        raise YieldError(f"no failure bound for {failed} failed of {samples}")
+    if failed == samples:
+        return 1.0
+    return float(stats.beta.ppf(confidence, failed + 1, samples - failed))
+
+
+def margin_sigma(values, limit):
+    """Mean, standard deviation and the margin to the limit in standard deviations."""
+    values = np.asarray(values, dtype=float)
+    if len(values) < 2 or not np.all(np.isfinite(values)):
+        raise YieldError(f"{limit['figure']} needs two or more finite samples for a margin")
+    mean, deviation = float(values.mean()), float(values.std(ddof=1))
+    if deviation == 0:
+        raise YieldError(f"every sample gives the same {limit['figure']}, so mismatch did not act")
+    distance = mean - limit["min"] if limit["min"] is not None else limit["max"] - mean
+    return mean, deviation, distance / deviation
+
+
 # ---------------------------------------------------------------- model cascade
-def parameter_vector(found):
-    """Block parameters of one model.evaluate() result, in PARAMETERS order."""
-    blocks = {block["name"]: block for block in found["blocks"]}
-    values = []
-    for owner, key in PARAMETERS:
-        values.append(found["chain"][key] if owner == "chain" else blocks[owner][key])
-    return np.array(values, dtype=float)
-
-
 def cascade_figures(vectors):
-    """Least in-band gain, noise figure and S11 of each parameter vector, with the model's cascade."""
+    """Cascade figures of each parameter vector, with the model's equations.
+
+    The least in-band gain is the band-centre cascade gain plus the droop.
+    """
     vectors = np.atleast_2d(np.asarray(vectors, dtype=float))
     if vectors.shape[1] != len(PARAMETERS):
         raise YieldError(f"parameter vectors hold {vectors.shape[1]} values, not {len(PARAMETERS)}")
     index = {parameter: position for position, parameter in enumerate(PARAMETERS)}
-    figures = {"gain_db": np.empty(len(vectors)), "nf_db": np.empty(len(vectors)),
-               "s11_db": vectors[:, index[("chain", "s11_db")]].copy()}
+    figures = {name: np.empty(len(vectors)) for name in ("gain_db", "gain_min_db", "nf_db", "iip3_dbm")}
+    figures["s11_db"] = vectors[:, index[("chain", "s11_db")]].copy()
     for row, vector in enumerate(vectors):
         blocks = [{"name": stage, **{key: vector[index[(stage, key)]] for key in BLOCK_KEYS}}
                   for stage in budget.STAGES]
+        added = sum(block["added"] for block in blocks)
+        if 1 + added <= 0:
+            raise YieldError(f"vector {row} has a noise factor of {1 + added:.4g}")
         result = model.cascade(blocks)
-        figures["gain_db"][row] = result["gain_db"] + vector[index[("chain", "droop_db")]]
+        figures["gain_db"][row] = result["gain_db"]
+        figures["gain_min_db"][row] = result["gain_db"] + vector[index[("chain", "droop_db")]]
         figures["nf_db"][row] = result["nf_db"]
+        figures["iip3_dbm"][row] = result["iip3_dbm"]
     return figures
 
 
@@ -149,276 +187,364 @@ def draw(mean, covariance, count, seed):
     return generator.multivariate_normal(mean, covariance, size=count)
 
 
+# ---------------------------------------------------------------- samples
+SEED_LINE = re.compile(r"^\.option\s+seed\s*=\s*(\d+)\s*$", re.M | re.I)
+MISMATCH_LIB = re.compile(r"^\.lib\s+\S+\s+mos_\w+_mismatch\s*$", re.M | re.I)
+CELL_LINE = re.compile(r"^\*\s+(\w+)(, extracted by \w+)?\s*$", re.M)
+SAMPLE_FOLDER = re.compile(r"^(\w+)_sample_(\d+)$")
+
+
+def number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise YieldError(f"{where} is {value!r}, not a finite number")
+    return float(value)
+
+
+def sample_record(folder, seed):
+    """Parameter vector, figures and cells of one sample's model.json."""
+    folder = Path(folder)
+    header = folder / "header.spice"
+    if not header.is_file():
+        raise YieldError(f"sample {folder} has no header.spice")
+    text = header.read_text(errors="replace")
+    seeds = SEED_LINE.findall(text)
+    if seeds != [str(seed)]:
+        raise YieldError(f"{header} sets seed {seeds or 'none'}, not {seed}")
+    if not MISMATCH_LIB.search(text):
+        raise YieldError(f"{header} loads no mos_*_mismatch library section")
+    cells = folder / "cells.spice"
+    found_cells = CELL_LINE.findall(cells.read_text(errors="replace")) if cells.is_file() else []
+    if not found_cells:
+        raise YieldError(f"sample {folder} has no cells.spice naming its cells")
+
+    path = folder / "model.json"
+    if not path.is_file():
+        raise YieldError(f"sample {folder} has no model.json, so its model run failed or never ran")
+    try:
+        found = json.loads(path.read_text())
+        blocks = found["blocks"]
+        names = [block["name"] for block in blocks]
+        if names != list(budget.STAGES):
+            raise YieldError(f"{path} holds blocks {names}, not {list(budget.STAGES)}")
+        values = []
+        for owner, key in PARAMETERS:
+            if owner == "chain":
+                value = found["droop_db"] if key == "droop_db" else found["figures"][key]
+            else:
+                value = blocks[budget.STAGES.index(owner)][key]
+            values.append(number(value, f"{owner} {key} in {path}"))
+        figures = {name: number(found["figures"][name], f"{name} in {path}") for name in SAMPLE_FIGURES}
+    except (ValueError, KeyError, TypeError, IndexError) as error:
+        raise YieldError(f"{path} is garbled: {type(error).__name__} {error}") from None
+
+    vector = np.array(values)
+    own = cascade_figures(vector)
+    for name in ("gain_db", "gain_min_db", "nf_db", "iip3_dbm", "s11_db"):
+        if abs(own[name][0] - figures[name]) > SELF_TOLERANCE:
+            raise YieldError(f"{path}: its parameters cascade to {name} {own[name][0]:.6f}, "
+                             f"but it records {figures[name]:.6f}")
+    return {"seed": seed, "vector": vector, "figures": figures,
+            "cells": tuple((name, bool(extracted)) for name, extracted in found_cells)}
+
+
+def corner_samples(run_folder, corner, samples=MISMATCH_SAMPLES):
+    """Every sample of one corner, seeds 1 to samples and no other."""
+    bench = Path(run_folder) / "spec" / BENCH
+    if not bench.is_dir():
+        raise YieldError(f"mismatch run output has no {bench}")
+    seeds = sorted(int(match[2]) for match in (SAMPLE_FOLDER.match(path.name) for path in bench.iterdir())
+                   if match and match[1] == corner)
+    if seeds != list(range(1, samples + 1)):
+        missing = sorted(set(range(1, samples + 1)) - set(seeds))
+        extra = sorted(set(seeds) - set(range(1, samples + 1)))
+        raise YieldError(f"{corner} has {len(seeds)} samples in {bench}, not {samples}"
+                         + (f"; missing seeds {missing}" if missing else "")
+                         + (f"; unexpected seeds {extra}" if extra else ""))
+    found = [sample_record(bench / f"{corner}_sample_{seed}", seed) for seed in seeds]
+    if len({sample["cells"] for sample in found}) != 1:
+        raise YieldError(f"the samples of {corner} were simulated on different netlists")
+    return found
+
+
 # ---------------------------------------------------------------- mismatch run
 def mismatch_command(samples, folder):
-    return ["signoff", "sim", CONFIG, "ac", "--corner", ",".join(CORNERS),
-            "--samples", str(samples), "-j", "4", "--out", str(folder)]
+    return ["signoff", "sim", CONFIG, BENCH, "--corner", ",".join(CORNERS),
+            "--samples", str(samples), "-j", str(PARALLEL_RUNS), "--out", str(folder)]
+
+
+def shell(command):
+    done = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True)
+    return done.stdout.strip() if done.returncode == 0 else ""
+
+
+def stamp():
+    commit = shell(["git", "rev-parse", "--short=7", "HEAD"]) or "unknown"
+    changed = bool(shell(["git", "status", "--porcelain", "--untracked-files=no", "--",
+                          "mulvira", "bench", "blocks", "signoff", "layout", "rtl", "Makefile"]))
+    date = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
+    return {"commit": commit, "changed": changed, "date": date}
 
 
 def run_mismatch(samples, folder):
-    command = mismatch_command(samples, folder)
-    log = Path(f"{folder}.log")
-    log.parent.mkdir(parents=True, exist_ok=True)
+    """Run the model bench's samples through signoff and keep its log and timing."""
+    command = mismatch_command(samples, folder.relative_to(spice.ROOT)
+                               if folder.is_relative_to(spice.ROOT) else folder)
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    Path(f"{folder}.json").unlink(missing_ok=True)
+    start = time.monotonic()
+    begun = stamp()
     try:
         done = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True)
     except FileNotFoundError as error:
         raise YieldError("signoff is not installed") from error
+    log = Path(f"{folder}.log")
     log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise YieldError(f"{' '.join(command)} failed, see {log}")
-    return command
+
+    # A row that misses still leaves every sample, so exit status 1 is
+    # recorded and judged by the samples; anything else is a broken run.
+    if done.returncode not in (0, 1):
+        raise YieldError(f"{' '.join(command)} stopped with status {done.returncode}, see {log}")
+    said = [line for line in done.stdout.splitlines() if line.startswith((f"{BENCH} ", "row "))]
+    run = {**begun, "command": command, "status": done.returncode,
+           "minutes": (time.monotonic() - start) / 60, "summary": said}
+    Path(f"{folder}.json").write_text(json.dumps(run, indent=1) + "\n")
+    return run
 
 
-SEED_LINE = re.compile(r"^\.option\s+seed\s*=\s*(\d+)\s*$", re.M | re.I)
-MISMATCH_LIB = re.compile(r"^\.lib\s+\S+\s+mos_\w+_mismatch\s*$", re.M | re.I)
+RUN_KEYS = ("commit", "changed", "date", "command", "status", "minutes", "summary")
 
 
-def sample_header(folder, seed):
-    """Corner header of one mismatch sample: run.sp up to its cells."""
-    deck = Path(folder) / "run.sp"
-    if not deck.is_file():
-        raise YieldError(f"mismatch run output has no {deck}")
-    lines = deck.read_text(errors="replace").splitlines()
-    cut = [number for number, line in enumerate(lines) if line.strip() == ".include cells.spice"]
-    if len(cut) != 1:
-        raise YieldError(f"{deck} has {len(cut)} lines '.include cells.spice', not one")
-    header = "\n".join(lines[:cut[0]]) + "\n"
-    seeds = SEED_LINE.findall(header)
-    if seeds != [str(seed)]:
-        raise YieldError(f"{deck} header sets seed {seeds or 'none'}, not {seed}")
-    if not MISMATCH_LIB.search(header):
-        raise YieldError(f"{deck} header loads no mos_*_mismatch library section")
-    return header
-
-
-def bench_figures(folder):
-    """The ac bench's own gain_min_db and s11_max_db of one sample."""
-    log = Path(folder) / "run.log"
-    if not log.is_file():
-        raise YieldError(f"mismatch run output has no {log}")
-    text = log.read_text(errors="replace")
-    found = {}
-    for name in BENCH_FIGURES:
-        values = re.findall(rf"^\s*{name}\s*=\s*(\S+)", text, re.M)
-        try:
-            value = float(values[0]) if len(values) == 1 else math.nan
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise YieldError(f"{log} holds no single number for {name}")
-        found[name] = value
-    return found
-
-
-def sample_inputs(run_folder, corner, samples):
-    """Header, cells and bench figures of every sample of one corner, seeds 1 to samples."""
-    inputs = []
-    for seed in range(1, samples + 1):
-        folder = Path(run_folder) / "spec" / "ac" / f"{corner}_sample_{seed}"
-        if not folder.is_dir():
-            raise YieldError(f"mismatch run output has no sample folder {folder}")
-        cells = folder / "cells.spice"
-        if not cells.is_file() or ".subckt" not in cells.read_text(errors="replace").lower():
-            raise YieldError(f"mismatch run output has no cells in {cells}")
-        inputs.append({"corner": corner, "seed": seed, "header": sample_header(folder, seed),
-                       "cells": cells, "bench": bench_figures(folder)})
-    return inputs
-
-
-# ---------------------------------------------------------------- block benches
-def simulate_sample(sample, work):
-    """Run the model's block benches on one sample and keep its parameters."""
-    folder = Path(work) / f"{sample['corner']}_sample_{sample['seed']}"
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(sample["header"])
-    files = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": sample["cells"], "SIGNOFF_DIR": folder}
+def saved_run(folder):
+    path = Path(f"{folder}.json")
+    if not path.is_file():
+        raise YieldError(f"no {path}; run without --skip-mismatch first")
     try:
-        found = model.evaluate(files, workers=2)
-    except (model.ModelError, spice.SpiceError) as error:
-        raise YieldError(f"{sample['corner']} sample {sample['seed']}: {error}") from None
-    vector = parameter_vector(found)
-    if not np.all(np.isfinite(vector)):
-        raise YieldError(f"{sample['corner']} sample {sample['seed']}: a block parameter is not finite")
-    (folder / "parameters.json").write_text(json.dumps(
-        {"parameters": dict(zip([" ".join(name) for name in PARAMETERS], vector.tolist())),
-         "figures": found["figures"], "bench": sample["bench"]}, indent=1) + "\n")
-    return {**sample, "vector": vector, "figures": found["figures"]}
+        run = json.loads(path.read_text())
+    except ValueError as error:
+        raise YieldError(f"{path} is garbled: {error}") from None
+    missing = [key for key in RUN_KEYS if not isinstance(run, dict) or key not in run]
+    if missing:
+        raise YieldError(f"{path} holds no {', '.join(missing)}")
+    return run
 
 
-def simulate(samples, work):
-    # two samples at once, each with two ngspice processes of one thread
-    with ThreadPoolExecutor(max_workers=SAMPLES_AT_ONCE) as pool:
-        return list(pool.map(lambda sample: simulate_sample(sample, work), samples))
+# ---------------------------------------------------------------- estimate
+def estimate(folder, samples, draws, run):
+    limits = row_limits()
+    corners = {}
+    for index, corner in enumerate(CORNERS):
+        found = corner_samples(folder, corner, samples)
+        vectors = np.array([sample["vector"] for sample in found])
+        simulated = {name: np.array([sample["figures"][name] for sample in found])
+                     for name in SAMPLE_FIGURES}
+        mean, covariance = fit_spread(vectors)
+        drawn = cascade_figures(draw(mean, covariance, draws, DRAW_SEED + index))
+        corners[corner] = {"samples": found, "vectors": vectors, "simulated": simulated,
+                           "mean": mean, "covariance": covariance, "drawn": drawn,
+                           "seed": DRAW_SEED + index,
+                           "counted": count([simulated], limits), "modelled": count([drawn], limits)}
+
+        # the margin fails on its own when mismatch did not act
+        for limit in limits.values():
+            margin_sigma(simulated[limit["figure"]], limit)
+    cells = {corner["samples"][0]["cells"] for corner in corners.values()}
+    if len(cells) != 1:
+        raise YieldError("the corners were simulated on different netlists")
+    return {"limits": limits, "corners": corners, "cells": cells.pop(), "draws": draws,
+            "mismatch_samples": samples, "run": run}
 
 
 # ---------------------------------------------------------------- record
-def spread(values):
-    values = np.asarray(values, dtype=float)
-    return values.min(), values.mean(), values.max()
+def percent(value):
+    return f"{100 * value:.1f} %"
 
 
-def record_text(run):
-    limits = run["limits"]
+def netlist_text(cells):
+    extracted = [name for name, drawn in cells if drawn]
+    plain = [name for name, drawn in cells if not drawn]
+    core = "the core" if set(CORE) <= set(extracted) else "a core that was not fully extracted"
+    return (f"{core} ({', '.join(extracted) or 'none'}, extracted by signoff) with "
+            f"{', '.join(plain) or 'nothing'} and the testbench fixtures as schematics")
+
+
+def record_text(found, total_minutes):
+    limits, corners, run = found["limits"], found["corners"], found["run"]
+    samples = found["mismatch_samples"]
+    changed = ", with uncommitted changes to the sources" if run["changed"] else ""
     lines = [
-        "<!-- generated by mulvira/montecarlo.py (make yield); edits are overwritten -->",
-        "# Model yield of the gain, S11 and noise-figure rows",
+        f"<!-- generated by mulvira/montecarlo.py (make yield) from commit {run['commit']} on "
+        f"{run['date']}; edits are overwritten -->",
+        "# Mismatch yield of the model rows",
         "",
-        "## 1 Method",
+        "## 1 Run",
         "",
-        f"The yield below was estimated by `make yield` on {run['date']} in {run['minutes']:.0f} min, "
-        f"from commit {run['commit']}. "
-        "The block parameters come from the model of `mulvira/model.py` on the extracted core "
-        "(trsw, lna1 and bias), with lna2, the decoder and the fixtures from their schematics. "
-        f"The mismatch run was `{' '.join(run['command'])}`, whose samples carry signoff's seeds "
-        f"1 to {run['mismatch_samples']} at each corner. Each sample's corner header and cells fed the "
-        "model's single-tone, noise and whole-chain AC runs.",
+        f"These figures were made by `make yield` from commit {run['commit']}{changed}, started on "
+        f"{run['date']}. It ran `{' '.join(run['command'])}`, which took {run['minutes']:.0f} min of "
+        f"wall time and exited with status {run['status']}, and the script took "
+        f"{total_minutes:.0f} min in all. The `model` bench ran once for each of {samples} fixed-seed mismatch "
+        f"samples (signoff's seeds 1 to {samples}) at {', '.join(f'`{c}`' for c in CORNERS)}. Each run "
+        "simulated the model's three block testbenches and the whole chain in AC on "
+        f"{netlist_text(found['cells'])}. Every figure below is a model figure from those block "
+        "testbenches, except the whole-chain figures of section 4.",
         "",
-        "Each sample gives the gain, the added noise factor at the antenna and the IIP3 of the three "
-        "blocks, the largest S11 over 2.40 to 2.48 GHz and the band-edge droop (least in-band gain less "
-        "band-centre gain), both from the sample's whole-chain AC run. The mean vector and covariance "
-        "of these eleven parameters were fitted at each corner, so their correlations are kept. "
-        f"{run['draws']:,} parameter vectors were drawn at each corner from that normal spread with numpy's "
-        f"`default_rng`, seed {DRAW_SEED} at `{CORNERS[0]}` and {DRAW_SEED + 1} at `{CORNERS[1]}`. "
-        "Each drawn vector was cascaded with the model's equations. Gains add in dB, the least in-band "
-        "gain is that sum plus the droop, and the noise figure is 10 log10(1 + sum of added factors).",
-        "",
-        "## 2 Yield",
-        "",
-        "The rows counted are those of the specification below.",
-        "",
-        "| Row | Figure | Limit |",
-        "|-----|--------|-------|",
     ]
-    for limit in limits.values():
-        bound = f"at least {limit['min']:g}" if limit["min"] is not None else f"at most {limit['max']:g}"
-        lines.append(f"| {limit['about']} | {limit['figure']} | {bound} {limit['unit']} |")
-    lines += ["", "The share of samples that met each row is given below, for the drawn samples of each "
-              "corner, both corners pooled, and the simulated mismatch samples themselves.", "",
-              "| Samples | Count | Gain | S11 | NF | All three |",
-              "|---------|-------|------|-----|----|-----------|"]
-    for label, counted in run["counts"].items():
-        share = counted["yield"]
-        lines.append(f"| {label} | {counted['samples']:,} | {share['gain']:.5f} | {share['s11']:.5f} | "
-                     f"{share['nf']:.5f} | {share['all']:.5f} |")
-    lines += ["", "The samples that missed each row are counted below.", "",
-              "| Samples | Gain | S11 | NF | Any row |",
-              "|---------|------|-----|----|---------|"]
-    for label, counted in run["counts"].items():
-        failed = counted["failed"]
-        lines.append(f"| {label} | {failed['gain']:,} | {failed['s11']:,} | {failed['nf']:,} | {failed['all']:,} |")
+    if run["status"]:
+        lines += ["Signoff also ran the bench once at the nominal point of each corner and judged its "
+                  "rows there. Its summary, which explains the exit status, reads as follows.", ""]
+        lines += [f"- `{line}`" for line in run["summary"]] + [""]
 
-    lines += ["", "## 3 Simulated samples", "",
-              "The model's own figures of the simulated mismatch samples are given below as least, mean and "
-              "greatest, beside the drawn samples of the same corner and the ac bench's transistor figures "
-              "of the same samples.", "",
-              "| Corner | Figure | Source | Samples | Least | Mean | Greatest |",
-              "|--------|--------|--------|---------|-------|------|----------|"]
+    lines += [
+        "## 2 Simulated samples",
+        "",
+        f"The rows below are the specification's, and each is judged on the model's cascade figure of "
+        f"every simulated sample. The margin is the distance of the mean from the limit in standard "
+        f"deviations of the {samples} samples. The bound is the highest failure rate that the simulated "
+        f"samples alone allow at {100 * CONFIDENCE:g} % confidence (one-sided Clopper-Pearson). With "
+        f"every sample passing it is 1 - {1 - CONFIDENCE:g}^(1/{samples}), which is "
+        f"{percent(failure_bound(0, samples))}, "
+        "however large the margin. The last column counts the model draws of section 3 that miss the "
+        "row.",
+        "",
+        "| Row | Figure | Limit | Corner | Mean | Std dev | Margin (sigma) | Passed | Failure bound | Draws failing |",
+        "|-----|--------|-------|--------|-----:|--------:|---------------:|-------:|--------------:|--------------:|",
+    ]
+    for name, limit in limits.items():
+        for corner in CORNERS:
+            data = corners[corner]
+            mean, deviation, margin = margin_sigma(data["simulated"][limit["figure"]], limit)
+            counted, modelled = data["counted"], data["modelled"]
+            lines.append(
+                f"| {limit['about']} | `{limit['figure']}` | {limit_text(limit)} | {corner} | "
+                f"{mean:.3f} | {deviation:.3f} | {margin:.1f} | "
+                f"{counted['passed'][name]} of {counted['samples']} | "
+                f"{percent(failure_bound(counted['failed'][name], counted['samples']))} | "
+                f"{modelled['failed'][name]:,} of {modelled['samples']:,} |")
+    lines += ["", "Every row together gives the counts below.", "",
+              "| Corner | Passed every row | Failure bound | Draws failing any row |",
+              "|--------|-----------------:|--------------:|----------------------:|"]
     for corner in CORNERS:
-        simulated = run["simulated"][corner]
-        drawn = run["drawn"][corner]
-        for figure in ("gain_db", "s11_db", "nf_db"):
-            for source, values in (("model, simulated", simulated[figure]), ("model, drawn", drawn[figure])):
-                low, mean, high = spread(values)
-                lines.append(f"| {corner} | {figure} | {source} | {len(values):,} | {low:.3f} | {mean:.3f} | {high:.3f} |")
-            bench = {"gain_db": "gain_min_db", "s11_db": "s11_max_db"}.get(figure)
-            if bench:
-                low, mean, high = spread(run["bench"][corner][bench])
-                lines.append(f"| {corner} | {figure} | ac bench ({bench}) | {len(run['bench'][corner][bench])} | "
-                             f"{low:.3f} | {mean:.3f} | {high:.3f} |")
-    lines += ["", "The model's whole-chain AC run and the ac bench simulate the same circuit with the same "
-              "seed, so their S11 of each sample differ by at most "
-              f"{run['s11_agreement']:.4f} dB. The model's least in-band gain lies "
-              f"{run['gain_offset'][0]:+.3f} to {run['gain_offset'][1]:+.3f} dB from the bench's. Since the "
-              "droop is the chain's own, that offset is the model's band-centre gain error, model less "
-              "transistors.", ""]
+        counted, modelled = corners[corner]["counted"], corners[corner]["modelled"]
+        lines.append(f"| {corner} | {counted['passed']['all']} of {counted['samples']} | "
+                     f"{percent(failure_bound(counted['failed']['all'], counted['samples']))} | "
+                     f"{modelled['failed']['all']:,} of {modelled['samples']:,} |")
 
-    lines += ["## 4 Limits of the estimate", "",
-              "IIP3 is drawn with the other parameters but not counted, since its row is judged on the "
-              "model at each corner. The band-edge gain is not a block parameter of the cascade but the droop "
-              "of each sample's whole-chain AC run, added to the cascaded band-centre gain. S11 is taken from "
-              "the same run, so it is a parameter of the switch and stage-1 input together. The spread is "
-              "fitted as a joint normal distribution from "
-              f"{run['mismatch_samples']} samples a corner, so tails beyond what those samples show are an "
-              f"extrapolation. Only `{CORNERS[0]}` and `{CORNERS[1]}` were run. The drawn arrays are kept in "
-              "`build/yield/samples.npz`.", ""]
+    lines += [
+        "",
+        "## 3 Model draws",
+        "",
+        f"The mean vector and covariance of {len(PARAMETERS)} block parameters were fitted to the "
+        f"{samples} samples of each corner, so their correlations are kept, including the one through "
+        "the bias that both stages share. The parameters are the voltage gain, the added noise factor "
+        "and the IIP3 of each block, the last two referred to the antenna, with the droop (least "
+        "in-band gain less band-centre gain) and the largest in-band S11 of the cascaded two-ports. "
+        f"{found['draws']:,} vectors were drawn at each corner from that normal fit with numpy's "
+        "`default_rng` (seed "
+        + ", ".join(f"{corners[corner]['seed']} at `{corner}`" for corner in CORNERS) + "). "
+        "Each drawn vector was cascaded with the model's equations. Gains add in dB, the least in-band "
+        "gain is that sum plus the droop, the noise figure is 10 log10(1 + sum of added factors), and "
+        "IIP3 adds reciprocal intercepts in mW.",
+        "",
+        f"The draws extend a normal fit of {samples} samples and add no information beyond it. A count "
+        "of no failing draws says only that the fitted normal puts the limit far in its tail. It does "
+        "not show a failure rate below one in the number of draws, because the tails of the real spread "
+        f"beyond what {samples} samples show are unknown. The bound of section 2 is what the simulations "
+        "support.",
+        "",
+        "The fitted parameters of each corner are given below as mean and standard deviation.",
+        "",
+        "| Block | Parameter | " + " | ".join(CORNERS) + " |",
+        "|-------|-----------|" + "|".join("------:" for _ in CORNERS) + "|",
+    ]
+    for position, (owner, key) in enumerate(PARAMETERS):
+        cells = []
+        for corner in CORNERS:
+            data = corners[corner]
+            deviation = math.sqrt(data["covariance"][position, position])
+            cells.append(f"{data['mean'][position]:.4f} +/- {deviation:.4f}")
+        lines.append(f"| {owner} | `{key}` | " + " | ".join(cells) + " |")
+
+    lines += [
+        "",
+        "## 4 Whole chain beside the model",
+        "",
+        "Each model run also simulated the whole chain in AC with the same seed. Its least in-band gain "
+        "and largest in-band S11 are given below for information beside the model's, over the "
+        f"{samples} samples of each corner. The kit draws mismatch device by device in the order of "
+        "each deck, so the whole chain and the block testbenches of one seed hold different draws of "
+        "the same devices. Their spreads compare, but a single sample's difference does not.",
+        "",
+        "| Corner | Figure | Model mean | Model std dev | Chain mean | Chain std dev | Model less chain, means |",
+        "|--------|--------|-----------:|--------------:|-----------:|--------------:|------------------------:|",
+    ]
+    for corner in CORNERS:
+        simulated = corners[corner]["simulated"]
+        for label, mine, chain in (("least in-band gain (dB)", "gain_min_db", "chain_gain_min_db"),
+                                   ("largest S11 (dB)", "s11_db", "chain_s11_db")):
+            lines.append(f"| {corner} | {label} | {simulated[mine].mean():.3f} | "
+                         f"{simulated[mine].std(ddof=1):.3f} | {simulated[chain].mean():.3f} | "
+                         f"{simulated[chain].std(ddof=1):.3f} | "
+                         f"{simulated[mine].mean() - simulated[chain].mean():+.3f} |")
+
+    lines += [
+        "",
+        "## 5 Limits of the statement",
+        "",
+        "The gain, S11 and noise-figure rows bind on transistors, and signoff judges them on the `ac` "
+        "and `noise` benches. The figures here are the model's, so they show how mismatch moves the "
+        "blocks and how much room the rows keep, not a transistor yield. The locked mismatch row reads "
+        "the `ac` bench at `ss_cold`.",
+        "",
+        "The bound treats the samples of a corner as independent draws of the kit's mismatch models at "
+        f"that corner's process, supply and temperature. Only {', '.join(f'`{c}`' for c in CORNERS)} "
+        "were sampled. The coils are lumped elements with no mismatch. The drawn arrays and the "
+        "simulated figures are kept in `build/yield/samples.npz`.",
+        "",
+    ]
     return "\n".join(lines)
 
 
-def write_samples(path, simulated, drawn):
+def write_samples(path, corners):
     arrays = {}
-    for corner in CORNERS:
-        for figure in ("gain_db", "nf_db", "s11_db"):
-            arrays[f"{corner}_{figure}"] = np.asarray(drawn[corner][figure])
-            arrays[f"{corner}_mismatch_{figure}"] = np.asarray(simulated[corner][figure])
+    for corner, data in corners.items():
+        for figure in ("gain_min_db", "nf_db", "s11_db", "iip3_dbm"):
+            key = "gain_db" if figure == "gain_min_db" else figure
+            arrays[f"{corner}_{key}"] = np.asarray(data["drawn"][figure])
+            arrays[f"{corner}_mismatch_{key}"] = np.asarray(data["simulated"][figure])
+        arrays[f"{corner}_parameters"] = data["vectors"]
     path.parent.mkdir(parents=True, exist_ok=True)
     np.savez(path, **arrays)
 
 
 # ---------------------------------------------------------------- run
-def estimate(mismatch_samples, draws, skip_mismatch=False):
-    start = time.monotonic()
-    limits = row_limits()
-    folder = BUILD / "mismatch"
-    shown = folder.relative_to(spice.ROOT) if folder.is_relative_to(spice.ROOT) else folder
-    command = mismatch_command(mismatch_samples, shown)
-    if not skip_mismatch:
-        run_mismatch(mismatch_samples, shown)
-
-    samples = []
-    for corner in CORNERS:
-        samples += sample_inputs(folder, corner, mismatch_samples)
-    results = simulate(samples, BUILD / "blocks")
-
-    simulated, drawn, bench, counts = {}, {}, {}, {}
-    agreement, offsets = [], []
-    for index, corner in enumerate(CORNERS):
-        mine = [result for result in results if result["corner"] == corner]
-        vectors = np.array([result["vector"] for result in mine])
-        simulated[corner] = cascade_figures(vectors)
-        bench[corner] = {name: np.array([result["bench"][name] for result in mine]) for name in BENCH_FIGURES}
-        agreement.append(np.max(np.abs(simulated[corner]["s11_db"] - bench[corner]["s11_max_db"])))
-        offsets.append(simulated[corner]["gain_db"] - bench[corner]["gain_min_db"])
-
-        mean, covariance = fit_spread(vectors)
-        drawn[corner] = cascade_figures(draw(mean, covariance, draws, DRAW_SEED + index))
-        counts[corner] = count([drawn[corner]], limits)
-    counts["both corners, drawn"] = count([drawn[corner] for corner in CORNERS], limits)
-    counts.update({f"{corner}, simulated": count([simulated[corner]], limits) for corner in CORNERS})
-    counts = {(f"{label}, drawn" if label in CORNERS else label): value for label, value in counts.items()}
-
-    offsets = np.concatenate(offsets)
-    date = subprocess.run(["date", "-u", "+%Y-%m-%d %H:%M UTC"], capture_output=True, text=True).stdout.strip()
-    commit = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=spice.ROOT,
-                            capture_output=True, text=True).stdout.strip() or "unknown"
-    run = {"limits": limits, "date": date, "commit": commit, "minutes": (time.monotonic() - start) / 60,
-           "command": command, "mismatch_samples": mismatch_samples, "draws": draws,
-           "counts": counts, "simulated": simulated, "drawn": drawn, "bench": bench,
-           "s11_agreement": float(max(agreement)),
-           "gain_offset": (float(offsets.min()), float(offsets.max()))}
-    return run
-
-
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m mulvira.montecarlo")
     parser.add_argument("--samples", type=int, default=MISMATCH_SAMPLES, help="mismatch samples a corner")
-    parser.add_argument("--draws", type=int, default=DRAWS, help="model samples a corner")
+    parser.add_argument("--draws", type=int, default=DRAWS, help="model draws a corner")
     parser.add_argument("--skip-mismatch", action="store_true",
-                        help="reuse build/yield/mismatch instead of running it")
+                        help="read the last run in build/yield/mismatch instead of running it")
     parser.add_argument("--record", type=Path, default=RECORD)
     options = parser.parse_args(arguments)
+    start = time.monotonic()
+    folder = BUILD / "mismatch"
     try:
-        run = estimate(options.samples, options.draws, options.skip_mismatch)
+        if options.skip_mismatch:
+            run = saved_run(folder)
+        else:
+            run = run_mismatch(options.samples, folder)
+        found = estimate(folder, options.samples, options.draws, run)
+        total = run["minutes"] + (time.monotonic() - start) / 60 if options.skip_mismatch \
+            else (time.monotonic() - start) / 60
+        text = record_text(found, total)
     except (YieldError, OSError) as error:
         print(f"yield: {error}", file=sys.stderr)
         return 1
-    write_samples(BUILD / "samples.npz", run["simulated"], run["drawn"])
+    write_samples(BUILD / "samples.npz", found["corners"])
     options.record.parent.mkdir(parents=True, exist_ok=True)
-    options.record.write_text(record_text(run))
-    for label, counted in run["counts"].items():
-        share = counted["yield"]
-        print(f"{label}: gain {share['gain']:.5f}, s11 {share['s11']:.5f}, nf {share['nf']:.5f}, "
-              f"all {share['all']:.5f} of {counted['samples']:,}")
+    options.record.write_text(text)
+    for corner, data in found["corners"].items():
+        counted, modelled = data["counted"], data["modelled"]
+        print(f"{corner}: {counted['passed']['all']} of {counted['samples']} samples pass every row, "
+              f"{modelled['failed']['all']:,} of {modelled['samples']:,} draws fail one")
     return 0
 
 

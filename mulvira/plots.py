@@ -22,7 +22,7 @@ YIELD = spice.ROOT / "build" / "yield" / "samples.npz"
 GENERATOR = "mulvira/plots.py"
 
 CORE = ("trsw", "lna1", "bias")
-YIELD_CORNERS = ("ss_cold", "ss_hot")
+YIELD_CORNERS = ("ss_cold", "ss_hot", "ff_cold")
 TWO_TONE_CORNER = "tt"
 
 BAND_HZ = (2.40e9, 2.48e9)

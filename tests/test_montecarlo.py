@@ -1,39 +1,100 @@
 # ---------------------------------------------------------------- tests/test_montecarlo.py
-# Yield counter, spread fit, draws and mismatch-run inputs
+# Yield bound, margin, counter, cascade and sample reading
+import json
 import math
-import re
+import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from mulvira import budget, model, montecarlo, spice
+from mulvira import montecarlo, plots
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "yield"
 MISMATCH = CASES / "mismatch"
-WORK = ROOT / "build" / "budget-work" / "tests"
+SAMPLE = MISMATCH / "spec" / "model" / "ss_cold_sample_1"
 
 LIMITS = {
-    "gain": {"figure": "gain_db", "min": 14.0, "max": None},
-    "s11": {"figure": "s11_db", "min": None, "max": -8.0},
-    "nf": {"figure": "nf_db", "min": None, "max": 4.5},
+    "gain": {"figure": "gain_min_db", "min": 14.0, "max": None},
+    "s11":  {"figure": "s11_db",      "min": None, "max": -8.0},
+    "nf":   {"figure": "nf_db",       "min": None, "max": 4.5},
 }
 
 
 def samples(gain, s11, nf):
-    return {"gain_db": np.array(gain, dtype=float), "s11_db": np.array(s11, dtype=float),
+    return {"gain_min_db": np.array(gain, dtype=float), "s11_db": np.array(s11, dtype=float),
             "nf_db": np.array(nf, dtype=float)}
 
 
-# ---------------------------------------------------------------- counter
 def test_limits_come_from_the_limits_file():
     limits = montecarlo.row_limits()
-    assert limits["gain"]["figure"] == "gain_db" and limits["gain"]["min"] == 14
-    assert limits["s11"]["figure"] == "s11_db" and limits["s11"]["max"] == -8
-    assert limits["nf"]["figure"] == "nf_db" and limits["nf"]["max"] == 4.5
+    assert (limits["gain"]["figure"], limits["gain"]["min"]) == ("gain_min_db", 14)
+    assert (limits["s11"]["figure"], limits["s11"]["max"]) == ("s11_db", -8)
+    assert (limits["nf"]["figure"], limits["nf"]["max"]) == ("nf_db", 4.5)
+    assert (limits["iip3"]["figure"], limits["iip3"]["min"]) == ("iip3_dbm", -12)
 
 
+# ---------------------------------------------------------------- binomial bound
+def binomial_tail(failed, samples, rate):
+    return sum(math.comb(samples, k) * rate ** k * (1 - rate) ** (samples - k) for k in range(failed + 1))
+
+
+def bisected_bound(failed, samples, alpha=0.05):
+    low, high = 0.0, 1.0
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if binomial_tail(failed, samples, middle) > alpha else (low, middle)
+    return (low + high) / 2
+
+
+def test_forty_of_forty_bound_the_failure_rate_at_seven_percent():
+    assert 100 * montecarlo.failure_bound(0, 40) == pytest.approx(7.2, abs=0.05)
+    assert montecarlo.failure_bound(0, 40) == pytest.approx(1 - 0.05 ** (1 / 40), rel=1e-9)
+
+
+def test_thirty_eight_of_forty_give_the_exact_binomial_bound():
+    expected = bisected_bound(2, 40)
+    assert 0.14 < expected < 0.16
+    assert montecarlo.failure_bound(2, 40) == pytest.approx(expected, rel=1e-9)
+
+
+def test_bound_grows_with_failures_and_holds_its_ends():
+    bounds = [montecarlo.failure_bound(failed, 40) for failed in range(41)]
+    assert all(later > earlier for earlier, later in zip(bounds, bounds[1:]))
+    assert bounds[-1] == 1.0
+    for failed, total in ((-1, 40), (41, 40), (0, 0)):
+        with pytest.raises(montecarlo.YieldError, match="no failure bound"):
+            montecarlo.failure_bound(failed, total)
+
+
+# ---------------------------------------------------------------- margin
+def test_margin_of_a_known_set_in_standard_deviations():
+    values = [15.0, 16.0, 17.0, 18.0, 19.0]
+    deviation = math.sqrt(2.5)
+    mean, found, margin = montecarlo.margin_sigma(values, LIMITS["gain"])
+    assert (mean, found) == pytest.approx((17.0, deviation))
+    assert margin == pytest.approx(3.0 / deviation)
+
+    # a row with a greatest value counts from the other side
+    nf = montecarlo.margin_sigma([4.0, 4.2, 4.4], LIMITS["nf"])
+    assert nf[2] == pytest.approx((4.5 - 4.2) / 0.2)
+
+    # a mean beyond its limit gives a negative margin
+    assert montecarlo.margin_sigma([13.0, 13.2, 13.4], LIMITS["gain"])[2] == pytest.approx(-4.0)
+
+
+@pytest.mark.parametrize("values, message", [
+    ([16.0, 16.0, 16.0], "mismatch did not act"),
+    ([16.0], "two or more"),
+    ([16.0, math.nan, 17.0], "two or more finite"),
+])
+def test_margin_of_an_unusable_set_fails(values, message):
+    with pytest.raises(montecarlo.YieldError, match=message):
+        montecarlo.margin_sigma(values, LIMITS["gain"])
+
+
+# ---------------------------------------------------------------- counter
 def test_known_set_counts_each_failure():
     # gain fails twice (13.9 and NaN), S11 once (-7.9), NF twice (4.6 and 5.0);
     # the last sample fails gain and NF together, and values on a limit pass
@@ -43,7 +104,6 @@ def test_known_set_counts_each_failure():
     counted = montecarlo.count([known], LIMITS)
     assert counted["samples"] == 7
     assert counted["failed"] == {"gain": 2, "s11": 1, "nf": 2, "all": 4}
-    assert counted["passed"]["all"] == 3
     assert counted["yield"]["all"] == pytest.approx(3 / 7)
 
 
@@ -56,48 +116,41 @@ def test_unequal_sets_in_either_order_give_the_same_answer():
     assert forward == backward
     assert forward["samples"] == 8
     assert forward["failed"] == {"gain": 2, "s11": 1, "nf": 1, "all": 4}
-    assert forward["yield"]["gain"] == pytest.approx(6 / 8)
 
 
-def test_unequal_figures_within_a_set_fail():
-    broken = samples(gain=[15.0, 15.0], s11=[-10.0], nf=[3.0, 3.0])
-    with pytest.raises(montecarlo.YieldError, match="unequal length"):
-        montecarlo.count([broken], LIMITS)
-
-
-def test_set_without_a_figure_fails():
-    broken = samples(gain=[15.0], s11=[-10.0], nf=[3.0])
-    del broken["nf_db"]
-    with pytest.raises(montecarlo.YieldError, match="holds no nf_db"):
+@pytest.mark.parametrize("broken, message", [
+    (samples(gain=[15.0, 15.0], s11=[-10.0], nf=[3.0, 3.0]), "unequal length"),
+    ({"gain_min_db": np.array([15.0]), "s11_db": np.array([-10.0])}, "holds no nf_db"),
+])
+def test_broken_set_fails(broken, message):
+    with pytest.raises(montecarlo.YieldError, match=message):
         montecarlo.count([broken], LIMITS)
 
 
 # ---------------------------------------------------------------- cascade, fit and draw
-def vector(gains=(-1.0, 10.0, 6.0), added=(0.1, 0.5, 0.2), iip3=(20.0, 0.0, 5.0), s11=-12.0, droop=-2.0):
+def vector(gains=(-1.0, 10.0, 6.0), added=(0.1, 0.5, 0.2), iip3=(20.0, 0.0, 5.0), droop=-2.0, s11=-12.0):
     values = []
     for gain, noise, intercept in zip(gains, added, iip3):
         values += [gain, noise, intercept]
-    return np.array(values + [s11, droop])
+    return np.array(values + [droop, s11])
 
 
-def test_cascade_adds_gains_droop_and_added_noise():
-    figures = montecarlo.cascade_figures([vector()])
-    assert figures["gain_db"][0] == pytest.approx(15.0 - 2.0)
-    assert figures["nf_db"][0] == pytest.approx(10 * math.log10(1.8))
-    assert figures["s11_db"][0] == pytest.approx(-12.0)
+def test_known_drawn_set_cascades_to_the_hand_result():
+    # hand results: 1 / (0.01 + 1 + 0.316228) mW is -1.2262 dBm, and
+    # 1 / (0.001 + 0.1 + 0.1) mW is 6.9680 dBm
+    drawn = [vector(), vector(gains=(-0.5, 9.0, 7.0), added=(0.2, 0.3, 0.1), iip3=(30.0, 10.0, 10.0),
+                              droop=-1.5, s11=-9.0)]
+    figures = montecarlo.cascade_figures(drawn)
+    assert figures["gain_db"] == pytest.approx([15.0, 15.5])
+    assert figures["gain_min_db"] == pytest.approx([13.0, 14.0])
+    assert figures["nf_db"] == pytest.approx([10 * math.log10(1.8), 10 * math.log10(1.6)])
+    assert figures["iip3_dbm"] == pytest.approx([-1.2262, 6.9680], abs=1e-4)
+    assert figures["s11_db"] == pytest.approx([-12.0, -9.0])
 
-    blocks = [{"name": name, "gain_db": gain, "added": noise, "iip3_dbm": intercept}
-              for name, gain, noise, intercept in zip(budget.STAGES, (-1.0, 10.0, 6.0),
-                                                      (0.1, 0.5, 0.2), (20.0, 0.0, 5.0))]
-    assert figures["nf_db"][0] == pytest.approx(model.cascade(blocks)["nf_db"])
 
-
-def test_parameter_vector_follows_the_parameter_order():
-    found = {"blocks": [{"name": name, "gain_db": 1.0 + index, "added": 0.1 * (index + 1),
-                         "iip3_dbm": 10.0 * index} for index, name in enumerate(budget.STAGES)],
-             "chain": {"s11_db": -15.0, "droop_db": -1.5}}
-    assert montecarlo.parameter_vector(found).tolist() == pytest.approx(
-        [1.0, 0.1, 0.0, 2.0, 0.2, 10.0, 3.0, 0.3, 20.0, -15.0, -1.5])
+def test_vector_with_no_noise_factor_fails():
+    with pytest.raises(montecarlo.YieldError, match="noise factor"):
+        montecarlo.cascade_figures([vector(added=(-0.5, -0.4, -0.2))])
 
 
 def test_fit_keeps_the_correlation_of_two_parameters():
@@ -125,24 +178,20 @@ def test_fit_needs_more_samples_than_parameters():
         montecarlo.fit_spread(np.tile(vector(), (11, 1)))
 
 
-# ---------------------------------------------------------------- mismatch-run output
-def test_sample_inputs_cut_the_header_and_read_the_bench():
-    inputs = montecarlo.sample_inputs(MISMATCH, "ss_cold", 2)
-    assert [sample["seed"] for sample in inputs] == [1, 2]
-    first = inputs[0]
-    assert first["header"].rstrip().endswith("sg13g2_esd.lib\"")
-    assert ".option seed=1" in first["header"] and "cells.spice" not in first["header"]
-    assert first["bench"] == {"gain_min_db": pytest.approx(18.50169), "s11_max_db": pytest.approx(-17.67123)}
-    assert inputs[1]["bench"]["gain_min_db"] == pytest.approx(18.12)
+# ---------------------------------------------------------------- samples of a model run
+def test_sample_record_reads_a_model_run():
+    found = montecarlo.sample_record(SAMPLE, 1)
+    assert found["vector"][:3] == pytest.approx([-1.0874688, 0.0803549, 27.5346930])
+    assert found["vector"][-2:] == pytest.approx([-2.2418334, -17.5028129])
+    assert found["figures"]["gain_min_db"] == pytest.approx(18.8463691)
+    assert found["figures"]["chain_s11_db"] == pytest.approx(-18.1896222)
+    assert ("lna1", True) in found["cells"] and ("lna2", False) in found["cells"]
+    assert [sample["seed"] for sample in montecarlo.corner_samples(MISMATCH, "ss_cold", 2)] == [1, 2]
 
 
 def copy_run(tmp_path):
-    for path in MISMATCH.rglob("*"):
-        if path.is_file():
-            target = tmp_path / path.relative_to(MISMATCH)
-            target.parent.mkdir(parents=True, exist_ok=True)
-            target.write_text(path.read_text())
-    return tmp_path / "spec" / "ac" / "ss_cold_sample_2"
+    shutil.copytree(MISMATCH, tmp_path, dirs_exist_ok=True)
+    return tmp_path / "spec" / "model" / "ss_cold_sample_2"
 
 
 def edit(path, old, new):
@@ -152,80 +201,116 @@ def edit(path, old, new):
 
 
 @pytest.mark.parametrize("file, old, new, message", [
-    ("run.sp", ".include cells.spice\n", "", "'.include cells.spice', not one"),
-    ("run.sp", ".option seed=2", ".option seed=7", "sets seed \\['7'\\], not 2"),
-    ("run.sp", "mos_ss_mismatch", "mos_ss", "no mos_\\*_mismatch"),
-    ("run.log", "1.812000e+01", "1.81x000e+01", "no single number for gain_min_db"),
-    ("run.log", "s11_max_db          =  -1.702000e+01 at=  2.480000e+09\n", "", "no single number for s11_max_db"),
-    ("cells.spice", ".subckt", "*", "no cells"),
+    ("model.json", '"droop_db": ', '"droop": ', "garbled: KeyError"),
+    ("model.json", '"droop_db": ', '"droop_db": NaN, "was": ', "droop_db .* not a finite number"),
+    ("model.json", '"nf_db": ', '"nf_db": 0.1, "was": ', "cascade to nf_db"),
+    ("model.json", '"stage 2"', '"stage two"', "holds blocks"),
+    ("model.json", '"figures": {', '"figures": {{', "garbled: JSONDecodeError"),
+    ("header.spice", ".option seed=2", ".option seed=7", r"sets seed \['7'\], not 2"),
+    ("header.spice", "mos_ss_mismatch", "mos_ss", r"no mos_\*_mismatch"),
+    ("cells.spice", "* trsw, extracted by Magic", "* trsw extracted", "different netlists"),
 ])
 def test_garbled_sample_fails(tmp_path, file, old, new, message):
     edit(copy_run(tmp_path) / file, old, new)
     with pytest.raises(montecarlo.YieldError, match=message):
-        montecarlo.sample_inputs(tmp_path, "ss_cold", 2)
+        montecarlo.corner_samples(tmp_path, "ss_cold", 2)
 
 
-def test_missing_sample_fails():
-    with pytest.raises(montecarlo.YieldError, match="no sample folder .*ss_cold_sample_3"):
-        montecarlo.sample_inputs(MISMATCH, "ss_cold", 3)
+@pytest.mark.parametrize("removed", ["model.json", "header.spice"])
+def test_missing_file_of_a_sample_fails(tmp_path, removed):
+    (copy_run(tmp_path) / removed).unlink()
+    with pytest.raises(montecarlo.YieldError, match=f"has no {removed}"):
+        montecarlo.corner_samples(tmp_path, "ss_cold", 2)
 
 
-def test_missing_deck_fails(tmp_path):
-    (copy_run(tmp_path) / "run.sp").unlink()
-    with pytest.raises(montecarlo.YieldError, match="has no .*run.sp"):
-        montecarlo.sample_inputs(tmp_path, "ss_cold", 2)
+def test_truncated_model_json_fails(tmp_path):
+    path = copy_run(tmp_path) / "model.json"
+    path.write_text(path.read_text()[:700])
+    with pytest.raises(montecarlo.YieldError, match="garbled"):
+        montecarlo.corner_samples(tmp_path, "ss_cold", 2)
+
+
+def test_short_or_long_set_of_samples_fails(tmp_path):
+    with pytest.raises(montecarlo.YieldError, match=r"2 samples .* not 3; missing seeds \[3\]"):
+        montecarlo.corner_samples(MISMATCH, "ss_cold", 3)
+    shutil.copytree(copy_run(tmp_path), tmp_path / "spec" / "model" / "ss_cold_sample_3")
+    with pytest.raises(montecarlo.YieldError, match=r"unexpected seeds \[3\]"):
+        montecarlo.corner_samples(tmp_path, "ss_cold", 2)
+    with pytest.raises(montecarlo.YieldError, match="ss_hot has 0 samples"):
+        montecarlo.corner_samples(MISMATCH, "ss_hot", 2)
+
+
+# ---------------------------------------------------------------- whole run
+SAVED = {"commit": "0000000", "changed": False, "date": "run date", "status": 0, "minutes": 1.5,
+         "command": ["signoff", "sim", "signoff/mulvira.toml", "model"], "summary": []}
+
+
+def synthetic_run(build, count):
+    """count samples at each corner, copies of one model run with spread parameters."""
+    generator = np.random.default_rng(3)
+    template = json.loads((SAMPLE / "model.json").read_text())
+    for corner in montecarlo.CORNERS:
+        for seed in range(1, count + 1):
+            folder = build / "mismatch" / "spec" / "model" / f"{corner}_sample_{seed}"
+            folder.mkdir(parents=True)
+            header = (SAMPLE / "header.spice").read_text().replace("seed=1", f"seed={seed}")
+            (folder / "header.spice").write_text(header)
+            shutil.copy(SAMPLE / "cells.spice", folder)
+            found = json.loads(json.dumps(template))
+            for block in found["blocks"]:
+                block["gain_db"] += generator.normal(0, 0.1)
+                block["added"] *= 1 + generator.normal(0, 0.05)
+                block["iip3_dbm"] += generator.normal(0, 0.2)
+            found["droop_db"] += generator.normal(0, 0.05)
+            found["figures"]["s11_db"] += generator.normal(0, 0.3)
+            vector = np.array([block[key] for block in found["blocks"] for key in montecarlo.BLOCK_KEYS]
+                              + [found["droop_db"], found["figures"]["s11_db"]])
+            own = montecarlo.cascade_figures(vector)
+            for name in ("gain_db", "gain_min_db", "nf_db", "iip3_dbm"):
+                found["figures"][name] = float(own[name][0])
+            (folder / "model.json").write_text(json.dumps(found))
+    (build / "mismatch.json").write_text(json.dumps(SAVED))
+
+
+def test_whole_run_writes_the_record_and_the_plot_samples(tmp_path, monkeypatch):
+    build = tmp_path / "build"
+    synthetic_run(build, 13)
+    monkeypatch.setattr(montecarlo, "BUILD", build)
+    record = tmp_path / "yield.md"
+    assert montecarlo.main(["--skip-mismatch", "--samples", "13", "--draws", "2000",
+                            "--record", str(record)]) == 0
+    text = record.read_text()
+    assert text.startswith("<!-- generated by mulvira/montecarlo.py")
+    assert "commit 0000000" in text and "run date" in text and "`signoff sim signoff/mulvira.toml model`" in text
+    assert "add no information beyond it" in text
+    assert "the core (trsw, lna1, bias, extracted by signoff)" in text
+    assert text.count("| 13 of 13 |") == 15
+    assert "2,000 vectors were drawn" in text
+    found = plots.yield_samples(build / "samples.npz")
+    assert len(found["ss_hot"]["gain_db"]) == 2000
 
 
 def test_garbled_run_writes_no_record(tmp_path, monkeypatch, capsys):
     build = tmp_path / "build"
-    copy_run(build / "mismatch")
-    edit(build / "mismatch" / "spec" / "ac" / "ss_cold_sample_1" / "run.sp", ".option seed=1", "")
+    synthetic_run(build, 13)
+    edit(build / "mismatch" / "spec" / "model" / "ff_cold_sample_13" / "header.spice", ".option seed=13", "")
     monkeypatch.setattr(montecarlo, "BUILD", build)
-    monkeypatch.setattr(montecarlo, "mismatch_command", lambda samples, folder: ["true"])
-
-    def simulated(samples, work):
-        raise AssertionError("the block benches ran on a garbled mismatch run")
-
-    monkeypatch.setattr(montecarlo, "simulate", simulated)
     record = tmp_path / "yield.md"
-    assert montecarlo.main(["--skip-mismatch", "--samples", "2", "--record", str(record)]) == 1
+    assert montecarlo.main(["--skip-mismatch", "--samples", "13", "--record", str(record)]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
-    assert "yield:" in captured.err and "sets seed none, not 1" in captured.err
+    assert "yield:" in captured.err and "sets seed none, not 13" in captured.err
     assert not record.exists() and not (build / "samples.npz").exists()
 
 
-# ---------------------------------------------------------------- ngspice draws
-MISMATCH_DECK = """\
-.option seed={seed}
-Vg g 0 0.6
-Vd d 0 0.6
-XM1 d g 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-XM2 d g 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-{body}
-.control
-op
-print i(vd)
-.endc
-.end
-"""
-
-BODIES = {"ac": "Vsource src 0 dc 0 ac 1\nRsource src 0 50",
-          "tone": ".param emf=10m\nVtone src 0 dc 0 sin(0 {emf} 2.44e9)\nRsource src 0 50"}
+def test_skipped_run_without_its_saved_run_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(montecarlo, "BUILD", tmp_path)
+    assert montecarlo.main(["--skip-mismatch", "--record", str(tmp_path / "yield.md")]) == 1
+    assert "run without --skip-mismatch" in capsys.readouterr().err
 
 
-def drain_current(seed, body):
-    header = spice.corner_header("tt").replace("mos_tt", "mos_tt_mismatch")
-    deck = header + MISMATCH_DECK.format(seed=seed, body=BODIES[body])
-    log = spice.run(deck, WORK / "yield" / f"draw{seed}{body}", "run")
-    found = re.findall(r"^i\(vd\)\s*=\s*(\S+)\s*$", log, re.M)
-    assert len(found) == 1, log[-2000:]
-    return float(found[0])
-
-
-def test_a_seed_draws_the_same_mismatch_whatever_the_bench_body():
-    # the model's four runs of one sample share the devices ahead of the source lines
-    ac, tone = drain_current(7, "ac"), drain_current(7, "tone")
-    assert tone == pytest.approx(ac, rel=1e-6)
-    other = drain_current(8, "ac")
-    assert abs(other / ac - 1) > 1e-4
+def test_command_runs_the_model_bench_at_three_corners():
+    command = montecarlo.mismatch_command(40, "build/yield/mismatch")
+    assert command[:4] == ["signoff", "sim", "signoff/mulvira.toml", "model"]
+    assert command[command.index("--corner") + 1] == "ss_cold,ss_hot,ff_cold"
+    assert command[command.index("--samples") + 1] == "40"
