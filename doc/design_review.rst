@@ -131,3 +131,15 @@ Findings R1 to R8 come from the design review of the plan, which worked concrete
      - Tone records with known node ratios and a record with a decaying start assert every block's gain.
      - ``tests/test_model.py``; the three mutants (source phasor not halved, settling periods kept, stage 1 read from its source node) were each made once in a scratch copy and each failed a test
      - yes
+   * - E4
+     - The transistor IIP3 was read at -30 dBm a tone, where third- and fifth-order IM3 terms partly cancel (slope 2.52 below, 4.29 above at ``tt``).
+     - medium
+     - Two levels run side by side from -40 and -45 dBm and step down by 5 dB until the IM3 slope lies within 3 +/- 0.2, reading the intercept at the lower level; a record that does not settle in three pairs fails. The bench's solver tolerance was tightened (``reltol=1e-6``, ``trtol=700``) after runs at -55 dBm showed a two-tone floor under ``reltol=1e-4`` (``doc/notes/twotone-level.md``).
+     - ``iip3`` bench (``im3_slope``, ``level_dbm``); ``tests/test_twotone.py``: slopes outside the window refused, a fifth-order cancellation refused at its level, an unsettled record failing, the known cubic at every level used
+     - yes
+   * - E5
+     - The 100,000-sample yield came from one normal fit of 40 samples and claimed more than those samples support, and S11's worst corner was not sampled.
+     - medium
+     - ``make yield`` runs the ``model`` bench's block testbenches for 40 samples at ``ss_cold``, ``ss_hot`` and ``ff_cold`` and gives each row's margin in standard deviations, the Clopper-Pearson bound of the simulated samples (7.2 % for 40 of 40) and the model count of the draws, stating that the draws add no information.
+     - ``runs/yield.md``; ``tests/test_montecarlo.py`` (bound against known binomial cases)
+     - yes

@@ -62,6 +62,8 @@ The figures of that run are given in the next table.
 | `model_iip3_dbm` | -3.870 dBm |
 | `error_db` | +0.637 dB |
 
+That run's model was the earlier in-situ model of the whole chain. With the model from block testbenches, the same bench run again at `tt` (`signoff sim signoff/mulvira.toml iip3 --corner tt --samples 0`, 2026-12-23, 3 min 59 s) read the same transistor figures and a model IIP3 of -3.492 dBm, an `error_db` of +1.014 dB.
+
 Separate runs at -50 and -55 dBm under the same settings and netlists (outside sign-off) read IM3 of -125.730 and -140.527 dBV, intercepts of -4.535 and -4.636 dBm, and slopes of 2.989 from -45 to -50 dBm and 2.960 from -50 to -55 dBm. Under `reltol=1e-4` the same four levels read intercepts of -4.486, -4.919, -4.457 and -9.879 dBm, with slopes of 2.826, 3.184 and 0.831, because the floor had already moved the IM3 at -45 dBm by 0.83 dB.
 
-No other corner and none of the crossings were run with the stepping.
+No other corner and none of the crossings were run with the stepping outside the sign-off runs of `.ci/run`.
