@@ -603,8 +603,9 @@ def draw_yield(samples, path):
         axes.tick_params(labelsize=7)
     panels[0].set_ylabel("Samples")
     panels[0].legend(fontsize=7)
-    counts = ", ".join(f"{len(values['gain_db']):,} at {corner}" for corner, values in samples.items())
-    figure.suptitle(f"Model samples from the mismatch spread ({counts})", fontsize=10)
+    counts = sorted({len(values["gain_db"]) for values in samples.values()})
+    each = " or ".join(f"{count:,}" for count in counts)
+    figure.suptitle(f"Model draws from the fitted mismatch spread, {each} a corner", fontsize=10)
     figure.tight_layout()
     return save(figure, path)
 
@@ -644,7 +645,7 @@ def figures_table(figures, points, stamp):
 # Plot figures
 
 The runs behind the curves in this folder started on {stamp['date']} from commit {stamp['commit']}{changed}.
-Every run used the extracted core (trsw, lna1 and bias from their layouts with capacitance), with lna2, the decoder and the bench fixture from their schematics.
+Every run used the extracted core (trsw, lna1 and bias from their layouts with capacitance), with divider, lna2, the decoder and the bench fixture from their schematics.
 
 ## 1 Small-signal figures
 
