@@ -11,11 +11,11 @@ The coils are lumped elements with a Q of 10 at 2.44 GHz and sit outside the dra
 
 Each figure is marked with its source:
 
-- *extracted*: transistor-level ngspice with the core (``trsw``, ``lna1``, ``bias``) extracted from its layout with capacitance, and ``lna2``, the decoder and the bench fixtures from their schematics;
+- *extracted*: transistor-level ngspice with the core (``trsw``, ``lna1``, ``bias``) extracted from its layout with capacitance, and ``divider``, ``lna2``, the decoder and the bench fixtures from their schematics;
 - *schematic*: transistor-level ngspice with every block from its schematic;
-- *model*: the block model of ``mulvira/model.py``, whose parameters come from block benches on the extracted core at the same corner.
+- *model*: the block model of ``mulvira/model.py``, a prediction from three block testbenches, each block alone between passive equivalents of its neighbours, on the extracted core at the same corner.
 
-Unless a figure names another run, it comes from ``signoff run signoff/mulvira.toml`` in the clean-clone ``.ci/run`` of commit 7609ef4 on 2026-12-23, called *the sign-off run* below.
+Unless a figure names another run, it comes from ``signoff run signoff/mulvira.toml`` in the clean-clone ``.ci/run`` of commit 45897a6 on 2026-12-23, called *the sign-off run* below.
 
 2 Block diagram
 ===============
@@ -178,14 +178,14 @@ The table below holds every row of the specification. The limits apply at the fo
      - extracted
    * - IIP3, tones at 2.440 and 2.445 GHz
      - at least -12 dBm
-     - -3.87 dBm
-     - -6.27 dBm
+     - -3.49 dBm
+     - -4.88 dBm
      - ss_cold
      - model
    * - IIP3 (stretch)
      - at least -8 dBm
-     - -3.87 dBm
-     - -6.27 dBm
+     - -3.49 dBm
+     - -4.88 dBm
      - ss_cold
      - model
    * - Mismatch, 40 samples meeting gain and S11
@@ -226,21 +226,21 @@ The table below holds every row of the specification. The limits apply at the fo
      - extracted
    * - Model less transistors, band-centre gain
      - -0.5 to 0.5 dB
-     - -0.02 dB
-     - -0.28 dB
-     - ss_cold
+     - +0.002 dB
+     - +0.003 dB
+     - ss_hot
      - model and extracted
    * - Model less two-tone transistors, IIP3
      - -1.5 to 1.5 dB at tt
-     - -0.61 dB
+     - +1.01 dB
      -
      - tt
      - model and extracted
    * - Stage figures outside the error budget
      - none
-     - 0
-     - 0
-     - every corner
+     - 2 (missed)
+     - 3 (missed)
+     - ss_hot
      - model
    * - Decoder testbench failures
      - none
@@ -305,10 +305,10 @@ The values at each corner are given below, in the row's unit.
      - 39.72
      - 38.08
    * - IIP3, model (dBm)
+     - -3.49
+     - -4.88
+     - -3.27
      - -3.87
-     - -6.27
-     - -3.48
-     - -4.48
    * - Least mu
      - 1.004
      - 1.004
@@ -325,10 +325,12 @@ The values at each corner are given below, in the row's unit.
      - 17.98
      - 24.19
    * - Model less transistors, gain (dB)
-     - -0.02
-     - -0.28
-     - -0.28
-     - 0.24
+     - 0.002
+     - 0.002
+     - 0.003
+     - 0.000
+
+Every row is met except the error budget's, which judges the block testbenches' figures against the split that the design was sized from and counts 2 or 3 figures outside it at every corner (section 6). That row stands in ``signoff/pending``, and the sign-off run ended in SIGNOFF OPEN for it alone.
 
 The supply current moves with ``vdd`` at ``tt`` as given below (``signoff sim`` of the ``headroom`` bench at 1.08, 1.2 and 1.32 V, extracted, ``runs/supply_current_vdd.md``). The mixer load and the 20 uA reference are not counted.
 
@@ -360,10 +362,10 @@ The project holds the rows below beside the specification's, in the same sign-of
      - Worst
      - Where
      - Source
-   * - Two-tone IIP3 of the transistors, -30 dBm a tone
+   * - Two-tone IIP3 of the transistors, at the settled level
      - at least -12 dBm
-     - -3.26 dBm
-     - -4.53 dBm
+     - -4.51 dBm
+     - -4.73 dBm
      - ss_cold
      - extracted
    * - Noise figure at 50 ohm less NFmin (source pull)
@@ -403,7 +405,7 @@ The project holds the rows below beside the specification's, in the same sign-of
      - ss_cold
      - extracted
 
-The error budget of ``mulvira/budget.py`` splits the gain, noise and IIP3 rows across the switch and the two stages. The model's block figures in the sign-off run's ``model`` bench and their allocation are given below (model, on block benches of the extracted core). The gain is each block's band-centre voltage gain, and the added noise factor and the IIP3 are referred to the antenna.
+The error budget of ``mulvira/budget.py`` splits the gain, noise and IIP3 rows across the switch and the two stages. It is the split written before the sizing that made the design (``doc/notes/budget-split.md``). The block figures of the sign-off run's ``model`` bench and their allocation are given below (model, from the block testbenches on the extracted core). The gain is each block's voltage gain at 2.44 GHz, the switch's against the available source voltage, and the added noise factor and the IIP3 are referred to the antenna.
 
 .. list-table::
    :header-rows: 1
@@ -416,81 +418,81 @@ The error budget of ``mulvira/budget.py`` splits the gain, noise and IIP3 rows a
      - ss_hot
      - ff_cold
    * - Switch and ESD pair, gain (dB)
-     - at least -2.0
-     - -1.72
-     - -1.03
-     - -1.38
+     - at least -0.8
+     - -1.79
+     - -1.07
+     - -1.43
      - -1.81
    * - Switch and ESD pair, added noise factor
-     - at most 0.18
-     - 0.092
-     - 0.081
+     - at most 0.26
+     - 0.091
+     - 0.080
      - 0.150
      - 0.057
    * - Switch and ESD pair, IIP3 (dBm)
-     - at least 4.0
-     - 5.58
-     - 6.14
-     - 8.72
-     - 6.26
+     - at least 15
+     - 30.99
+     - 27.54
+     - 27.39
+     - 30.98
    * - Stage 1 to M3's gate, gain (dB)
-     - 10.5 to 14.5
-     - 13.75
-     - 11.77
-     - 11.21
-     - 12.10
+     - 9.5 to 11
+     - 13.79
+     - 11.96
+     - 11.40
+     - 12.00
    * - Stage 1, added noise factor
-     - at most 0.85
+     - at most 0.95
      - 0.598
-     - 0.481
-     - 0.817
-     - 0.417
+     - 0.482
+     - 0.819
+     - 0.418
    * - Stage 1, IIP3 (dBm)
-     - at least -3.0
-     - 1.71
-     - -1.07
-     - 0.77
-     - 4.23
+     - at least -4
+     - 2.21
+     - 0.32
+     - 0.02
+     - 3.46
    * - Stage 2, gain (dB)
-     - at least 6.2
-     - 13.17
-     - 9.98
-     - 9.08
-     - 13.36
+     - at least 5
+     - 13.22
+     - 10.12
+     - 9.22
+     - 13.23
    * - Stage 2, added noise factor
-     - at most 0.48
-     - 0.175
-     - 0.200
-     - 0.452
-     - 0.177
+     - at most 0.30
+     - 0.174
+     - 0.198
+     - 0.449
+     - 0.176
    * - Stage 2, IIP3 (dBm)
-     - at least -7.0
-     - -1.72
-     - -4.33
-     - -0.99
-     - -3.41
+     - at least -9
+     - -2.13
+     - -3.32
+     - -0.52
+     - -2.99
    * - Cascade, gain (dB)
      - at least 14.7
-     - 25.20
-     - 20.72
-     - 18.90
-     - 23.66
+     - 25.22
+     - 21.01
+     - 19.19
+     - 23.42
    * - Cascade, added noise factor
      - at most 1.51
-     - 0.865
-     - 0.762
-     - 1.420
-     - 0.652
+     - 0.863
+     - 0.760
+     - 1.417
+     - 0.651
    * - Cascade, IIP3 (dBm)
-     - at least -11.0
+     - at least -11
+     - -3.49
+     - -4.88
+     - -3.27
      - -3.87
-     - -6.27
-     - -3.48
-     - -4.48
 
-Every figure lies inside its allocation at every corner, so the model's budget row reads no miss. The thinnest margins are stage 1's added noise factor at ``ss_hot`` (0.817 against 0.85) and the switch's gain at ``ff_cold`` (-1.81 dB against -2.0 dB).
+The switch's gain lies under its floor and stage 1's gain over its window at every corner, and stage 2's added noise factor exceeds its share at ``ss_hot``. The cascade meets its line at every corner, because stage 1's excess gain makes up the switch's loss and holds stage 2's noise down at the other corners. The split is not moved to fit these figures, so the ``budget`` row stands missed in ``signoff/pending``, and the next split is written with the low-gain mode, before the sizing that adds it. ``make sizing`` writes the divider and stage 2 sizes that the split asks for (``doc/notes/budget-split.md``).
 
-Between -30 and -35 dBm a tone the two-tone IM3 products fall 2.94 times as fast as the tones at ``ss_cold``, ``ss_hot`` and ``ff_cold``, and 2.52 times at ``tt``, where the -35 dBm run reads an IIP3 1.2 dB lower (-4.46 dBm, extracted).
+The two-tone bench runs -40 and -45 dBm a tone side by side and steps the pair down until the IM3 slope between them lies within 3 +/- 0.2, reading the intercept at the lower level (``doc/notes/twotone-level.md``). Every corner settled at the first pair, with slopes from 2.991 to 2.999, so the intercept is read at -45 dBm.
 
 7 Corner crossings
 ==================
@@ -586,12 +588,12 @@ The figures below come from ``signoff run signoff/crossings.toml`` in the same `
      - 1.004
      - 1.004
    * - Two-tone IIP3 (dBm)
-     - -2.57
-     - -4.14
-     - -4.40
-     - -2.79
-     - -5.76
-     - -3.73
+     - -2.56
+     - -4.19
+     - -4.48
+     - -2.88
+     - -4.75
+     - -3.77
 
 Every crossing meets every row. The low cap_cmim of ``ss_hot_lowcap`` moves the input resonance up, which gives the highest noise figure and the worst S11 of all runs.
 
@@ -600,32 +602,92 @@ Every crossing meets every row. The low cap_cmim of ``ss_hot_lowcap`` moves the 
 
 Each mismatch row draws 40 fixed-seed samples of the kit's mismatch models (seeds 1 to 40) on the extracted core. Every sample met its rows: gain and S11 at ``ss_cold`` and ``ss_hot``, the noise figure at ``ss_hot`` and the supply current at ``tt`` (sections 5 and 6).
 
-``make yield`` estimates the yield of the gain, S11 and noise-figure rows from the model (``runs/yield.md``, commit 7b872dd, 2026-12-23). A fixed-seed mismatch run of the ``ac`` bench at ``ss_cold`` and ``ss_hot`` (40 samples a corner, seeds 1 to 40, extracted) gave each sample's corner and cells, on which the model's block benches were run. The mean and covariance of eleven parameters (the gain, added noise factor and IIP3 of each block, with the chain's S11 and band-edge droop) were fitted at each corner. 100,000 vectors were then drawn at each corner (seeds 2440 and 2441) and cascaded with the model's equations. The drawn samples are given below.
+``make yield`` runs the ``model`` bench for 40 fixed-seed mismatch samples at ``ss_cold``, ``ss_hot`` and ``ff_cold`` (seeds 1 to 40) and states what those samples support (``runs/yield.md``, commit 3c00926, 2026-12-23, model, block testbenches on the extracted core). In each sample the reference and bias come first in both stage testbenches, so both stages draw the same bias devices. The margin is the distance of the 40 samples' mean from the limit in their own standard deviations, and the bound is the highest failure rate that 40 passing samples allow at 95 % confidence (one-sided Clopper-Pearson, 7.2 %). The figures are given below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 14 16 16 16 14
+   :widths: 22 12 18 14 14 12
 
-   * - Corner
-     - Samples
-     - Gain, least and mean
-     - Noise figure, greatest and mean
-     - S11, greatest and mean
-     - Met all three rows
-   * - ss_cold
-     - 100,000
-     - 17.10, 18.47 dB
-     - 2.66, 2.46 dB
-     - -16.36, -17.64 dB
-     - 100,000
-   * - ss_hot
-     - 100,000
-     - 15.52, 16.69 dB
-     - 4.09, 3.83 dB
-     - -16.95, -18.00 dB
-     - 100,000
+   * - Row
+     - Corner
+     - Mean and standard deviation
+     - Margin
+     - Samples passing
+     - Failure bound
+   * - Gain, least in band
+     - ss_cold
+     - 18.69, 0.30 dB
+     - 15.9 sigma
+     - 40 of 40
+     - 7.2 %
+   * - Gain, least in band
+     - ss_hot
+     - 16.92, 0.24 dB
+     - 12.2 sigma
+     - 40 of 40
+     - 7.2 %
+   * - Gain, least in band
+     - ff_cold
+     - 21.14, 0.24 dB
+     - 29.4 sigma
+     - 40 of 40
+     - 7.2 %
+   * - S11, worst in band
+     - ss_cold
+     - -17.58, 0.24 dB
+     - 40.7 sigma
+     - 40 of 40
+     - 7.2 %
+   * - S11, worst in band
+     - ss_hot
+     - -17.95, 0.19 dB
+     - 51.4 sigma
+     - 40 of 40
+     - 7.2 %
+   * - S11, worst in band
+     - ff_cold
+     - -14.49, 0.11 dB
+     - 61.2 sigma
+     - 40 of 40
+     - 7.2 %
+   * - Noise figure
+     - ss_cold
+     - 2.46, 0.04 dB
+     - 51.7 sigma
+     - 40 of 40
+     - 7.2 %
+   * - Noise figure
+     - ss_hot
+     - 3.84, 0.05 dB
+     - 13.3 sigma
+     - 40 of 40
+     - 7.2 %
+   * - Noise figure
+     - ff_cold
+     - 2.18, 0.03 dB
+     - 68.2 sigma
+     - 40 of 40
+     - 7.2 %
+   * - IIP3
+     - ss_cold
+     - -4.91, 0.18 dBm
+     - 40.4 sigma
+     - 40 of 40
+     - 7.2 %
+   * - IIP3
+     - ss_hot
+     - -3.30, 0.18 dBm
+     - 48.9 sigma
+     - 40 of 40
+     - 7.2 %
+   * - IIP3
+     - ff_cold
+     - -3.86, 0.15 dBm
+     - 56.2 sigma
+     - 40 of 40
+     - 7.2 %
 
-No drawn sample missed a row, so the estimated yield of the three rows is 100 % at both corners, with no failure in 200,000 samples. The least drawn gain lies 1.5 dB above its row at ``ss_hot`` and the greatest noise figure 0.41 dB below its row. The model's least in-band gain of each simulated sample lies 0.28 dB below the ``ac`` bench's figure of the same sample, so the model's gain margin is the more cautious. The spread is fitted as a joint normal distribution from 40 samples a corner, so its tails are an extrapolation.
+The mean and covariance of eleven block parameters were also fitted at each corner, and 100,000 vectors drawn from that normal fit and cascaded with the model's equations missed no row. Those draws extend the normal fit of 40 samples and add no information beyond it, so the yield that the simulations support is the bound above, however large the margins.
 
 9 Planted faults
 ================
@@ -644,10 +706,10 @@ Each planted fault is a patch that sign-off applies to a copy of the project, wh
      - ``tests/faults/decoder_ignores_tx.patch``
      - ``logic_bench``
      - caught, 48 failures at ``tt``
-   * - Divider capacitor Cp drawn 2 um wide instead of 24 um
-     - ``tests/faults/divider_cp_slip.patch``
-     - ``budget``
-     - caught, 2 to 5 stage figures outside the budget, 5 at ``ss_cold``
+   * - Divider capacitors Cc and Cp swapped
+     - ``tests/faults/divider_swapped.patch``
+     - ``iip3`` (model)
+     - caught, -13.25 dBm at ``ff_cold``
    * - Shunt switch's gate resistor fed from ``rx_on``, layout redrawn
      - ``tests/faults/shunt_gate_from_rx_on.patch``
      - ``s11``
@@ -657,7 +719,7 @@ Each planted fault is a patch that sign-off applies to a copy of the project, wh
      - LVS
      - caught, Cex area 231.04 um2 in the schematic and 115.56 um2 in the layout
 
-The specification meant the divider slip to fail the IIP3 row and the shunt gate fault to fail the isolation row. Neither fault can fail its planned row in this design, so each is caught by another row, and both shortfalls stay in ``signoff/pending``. No one-digit slip of Cp takes the model's IIP3 below -12 dBm. The nearest is -11.45 dBm at ``ss_cold`` with Cp at 2 um, the best of three recorded attempts (``runs/fault-divider.md``), while the slip takes stage 1 out of its gain window at every corner. With the shunt gate fault both switches are off in transmit mode, and the off series switch alone still gives 34.7 dB of isolation at ``tt`` and 31.6 dB at ``ff_cold`` (extracted, ``doc/notes/isolation-fault.md``). Of three recorded attempts the least is 31.53 dB at the crossing ``ss_cold_lowcap`` (extracted, ``runs/fault-isolation.md``). In receive mode the on shunt loads the LNA input, and S11 rises to -6.06 dB at ``tt`` and -5.20 dB at ``ff_cold``.
+With Cc and Cp swapped the Ld1 tank stays near its centre while about 11 dB more reaches M3's gate, and the model's IIP3 falls below the row at ``ff_cold``. A Cp of 2 um for 24 um and a Cc of 141 um for 14.1 um also load the tank and lose much of their extra gain to detuning, reading -7.97 and -9.26 dBm (``runs/fault-divider.md``). The specification meant the shunt gate fault to fail the isolation row. It cannot fail that row in this design, so it is caught by the S11 row, and the shortfall stays in ``signoff/pending``. With the shunt gate fault both switches are off in transmit mode, and the off series switch alone still gives 34.7 dB of isolation at ``tt`` and 31.6 dB at ``ff_cold`` (extracted, ``doc/notes/isolation-fault.md``). Of three recorded attempts the least is 31.53 dB at the crossing ``ss_cold_lowcap`` (extracted, ``runs/fault-isolation.md``). In receive mode the on shunt loads the LNA input, and S11 rises to -6.06 dB at ``tt`` and -5.20 dB at ``ff_cold``.
 
 10 Transmit level
 =================
@@ -686,7 +748,7 @@ The pin compresses where the ESD pair and the off switch's junctions begin to co
 11 Layout
 =========
 
-The drawn core holds ``trsw``, ``lna1`` and ``bias`` in 250.9 um by 157.5 um (0.040 mm2), drawn by ``layout/core.py`` from the block netlists with the kit's PCells. The leaves take 1585 um2 (``trsw``), 12133 um2 (``lna1``) and 7413 um2 (``bias``). The kit's KLayout DRC finds each leaf and the core clean, and its LVS matches them to their netlists (``make drc lvs`` in ``.ci/run``). ``signoff run signoff/core.toml`` in the same run passed with the layout fault Cex at half area caught by LVS. The coils, the ESD pair, ``lna2`` and the decoder are not drawn.
+The drawn core holds ``trsw``, ``lna1`` and ``bias`` in 250.9 um by 157.5 um (0.040 mm2), drawn by ``layout/core.py`` from the block netlists with the kit's PCells. The leaves take 1585 um2 (``trsw``), 12133 um2 (``lna1``) and 7413 um2 (``bias``). The kit's KLayout DRC finds each leaf and the core clean, and its LVS matches them to their netlists (``make drc lvs`` in ``.ci/run``). ``signoff run signoff/core.toml`` in the same run passed with the layout fault Cex at half area caught by LVS. The coils, the ESD pair, ``divider``, ``lna2`` and the decoder are not drawn.
 
 .. image:: layout-core.png
    :width: 90 %
@@ -694,7 +756,7 @@ The drawn core holds ``trsw``, ``lna1`` and ``bias`` in 250.9 um by 157.5 um (0.
 12 Typical curves
 =================
 
-The curves below were made by ``make plots`` (``mulvira/plots.py``) from runs that started on 2026-12-23 04:25 UTC from commit 36829d7, with the core extracted from its layout. ``doc/plots/figures.md``, written by the same script, holds the figures read from them. The gain and S11 at the four corners are shown below, with the band shaded and the limits dashed.
+The curves below were made by ``make plots`` (``mulvira/plots.py``) from runs that started on 2026-12-23 15:00 UTC from commit 9046117, with the core extracted from its layout. ``doc/plots/figures.md``, written by the same script, holds the figures read from them. The gain and S11 at the four corners are shown below, with the band shaded and the limits dashed.
 
 .. image:: plots/gain_s11.png
    :width: 80 %
@@ -709,12 +771,12 @@ mu from 0.1 to 10 GHz, with the mixer load and the 50 ohm probe at the output, i
 .. image:: plots/stability.png
    :width: 80 %
 
-The two-tone output at ``tt`` is shown below, with the fundamental and IM3 lines of slope 1 and 3 through the -30 dBm run, which cross at an IIP3 of -3.26 dBm.
+The two-tone output at ``tt`` from -20 to -55 dBm a tone is shown below, with the fundamental and IM3 lines of slope 1 and 3 through the -45 dBm run, the settled level, which cross at an IIP3 of -4.51 dBm. Above -35 dBm the fifth-order term bends the IM3 curve.
 
 .. image:: plots/twotone.png
    :width: 80 %
 
-The histograms of the 100,000 model samples of ``make yield`` at each corner are shown below (model, section 8).
+The histograms of the 100,000 model draws of ``make yield`` at each corner are shown below (model, section 8). They picture the normal fit of 40 samples and carry no more information than it.
 
 .. image:: plots/yield.png
    :width: 80 %

@@ -7,15 +7,15 @@ Mulvira is the 2.4 GHz receive front end of a wireless microcontroller on IHP SG
 The signal path and the control are shown below. The coils are lumped elements with a Q of 10 at 2.44 GHz, outside the drawn core.
 
 ```
-            ESD pair       Lg             Ld1 (vdd)                Ld2 (vdd)
-               |  +------+      +-------+   |   +--------------+     |
- ant ----------+--| trsw |------| lna1  |-d1+---| lna2         |-----+---- rfout --> mixer
-                  | Mser |lna_in| M1 M2 |       | Cd, Cc/Cp    |
-                  | Msh  |      | Cex   |       | Rb2 M3 Ct    |
-                  +------+      +-------+       +--------------+
-                   ^    ^        |    ^ vb1        |     ^ vb2
-               rx_on    rx_off   Ls   |            Ls2   |
-  en, tx --> trx_ctrl --+-----------> bias <-- iref (20 uA into the pin)
+            ESD pair       Lg             Ld1 (vdd)                        Ld2 (vdd)
+               |  +------+      +-------+   |   +---------+    +-------+    |
+ ant ----------+--| trsw |------| lna1  |-d1+---| divider |-g3-| lna2  |----+---- rfout --> mixer
+                  | Mser |lna_in| M1 M2 |       | Cd      |    | M3 Ct |
+                  | Msh  |      | Cex   |       | Cc/Cp   |    |       |
+                  +------+      +-------+       | Rb2     |    +-------+
+                   ^    ^        |    ^ vb1     +---------+      |
+               rx_on    rx_off   Ls   |              ^ vb2       Ls2
+  en, tx --> trx_ctrl --+-----------> bias ----------+  <-- iref (20 uA into the pin)
 ```
 
 ## 2 Ports
@@ -34,7 +34,7 @@ The top-level subcircuit `mulvira` in `blocks/mulvira.spice` has these ports.
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/mulvira.toml` on 2026-12-23, run by `.ci/run` on a clean clone of commit 7609ef4, with the verdict SIGNOFF PASS. The core (trsw, lna1, bias) was simulated from its extracted layout (capacitance only, RF transistors finger by finger), and lna2, the decoder and the fixtures from their schematics, so each transistor figure is marked extracted. The IIP3 and agreement rows come from the model in `mulvira/model.py`, whose block parameters were simulated on the same extracted core in the same run. The whole of `.ci/run` took 27 min 38 s on 8 cores. Later clean-clone runs of bb63b07 and d9aa91d gave the same figures in 29 min 23 s and 32 min 19 s, so the run does not keep within its 30-minute aim every time (`runs/ci-time.md`, `signoff/pending`). `runs/signoff-mulvira.md` holds the whole table and the mismatch spread, `runs/crossings.md` the crossings and `runs/signoff-core.md` the drawn leaves alone.
+The figures below come from `signoff run signoff/mulvira.toml` on 2026-12-23, run by `.ci/run` on a clean clone of commit 45897a6, with the verdict SIGNOFF OPEN: every row is met but the error budget's, which stands in `signoff/pending`. The core (trsw, lna1, bias) was simulated from its extracted layout (capacitance only, RF transistors finger by finger), and divider, lna2, the decoder and the fixtures from their schematics, so each transistor figure is marked extracted. The IIP3, budget and agreement rows come from the model in `mulvira/model.py`, a prediction from three block testbenches (the switch with its ESD pair, stage 1 to M3's gate, stage 2 into the mixer load), each block alone between passive equivalents of its neighbours, simulated on the same extracted core in the same run (`doc/notes/block-model.md`). The whole of `.ci/run` took 27 min 43 s on 8 cores. Earlier clean-clone runs took 27 min 38 s to 32 min 19 s, so the run does not yet keep within its 30-minute aim every time (`runs/ci-time.md`, `signoff/pending`). `runs/signoff-mulvira.md` holds the whole table and the mismatch spread, `runs/crossings.md` the crossings and `runs/signoff-core.md` the drawn leaves alone.
 
 | Row | Limit | tt | Worst | Worst at | Source |
 |-----|-------|----|-------|----------|--------|
@@ -47,11 +47,11 @@ The figures below come from `signoff run signoff/mulvira.toml` on 2026-12-23, ru
 | Least mu, 0.1 to 10 GHz | above 1 | 1.0039 | 1.0036 | ss_cold | extracted |
 | M1 saturation margin | at least 0 mV | 339 mV | 190 mV | ss_cold | extracted |
 | Receive gain in transient | at least 14 dB | 24.92 dB | 17.98 dB | ss_hot | extracted |
-| IIP3 | at least -12 dBm | -3.87 dBm | -6.27 dBm | ss_cold | model |
-| IIP3, stretch | at least -8 dBm | -3.87 dBm | -6.27 dBm | ss_cold | model |
-| Model less transistors, band-centre gain | -0.5 to 0.5 dB | -0.02 dB | -0.28 dB | ss_cold | model and extracted |
-| Model less two-tone transistors, IIP3 | -1.5 to 1.5 dB | -0.61 dB | | tt only | model and extracted |
-| Stage figures outside the budget | none | 0 | 0 | every corner | model |
+| IIP3 | at least -12 dBm | -3.49 dBm | -4.88 dBm | ss_cold | model |
+| IIP3, stretch | at least -8 dBm | -3.49 dBm | -4.88 dBm | ss_cold | model |
+| Model less transistors, band-centre gain | -0.5 to 0.5 dB | +0.002 dB | +0.003 dB | ss_hot | model and extracted |
+| Model less two-tone transistors, IIP3 | -1.5 to 1.5 dB | +1.01 dB | | tt only | model and extracted |
+| Stage figures outside the budget (missed, pending) | none | 2 | 3 | ss_hot | model |
 | Decoder testbench failures | none | 0 | | RTL | Icarus |
 | Unknown outputs after reset | none | 0 | | RTL | Icarus |
 | Routing violations | none | 0 | | flow | OpenROAD |
@@ -62,7 +62,7 @@ The project's own rows, from the same run, are given below.
 
 | Row | Limit | tt | Worst | Worst at |
 |-----|-------|----|-------|----------|
-| Two-tone IIP3 of the transistors, -30 dBm a tone | at least -12 dBm | -3.26 dBm | -4.53 dBm | ss_cold |
+| Two-tone IIP3 of the transistors, at the settled level | at least -12 dBm | -4.51 dBm | -4.73 dBm | ss_cold |
 | NF at 50 ohm less NFmin (source pull) | at most 0.2 dB | 0.138 dB | 0.138 dB | tt |
 | Gain and S11, 40 samples at ss_hot | at least 38 of 40 | | 40 of 40 | ss_hot |
 | Noise figure, 40 samples at ss_hot | at least 38 of 40 | | 40 of 40 | ss_hot |
@@ -70,7 +70,7 @@ The project's own rows, from the same run, are given below.
 | Reference pin below vdd | at least 300 mV | 837 mV | 660 mV | ss_cold |
 | Turn-on from the enable edge | at most 280 ns | 200 ns | 245 ns | ss_cold |
 
-Every crossing of `signoff/crossings.toml` meets the gain, S11, noise-figure, mu and transistor IIP3 rows, the tightest being 16.98 dB of gain at `ss_hot_wcs` and 3.98 dB of noise figure at `ss_hot_lowcap` (extracted). Between -30 and -35 dBm a tone the IM3 products fall 2.94 times as fast as the tones at `ss_cold`, `ss_hot` and `ff_cold`, but only 2.52 times at `tt`, where the -35 dBm run reads IIP3 1.2 dB lower (-4.46 dBm). A higher-order term partly cancels the third-order one there, so the -35 dBm figure is the more cautious at `tt`. The `budget` row checks the model's stage figures against the split of `mulvira/budget.py`, which was made again for the RF model (`doc/notes/budget-split.md`). `signoff/pending` lists what is still unmet: the isolation and divider faults, neither of which the present design lets fail its own row, so each is caught by another row (s11 and budget). CI prints the list. The transmit level is measured by `make txpower` outside sign-off (`runs/txpower.md`, schematic): the pin compresses by 1 dB at 5.6 dBm at `tt` and 5.2 dBm at `ss_hot`.
+Every crossing of `signoff/crossings.toml` meets the gain, S11, noise-figure, mu and transistor IIP3 rows, the tightest being 16.98 dB of gain at `ss_hot_wcs` and 3.98 dB of noise figure at `ss_hot_lowcap` (extracted). The two-tone bench runs -40 and -45 dBm a tone side by side and steps down until the IM3 slope lies within 3 +/- 0.2, and every corner and crossing settled at the first pair, so the intercept is read at -45 dBm (`doc/notes/twotone-level.md`). The `budget` row judges the block testbenches' figures against the split that the design was sized from (`doc/notes/budget-split.md`). The switch's gain lies under its -0.8 dB floor and stage 1's over its 9.5 to 11 dB window at every corner, and stage 2's added noise factor over its 0.30 share at `ss_hot`, so the row stands missed. `signoff/pending` lists what is still unmet: the budget row, the first split's gain edges, which add to 1 dB under its own cascade line, the isolation fault, which the present design does not let fail its own row, so it is caught by S11, and the CI time. CI prints the list. The divider fault (Cc and Cp swapped) takes the model's IIP3 to -13.25 dBm at `ff_cold` and is caught by the IIP3 row (`runs/fault-divider.md`). The transmit level is measured by `make txpower` outside sign-off (`runs/txpower.md`, schematic): the pin compresses by 1 dB at 5.6 dBm at `tt` and 5.2 dBm at `ss_hot`.
 
 ## 4 Set-up
 
@@ -78,6 +78,7 @@ The project needs ngspice, Yosys, Icarus Verilog, OpenROAD-flow-scripts under `$
 
 ```
 make          # decoder netlist, gm/ID tables, sizing, budget, typical-corner results
+make sizing   # input stage, mirrors, divider and stage 2 from the budget's split
 make logic    # decoder testbench and reset test in Icarus
 make flow     # decoder through the stock OpenROAD flow in build/flow/
 make layout   # device library and the GDS of trsw, lna1, bias and core in build/layout/
@@ -85,7 +86,7 @@ make drc      # the kit's KLayout DRC on each leaf and on core
 make lvs      # the kit's KLayout LVS on each leaf and on core
 make plot     # doc/layout-core.png
 make txpower  # transmit-mode pin compression and M1 gate swing, runs/txpower.md
-make yield    # model yield from a fixed-seed mismatch spread, runs/yield.md
+make yield    # model bench at 40 mismatch samples a corner, margins and bounds, runs/yield.md
 make plots    # datasheet curves in doc/plots/ from runs on the extracted core
 make test     # pytest, DRC, LVS, then signoff run on each configuration in signoff/
 ```

@@ -55,3 +55,16 @@ The table below gives the sizes from `make sizing` run on 2026-12-23, beside the
 By these equations the netlist's divider puts stage 1 4.3 dB above the first split's upper edge at `ss_hot` and 1.8 dB above it at `ff_cold`, so the first split asks for a ratio near 0.14 against the netlist's 0.24. At one ratio the equations give stage 1 2.4 dB less gain at `ff_cold` than at `ss_hot`, because low cap_cmim leaves the Ld1 tank near 2.62 GHz, so the whole window is held at `ss_hot` and `ff_cold` falls under its lower edge. The first split's intercept share for stage 2 needs no Ls2, since M3 alone holds +5.6 dBm at its gate against +2.0 dBm, and the netlist's 0.8 nH buys intercept beyond the split.
 
 These sizes come from hand equations of the gm/ID tables and were not simulated. The equations load the Ld1 and Ld2 tanks with their coils alone, take the tank centres from the divider netlist's comment (2.40 GHz with high cap_cmim, 2.62 GHz with low), and leave out M3's Cgd with its Miller part and the RF model's gate network. Where they differ from the netlist, that is a finding for the design. The block testbenches of the `model` bench judge the netlist against the split.
+
+## 4 Figures against the first split
+
+The figures outside the first split in the clean-clone `.ci/run` of 45897a6 on 2026-12-23 are given below (model, block testbenches on the extracted core, `runs/signoff-mulvira.md`). Every other stage figure, and the cascade line, lay inside the split at every corner.
+
+| Figure                          | Allocation      | tt       | ss_cold  | ss_hot   | ff_cold  |
+|---------------------------------|-----------------|----------|----------|----------|----------|
+| switch and ESD, gain            | -0.8 dB or more | -1.79 dB | -1.07 dB | -1.43 dB | -1.81 dB |
+| stage 1 to M3's gate, gain      | 9.5 to 11 dB    | 13.79 dB | 11.96 dB | 11.40 dB | 12.00 dB |
+| stage 2, added noise factor     | 0.30 or less    | 0.174    | 0.198    | 0.449    | 0.176    |
+| figures outside the split       | 0               | 2        | 2        | 3        | 2        |
+
+The E1 finding counted 3, 3, 4 and 3 with the in-situ model. The switch's intercept, then read with the stage-1 input as its load, now comes from the switch between linear equivalents and reads +27.4 to +31.0 dBm against the +15 dBm share, so it left the count. The row stands missed in `signoff/pending`.
