@@ -12,39 +12,50 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl logic flow tables sizing budget typical txpower yield layout drc lvs plot plots test pytest signoff clean
+# installed once into the Python that runs the scripts; the stamp names it
+PACKAGES := build/packages.stamp
+
+.PHONY: all packages rtl logic flow tables sizing budget typical txpower yield layout drc lvs plot plots test pytest signoff clean
 
 all: rtl tables sizing budget typical
+
+# ---------------------------------------------------------------- Python packages
+packages: $(PACKAGES)
+
+$(PACKAGES): requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -c "import sys; print(sys.executable)" > $@
 
 # ---------------------------------------------------------------- decoder
 rtl: build/rtl/trx_ctrl.spice
 
-build/rtl/trx_ctrl.spice: rtl/trx_ctrl.sv rtl/synth.tcl mulvira/netlist.py mulvira/spice.py
+build/rtl/trx_ctrl.spice: rtl/trx_ctrl.sv rtl/synth.tcl mulvira/netlist.py mulvira/spice.py $(PACKAGES)
 	$(PYTHON) -m mulvira.netlist rtl/trx_ctrl.sv $@
 
-logic:
+logic: $(PACKAGES)
 	$(PYTHON) -m mulvira.logic
 
-flow:
+flow: $(PACKAGES)
 	$(PYTHON) -m mulvira.flow
 
 # ---------------------------------------------------------------- design scripts
 tables: $(TABLES)
 
-$(TABLES) &: mulvira/tables.py mulvira/spice.py signoff/mulvira.limits.toml
+$(TABLES) &: mulvira/tables.py mulvira/spice.py signoff/mulvira.limits.toml $(PACKAGES)
 	$(PYTHON) -m mulvira.tables
 
 sizing: $(TABLES)
 	$(PYTHON) -m mulvira.sizing --corner tt --width 159.6
 	$(PYTHON) -m mulvira.sizing --split
 
-budget:
+budget: $(PACKAGES)
 	$(PYTHON) -m mulvira.budget
 
 # ---------------------------------------------------------------- layout
 layout: build/layout/core.gds
 
-build/layout/devices.gds: layout/devices.py layout/netlist.py $(LEAVES:%=blocks/%.spice)
+build/layout/devices.gds: layout/devices.py layout/netlist.py $(LEAVES:%=blocks/%.spice) $(PACKAGES)
 	rm -f $@ build/layout/devices.json
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=build/layout -r layout/devices.py 2>&1 \
 	  | grep -v 'Box.destroy'; test -s $@
@@ -79,7 +90,7 @@ typical: rtl
 
 # ---------------------------------------------------------------- transmit level
 # Kept out of sign-off: one corner takes several minutes of transient.
-txpower: rtl
+txpower: rtl layout
 	$(PYTHON) -m mulvira.txpower run tt ss_hot
 
 # ---------------------------------------------------------------- yield

@@ -1,9 +1,11 @@
-* Bias alone: reference outputs from a 20 uA reference, enabled
-.include blocks/bias.spice
+* Bias alone: reference outputs from the 20 uA bench reference, enabled
+.include bench/reference.spice
 
+* Vdd feeds the bias alone, so its current is the block's own
 Vdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
 Ven en 0 {vdd}
-Iref 0 iref 20u
+Xref iref vbench reference
 
 * vb1 and vb2 feed gates through resistors, so they carry no DC load
 Xdut iref en vb1 vb2 vdd 0 bias

@@ -1,33 +1,40 @@
-* Stage 1 alone: input impedance at 2.44 GHz through Lg
-.include blocks/lna1.spice
-.include blocks/coil.spice
+* Stage 1 alone: input match into 50 ohm at 2.44 GHz, neighbours from the top level
+.include blocks/mulvira.spice
+.include blocks/divider.spice
+.include blocks/lna2.spice
+.include bench/mixer_load.spice
+.include bench/reference.spice
 
+* supplies: Vdd feeds stage 1 alone, so its current is M1's
 Vdd vdd 0 {vdd}
+Vstage2 vstage2 0 {vdd}
+Vbench vbench 0 {vdd}
 
-* gate bias from a replica of the bias block's M1 reference (M2r over M1r, 8 fingers
-* each) at its nominal 160 uA, so that M1 runs near its nominal current at every corner
-Iref vdd r1 160u
-XMrep2 r1 vdd x1r 0 sg13_lv_nmos w=8u l=0.13u ng=8
-XMrep1 x1r r1 0 0 sg13_lv_nmos w=8u l=0.13u ng=8
+* bias from the 20 uA bench reference, enabled as in receive
+Xref iref vbench reference
+Xbias iref vbench vb1 vb2 vbench 0 bias
 
-* test current into the input; the resistor only gives the node a DC path
-Iin 0 in dc 0 ac 1
-Rdc in 0 1e9
+* 50 ohm port at lna_in, 1 V EMF
+Vsource src 0 dc 0 ac 1
+Rsource src lna_in 50
 
-XLg in g coil l=10.2n
-XLs s1 0 coil l=0.5n
-XLd1 vdd d1 coil l=2.1n
-Xdut g s1 d1 r1 vdd 0 lna1
+* stage 1 with its coils, divider and wire loads, stage 2 and the mixer behind
+Xdut lna_in g3 vb1 vb2 vdd 0 stage1
+Xnext g3 out vstage2 0 stage2
+Xmix out 0 mixer_load
 
 .control
 op
-let id1 = -i(vdd) - 160e-6
-let id1_ma = 1000*id1
+let id1_ma = -1000*i(vdd)
 echo "id1_ma = $&id1_ma"
 ac lin 1 2.44e9 2.44e9
-let zre = real(v(in))
-let zim = imag(v(in))
+let gamma = 2*v(lna_in)/v(src) - 1
+let zin = 50*(1 + gamma)/(1 - gamma)
+let zre = real(zin)
+let zim = imag(zin)
+let s11 = db(gamma)
 echo "zin_re = $&zre"
 echo "zin_im = $&zim"
+echo "s11_db = $&s11"
 .endc
 .end

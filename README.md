@@ -77,7 +77,8 @@ Every crossing of `signoff/crossings.toml` meets the gain, S11, noise-figure, mu
 The project needs ngspice, Yosys, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout with its Python module, gdstk, the IHP SG13G2 PDK under `$PDK_ROOT` and the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
 ```
-make          # decoder netlist, gm/ID tables, sizing, budget, typical-corner results
+make          # Python packages, decoder netlist, gm/ID tables, sizing, budget, typical-corner results
+make packages # the pinned Python packages of requirements.txt, once
 make sizing   # input stage, mirrors, divider and stage 2 from the budget's split
 make logic    # decoder testbench and reset test in Icarus
 make flow     # decoder through the stock OpenROAD flow in build/flow/
@@ -91,7 +92,7 @@ make plots    # datasheet curves in doc/plots/ from runs on the extracted core
 make test     # pytest, DRC, LVS, then signoff run on each configuration in signoff/
 ```
 
-`.ci/run` installs the Python packages, checks the tools and calls `make test`. `make txpower`, `make yield` and `make plots` take too long for CI and are run by hand.
+The first make target that runs Python installs the pinned packages of `requirements.txt` into the interpreter that `PYTHON` names (`python3` by default) and records it in `build/packages.stamp`, so `make` and `make test` need nothing installed by hand beyond the tools above. `make packages` does this step alone. `.ci/run` installs `make` with apt, checks the tools and the kit, and calls `make test`. `make txpower`, `make yield` and `make plots` take too long for CI and are run by hand.
 
 ## 5 Repository
 
