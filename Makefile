@@ -80,7 +80,7 @@ plot: layout
 	  -r layout/plot.py 2>&1 | grep -v 'Box.destroy'; test -s doc/layout-core.png
 
 # ---------------------------------------------------------------- typical corner
-typical: rtl
+typical: rtl layout
 	@set -e; for bench in $(BENCHES); do \
 	  signoff sim signoff/mulvira.toml $$bench --corner tt --samples 0 \
 	    --out build/typical/$$bench > build/typical-$$bench.log 2>&1 \
