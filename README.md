@@ -127,13 +127,16 @@ The labelled nets of each leaf are given below. Ports are labelled on metal in e
 
 The dummies of `bias` are listed in `blocks/bias.spice` under each array's name with the suffix `dum`, with gate, drain and source on one supply. The kit's KLayout LVS keeps such a device, so the schematic must list it.
 
-`signoff/core.toml` runs DRC, LVS and extraction of the three leaves and one row on each leaf alone, at the four corners of the specification. It also plants the layout fault, Cex drawn at half its area, which LVS must catch. The figures below come from `signoff run signoff/core.toml` on 2026-12-23, on the extracted leaves of the netlists with two 5 um fingers on each RF device, with the verdict SIGNOFF PASS. `make drc` and `make lvs` found every leaf and the core clean and matched.
+`signoff/core.toml` runs DRC, LVS and extraction of the three leaves, with rows on each leaf alone at the four corners of the specification, and plants the layout fault, Cex drawn at half its area, which LVS must catch. Each leaf testbench takes its coils, bias and neighbours from the netlists that the top level uses. `bench/trsw_loss.sp` runs the top level's `rfin` (ESD pair, pad wire load and `trsw`) between 50 ohm ends with the decoder's receive levels. `bench/lna1_zin.sp` runs the top level's `stage1` (Lg, `lna1`, Ls, Ld1, `divider` and wire loads) with `stage2` and the mixer load behind it, biased by the `bias` block from the 20 uA bench reference, and reads both parts of Zin at `lna_in` from a 50 ohm port. M1 draws 3.62 mA there at `tt`, as in the whole front end. The two windows were chosen so that Lg 20 % high or low, Cex at half area or the bias switched off leaves one of them at every corner, which was run once in a scratch copy. `bench/bias_iout.sp` feeds the bias from the bench reference.
+
+The figures below come from `signoff run signoff/core.toml`, run here on 2026-12-23 at commit ae4b6d8, on the extracted leaves, with the verdict SIGNOFF PASS. The same benches run at the six crossings of `signoff/crossings.toml`, where Zin lies between 32.2 and 40.2 ohm and -2.2 and +17.4 ohm (`signoff sim`, same day). `make drc` and `make lvs` found every leaf and the core clean and matched.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |-----|-------|----|---------|--------|---------|
-| Switch insertion loss, 2.44 GHz | at most 1.0 dB | 0.39 dB | 0.43 dB | 0.52 dB | 0.32 dB |
-| Stage 1 input resistance, 2.44 GHz | 25 to 100 ohm | 40.1 ohm | 40.7 ohm | 37.8 ohm | 42.5 ohm |
-| Bias output vb1 from 20 uA | 0.45 to 0.85 V | 0.594 V | 0.676 V | 0.621 V | 0.577 V |
+| Switch with the ESD pair, insertion loss, 2.44 GHz | at most 1.0 dB | 0.41 dB | 0.46 dB | 0.54 dB | 0.34 dB |
+| Stage 1, Re(Zin) at `lna_in`, 2.44 GHz | 28 to 48 ohm | 34.7 ohm | 36.8 ohm | 34.9 ohm | 36.7 ohm |
+| Stage 1, Im(Zin) at `lna_in`, 2.44 GHz | -8 to +25 ohm | +9.6 ohm | +16.7 ohm | +15.7 ohm | -0.7 ohm |
+| Bias output vb1 from the 20 uA bench reference | 0.45 to 0.85 V | 0.595 V | 0.676 V | 0.621 V | 0.579 V |
 | Cex at half area (planted fault) | fails LVS | caught | | | |
 
 ## 7 Decoder
