@@ -1,4 +1,4 @@
-* Mulvira txpower: transmit mode, carrier at ant stepped from -10 to +20 dBm
+* Mulvira txpower: transmit mode, carrier into the 50 ohm antenna stepped from -4 to +20 dBm available
 .include blocks/mulvira.spice
 .include bench/mixer_load.spice
 .include bench/fixture.spice
@@ -8,7 +8,10 @@ Venb endrv 0 0
 Vtxb txdrv 0 0
 
 * carrier schedule: levels of whole periods, in steps of step_db
-.param freq=2.44e9 first_dbm=-10 step_db=2 levels=16 dwell_periods=24
+* The harmonics are read between steps at set delivered levels. Over 2 dB
+* that reading moved them by up to 0.44 dB at tt and 0.88 dB at ss_hot, where
+* the off switch starts to conduct, so the steps are 1 dB.
+.param freq=2.44e9 first_dbm=-4 step_db=1 levels=25 dwell_periods=24
 .param dwell={dwell_periods/freq}
 .csparam freq={freq}
 .csparam first_dbm={first_dbm}
@@ -17,10 +20,12 @@ Vtxb txdrv 0 0
 .csparam dwell_periods={dwell_periods}
 .csparam dwell={dwell}
 
+* transmitter as a 50 ohm source, antenna as a 50 ohm load at the pin
 * Each step falls on a zero of the sine, so the carrier has no jump.
 Bsource src 0 v = sqrt(8*50*1e-3*pwr(10, (first_dbm + step_db*min(floor(time/dwell), levels - 1))/10))
 + * sin(2*pi*freq*time)
 Rsource src ant 50
+Rantenna ant 0 50
 
 Xdut ant rfout en tx iref vdd 0 mulvira
 
@@ -37,7 +42,10 @@ tran 5p $&stop 0 5p
 linearize v(ant) v(xdut.xstage1.xlna1.g1)
 wrdata txpower.txt v(ant) v(xdut.xstage1.xlna1.g1)
 let points = length(time)
+let source_ohm = @rsource[resistance]
+let load_ohm = @rantenna[resistance]
 echo "txpower record txpower.txt points $&points"
 echo "txpower schedule freq_hz $&freq first_dbm $&first_dbm step_db $&step_db levels $&levels dwell_periods $&dwell_periods"
+echo "txpower ports source_ohm $&source_ohm load_ohm $&load_ohm"
 .endc
 .end

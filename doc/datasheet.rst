@@ -404,6 +404,12 @@ The project holds the rows below beside the specification's, in the same sign-of
      - 245 ns
      - ss_cold
      - extracted
+   * - Transmit isolation, ``ant`` to M1's gate, 2.44 GHz, small signal
+     - at least 20 dB
+     - 23.45 dB
+     - 22.69 dB
+     - ss_hot
+     - extracted
 
 The error budget of ``mulvira/budget.py`` splits the gain, noise and IIP3 rows across the switch and the two stages. It is the split written before the sizing that made the design (``doc/notes/budget-split.md``). The block figures of the sign-off run's ``model`` bench and their allocation are given below (model, from the block testbenches on the extracted core). The gain is each block's voltage gain at 2.44 GHz, the switch's against the available source voltage, and the added noise factor and the IIP3 are referred to the antenna.
 
@@ -724,26 +730,35 @@ With Cc and Cp swapped the Ld1 tank stays near its centre while about 11 dB more
 10 Transmit level
 =================
 
-In transmit mode the series switch is off, the shunt switch holds the LNA input down and the bias is off, so the antenna pin carries the transmitter's carrier across the off front end. ``make txpower`` sweeps a 2.44 GHz carrier at ``ant`` from -10 to +20 dBm of available power with ``en`` and ``tx`` high (``runs/txpower.md``, schematic, 2026-12-23). It runs outside sign-off, because a corner takes about 8 minutes of transient.
+In transmit mode the series switch is off, the shunt switch holds the LNA input down and the bias is off, so the transmitter drives the antenna with the off front end hanging on the same pin. ``make txpower`` drives ``ant`` from a 50 ohm source into a 50 ohm antenna load at the pin, with ``en`` and ``tx`` high, and steps a 2.44 GHz carrier from -4 to +20 dBm of available power in 1 dB steps. The delivered power is the pin's fundamental into the antenna load. The figures below come from ``runs/txpower.md`` (``make txpower``, started on 2026-12-23 22:16 UTC from commit 595eb80 with the bench's changes uncommitted), on the extracted core with ``divider``, ``lna2`` and the decoder from their schematics. The bench runs outside sign-off, because a corner takes about 19 minutes of transient.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 46 18 18
 
    * - Figure
      - tt
      - ss_hot
-   * - Pin 1 dB compression, available power
-     - 5.57 dBm
-     - 5.22 dBm
-   * - M1 gate peak at +20 dBm
-     - 0.639 V
-     - 0.591 V
-   * - M1 gate peak at 0 dBm
-     - 0.018 V
-     - 0.021 V
+   * - Delivered power at 1 dB compression
+     - +11.13 dBm
+     - +10.71 dBm
+   * - Second and third harmonic at 0 dBm delivered
+     - -51.0 and -64.7 dBc
+     - -48.3 and -60.6 dBc
+   * - Second and third harmonic at +4 dBm delivered
+     - -45.6 and -54.3 dBc
+     - -42.7 and -50.7 dBc
+   * - Second and third harmonic at +8 dBm delivered
+     - -34.7 and -38.3 dBc
+     - -32.7 and -36.4 dBc
+   * - Carrier at M1's gate, at 0, +4 and +8 dBm delivered
+     - 0.021, 0.034 and 0.065 V
+     - 0.023, 0.037 and 0.065 V
+   * - M1 gate peak at +20 dBm available (+16.0 and +15.7 dBm delivered)
+     - 0.604 V
+     - 0.492 V
 
-The pin compresses where the ESD pair and the off switch's junctions begin to conduct, near 0.9 V of pin amplitude. M1's gate stays below 0.64 V peak at +20 dBm.
+The pin carries up to about +11 dBm delivered within 1 dB of compression. It is limited on the negative half-wave. Once ``ant`` falls about a threshold below the off Mser's gate, which follows the pin only in part through the gate resistor, Mser conducts into the held-down ``lna_in``, and near -0.7 V the ESD diode to ``vss`` conducts as well. In a probed copy of the ``tt`` deck the switch branch carried 1.9 mA at +7.8 dBm delivered (pin low at -0.74 V) and 6.8 mA at +10.3 dBm (-0.89 V), with 2.6 mA in the ESD diode to ``vss``, which takes the larger share above about +12.4 dBm. The positive half is held only at the top step, by the ESD diode to ``vdd`` at +2.3 V. The harmonics at the antenna rise from -51 dBc at 0 dBm to about -35 dBc at +8 dBm delivered at ``tt``. The small-signal isolation to M1's gate, the weaker of the two transmit paths, is held at 20 dB or more by the own row ``iso_gate`` at every corner (22.7 to 24.8 dB, section 6).
 
 11 Layout
 =========

@@ -105,6 +105,14 @@ def figures(log):
     return found
 
 
+def git(arguments, error):
+    """Output of one git command in the project, or error with its message."""
+    done = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise error(f"git {' '.join(arguments)} failed: {done.stderr.strip()}")
+    return done.stdout.strip()
+
+
 def run_folder(arguments, usage, error):
     """The run folder a post script reads: its one argument, else $SIGNOFF_DIR."""
     if len(arguments) > 1:

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mulvira import plots, spice, twotone
+from mulvira import extracted, plots, spice, twotone
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "plots"
@@ -157,7 +157,7 @@ RUN_DECK = "* run at tt\n.lib models mos_tt\n.temp 27\n.include cells.spice\n.su
 
 def cells_text(capacitor=True):
     text = ""
-    for name in plots.CORE:
+    for name in extracted.CORE:
         text += f".subckt {name} a b\nX0 a b vss vss sg13_lv_nmos w=5u l=0.13u\n"
         if capacitor or name != "lna1":
             text += "C0 a b 1.5f\n"
@@ -167,38 +167,46 @@ def cells_text(capacitor=True):
 
 def test_header_stops_at_the_cells(tmp_path):
     (tmp_path / "cells.spice").write_text(cells_text())
-    header, cells = plots.split_run(RUN_DECK, tmp_path / "cells.spice")
+    header, cells = extracted.split_run(RUN_DECK, tmp_path / "cells.spice")
     assert header == "* run at tt\n.lib models mos_tt\n.temp 27\n"
     assert ".subckt lna1" in cells
 
 
 def test_schematic_leaf_in_the_cells_fails(tmp_path):
     (tmp_path / "cells.spice").write_text(cells_text(capacitor=False))
-    with pytest.raises(plots.PlotError, match="lna1 in the cells has no extracted capacitor"):
-        plots.split_run(RUN_DECK, tmp_path / "cells.spice")
+    with pytest.raises(extracted.ExtractedError, match="lna1 in the cells has no extracted capacitor"):
+        extracted.split_run(RUN_DECK, tmp_path / "cells.spice")
 
 
 def test_run_deck_without_cells_fails(tmp_path):
     (tmp_path / "cells.spice").write_text(cells_text())
-    with pytest.raises(plots.PlotError, match="cells.spice"):
-        plots.split_run(RUN_DECK.replace(".include cells.spice\n", ""), tmp_path / "cells.spice")
-    with pytest.raises(plots.PlotError, match="no cells"):
-        plots.split_run(RUN_DECK, tmp_path / "missing.spice")
+    with pytest.raises(extracted.ExtractedError, match="cells.spice"):
+        extracted.split_run(RUN_DECK.replace(".include cells.spice\n", ""), tmp_path / "cells.spice")
+    with pytest.raises(extracted.ExtractedError, match="no cells"):
+        extracted.split_run(RUN_DECK, tmp_path / "missing.spice")
 
 
 def test_core_run_from_schematic_fails():
-    plots.check_extracted("Not a sign-off. Schematic of sg13g2_inv_1, trx_ctrl, lna2; runs in x")
-    with pytest.raises(plots.PlotError, match="lna1"):
-        plots.check_extracted("Not a sign-off. Schematic of lna1, lna2; runs in x")
+    extracted.check_extracted("Not a sign-off. Schematic of sg13g2_inv_1, trx_ctrl, lna2; runs in x")
+    with pytest.raises(extracted.ExtractedError, match="lna1"):
+        extracted.check_extracted("Not a sign-off. Schematic of lna1, lna2; runs in x")
+
+
+def test_extracted_netlist_failure_is_a_plot_error(monkeypatch, tmp_path):
+    def refuse(corners, folder):
+        raise extracted.ExtractedError("signoff is not installed")
+    monkeypatch.setattr(extracted, "netlists", refuse)
+    with pytest.raises(plots.PlotError, match="not installed"):
+        plots.extracted_netlists(["tt"], tmp_path)
 
 
 def test_signoff_figures_are_read_by_corner():
     text = "ac tt: gain_min_db=24.409, s11_max_db=-17.284\nac ss_hot: gain_min_db=16.964, s11_max_db=-17.972\n"
-    figures = plots.signoff_figures(text)
+    figures = extracted.signoff_figures(text)
     assert figures["ss_hot"]["gain_min_db"] == 16.964
     assert figures["tt"]["s11_max_db"] == -17.284
-    with pytest.raises(plots.PlotError):
-        plots.signoff_figures("ac tt: gain_min_db=lots\n")
+    with pytest.raises(extracted.ExtractedError):
+        extracted.signoff_figures("ac tt: gain_min_db=lots\n")
 
 
 # ---------------------------------------------------------------- sweeps in ngspice

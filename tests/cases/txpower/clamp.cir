@@ -1,10 +1,11 @@
 * ---------------------------------------------------------------- tests/cases/txpower/clamp.cir
-* Stand-in front end: 50 ohm divider with a cubic clamp current at ant
-* The pin obeys emf = 2 v + 50 g3 v^3 with g3 = 0.1 A/V^3, and the gate
-* follows it as g1 = 0.3 + 0.1 v(ant).
+* Stand-in front end: polynomial clamp current at the pin
+* With the bench's 50 ohm source and 50 ohm antenna the pin obeys
+* emf = 2 v + 50 i(v), i(v) = v/1k + 0.004 v^2 + 0.002 v^3 + 0.05 v^5,
+* and the gate follows it as g1 = 0.3 + 0.1 v(ant).
 .subckt mulvira ant rfout en tx iref vdd vss
-Rdivider ant vss 50
-Bclamp ant vss i = 0.1*v(ant)*v(ant)*v(ant)
+Rshunt ant vss 1k
+Bclamp ant vss i = v(ant)*v(ant)*(0.004 + 0.002*v(ant) + 0.05*v(ant)*v(ant)*v(ant))
 Xstage1 ant vss stage_follower
 Rrfout rfout vss 1k
 Ren en vss 1k

@@ -69,8 +69,9 @@ The project's own rows, from the same run, are given below.
 | Supply current, 40 samples at tt | at least 38 of 40 | | 40 of 40 | tt |
 | Reference pin below vdd | at least 300 mV | 837 mV | 660 mV | ss_cold |
 | Turn-on from the enable edge | at most 280 ns | 200 ns | 245 ns | ss_cold |
+| Transmit isolation to M1's gate, small signal | at least 20 dB | 23.45 dB | 22.69 dB | ss_hot |
 
-Every crossing of `signoff/crossings.toml` meets the gain, S11, noise-figure, mu and transistor IIP3 rows, the tightest being 16.98 dB of gain at `ss_hot_wcs` and 3.98 dB of noise figure at `ss_hot_lowcap` (extracted). The two-tone bench runs -40 and -45 dBm a tone side by side and steps down until the IM3 slope lies within 3 +/- 0.2, and every corner and crossing settled at the first pair, so the intercept is read at -45 dBm (`doc/notes/twotone-level.md`). The `budget` row judges the block testbenches' figures against the split that the design was sized from (`doc/notes/budget-split.md`). The switch's gain lies under its -0.8 dB floor and stage 1's over its 9.5 to 11 dB window at every corner, and stage 2's added noise factor over its 0.30 share at `ss_hot`, so the row stands missed. `signoff/pending` lists what is still unmet: the budget row, the first split's gain edges, which add to 1 dB under its own cascade line, the isolation fault, which the present design does not let fail its own row, so it is caught by S11, and the CI time. CI prints the list. The divider fault (Cc and Cp swapped) takes the model's IIP3 to -13.25 dBm at `ff_cold` and is caught by the IIP3 row (`runs/fault-divider.md`). The transmit level is measured by `make txpower` outside sign-off (`runs/txpower.md`, schematic): the pin compresses by 1 dB at 5.6 dBm at `tt` and 5.2 dBm at `ss_hot`.
+Every crossing of `signoff/crossings.toml` meets the gain, S11, noise-figure, mu and transistor IIP3 rows, the tightest being 16.98 dB of gain at `ss_hot_wcs` and 3.98 dB of noise figure at `ss_hot_lowcap` (extracted). The two-tone bench runs -40 and -45 dBm a tone side by side and steps down until the IM3 slope lies within 3 +/- 0.2, and every corner and crossing settled at the first pair, so the intercept is read at -45 dBm (`doc/notes/twotone-level.md`). The `budget` row judges the block testbenches' figures against the split that the design was sized from (`doc/notes/budget-split.md`). The switch's gain lies under its -0.8 dB floor and stage 1's over its 9.5 to 11 dB window at every corner, and stage 2's added noise factor over its 0.30 share at `ss_hot`, so the row stands missed. `signoff/pending` lists what is still unmet: the budget row, the first split's gain edges, which add to 1 dB under its own cascade line, the isolation fault, which the present design does not let fail its own row, so it is caught by S11, and the CI time. CI prints the list. The divider fault (Cc and Cp swapped) takes the model's IIP3 to -13.25 dBm at `ff_cold` and is caught by the IIP3 row (`runs/fault-divider.md`). The transmit level is measured by `make txpower` outside sign-off, with the 50 ohm antenna load at the pin (`runs/txpower.md`, extracted core): the power delivered to the antenna compresses by 1 dB at +11.1 dBm at `tt` and +10.7 dBm at `ss_hot`, where the off series switch and then the ESD diode to `vss` conduct on the negative half-wave.
 
 ## 4 Set-up
 
@@ -86,7 +87,7 @@ make layout   # device library and the GDS of trsw, lna1, bias and core in build
 make drc      # the kit's KLayout DRC on each leaf and on core
 make lvs      # the kit's KLayout LVS on each leaf and on core
 make plot     # doc/layout-core.png
-make txpower  # transmit-mode pin compression and M1 gate swing, runs/txpower.md
+make txpower  # transmit level into the antenna load, harmonics and M1 gate swing, runs/txpower.md
 make yield    # model bench at 40 mismatch samples a corner, margins and bounds, runs/yield.md
 make plots    # datasheet curves in doc/plots/ from runs on the extracted core
 make test     # pytest, DRC, LVS, then signoff run on each configuration in signoff/
