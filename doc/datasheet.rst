@@ -763,7 +763,44 @@ The pin carries up to about +11 dBm delivered within 1 dB of compression. It is 
 11 Layout
 =========
 
-The drawn core holds ``trsw``, ``lna1`` and ``bias`` in 250.9 um by 157.5 um (0.040 mm2), drawn by ``layout/core.py`` from the block netlists with the kit's PCells. The leaves take 1585 um2 (``trsw``), 12133 um2 (``lna1``) and 7413 um2 (``bias``). The kit's KLayout DRC finds each leaf and the core clean, and its LVS matches them to their netlists (``make drc lvs`` in ``.ci/run``). ``signoff run signoff/core.toml`` in the same run passed with the layout fault Cex at half area caught by LVS. The coils, the ESD pair, ``divider``, ``lna2`` and the decoder are not drawn.
+The drawn core holds ``trsw``, ``lna1`` and ``bias`` in 250.9 um by 157.5 um (0.040 mm2), drawn by ``layout/core.py`` from the block netlists with the kit's PCells. The leaves take 1585 um2 (``trsw``), 12133 um2 (``lna1``) and 7413 um2 (``bias``). The kit's KLayout DRC finds each leaf and the core clean, and its LVS matches them to their netlists (``make drc lvs`` in ``.ci/run``). The coils, the ESD pair, ``divider``, ``lna2`` and the decoder are not drawn.
+
+``signoff/core.toml`` holds rows on each leaf alone, run on its extracted layout. Each leaf testbench takes its coils, bias and neighbours from the netlists of the top level: the switch runs as the top level's ``rfin`` with the ESD pair between 50 ohm ends, and stage 1 runs as the top level's ``stage1`` with ``stage2`` and the mixer load behind it, biased by the ``bias`` block from the 20 uA bench reference and read from a 50 ohm port at ``lna_in``. Lg 20 % high or low, Cex at half area or the bias switched off takes Zin out of one of its two windows at every corner. The figures below come from ``signoff run signoff/core.toml`` at commit ae4b6d8 on 2026-12-23 (extracted, verdict SIGNOFF PASS, with the layout fault Cex at half area caught by LVS).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 10 10 10 10
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Switch with the ESD pair, insertion loss, 2.44 GHz
+     - at most 1.0 dB
+     - 0.41 dB
+     - 0.46 dB
+     - 0.54 dB
+     - 0.34 dB
+   * - Stage 1, Re(Zin) at ``lna_in``, 2.44 GHz
+     - 28 to 48 ohm
+     - 34.7 ohm
+     - 36.8 ohm
+     - 34.9 ohm
+     - 36.7 ohm
+   * - Stage 1, Im(Zin) at ``lna_in``, 2.44 GHz
+     - -8 to +25 ohm
+     - +9.6 ohm
+     - +16.7 ohm
+     - +15.7 ohm
+     - -0.7 ohm
+   * - Bias output vb1 from the 20 uA bench reference
+     - 0.45 to 0.85 V
+     - 0.595 V
+     - 0.676 V
+     - 0.621 V
+     - 0.579 V
 
 .. image:: layout-core.png
    :width: 90 %
