@@ -22,22 +22,27 @@ Xdut ant rfout en tx iref vdd 0 mulvira
 * reltol=1e-6 puts the Newton error of the front end below its IM3 at -55 dBm,
 * where reltol=1e-4 read -130.0 dBV against -140.5 dBV at 1e-6 and 1e-7 (tt).
 * trtol=700 keeps the truncation tolerance of reltol=1e-4, because reltol=1e-5
-* alone cut the 5 ps steps short in the record and read -110.6 dBV there.
-.options method=gear reltol=1e-6 trtol=700 klu
-.save v(rfout) v(ant)
+* alone cut the steps short in the record and read -110.6 dBV there.
+* Trapezoidal steps keep the tanks' gain that gear damps, so trap at 6.25 ps
+* reads the tuned cubic closer than gear at 5 ps. Trap at 8 ps read it 0.064 dB
+* off, and at 15 ps and 20 ps the front end failed to start or rang.
+.options method=trap reltol=1e-6 trtol=700 klu
+.save v(rfout)
 
 .control
 set wr_singlescale
 set wr_vecnames
 
 * one 200 ns beat period after 100 ns of settling
-* A window from 100 ns read IIP3 0.06 dB off one from 300 ns at tt, and each
-* simulated ns costs about half a second. A 10 ps step under gear damped the
-* tones and read IIP3 7 dB low. linearize puts the solver's steps on the grid.
-tran 5p 300n 100n 5p
-linearize v(rfout) v(ant)
-wrdata twotone.txt v(rfout) v(ant)
+* The tones move M1's gate through Rb1 and Cdc, which settles with about 56 ns
+* at tt, so the settling is not cut. At -55 dBm a window from 80 ns read IM3
+* 0.65 dB off the one from 100 ns. linearize puts the solver's steps on the grid.
+tran 6.25p 300n 100n 6.25p
+linearize v(rfout)
+wrdata twotone.txt v(rfout)
 let points = length(time)
 echo "twotone record twotone.txt tone_dbm $&tone_dbm points $&points"
+* accepted and rejected steps, to catch a record that rang
+rusage accept rejected
 .endc
 .end

@@ -14,9 +14,18 @@ TONES_HZ = (2.440e9, 2.445e9)
 IM3_HZ = (2 * TONES_HZ[0] - TONES_HZ[1], 2 * TONES_HZ[1] - TONES_HZ[0])
 BEAT_S = 1 / (TONES_HZ[1] - TONES_HZ[0])
 SOURCE_OHM = 50.0
-MAX_STEP_S = 5e-12
 STEP_TOLERANCE = 1e-3
 OUTPUT = "v(rfout)"
+
+# coarsest record step: the iip3 bench's own, and the default that the
+# records of model.py and txpower.py are held to
+BENCH_STEP_S = 6.25e-12
+MAX_STEP_S = 5e-12
+
+# A trapezoidal record that rings rejects many steps, so such a record fails.
+# The front end rejected 3079 against 16271 accepted at 20 ps, and at most 4
+# against 48048 at 6.25 ps.
+MAX_REJECTED_SHARE = 0.01
 
 # pairs step down by 5 dB from the first, three pairs at most
 LEVELS_DBM = (-40, -45, -50, -55)
@@ -24,6 +33,7 @@ SLOPE = 3.0
 SLOPE_TOLERANCE = 0.2
 
 RECORD_LINE = re.compile(r"^\s*twotone record (\S+) tone_dbm (\S+) points (\S+)\s*$", re.M)
+STEPS_LINE = re.compile(r"^\s*(Accepted|Rejected) timepoints\s*=\s*(\S+)\s*$", re.M)
 LEVEL_LINE = re.compile(r"^\.param tone_dbm\s*=.*$", re.M)
 
 
@@ -44,18 +54,18 @@ def db(amplitude):
 
 
 # ---------------------------------------------------------------- record file
-def load_record(path, points):
+def load_record(path, points, max_step=MAX_STEP_S):
     """Time and columns of a wrdata file with one time scale and a header."""
     names, lines = spice.wrdata_header(path, TwoToneError)
     if len(names) < 2 or names[0] != "time":
         raise TwoToneError(f"{path}: header must start with time, got {' '.join(names)!r}")
     table = spice.wrdata_table(path, names, lines, points, TwoToneError)
     columns = {name: table[:, index] for index, name in enumerate(names)}
-    check_time(columns["time"], path)
+    check_time(columns["time"], path, max_step)
     return columns
 
 
-def check_time(time, source="record"):
+def check_time(time, source="record", max_step=MAX_STEP_S):
     if len(time) < 3:
         raise TwoToneError(f"{source}: only {len(time)} samples")
     steps = np.diff(time)
@@ -65,15 +75,15 @@ def check_time(time, source="record"):
     if np.max(np.abs(steps - step)) > STEP_TOLERANCE * step:
         raise TwoToneError(f"{source}: time steps are not uniform "
                            f"({steps.min():.6g} to {steps.max():.6g} s)")
-    if step > MAX_STEP_S * (1 + STEP_TOLERANCE):
-        raise TwoToneError(f"{source}: step of {step:.4g} s is above {MAX_STEP_S:g} s")
+    if step > max_step * (1 + STEP_TOLERANCE):
+        raise TwoToneError(f"{source}: step of {step:.4g} s is above {max_step:g} s")
     return step
 
 
 # ---------------------------------------------------------------- fit
-def whole_periods(time, values):
+def whole_periods(time, values, max_step=BENCH_STEP_S):
     """The last whole number of beat periods of a uniform record."""
-    step = check_time(time)
+    step = check_time(time, max_step=max_step)
     periods = math.floor(len(time) * step / BEAT_S + 1e-6)
     if periods < 1:
         raise TwoToneError(f"record of {len(time) * step * 1e9:.4g} ns is shorter "
@@ -97,9 +107,9 @@ def amplitudes(time, values, frequencies):
     return [math.hypot(solution[1 + index], solution[1 + count + index]) for index in range(count)]
 
 
-def tone_levels(time, values):
+def tone_levels(time, values, max_step=BENCH_STEP_S):
     """Output levels in dB(V): mean of the two tones, larger IM3 product."""
-    time, values = whole_periods(time, values)
+    time, values = whole_periods(time, values, max_step)
     found = amplitudes(time, values, TONES_HZ + IM3_HZ)
     tones, products = found[:2], found[2:]
     fundamental = (db(tones[0]) + db(tones[1])) / 2
@@ -138,16 +148,37 @@ def logged_record(log_text, tone_dbm):
     return name, points
 
 
+def solver_steps(log_text, source):
+    """Accepted and rejected solver steps of the one run, from its rusage lines."""
+    found = {}
+    for kind, count in STEPS_LINE.findall(log_text):
+        if kind in found:
+            raise TwoToneError(f"{source}: {kind.lower()} steps logged twice")
+        try:
+            found[kind] = int(count)
+        except ValueError:
+            raise TwoToneError(f"{source}: unreadable count of {kind.lower()} steps: {count}") from None
+    if set(found) != {"Accepted", "Rejected"}:
+        raise TwoToneError(f"{source}: no count of accepted and rejected solver steps in the log")
+    accepted, rejected = found["Accepted"], found["Rejected"]
+    if accepted < 1 or rejected > MAX_REJECTED_SHARE * accepted:
+        raise TwoToneError(f"{source}: {rejected} solver steps rejected against {accepted} accepted, "
+                           f"above {MAX_REJECTED_SHARE:.0%} (the record rang)")
+    return accepted, rejected
+
+
 def read_level(folder, tone_dbm):
     """Output fundamental and IM3 in dB(V) of the run in folder."""
     folder = Path(folder)
     log = folder / "run.log"
     if not log.is_file():
         raise TwoToneError(f"no log at {log}")
-    name, points = logged_record(log.read_text(errors="replace"), tone_dbm)
-    columns = load_record(folder / name, points)
+    log_text = log.read_text(errors="replace")
+    name, points = logged_record(log_text, tone_dbm)
+    columns = load_record(folder / name, points, BENCH_STEP_S)
     if OUTPUT not in columns:
         raise TwoToneError(f"{name} holds no {OUTPUT}")
+    solver_steps(log_text, log)
     return tone_levels(columns["time"], columns[OUTPUT])
 
 

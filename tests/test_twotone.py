@@ -16,7 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "twotone"
 WORK = ROOT / "build" / "budget-work" / "tests"
 
-STEP = 5e-12
+STEP = twotone.BENCH_STEP_S
+POINTS = round(twotone.BEAT_S / STEP) + 1
 DC = 1.19
 SPUR_HZ = 3.7071e9
 SPUR = 1e-4
@@ -79,10 +80,14 @@ def stepped_records(slopes):
 
 
 def write_record(path, time, values):
-    lines = [" time            v(rfout)        v(ant)          "]
-    lines += [f" {t:.8e} {v:.8e} {0.5 * v - 0.6:.8e} " for t, v in zip(time, values)]
+    lines = [" time            v(rfout)        "]
+    lines += [f" {t:.8e} {v:.8e} " for t, v in zip(time, values)]
     path.write_text("\n".join(lines) + "\n")
     return len(time)
+
+
+def steps_lines(accepted=48048, rejected=2):
+    return f"Accepted timepoints = {accepted}\n\nRejected timepoints = {rejected}\n"
 
 
 def write_level(folder, tone_dbm, time, values):
@@ -92,7 +97,7 @@ def write_level(folder, tone_dbm, time, values):
     points = write_record(run_folder / "twotone.txt", time, values)
     (run_folder / "run.log").write_text(
         "Circuit: two-tone record\n"
-        f"twotone record twotone.txt tone_dbm {tone_dbm} points {points}\n")
+        f"twotone record twotone.txt tone_dbm {tone_dbm} points {points}\n" + steps_lines())
     return run_folder
 
 
@@ -348,7 +353,7 @@ def garble(path):
 def put_nan(path):
     lines = path.read_text().splitlines()
     fields = lines[700].split()
-    lines[700] = f" {fields[0]} nan {fields[2]} "
+    lines[700] = f" {fields[0]} nan "
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -367,7 +372,7 @@ def drop_header(path):
 BAD_RECORDS = {
     "missing": (lambda path: path.unlink(), "no record at"),
     "empty": (lambda path: path.write_text(""), "is empty"),
-    "truncated": (truncate, "rows against 40001 points"),
+    "truncated": (truncate, f"rows against {POINTS} points"),
     "cut_last_line": (cut_last_line, "cut short"),
     "garbled": (garble, "not a number"),
     "nan": (put_nan, "NaN"),
@@ -400,7 +405,15 @@ def test_non_uniform_time_fails():
 
 def test_coarse_step_fails():
     with pytest.raises(twotone.TwoToneError, match="above"):
-        twotone.tone_levels(*record(step=10e-12))
+        twotone.tone_levels(*record(step=8e-12))
+
+
+def test_model_records_keep_their_own_step_limit(tmp_path):
+    time, values = record()
+    write_record(tmp_path / "tone.txt", time, values)
+    assert len(twotone.load_record(tmp_path / "tone.txt", len(time), STEP)["time"]) == len(time)
+    with pytest.raises(twotone.TwoToneError, match="above 5e-12 s"):
+        twotone.load_record(tmp_path / "tone.txt", len(time))
 
 
 def test_short_record_fails(tmp_path):
@@ -416,19 +429,35 @@ def test_short_record_fails(tmp_path):
     assert "shorter than one beat period" in done.stderr
 
 
+RECORD = f"twotone record twotone.txt tone_dbm -45 points {POINTS}\n"
+
+
 @pytest.mark.parametrize("log, words", [
     ("", "found 0"),
-    ("twotone record twotone.txt tone_dbm -45 points 40001\n"
-     "twotone record twotone.txt tone_dbm -45 points 40001\n", "found 2"),
-    ("twotone record twotone.txt tone_dbm -40 points 40001\n", "run at -40 dBm, expected -45 dBm"),
-    ("twotone record twotone.txt tone_dbm -4x points 40001\n", "unreadable record line"),
-    ("twotone record twotone.txt tone_dbm -45 points 40000\n", "40001 rows against 40000 points"),
+    (RECORD + RECORD, "found 2"),
+    (RECORD.replace("-45", "-40"), "run at -40 dBm, expected -45 dBm"),
+    (RECORD.replace("-45", "-4x"), "unreadable record line"),
+    (RECORD.replace(f"{POINTS}", f"{POINTS - 1}"), f"{POINTS} rows against {POINTS - 1} points"),
+    (RECORD, "no count of accepted and rejected"),
+    (RECORD + "Accepted timepoints = 48048\n", "no count of accepted and rejected"),
+    (RECORD + steps_lines() + steps_lines(), "logged twice"),
+    (RECORD + steps_lines(rejected="x2"), "unreadable count of rejected steps"),
+    (RECORD + steps_lines(accepted=0, rejected=0), "0 solver steps rejected against 0 accepted"),
+    (RECORD + steps_lines(accepted=16271, rejected=3079), "3079 solver steps rejected against 16271"),
+    (RECORD + steps_lines(accepted=48048, rejected=481), "481 solver steps rejected"),
 ])
 def test_bad_log_fails(log, words, tmp_path):
     bench_folder(tmp_path, stepped_records([3, 3, 3]))
     (tmp_path / "tone-45" / "run.log").write_text(log)
     with pytest.raises(twotone.TwoToneError, match=words):
         twotone.measure(tmp_path)
+
+
+def test_rejected_steps_up_to_the_share_pass(tmp_path):
+    bench_folder(tmp_path, stepped_records([3, 3, 3]))
+    (tmp_path / "tone-45" / "run.log").write_text(RECORD + steps_lines(accepted=48048, rejected=480))
+    assert twotone.measure(tmp_path)["figures"]["level_dbm"] == -45
+    assert twotone.solver_steps(steps_lines(accepted=48048, rejected=480), "log") == (48048, 480)
 
 
 def test_command_without_any_log_fails(tmp_path):
@@ -511,16 +540,61 @@ def test_iip3_deck_carries_its_level(tmp_path, monkeypatch):
 
 
 # ---------------------------------------------------------------- ngspice known answer
-def cubic_deck():
-    """The iip3 bench with the front end and its fixture replaced by the cubic."""
+# values of tests/cases/twotone/tuned_cubic.cir, for its exact two-tone answer
+TANK_OHM = 1e3
+TANK_HENRY = 6.5227e-9
+TANK_FARAD = 0.65227e-12
+INPUT_SIEMENS = 1e-3
+TUNED_A1 = 10e-3
+TUNED_A3 = -1.3333333333
+TUNED_LINES = ("Gin 0 x ant 0 1m", "Rx x 0 1k", "Lx x 0 6.5227e-9", "Cx x 0 0.65227e-12",
+               "Bcubic 0 rfout i = 10m*v(x) - 1.3333333333*v(x)*v(x)*v(x)",
+               "Rout rfout 0 1k", "Lout rfout 0 6.5227e-9", "Cout rfout 0 0.65227e-12")
+
+
+def cubic_deck(case="cubic.cir"):
+    """The iip3 bench with the front end and its fixture replaced by a case."""
     bench = (ROOT / "bench" / "iip3.sp").read_text().splitlines()
     dropped = (".include", "xdut", "venb", "vtxb")
     kept = [line for line in bench if not line.lower().startswith(dropped)]
     assert len(bench) - len(kept) == 6, "the iip3 bench no longer has the expected fixture lines"
 
     options = next(index for index, line in enumerate(kept) if line.startswith(".options"))
-    cubic = (CASES / "cubic.cir").read_text().splitlines()
+    cubic = (CASES / case).read_text().splitlines()
     return "\n".join(kept[:options] + cubic + [""] + kept[options:]) + "\n"
+
+
+def run_case(case, folder):
+    """Every level that the stepping can use, two ngspice processes at a time."""
+    deck = cubic_deck(case)
+
+    def run(level):
+        spice.run(twotone.level_deck(deck, level), twotone.level_folder(folder, level), "run")
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        list(pool.map(run, twotone.LEVELS_DBM))
+    return {level: twotone.read_level(twotone.level_folder(folder, level), level)
+            for level in twotone.LEVELS_DBM}
+
+
+def tank(frequency):
+    omega = 2 * math.pi * frequency
+    return 1 / (1 / TANK_OHM + 1 / (1j * omega * TANK_HENRY) + 1j * omega * TANK_FARAD)
+
+
+def tuned_levels(tone_dbm):
+    """Output fundamental and larger IM3 in dB(V) of the tuned cubic, from its phasors."""
+    amplitude = input_amplitude(tone_dbm)
+    low, high = twotone.TONES_HZ
+    inner = {frequency: INPUT_SIEMENS * tank(frequency) * amplitude for frequency in (low, high)}
+    tones = []
+    for frequency, other in ((low, high), (high, low)):
+        own = inner[frequency]
+        compressed = 0.75 * abs(own) ** 2 + 1.5 * abs(inner[other]) ** 2
+        tones.append(abs(tank(frequency) * (TUNED_A1 + TUNED_A3 * compressed) * own))
+    products = [abs(tank(2 * first - second) * 0.75 * TUNED_A3 * inner[first] ** 2 * inner[second].conjugate())
+                for first, second in ((low, high), (high, low))]
+    return (twotone.db(tones[0]) + twotone.db(tones[1])) / 2, twotone.db(max(products))
 
 
 def test_bench_keeps_the_newton_tolerance_of_the_front_end_floor():
@@ -534,36 +608,74 @@ def test_bench_keeps_the_newton_tolerance_of_the_front_end_floor():
     settings = dict(field.split("=") for field in options[0].split() if "=" in field)
     assert float(settings["reltol"]) <= 1e-6
     assert float(settings["trtol"]) * float(settings["reltol"]) == pytest.approx(7e-4)
-    assert "method=gear" in options[0]
+    assert settings["method"] == "trap"
+
+
+def test_bench_record_settles_for_100_ns_at_the_bench_step():
+    # The settling and the step were chosen on the front end, where M1's gate
+    # bias settles with about 56 ns and trapezoidal steps of 15 ps failed to
+    # start. The cubics show neither.
+    lines = (ROOT / "bench" / "iip3.sp").read_text().splitlines()
+    tran = [line.split() for line in lines if line.startswith("tran ")]
+    assert len(tran) == 1
+    unit = {"p": 1e-12, "n": 1e-9}
+    step, stop, start, largest = (float(value[:-1]) * unit[value[-1]] for value in tran[0][1:])
+    assert step == pytest.approx(twotone.BENCH_STEP_S) and largest == pytest.approx(step)
+    assert start == pytest.approx(100e-9) and stop - start == pytest.approx(twotone.BEAT_S)
+    assert [line for line in lines if line.startswith(".save")] == [".save v(rfout)"]
+    assert "rusage accept rejected" in lines
+
+
+def test_tuned_answer_of_the_case():
+    text = (CASES / "tuned_cubic.cir").read_text().splitlines()
+    for line in TUNED_LINES:
+        assert text.count(line) == 1, line
+    # near the tanks' centre the intercept is that of the cubic at x
+    assert tank(1 / (2 * math.pi * math.sqrt(TANK_HENRY * TANK_FARAD))) == pytest.approx(TANK_OHM)
+    assert twotone.intercept_dbm(-55, *tuned_levels(-55)) == pytest.approx(-10, abs=0.01)
 
 
 def test_cubic_intercept_through_ngspice():
     folder = WORK / "twotone_cubic"
-    deck = cubic_deck()
-
-    def run(level):
-        spice.run(twotone.level_deck(deck, level), twotone.level_folder(folder, level), "run")
-
-    # every level that the stepping can use, two ngspice processes at a time
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        list(pool.map(run, twotone.LEVELS_DBM))
+    found = run_case("cubic.cir", folder)
 
     done = run_command(folder)
     assert done.returncode == 0, done.stderr
     figures = spice.figures(done.stdout)
     assert figures["level_dbm"] == -45
     assert figures["im3_slope"] == pytest.approx(3, abs=0.02)
-    assert figures["iip3_dbm"] == pytest.approx(-10, abs=0.1)
+    assert figures["iip3_dbm"] == pytest.approx(-10, abs=0.05)
 
     # The cubic must read its slope and intercept down to the lowest level,
     # so that ngspice's floor lies below every IM3 that the stepping reads.
-    found = {level: twotone.read_level(twotone.level_folder(folder, level), level)
-             for level in twotone.LEVELS_DBM}
     for level, (fundamental, im3) in found.items():
         expected = polynomial_levels(level)
         assert fundamental == pytest.approx(expected[0], abs=0.02)
         assert im3 == pytest.approx(expected[1], abs=0.1)
-        assert twotone.intercept_dbm(level, fundamental, im3) == pytest.approx(-10, abs=0.1)
+        assert twotone.intercept_dbm(level, fundamental, im3) == pytest.approx(
+            twotone.intercept_dbm(level, *expected), abs=0.05)
     for high, low in zip(twotone.LEVELS_DBM, twotone.LEVELS_DBM[1:]):
         assert (found[high][1] - found[low][1]) / (high - low) == pytest.approx(3, abs=0.02)
         assert (found[high][0] - found[low][0]) / (high - low) == pytest.approx(1, abs=0.01)
+
+
+def test_tuned_cubic_intercept_through_ngspice():
+    # The tanks make the step and method count. This case read 0.038 dB high
+    # under trap at 6.25 ps, 0.045 dB under gear at 5 ps, 0.064 dB under trap
+    # at 8 ps and 0.10 dB under trap at 10 ps.
+    folder = WORK / "twotone_tuned_cubic"
+    found = run_case("tuned_cubic.cir", folder)
+
+    done = run_command(folder)
+    assert done.returncode == 0, done.stderr
+    figures = spice.figures(done.stdout)
+    assert figures["level_dbm"] == -45
+    assert figures["iip3_dbm"] == pytest.approx(twotone.intercept_dbm(-45, *tuned_levels(-45)), abs=0.05)
+
+    for level, (fundamental, im3) in found.items():
+        expected = tuned_levels(level)
+        assert fundamental == pytest.approx(expected[0], abs=0.05)
+        assert twotone.intercept_dbm(level, fundamental, im3) == pytest.approx(
+            twotone.intercept_dbm(level, *expected), abs=0.05)
+    for high, low in zip(twotone.LEVELS_DBM, twotone.LEVELS_DBM[1:]):
+        assert (found[high][1] - found[low][1]) / (high - low) == pytest.approx(3, abs=0.02)
