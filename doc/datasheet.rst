@@ -15,7 +15,7 @@ Each figure is marked with its source:
 - *schematic*: transistor-level ngspice with every block from its schematic;
 - *model*: the block model of ``mulvira/model.py``, a prediction from three block testbenches, each block alone between passive equivalents of its neighbours, on the extracted core at the same corner.
 
-Unless a figure names another run, it comes from ``signoff run signoff/mulvira.toml`` in the clean-clone ``.ci/run`` of commit 45897a6 on 2026-12-23, called *the sign-off run* below.
+Unless a figure names another run, it comes from ``signoff run signoff/mulvira.toml`` in the clean-clone ``.ci/run`` of commit f02052e on 2026-12-24, called *the sign-off run* below.
 
 2 Block diagram
 ===============
@@ -232,7 +232,7 @@ The table below holds every row of the specification. The limits apply at the fo
      - model and extracted
    * - Model less two-tone transistors, IIP3
      - -1.5 to 1.5 dB at tt
-     - +1.01 dB
+     - +1.00 dB
      -
      - tt
      - model and extracted
@@ -364,8 +364,8 @@ The project holds the rows below beside the specification's, in the same sign-of
      - Source
    * - Two-tone IIP3 of the transistors, at the settled level
      - at least -12 dBm
-     - -4.51 dBm
-     - -4.73 dBm
+     - -4.49 dBm
+     - -4.78 dBm
      - ss_cold
      - extracted
    * - Noise figure at 50 ohm less NFmin (source pull)
@@ -498,7 +498,7 @@ The error budget of ``mulvira/budget.py`` splits the gain, noise and IIP3 rows a
 
 The switch's gain lies under its floor and stage 1's gain over its window at every corner, and stage 2's added noise factor exceeds its share at ``ss_hot``. The cascade meets its line at every corner, because stage 1's excess gain makes up the switch's loss and holds stage 2's noise down at the other corners. The split is not moved to fit these figures, so the ``budget`` row stands missed in ``signoff/pending``, and the next split is written with the low-gain mode, before the sizing that adds it. ``make sizing`` writes the divider and stage 2 sizes that the split asks for (``doc/notes/budget-split.md``).
 
-The two-tone bench runs -40 and -45 dBm a tone side by side and steps the pair down until the IM3 slope between them lies within 3 +/- 0.2, reading the intercept at the lower level (``doc/notes/twotone-level.md``). Every corner settled at the first pair, with slopes from 2.991 to 2.999, so the intercept is read at -45 dBm.
+The two-tone bench runs -40 and -45 dBm a tone side by side on trapezoidal steps of 6.25 ps and steps the pair down until the IM3 slope between them lies within 3 +/- 0.2, reading the intercept at the lower level (``doc/notes/twotone-level.md``). Every corner settled at the first pair, with slopes from 2.991 to 2.999, so the intercept is read at -45 dBm.
 
 7 Corner crossings
 ==================
@@ -593,15 +593,22 @@ The figures below come from ``signoff run signoff/crossings.toml`` in the same `
      - 1.004
      - 1.004
      - 1.004
+   * - Isolation to M1's gate in transmit (dB)
+     - 22.67
+     - 23.32
+     - 24.28
+     - 22.67
+     - 22.59
+     - 24.82
    * - Two-tone IIP3 (dBm)
-     - -2.56
-     - -4.19
-     - -4.48
-     - -2.88
+     - -2.48
+     - -4.11
+     - -4.54
+     - -2.93
      - -4.75
-     - -3.77
+     - -3.68
 
-Every crossing meets every row. The low cap_cmim of ``ss_hot_lowcap`` moves the input resonance up, which gives the highest noise figure and the worst S11 of all runs.
+Every crossing meets every row, the leaf rows of section 11 included (``runs/crossings.md``). The low cap_cmim of ``ss_hot_lowcap`` moves the input resonance up, which gives the highest noise figure and the worst S11 of all runs.
 
 8 Mismatch and yield
 ====================

@@ -155,3 +155,9 @@ Findings R1 to R8 come from the design review of the plan, which worked concrete
      - ``bench/txpower.sp`` drives ``ant`` from a 50 ohm transmitter into a 50 ohm antenna load and ``make txpower`` reports the delivered power at 1 dB compression, the second and third harmonics at the antenna and the carrier's peak at M1's gate on the extracted core (``runs/txpower.md``). The own row ``iso_gate`` holds the small-signal isolation to M1's gate at 20 dB or more at every corner and crossing. It was made to fail once in a scratch copy with Mser's gate fed from ``rx_off`` (-10.2 dB at ``tt``). No circuit change was made for it.
      - ``iso_gate`` in ``signoff/mulvira.toml`` and ``signoff/crossings.toml``; ``make txpower``; ``tests/test_txpower.py``
      - yes
+   * - E8
+     - Clean-clone CI took 27 min 38 s to 32 min 19 s against its 30-minute aim, mostly in the two-tone record at four corners and six crossings.
+     - medium
+     - The two-tone record runs on trapezoidal steps of 6.25 ps in place of gear at 5 ps and saves only ``v(rfout)``, which cut a level at ``tt`` from 557 s to 436 s run side by side (``doc/notes/twotone-level.md``). The step was set by a cubic between two Q = 10 tanks of known intercept, read within 0.05 dB at 6.25 ps and 0.064 dB off at 8 ps; the front end's IIP3 at ``tt`` moved by 0.012 dB. A shorter settling, a looser tolerance and a coarser function bench were each run and refused, since each moved a figure. The ``ci-time`` row stays open until clean-clone runs keep within 30 minutes.
+     - ``runs/ci-time.md``; ``tests/test_twotone.py`` (the tuned cubic at the bench's step, a ringing record refused)
+     - yes; ``ci-time`` pending

@@ -34,7 +34,7 @@ The top-level subcircuit `mulvira` in `blocks/mulvira.spice` has these ports.
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/mulvira.toml` on 2026-12-23, run by `.ci/run` on a clean clone of commit 45897a6, with the verdict SIGNOFF OPEN: every row is met but the error budget's, which stands in `signoff/pending`. The core (trsw, lna1, bias) was simulated from its extracted layout (capacitance only, RF transistors finger by finger), and divider, lna2, the decoder and the fixtures from their schematics, so each transistor figure is marked extracted. The IIP3, budget and agreement rows come from the model in `mulvira/model.py`, a prediction from three block testbenches (the switch with its ESD pair, stage 1 to M3's gate, stage 2 into the mixer load), each block alone between passive equivalents of its neighbours, simulated on the same extracted core in the same run (`doc/notes/block-model.md`). The whole of `.ci/run` took 27 min 43 s on 8 cores. Earlier clean-clone runs took 27 min 38 s to 32 min 19 s, so the run does not yet keep within its 30-minute aim every time (`runs/ci-time.md`, `signoff/pending`). `runs/signoff-mulvira.md` holds the whole table and the mismatch spread, `runs/crossings.md` the crossings and `runs/signoff-core.md` the drawn leaves alone.
+The figures below come from `signoff run signoff/mulvira.toml` on 2026-12-24, run by `.ci/run` on a clean clone of commit f02052e, with the verdict SIGNOFF OPEN: every row is met but the error budget's, which stands in `signoff/pending`. The core (trsw, lna1, bias) was simulated from its extracted layout (capacitance only, RF transistors finger by finger), and divider, lna2, the decoder and the fixtures from their schematics, so each transistor figure is marked extracted. The IIP3, budget and agreement rows come from the model in `mulvira/model.py`, a prediction from three block testbenches (the switch with its ESD pair, stage 1 to M3's gate, stage 2 into the mixer load), each block alone between passive equivalents of its neighbours, simulated on the same extracted core in the same run (`doc/notes/block-model.md`). The whole of `.ci/run` took 45 min 59 s on 8 cores, on a machine that ran each bench about twice as slowly as that of the earlier clean-clone runs (27 min 38 s to 32 min 19 s), so the run does not keep within its 30-minute aim (`runs/ci-time.md`, `signoff/pending`). `runs/signoff-mulvira.md` holds the whole table and the mismatch spread, `runs/crossings.md` the crossings and `runs/signoff-core.md` the drawn leaves alone.
 
 | Row | Limit | tt | Worst | Worst at | Source |
 |-----|-------|----|-------|----------|--------|
@@ -50,7 +50,7 @@ The figures below come from `signoff run signoff/mulvira.toml` on 2026-12-23, ru
 | IIP3 | at least -12 dBm | -3.49 dBm | -4.88 dBm | ss_cold | model |
 | IIP3, stretch | at least -8 dBm | -3.49 dBm | -4.88 dBm | ss_cold | model |
 | Model less transistors, band-centre gain | -0.5 to 0.5 dB | +0.002 dB | +0.003 dB | ss_hot | model and extracted |
-| Model less two-tone transistors, IIP3 | -1.5 to 1.5 dB | +1.01 dB | | tt only | model and extracted |
+| Model less two-tone transistors, IIP3 | -1.5 to 1.5 dB | +1.00 dB | | tt only | model and extracted |
 | Stage figures outside the budget (missed, pending) | none | 2 | 3 | ss_hot | model |
 | Decoder testbench failures | none | 0 | | RTL | Icarus |
 | Unknown outputs after reset | none | 0 | | RTL | Icarus |
@@ -62,7 +62,7 @@ The project's own rows, from the same run, are given below.
 
 | Row | Limit | tt | Worst | Worst at |
 |-----|-------|----|-------|----------|
-| Two-tone IIP3 of the transistors, at the settled level | at least -12 dBm | -4.51 dBm | -4.73 dBm | ss_cold |
+| Two-tone IIP3 of the transistors, at the settled level | at least -12 dBm | -4.49 dBm | -4.78 dBm | ss_cold |
 | NF at 50 ohm less NFmin (source pull) | at most 0.2 dB | 0.138 dB | 0.138 dB | tt |
 | Gain and S11, 40 samples at ss_hot | at least 38 of 40 | | 40 of 40 | ss_hot |
 | Noise figure, 40 samples at ss_hot | at least 38 of 40 | | 40 of 40 | ss_hot |
@@ -71,7 +71,7 @@ The project's own rows, from the same run, are given below.
 | Turn-on from the enable edge | at most 280 ns | 200 ns | 245 ns | ss_cold |
 | Transmit isolation to M1's gate, small signal | at least 20 dB | 23.45 dB | 22.69 dB | ss_hot |
 
-Every crossing of `signoff/crossings.toml` meets the gain, S11, noise-figure, mu and transistor IIP3 rows, the tightest being 16.98 dB of gain at `ss_hot_wcs` and 3.98 dB of noise figure at `ss_hot_lowcap` (extracted). The two-tone bench runs -40 and -45 dBm a tone side by side and steps down until the IM3 slope lies within 3 +/- 0.2, and every corner and crossing settled at the first pair, so the intercept is read at -45 dBm (`doc/notes/twotone-level.md`). The `budget` row judges the block testbenches' figures against the split that the design was sized from (`doc/notes/budget-split.md`). The switch's gain lies under its -0.8 dB floor and stage 1's over its 9.5 to 11 dB window at every corner, and stage 2's added noise factor over its 0.30 share at `ss_hot`, so the row stands missed. `signoff/pending` lists what is still unmet: the budget row, the first split's gain edges, which add to 1 dB under its own cascade line, the isolation fault, which the present design does not let fail its own row, so it is caught by S11, and the CI time. CI prints the list. The divider fault (Cc and Cp swapped) takes the model's IIP3 to -13.25 dBm at `ff_cold` and is caught by the IIP3 row (`runs/fault-divider.md`). The transmit level is measured by `make txpower` outside sign-off, with the 50 ohm antenna load at the pin (`runs/txpower.md`, extracted core): the power delivered to the antenna compresses by 1 dB at +11.1 dBm at `tt` and +10.7 dBm at `ss_hot`, where the off series switch and then the ESD diode to `vss` conduct on the negative half-wave.
+Every crossing of `signoff/crossings.toml` meets the gain, S11, noise-figure, mu, isolation, gate isolation, transistor IIP3 and leaf rows, the tightest being 16.98 dB of gain at `ss_hot_wcs` and 3.98 dB of noise figure at `ss_hot_lowcap` (extracted). The two-tone bench runs -40 and -45 dBm a tone side by side, on trapezoidal steps of 6.25 ps, and steps down until the IM3 slope lies within 3 +/- 0.2, and every corner and crossing settled at the first pair, so the intercept is read at -45 dBm (`doc/notes/twotone-level.md`). The `budget` row judges the block testbenches' figures against the split that the design was sized from (`doc/notes/budget-split.md`). The switch's gain lies under its -0.8 dB floor and stage 1's over its 9.5 to 11 dB window at every corner, and stage 2's added noise factor over its 0.30 share at `ss_hot`, so the row stands missed. `signoff/pending` lists what is still unmet: the budget row, the first split's gain edges, which add to 1 dB under its own cascade line, the isolation fault, which the present design does not let fail its own row, so it is caught by S11, and the CI time. CI prints the list. The divider fault (Cc and Cp swapped) takes the model's IIP3 to -13.25 dBm at `ff_cold` and is caught by the IIP3 row (`runs/fault-divider.md`). The transmit level is measured by `make txpower` outside sign-off, with the 50 ohm antenna load at the pin (`runs/txpower.md`, extracted core): the power delivered to the antenna compresses by 1 dB at +11.1 dBm at `tt` and +10.7 dBm at `ss_hot`, where the off series switch and then the ESD diode to `vss` conduct on the negative half-wave.
 
 ## 4 Set-up
 

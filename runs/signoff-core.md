@@ -1,6 +1,6 @@
 # signoff run signoff/core.toml
 
-The table below is the `spec/table.md` that `signoff run signoff/core.toml` wrote here on 2026-12-23 at commit ae4b6d8 (extracted leaves, four corners, no mismatch), copied unchanged. The leaf testbenches take their coils, bias and neighbours from the top level's netlists. The RF devices were drawn as two 5 um fingers an instance and the bias references as 5 um units. The run's verdict was SIGNOFF PASS in 22 s, with DRC, LVS and extraction of trsw, lna1 and bias and the planted fault Cex at half area caught by LVS. The drawn areas were 1584.9 um2 (trsw), 12133 um2 (lna1) and 7412.5 um2 (bias).
+The table below is the `spec/table.md` that `signoff run signoff/core.toml` wrote here on 2026-12-23 at commit ae4b6d8 (extracted leaves, four corners, no mismatch), copied unchanged. The leaf testbenches take their coils, bias and neighbours from the top level's netlists. The RF devices were drawn as two 5 um fingers an instance and the bias references as 5 um units. The run's verdict was SIGNOFF PASS in 22 s, with DRC, LVS and extraction of trsw, lna1 and bias and the planted fault Cex at half area caught by LVS. The drawn areas were 1584.9 um2 (trsw), 12133 um2 (lna1) and 7412.5 um2 (bias). The same `spec/values.csv` came out of `signoff run signoff/core.toml` in `.ci/run` on a clean clone of commit f02052e on 2026-12-24, again SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

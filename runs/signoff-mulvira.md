@@ -1,6 +1,6 @@
 # signoff run signoff/mulvira.toml
 
-The table below is the `spec/table.md` that `signoff run signoff/mulvira.toml` wrote on 2026-12-23, as part of `.ci/run` on a clean clone of commit 45897a6 (27 min 43 s for the whole of `.ci/run` on 8 cores), copied unchanged. The core (trsw, lna1, bias) was simulated from netlists extracted from its layout, with capacitance only, and divider, lna2, the decoder and the bench fixtures from their schematics, so signoff marks each row "met on the schematic". Four locked corners were run, with 40 fixed-seed mismatch samples at `ss_cold` (locked row) and at `ss_hot` and `tt` (own rows). The model rows come from `mulvira/model.py`, whose block parameters come from its three block testbenches, simulated in the same run. The verdict was SIGNOFF OPEN: every row was met but `budget`, which counts 2 to 3 block figures outside the split the design was sized from and stands in `signoff/pending`. The three planted faults were caught: the decoder that ignores `tx` by `logic_bench` (48 failures), Cc and Cp of the divider swapped by `iip3` (-13.25 dBm at `ff_cold`, 1 corner outside) and the shunt gate fed from `rx_on` by `s11` (-5.20 dB at `ff_cold`, 3 corners outside). The shunt gate fault does not fail the isolation row that the specification meant it for, so that shortfall stays in `signoff/pending`.
+The table below is the `spec/table.md` that `signoff run signoff/mulvira.toml` wrote on 2026-12-24, as part of `.ci/run` on a clean clone of commit f02052e (45 min 59 s for the whole of `.ci/run` on 8 cores), copied unchanged. The core (trsw, lna1, bias) was simulated from netlists extracted from its layout, with capacitance only, and divider, lna2, the decoder and the bench fixtures from their schematics, so signoff marks each row "met on the schematic". Four locked corners were run, with 40 fixed-seed mismatch samples at `ss_cold` (locked row) and at `ss_hot` and `tt` (own rows). The model rows come from `mulvira/model.py`, whose block parameters come from its three block testbenches, simulated in the same run. The verdict was SIGNOFF OPEN: every row was met but `budget`, which counts 2 to 3 block figures outside the split the design was sized from and stands in `signoff/pending`. The three planted faults were caught (faults check, 3 of 3). The shunt gate fault does not fail the isolation row that the specification meant it for, so that shortfall stays in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -18,7 +18,7 @@ The table below is the `spec/table.md` that `signoff run signoff/mulvira.toml` w
 | Whole circuit in transient, receive-mode gain after enable (typical) | at least 14 | 24.92 | dB | tt | 24.92 | 24.92 | met on the schematic |
 | Whole circuit in transient, receive-mode gain after enable | at least 14 | 17.979 | dB | ss_hot | 17.979 | 24.92 | met on the schematic |
 | Model less transistors, band-centre gain | at least -0.5, at most 0.5 | 0.0034 | dB | ss_hot | 0.0002 | 0.0034 | met on the schematic |
-| Model less a transistor two-tone run, IIP3 | at least -1.5, at most 1.5 | 1.0143 | dB | tt | 1.0143 | 1.0143 | met on the schematic |
+| Model less a transistor two-tone run, IIP3 | at least -1.5, at most 1.5 | 1.002 | dB | tt | 1.002 | 1.002 | met on the schematic |
 | Block figures outside their error-budget allocation | at most 0 | 3 |  | ss_hot | 2 | 3 | missed on the schematic |
 | Self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -31,7 +31,8 @@ The table below is the `spec/table.md` that `signoff run signoff/mulvira.toml` w
 | Share of 40 mismatch samples that meet the noise-figure row at ss_hot | at least 0.95 | 1 |  | ss_hot, mean of 40 samples | 1 | 1 | met on the schematic |
 | Share of 40 mismatch samples that meet the supply-current row at tt | at least 0.95 | 1 |  | tt, mean of 40 samples | 1 | 1 | met on the schematic |
 | Noise figure at 50 ohm less NFmin, 2.44 GHz | at most 0.2 | 0.1384 | dB | tt | 0.0933 | 0.1384 | met on the schematic |
-| Two-tone IIP3 of the transistors, read at the settled level (IM3 slope within 3 +/- 0.2) | at least -12 | -4.7252 | dBm | ss_cold | -4.7252 | -2.8352 | met on the schematic |
+| Transmit-mode isolation, antenna pin to M1's gate, 2.44 GHz, small signal | at least 20 | 22.688 | dB | ss_hot | 22.688 | 24.794 | met on the schematic |
+| Two-tone IIP3 of the transistors, read at the settled level (IM3 slope within 3 +/- 0.2) | at least -12 | -4.7771 | dBm | ss_cold | -4.7771 | -2.8884 | met on the schematic |
 
 The values at each corner, from `spec/values.csv` of the same run, are given below in the row's unit.
 
@@ -50,7 +51,7 @@ The values at each corner, from `spec/values.csv` of the same run, are given bel
 | function_typical | 24.92 |  |  |  |
 | function | 24.92 | 19.68 | 17.98 | 24.19 |
 | model_gain | 0.0017 | 0.002 | 0.0034 | 0.0002 |
-| model_iip3 | 1.014 |  |  |  |
+| model_iip3 | 1.002 |  |  |  |
 | budget | 2 | 2 | 3 | 2 |
 | logic_bench | 0 |  |  |  |
 | logic_reset | 0 |  |  |  |
@@ -60,17 +61,18 @@ The values at each corner, from `spec/values.csv` of the same run, are given bel
 | iref_compliance | 836.9 | 659.9 | 692.7 | 978 |
 | turn_on | 199.9 | 245.1 | 203.3 | 194.5 |
 | snim | 0.1384 |  | 0.0933 |  |
-| iip3_transistor | -4.506 | -4.725 | -2.835 | -3.825 |
+| iso_gate | 23.45 | 23.14 | 22.69 | 24.79 |
+| iip3_transistor | -4.494 | -4.777 | -2.888 | -3.738 |
 
 The mismatch samples spread as follows (from the sample logs of the same run). At `ss_hot` the least in-band gain of the 40 samples runs from 16.46 to 17.53 dB, the worst S11 from -18.49 to -17.57 dB and the noise figure from 3.72 to 3.95 dB. At `ss_cold` the least gain runs from 18.13 to 19.43 dB. At `tt` the supply current at the operating point runs from 6.57 to 7.44 mA. Every sample meets every row.
 
-The two-tone bench printed these figures besides `iip3_dbm`. Every corner settled at its first pair, so the intercept is read at -45 dBm a tone, and the IM3 slope is that from -40 to -45 dBm. The model's IIP3 is printed beside it, with the model less the transistors.
+The two-tone bench printed these figures besides `iip3_dbm`. Every corner settled at its first pair, so the intercept is read at -45 dBm a tone, and the IM3 slope is that from -40 to -45 dBm. The record runs on trapezoidal steps of 6.25 ps (`doc/notes/twotone-level.md`). The model's IIP3 is printed beside it, with the model less the transistors.
 
 | Corner    | Two-tone IIP3 | IM3 slope | Model IIP3 | Model less transistors |
 |-----------|---------------|-----------|------------|------------------------|
-| `tt`      | -4.51 dBm     | 2.991     | -3.49 dBm  | +1.01 dB               |
-| `ss_cold` | -4.73 dBm     | 2.992     | -4.88 dBm  | -0.16 dB               |
-| `ss_hot`  | -2.84 dBm     | 2.993     | -3.27 dBm  | -0.44 dB               |
-| `ff_cold` | -3.82 dBm     | 2.999     | -3.87 dBm  | -0.05 dB               |
+| `tt`      | -4.49 dBm     | 2.991     | -3.49 dBm  | +1.00 dB               |
+| `ss_cold` | -4.78 dBm     | 2.991     | -4.88 dBm  | -0.11 dB               |
+| `ss_hot`  | -2.89 dBm     | 2.994     | -3.27 dBm  | -0.38 dB               |
+| `ff_cold` | -3.74 dBm     | 2.999     | -3.87 dBm  | -0.14 dB               |
 
 The agreement row `model_iip3` is judged at `tt` alone, as the specification states it.
