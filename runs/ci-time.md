@@ -10,10 +10,11 @@ The table below gives the wall time of each clean-clone `bash .ci/run` made on 2
 | 8376e4b | side by side            | 29 min 00 s   | 1278 s         | 1377 s       | 122 s          |
 | 45897a6 | one after the other     | 27 min 43 s   | 549 s          | 626 s        | 262 s          |
 | f02052e | one after the other     | 45 min 59 s   | 998 s          | 1064 s       | 312 s          |
+| 2acde8b | one after the other     | 40 min 32 s   | 910 s          | 913 s        | 298 s          |
 
 The longest runs are the two-tone `iip3` bench, two 300 ns transients at 5 ps a corner, which took 10 to 11 minutes a corner alone (run of d9aa91d), and the `function` bench, 5.5 minutes a corner. The plan gives each 3 minutes. Side by side the two long configurations took 1499 s of sign-off time against 1521 s one after the other in the run before, while each two-tone run stretched to about 21 minutes (1255 s at most), within 9 minutes of signoff's 30-minute limit for one run. The change was reverted. The three runs one after the other simulated the same decks and differed by up to 4 min 41 s, so the machine's speed varied by more than the change gained. The side-by-side run wrote the same `spec/values.csv` for both configurations as the run of bb63b07.
 
 From 45897a6 the two-tone bench runs its two levels, -40 and -45 dBm a tone, side by side in two processes with the model's block testbenches beside them, and every corner and crossing settled at that first pair. The bench took 4 min at `tt` when run alone (`signoff sim`), against 10 to 11 min for the two levels one after the other before. Its tighter solver tolerance costs about a quarter more Newton iterations a level (`doc/notes/twotone-level.md`). The faults check took longer (262 s against 120 to 155 s), because the divider fault now reruns the `iip3` row, whose `model` bench runs three block testbenches a corner. One run within 30 minutes is not yet taken as the aim met, since three earlier runs of unchanged decks differed by nearly 5 minutes.
 
-From f02052e the two-tone record runs on trapezoidal steps of 6.25 ps in place of gear at 5 ps and saves only `v(rfout)` (`doc/notes/twotone-level.md`). One level at `tt`, two run side by side on an otherwise idle machine, took 436 s against 557 s under the old settings, a cut of about a fifth. The clean-clone run of f02052e was made on 2026-12-24 with a fresh Python environment first on `PATH` that held none of the project's packages, so `make` installed them from `requirements.txt` (about 25 s). It took 45 min 59 s. The machine of that session ran each bench about twice as slowly as the machine of the earlier runs: the two-tone bench at `tt` under the old settings took 8 min 53 s in `signoff sim` against 4 min in the run of 45897a6, and the `function` bench at `tt` took 6 min 41 s against 5.5 min. Only runs on one machine compare, so the cut shows in the per-level times and not against the table's earlier rows. The run stays outside its 30-minute aim, and the `ci-time` row stays open.
+From f02052e the two-tone record runs on trapezoidal steps of 6.25 ps in place of gear at 5 ps and saves only `v(rfout)` (`doc/notes/twotone-level.md`). One level at `tt`, two run side by side on an otherwise idle machine, took 436 s against 557 s under the old settings, a cut of about a fifth. The clean-clone run of f02052e was made on 2026-12-24 with a fresh Python environment first on `PATH` that held none of the project's packages, so `make` installed them from `requirements.txt` (about 25 s). It took 45 min 59 s. The machine of that session ran each bench about twice as slowly as the machine of the earlier runs: the two-tone bench at `tt` under the old settings took 8 min 53 s in `signoff sim` against 4 min in the run of 45897a6, and the `function` bench at `tt` took 6 min 41 s against 5.5 min. Only runs on one machine compare, so the cut shows in the per-level times and not against the table's earlier rows. The run of 2acde8b, which changed only records, was made with the machine's own Python, which by then held the packages, and took 40 min 32 s with the same `spec/values.csv` for all three configurations. Both runs stay outside the 30-minute aim, and the `ci-time` row stays open.
 
