@@ -4,7 +4,7 @@ import math
 import sys
 import tomllib
 
-from mulvira import spice
+from mulvira import spice, values
 
 # ---------------------------------------------------------------- constants
 BOLTZMANN = 1.380649e-23
@@ -14,26 +14,19 @@ SOURCE_OHM = 50.0
 FREQUENCY = 2.44e9
 OMEGA = 2 * math.pi * FREQUENCY
 
-# ---------------------------------------------------------------- first-cut design values
-SWITCH_RON = 4.0          # ohm, series switch on resistance
-ESD_CAP = 55e-15          # F, diode pair at ant
-LG = 10.2e-9              # H
-LS = 0.5e-9               # H
-GM1 = 45e-3               # S, stage 1 at 27 C
-ID1 = 3.8e-3              # A, stage 1
-CT = 0.4e-12              # F, M1 gate-source capacitance with Cex
-LD1 = 2.1e-9              # H
-DIVIDER = 0.15            # Cc/(Cc+Cp), M3's gate capacitance included
-GM2 = 27e-3               # S, stage 2 at 27 C
-LS2 = 0.8e-9              # H
-LD2 = 1.5e-9              # H
-RBIAS = 10e3              # ohm, rppd gate bias Rb1 and Rb2 at typical sheet
-MIXER_BIAS = 10e3         # ohm, rppd bias resistor of the mixer model
-COIL_Q = 10.0             # every coil, at 2.44 GHz
-GAMMA = 1.0               # channel noise factor
-GM_REFERENCE_C = 27.0     # temperature of GM1 and GM2
-GM_SPAN_DB = 3.5          # gm rise from 85 C to -40 C at fixed current
-SWITCH_IIP3_DBM = 20.0    # at the antenna, bootstrapped gates
+# ---------------------------------------------------------------- device constants
+# sg13_lv_nmos at L = 0.13 um, tt and 27 C, from the gm/ID tables at the
+# stages' densities (about 22 uA/um for M1 and 25 uA/um for M3)
+GM_PER_AMP = {"M1": 9.7, "M3": 9.3}     # gm/ID, 1/V
+CGS_PER_UM = 0.69e-15                   # F per um of gate width
+RON_UM = 640.0                          # ohm um, RF NMOS switch on at vdd gate drive
+ESD_CAP = 55e-15                        # F, the kit's diode pair at ant
+MIXER_BIAS = 10e3                       # ohm, rppd bias resistor of the mixer model
+COIL_Q = 10.0                           # every coil, at 2.44 GHz
+GAMMA = 1.0                             # channel noise factor
+GM_REFERENCE_C = 27.0                   # temperature of GM_PER_AMP
+GM_SPAN_DB = 3.5                        # gm rise from 85 C to -40 C at fixed current
+SWITCH_IIP3_DBM = 20.0                  # at the antenna, bootstrapped gates
 
 # sg13_lv_nmos at L = 0.13 um and 27 C, from 0.5 mV DC sweeps at M1's current
 # density and Vds 0.55 V and at M3's density and Vds 1.2 V (fifth-order fit of
@@ -49,23 +42,42 @@ PROCESS = {
 # Sheet resistance of rppd at each res corner, from the kit's cornerRES.lib
 RPPD_SHEET = {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
 
-# ---------------------------------------------------------------- allocation
+# ---------------------------------------------------------------- splits
+# blocks of the model, each with its own testbench
 STAGES = ("switch and ESD", "stage 1 to M3's gate", "stage 2")
 
-# gain window in dB, added noise factor at the antenna, IIP3 at the antenna in dBm
-#
-# This is the split written before the first sizing, the one that the sizing
-# of the present design ran from, and the one the budget row judges. A split
-# written after the stage figures are known is a new budget, which needs a new
-# sizing run from it (doc/notes/budget-split.md keeps every split).
-ALLOCATION = {
+# parts of the split, one line each
+PARTS = ("switch and ESD", "low-gain devices, off", "antenna to M3's gate", "M3's gate to the mixer")
+
+# Third split, written on 2026-12-24 before the sizing that follows it.
+# The switch is judged on its available gain, since its voltage ratio into
+# lna_in measures the match. The voltage gain is split at M3's gate: half the
+# antenna EMF to M3's gate (switch, match and stage 1 together), then M3's
+# gate into the mixer load. The cascade line is at 2.44 GHz and carries the
+# 2.2 dB droop to 2.48 GHz at ss_hot and 0.5 dB beside the 14 dB row. Every
+# share holds at every locked corner; BINDING names where each is expected to
+# bind. Gain in dB, added noise factor at the antenna, IIP3 at the antenna in
+# dBm; None is no share.
+SPLIT = {
+    "switch and ESD":         {"available_db": -0.8,        "added": 0.20, "iip3_dbm": 20.0},
+    "low-gain devices, off":  {"loss_db": 0.2,              "added": 0.10, "iip3_dbm": None},
+    "antenna to M3's gate":   {"gain_db": (11.0, 16.0),     "added": 0.90, "iip3_dbm": -2.0},
+    "M3's gate to the mixer": {"gain_db": (8.5, None),      "added": 0.35, "iip3_dbm": -9.0},
+    "cascade":                {"gain_db": (16.7, None),     "added": 1.55, "iip3_dbm": -11.0},
+}
+ALLOCATION = SPLIT
+
+BINDING = {"gain_db": "ss_hot", "added": "ss_hot", "iip3_dbm": "ff_cold"}
+
+# First split, written with the first cut on 2026-12-22, kept as a record.
+# Its switch line is a voltage ratio and its lower gain edges add to 13.7 dB,
+# under its own 14.7 dB line (a listed miss in tests/test_budget.py).
+FIRST_SPLIT = {
     "switch and ESD":       {"gain_db": (-0.8, None), "added": 0.26, "iip3_dbm": 15.0},
     "stage 1 to M3's gate": {"gain_db": (9.5, 11.0),  "added": 0.95, "iip3_dbm": -4.0},
     "stage 2":              {"gain_db": (5.0, None),  "added": 0.30, "iip3_dbm": -9.0},
     "cascade":              {"gain_db": (14.7, None), "added": 1.51, "iip3_dbm": -11.0},
 }
-
-BINDING = {"gain_db": "ss_hot", "added": "ss_hot", "iip3_dbm": "ff_cold"}
 
 
 def specification():
@@ -152,14 +164,38 @@ def gm_scale(temperature_c):
     return 10 ** (slope * (GM_REFERENCE_C - temperature_c) / 20)
 
 
-def estimate(corner):
-    """First-order stage figures at one corner, as stages for cascade().
+def design(folder=None):
+    """Coils, divider, currents and widths of the netlists in blocks/ (or folder) as they stand."""
+    def side(block, name):
+        return values.square_side(block, name, folder)
 
-    This is an estimate from the design values above. Temperature and process
-    move gm at fixed current, process moves the intercepts, the res corner
-    moves the rppd resistors, and the capacitor corner is left out because the
-    gains follow capacitor ratios.
+    def squares(block, name):
+        return values.parameter(block, name, "l", folder) / values.parameter(block, name, "w", folder)
+
+    currents = values.stage_currents(folder)
+    coupling, shunt = values.cmim(side("divider", "XCc")), values.cmim(side("divider", "XCp"))
+    gate3 = CGS_PER_UM * values.array("lna2", "XM3", folder)[0]
+    found = {name: values.coil(f"X{name.capitalize()}", folder) for name in ("lg", "ls", "ld1", "ld2", "ls2")}
+    found.update({
+        "id1": currents["M1"], "id3": currents["M3"],
+        "ct": CGS_PER_UM * values.array("lna1", "XM1", folder)[0] + values.cmim(side("lna1", "XCex")),
+        "divider": coupling / (coupling + shunt + gate3),
+        "switch_ron": RON_UM / values.array("trsw", "XMser", folder)[0],
+        "rb1_squares": squares("lna1", "XRb1"), "rb2_squares": squares("divider", "XRb2"),
+    })
+    return found
+
+
+def estimate(corner, netlist=None):
+    """First-order block figures at one corner, as stages for cascade().
+
+    An estimate from the netlists' values (design()) and the device
+    constants above. Temperature and process move gm at fixed current,
+    process moves the intercepts, the res corner moves the rppd resistors,
+    and the capacitor corner is left out because the gains follow capacitor
+    ratios. The switch's entry also carries its available gain.
     """
+    netlist = design() if netlist is None else netlist
     setting = spice.corners()[corner]
     temperature = setting["temp"]
     kelvin = temperature + KELVIN
@@ -167,28 +203,32 @@ def estimate(corner):
     source_noise = BOLTZMANN * SOURCE_K * SOURCE_OHM
     device = PROCESS[setting["process"]]
     scale = gm_scale(temperature) * device["gm"]
-    gm1 = GM1 * scale
-    gm2 = GM2 * scale
-    rbias = RBIAS * RPPD_SHEET[setting["res"]] / RPPD_SHEET["typ"]
-    rmixer = MIXER_BIAS * RPPD_SHEET[setting["res"]] / RPPD_SHEET["typ"]
+    gm1 = GM_PER_AMP["M1"] * netlist["id1"] * scale
+    gm2 = GM_PER_AMP["M3"] * netlist["id3"] * scale
+    sheet = RPPD_SHEET[setting["res"]]
+    rb1 = sheet * netlist["rb1_squares"]
+    rb2 = sheet * netlist["rb2_squares"]
+    rmixer = MIXER_BIAS * sheet / RPPD_SHEET["typ"]
+    ron = netlist["switch_ron"]
 
     # source and ESD pair as seen from the series switch
     z_esd = 1 / (1j * OMEGA * ESD_CAP)
     esd_division = z_esd / (SOURCE_OHM + z_esd)
-    z_ahead = parallel(SOURCE_OHM, z_esd) + SWITCH_RON
+    z_ahead = parallel(SOURCE_OHM, z_esd) + ron
 
     # stage 1 input loop
-    z_lg = coil(LG)
-    z_ls = coil(LS)
-    z_ct = 1 / (1j * OMEGA * CT)
+    z_lg = coil(netlist["lg"])
+    z_ls = coil(netlist["ls"])
+    z_ct = 1 / (1j * OMEGA * netlist["ct"])
     z_transistor = z_ct + z_ls * (1 + gm1 * z_ct)
-    z_input = z_lg + parallel(z_transistor, rbias)
-    z_outside = parallel(z_ahead + z_lg, rbias)
+    z_input = z_lg + parallel(z_transistor, rb1)
+    z_outside = parallel(z_ahead + z_lg, rb1)
     loop = z_outside + z_transistor
-    gate_share = rbias / (rbias + z_ahead + z_lg)
+    gate_share = rb1 / (rb1 + z_ahead + z_lg)
 
-    # switch gain, against half the source EMF
+    # switch gain against half the source EMF, and its available gain
     switch_gain = 2 * esd_division * z_input / (z_ahead + z_input)
+    switch_available = abs(esd_division) ** 2 * SOURCE_OHM / z_ahead.real
 
     # drain current per volt of available source voltage
     to_drain = 2 * esd_division * gate_share / loop * gm1 * z_ct
@@ -196,15 +236,15 @@ def estimate(corner):
     # stage 1 noise, as drain currents per source
     drain_noise = {
         "Lg": thermal * z_lg.real * abs(gate_share / loop * gm1 * z_ct) ** 2,
-        "Rb1": thermal / rbias * abs(z_outside / loop * gm1 * z_ct) ** 2,
+        "Rb1": thermal / rb1 * abs(z_outside / loop * gm1 * z_ct) ** 2,
         "Ls": thermal * z_ls.real * abs(gm1 * z_ct / loop) ** 2,
         "M1": thermal * GAMMA * gm1 * abs(1 - gm1 * z_ct * z_ls / loop) ** 2,
-        "Ld1": thermal / tank_resistance(LD1),
+        "Ld1": thermal / tank_resistance(netlist["ld1"]),
     }
     stage1_added = sum(drain_noise.values()) / (abs(to_drain) ** 2 * source_noise)
 
     # stage 1 gain to M3's gate, tank at full Q
-    stage1_gain = abs(to_drain / switch_gain) * tank_resistance(LD1) * DIVIDER
+    stage1_gain = abs(to_drain / switch_gain) * tank_resistance(netlist["ld1"]) * netlist["divider"]
 
     # stage 1 intercept, series feedback through Ls at the tone
     feedback = gm1 * z_ls * z_ct / (z_outside + z_ct + z_ls)
@@ -212,22 +252,23 @@ def estimate(corner):
     stage1_iip3 = mw_to_dbm(1e3 * abs(emf / esd_division) ** 2 / (8 * SOURCE_OHM))
 
     # stage 2, Cgs of M3 left out of the degeneration
-    z_ls2 = coil(LS2)
+    z_ls2 = coil(netlist["ls2"])
     gm_stage2 = gm2 / (1 + gm2 * z_ls2)
-    load = parallel(tank_resistance(LD2), rmixer)
+    load = parallel(tank_resistance(netlist["ld2"]), rmixer)
     stage2_gain = abs(gm_stage2) * load
 
     # divider tap impedance at M3's gate, tank tuned by the divider
-    series_cap = 1 / (OMEGA ** 2 * LD1)
-    coupling = series_cap / (1 - DIVIDER)
-    shunt = series_cap / DIVIDER
-    z_tap = parallel(coil(LD1) + 1 / (1j * OMEGA * coupling), 1 / (1j * OMEGA * shunt), rbias)
+    ratio = netlist["divider"]
+    series_cap = 1 / (OMEGA ** 2 * netlist["ld1"])
+    coupling = series_cap / (1 - ratio)
+    shunt = series_cap / ratio
+    z_tap = parallel(coil(netlist["ld1"]) + 1 / (1j * OMEGA * coupling), 1 / (1j * OMEGA * shunt), rb2)
 
     gate_noise = {
         "M3": thermal * GAMMA / gm2,
         "Ls2": thermal * z_ls2.real,
-        "Rb2": thermal / rbias * abs(z_tap) ** 2,
-        "Ld2": thermal / tank_resistance(LD2) / abs(gm_stage2) ** 2,
+        "Rb2": thermal / rb2 * abs(z_tap) ** 2,
+        "Ld2": thermal / tank_resistance(netlist["ld2"]) / abs(gm_stage2) ** 2,
         "mixer bias": thermal / rmixer / abs(gm_stage2) ** 2,
     }
     stage2_added = sum(gate_noise.values()) / source_noise
@@ -238,8 +279,8 @@ def estimate(corner):
     # stage 1 figures are computed at the antenna, so move them to its own input
     switch_db = 20 * math.log10(abs(switch_gain))
     return [
-        {"name": STAGES[0], "gain_db": switch_db,
-         "added": resistor_noise_factor(SWITCH_RON, temperature) / abs(esd_division) ** 2,
+        {"name": STAGES[0], "gain_db": switch_db, "available_gain": switch_available,
+         "added": resistor_noise_factor(ron, temperature) / abs(esd_division) ** 2,
          "iip3_dbm": SWITCH_IIP3_DBM},
         {"name": STAGES[1], "gain_db": 20 * math.log10(stage1_gain),
          "added": stage1_added * abs(switch_gain) ** 2,
@@ -249,42 +290,123 @@ def estimate(corner):
     ]
 
 
-def allocation_cascade():
-    """Cascade of the stages at the edges of their allocation, each already at the antenna."""
-    stages = [ALLOCATION[name] for name in STAGES]
+# ---------------------------------------------------------------- parts of the split
+def parts(blocks, low_gain=None):
+    """Figures of each part of the split from the three blocks, at the antenna.
+
+    blocks are the switch, stage 1 and stage 2 with their voltage gain,
+    added noise factor and IIP3 referred to the antenna, and the switch's
+    available gain. low_gain holds the low-gain devices' off-state loss_db
+    and added factor, None while they are not built.
+    """
+    switch, stage1, stage2 = blocks
+    loss = 0.0 if low_gain is None else low_gain["loss_db"]
+    found = {
+        "switch and ESD": {"available_db": 10 * math.log10(switch["available_gain"]),
+                           "added": switch["added"], "iip3_dbm": switch["iip3_dbm"]},
+        "low-gain devices, off": low_gain,
+        "antenna to M3's gate": {"gain_db": switch["gain_db"] + stage1["gain_db"],
+                                 "added": stage1["added"], "iip3_dbm": stage1["iip3_dbm"]},
+        "M3's gate to the mixer": {"gain_db": stage2["gain_db"], "added": stage2["added"],
+                                   "iip3_dbm": stage2["iip3_dbm"]},
+    }
+    extra = 0.0 if low_gain is None else low_gain["added"]
+    found["cascade"] = {"gain_db": sum(block["gain_db"] for block in blocks) - loss,
+                        "added": sum(block["added"] for block in blocks) + extra,
+                        "iip3_dbm": mw_to_dbm(1 / sum(1 / dbm_to_mw(block["iip3_dbm"]) for block in blocks))}
+    return found
+
+
+def referred(blocks):
+    """Blocks with figures at their own inputs, as estimate() gives them, moved to the antenna."""
+    moved = cascade(blocks)["stages"]
+    return [{**stage, "available_gain": block.get("available_gain")} for stage, block in zip(moved, blocks)]
+
+
+def margins(figures, share):
+    """Margin of one part's figures to its share, positive when met, for each share it has."""
+    found = {}
+    if "available_db" in share:
+        found["available_db"] = figures["available_db"] - share["available_db"]
+    if "loss_db" in share:
+        found["loss_db"] = share["loss_db"] - figures["loss_db"]
+    if "gain_db" in share:
+        low, high = share["gain_db"]
+        found["gain_db"] = figures["gain_db"] - low
+        if high is not None:
+            found["gain_db"] = min(found["gain_db"], high - figures["gain_db"])
+    found["added"] = share["added"] - figures["added"]
+    if share["iip3_dbm"] is not None:
+        found["iip3_dbm"] = figures["iip3_dbm"] - share["iip3_dbm"]
+    return found
+
+
+def misses(blocks, low_gain=None, split=SPLIT):
+    """Count and list of the figures outside the split; a part not built is listed apart."""
+    count, found, unbuilt = 0, [], []
+    for name, figures in parts(blocks, low_gain).items():
+        if figures is None:
+            unbuilt.append(name)
+            continue
+        for key, margin in margins(figures, split[name]).items():
+            if margin < 0:
+                count += 1
+                found.append(f"{name} {key} {margin:+.3f}")
+    return count, found, unbuilt
+
+
+def split_edges(split=SPLIT):
+    """The cascade that the split's edges give: lower gain edges, every noise share, every intercept."""
+    gain = (split["antenna to M3's gate"]["gain_db"][0] + split["M3's gate to the mixer"]["gain_db"][0]
+            - split["low-gain devices, off"]["loss_db"])
+    added = sum(split[name]["added"] for name in PARTS)
+    inverse_mw = sum(1 / dbm_to_mw(split[name]["iip3_dbm"]) for name in PARTS
+                     if split[name]["iip3_dbm"] is not None)
+    return {"gain_db": gain, "added": added, "nf_db": 10 * math.log10(1 + added),
+            "iip3_dbm": mw_to_dbm(1 / inverse_mw)}
+
+
+def first_split_edges():
+    """The same for the first split, whose stages are the three blocks."""
+    stages = [FIRST_SPLIT[name] for name in STAGES]
     inverse_mw = sum(1 / dbm_to_mw(stage["iip3_dbm"]) for stage in stages)
     added = sum(stage["added"] for stage in stages)
     return {"gain_db": sum(stage["gain_db"][0] for stage in stages), "added": added,
             "nf_db": 10 * math.log10(1 + added), "iip3_dbm": mw_to_dbm(1 / inverse_mw)}
 
 
-# ---------------------------------------------------------------- margins
-def margins(figures, allocation):
-    """Margin of antenna-referred figures to one allocation row, positive when met."""
-    low, high = allocation["gain_db"]
-    gain = figures["gain_db"] - low
-    if high is not None:
-        gain = min(gain, high - figures["gain_db"])
-    return {"gain_db": gain, "added": allocation["added"] - figures["added"],
-            "iip3_dbm": figures["iip3_dbm"] - allocation["iip3_dbm"]}
+# ---------------------------------------------------------------- reports
+def share_text(share):
+    if "available_db" in share:
+        return f"Ga >= {share['available_db']:g}"
+    if "loss_db" in share:
+        return f"loss <= {share['loss_db']:g}"
+    low, high = share["gain_db"]
+    return f"{low:g} to {high:g}" if high is not None else f">= {low:g}"
 
 
 def corner_report(corner):
-    result = cascade(estimate(corner))
+    blocks = estimate(corner)
+    result = cascade(blocks)
     rows = specification()
     spec = {"gain_db": result["gain_db"] - rows["gain_db"], "nf_db": rows["nf_db"] - result["nf_db"],
             "iip3_dbm": result["iip3_dbm"] - rows["iip3_dbm"]}
     lines = [
-        f"{corner} ({spice.corners()[corner]['temp']:g} C), first-order estimate",
-        f"  {'stage':22s} {'gain dB':>8s} {'margin':>7s} {'added F':>8s} {'margin':>7s}"
+        f"{corner} ({spice.corners()[corner]['temp']:g} C), first-order estimate from the netlists",
+        f"  {'part':24s} {'gain dB':>8s} {'margin':>7s} {'added F':>8s} {'margin':>7s}"
         f" {'IIP3 dBm':>9s} {'margin':>7s}",
     ]
-    for stage in result["stages"] + [{"name": "cascade", **result}]:
-        margin = margins(stage, ALLOCATION[stage["name"]])
-        lines.append(f"  {stage['name']:22s} {stage['gain_db']:8.2f} {margin['gain_db']:+7.2f}"
-                     f" {stage['added']:8.3f} {margin['added']:+7.3f}"
-                     f" {stage['iip3_dbm']:9.2f} {margin['iip3_dbm']:+7.2f}")
-    lines.append(f"  {'specification':22s} {result['gain_db']:8.2f} {spec['gain_db']:+7.2f}"
+    for name, figures in parts(referred(blocks)).items():
+        if figures is None:
+            lines.append(f"  {name:24s} not built")
+            continue
+        margin = margins(figures, SPLIT[name])
+        gain_key = next(key for key in ("available_db", "loss_db", "gain_db") if key in margin)
+        iip3 = (f" {figures['iip3_dbm']:9.2f} {margin['iip3_dbm']:+7.2f}" if "iip3_dbm" in margin
+                else f" {'':9s} {'':7s}")
+        lines.append(f"  {name:24s} {figures[gain_key]:8.2f} {margin[gain_key]:+7.2f}"
+                     f" {figures['added']:8.3f} {margin['added']:+7.3f}{iip3}")
+    lines.append(f"  {'specification':24s} {result['gain_db']:8.2f} {spec['gain_db']:+7.2f}"
                  f" {'NF ' + format(result['nf_db'], '.2f'):>8s} {spec['nf_db']:+7.2f}"
                  f" {result['iip3_dbm']:9.2f} {spec['iip3_dbm']:+7.2f}")
     return "\n".join(lines), result, spec
@@ -292,15 +414,17 @@ def corner_report(corner):
 
 def allocation_report():
     lines = [
-        "Allocation (gain and noise bind at ss_hot, IIP3 at ff_cold; noise and IIP3 at the antenna)",
-        f"  {'stage':22s} {'gain dB':>12s} {'added F':>8s} {'IIP3 dBm':>9s}",
+        "Third split (gain and noise expected to bind at ss_hot, IIP3 at ff_cold, every share at every corner)",
+        f"  {'part':24s} {'gain dB':>14s} {'added F':>8s} {'IIP3 dBm':>9s}",
     ]
-    for name, row in ALLOCATION.items():
-        low, high = row["gain_db"]
-        window = f"{low:g} to {high:g}" if high is not None else f">= {low:g}"
-        lines.append(f"  {name:22s} {window:>12s} {row['added']:8.2f} {row['iip3_dbm']:9.1f}")
+    for name, share in SPLIT.items():
+        iip3 = "-" if share["iip3_dbm"] is None else format(share["iip3_dbm"], ".1f")
+        lines.append(f"  {name:24s} {share_text(share):>14s} {share['added']:8.2f} {iip3:>9s}")
+    edges = split_edges()
+    lines.append(f"  {'edges together':24s} {edges['gain_db']:14.2f} {edges['added']:8.2f}"
+                 f" {edges['iip3_dbm']:9.2f}")
     rows = specification()
-    lines.append(f"  {'specification':22s} {'>= ' + format(rows['gain_db'], 'g'):>12s}"
+    lines.append(f"  {'specification':24s} {'>= ' + format(rows['gain_db'], 'g'):>14s}"
                  f" {'NF ' + format(rows['nf_db'], 'g'):>8s} {rows['iip3_dbm']:9.1f}")
     return "\n".join(lines)
 

@@ -260,17 +260,9 @@ def gain_error(result, transistors_db):
     return result["gain_db"] - transistors_db
 
 
-def misses(result):
-    """Stage and cascade figures outside their allocation at this corner."""
-    rows = result["stages"] + [{"name": "cascade", **result}]
-    count = 0
-    found = []
-    for row in rows:
-        for key, margin in budget.margins(row, budget.ALLOCATION[row["name"]]).items():
-            if margin < 0:
-                count += 1
-                found.append(f"{row['name']} {key} {margin:+.3f}")
-    return count, found
+def misses(blocks):
+    """Figures outside the budget's split at this corner, and the parts not built yet."""
+    return budget.misses(blocks)
 
 
 # ---------------------------------------------------------------- decks
@@ -662,7 +654,7 @@ def evaluate(files, workers=3, benches=None):
     result = cascade(blocks)
     if not math.isclose(factor, result["factor"], rel_tol=1e-9):
         raise ModelError("Friis and the added factors disagree")
-    count, missed = misses(result)
+    count, missed, unbuilt = misses(blocks)
     figures = {"iip3_dbm": result["iip3_dbm"],
                "gain_error_db": gain_error(result, chain["chain_gain_db"]),
                "budget_misses": count,
@@ -673,7 +665,7 @@ def evaluate(files, workers=3, benches=None):
                "s11_db": linear["s11_db"],
                "chain_gain_min_db": chain["chain_gain_min_db"],
                "chain_s11_db": chain["chain_s11_db"]}
-    return {"blocks": blocks, "result": result, "missed": missed, "chain": chain,
+    return {"blocks": blocks, "result": result, "missed": missed, "unbuilt": unbuilt, "chain": chain,
             "linear": linear, "figures": figures}
 
 
@@ -688,7 +680,9 @@ def report(found):
                      f"{available:>7s} {block['added']:7.4f} {block['iip3_dbm']:9.3f}"
                      f"  {source.real:8.2f} {source.imag:+8.2f}j")
     for miss in found["missed"]:
-        lines.append(f"  outside allocation: {miss}")
+        lines.append(f"  outside the split: {miss}")
+    for part in found.get("unbuilt", []):
+        lines.append(f"  not built, so not judged: {part}")
     return "\n".join(lines)
 
 

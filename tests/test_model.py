@@ -355,21 +355,16 @@ def test_gain_and_intercept_errors_carry_their_sign():
     assert iip3.error_db(result["iip3_dbm"], result["iip3_dbm"] + 1) == pytest.approx(-1.0)
 
 
-def test_misses_count_each_figure_outside_its_allocation():
-    # inside the split of budget.ALLOCATION, intercepts at the antenna
-    inside = model.cascade([block("switch and ESD", -0.5, 20, added=0.1),
-                            block("stage 1 to M3's gate", 10.0, 0, added=0.5),
-                            block("stage 2", 6.5, -5, added=0.2)])
-    assert model.misses(inside)[0] == 0
-
-    # stage 1 above its window and the switch below its intercept
-    outside = model.cascade([block("switch and ESD", -0.5, 10, added=0.1),
-                             block("stage 1 to M3's gate", 12.0, 0, added=0.5),
-                             block("stage 2", 6.5, -5, added=0.2)])
-    count, found = model.misses(outside)
-    assert count == 2
-    assert any(text.startswith("switch and ESD iip3_dbm") for text in found)
-    assert any(text.startswith("stage 1 to M3's gate gain_db") for text in found)
+def test_misses_judge_the_blocks_against_the_budget_split():
+    blocks = [{**block("switch and ESD", -1.5, 25, added=0.1), "available_gain": 10 ** -0.05},
+              {**block("stage 1 to M3's gate", 13.0, 0, added=0.6), "available_gain": 20.0},
+              {**block("stage 2", 10.0, -5, added=0.3), "available_gain": None}]
+    assert model.misses(blocks) == budget.misses(blocks)
+    assert model.misses(blocks)[0] == 0
+    blocks[1]["gain_db"] = 11.0
+    count, found, unbuilt = model.misses(blocks)
+    assert count == 1 and found[0].startswith("antenna to M3's gate gain_db")
+    assert unbuilt == ["low-gain devices, off"]
 
 
 # ---------------------------------------------------------------- equivalents and deck edits
