@@ -45,7 +45,7 @@ tables: $(TABLES)
 $(TABLES) &: mulvira/tables.py mulvira/spice.py signoff/mulvira.limits.toml $(PACKAGES)
 	$(PYTHON) -m mulvira.tables
 
-sizing: $(TABLES)
+sizing: rtl $(TABLES)
 	$(PYTHON) -m mulvira.sizing --corner tt --width 159.6
 	$(PYTHON) -m mulvira.sizing --split
 

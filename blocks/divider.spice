@@ -4,12 +4,16 @@
 .subckt divider in g3 vb2 vss
 
 * tank and divider
-* Both tanks are centred between the slow corners' cap_cmim extremes, about
-* 2.40 GHz with high cap_cmim and 2.62 GHz with low, not at tt. Cc/(Cc+Cp+Cgs3)
-* near 0.25 sets about 10 dB from the antenna to M3's gate at ss_hot.
+* With Ld1 the tank peaks at 2.32 GHz with high cap_cmim, 2.42 GHz at
+* typical and 2.54 GHz with low (AC sweeps of make sizing), which keeps the
+* least in-band gain highest over the cap_cmim corners. Cc/(Cc+Cp+Cgs3) of
+* 0.357 (make sizing, in the loop with the block testbenches) centres half
+* the antenna EMF to M3's gate in its 11 to 16 dB window, 12.3 dB at ss_hot
+* and 14.7 dB at ff, -40 C with typical cap_cmim. Cc in series with Cp and
+* Cgs3 is held, so the tank stays where it is.
 XCd in vss cap_cmim w=32.8u l=32.8u
-XCc in g3 cap_cmim w=14.1u l=14.1u
-XCp g3 vss cap_cmim w=24u l=24u
+XCc in g3 cap_cmim w=15.31u l=15.31u
+XCp g3 vss cap_cmim w=19.25u l=19.25u
 
 * gate bias of M3
 XRb2 vb2 g3 vss rppd w=0.5u l=38u

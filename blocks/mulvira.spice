@@ -38,7 +38,9 @@ XWvb2 vb2    vss cparasitic c=5f
 * M3's gate to the mixer: M3 with Ls2 and the Ld2 load
 .subckt stage2 g3 out vdd vss
 Xlna2 g3 out s3 vdd vss lna2
-XLs2  s3 vss coil l=0.8n
+
+* least coil that holds +7 dBm at M3's gate at ff_cold (make sizing)
+XLs2  s3 vss coil l=0.932n
 XLd2  vdd out coil l=1.5n
 
 * wire loads

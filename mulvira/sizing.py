@@ -11,7 +11,7 @@ from scipy.optimize import brentq
 
 from concurrent.futures import ThreadPoolExecutor
 
-from mulvira import budget, frontend, noiseparams, spice, tables
+from mulvira import budget, frontend, model, noiseparams, spice, tables
 
 # ---------------------------------------------------------------- inputs
 FREQUENCY      = 2.44e9      # Hz
@@ -422,9 +422,14 @@ DENSITY_STEP   = 1.005
 DENSITY_STEPS  = 800
 SUFFIXES       = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
-# Ld1 and Ld2 centres by cap_cmim corner on the slow die, as the divider
-# netlist places them. Typical cap_cmim sits at their geometric mean.
-TANK_CENTRE_HZ = {"wcs": 2.40e9, "typ": math.sqrt(2.40e9 * 2.62e9), "bcs": 2.62e9}
+# Ld1 and Ld2 centres by cap_cmim corner, from the AC sweeps of loop_sizes()
+# (the largest impedance at d1 and at rfout, 5 MHz steps). loop_sizes()
+# fails where a sweep moves more than CENTRE_TOLERANCE_HZ from these.
+TANK_CENTRE_HZ = {
+    "Ld1": {"wcs": 2.320e9, "typ": 2.420e9, "bcs": 2.540e9},
+    "Ld2": {"wcs": 2.295e9, "typ": 2.400e9, "bcs": 2.525e9},
+}
+CENTRE_TOLERANCE_HZ = 15e6
 
 # The switch's allocation has no upper edge. A matched lossless switch passes
 # the available voltage, so the gain ahead of M3 is 0 dB plus stage 1's edge.
@@ -523,11 +528,11 @@ def cap_scale(corner):
     return CMIM_SCALE[cap]
 
 
-def tank_centre(corner):
-    cap = spice.corners()[corner]["cap"]
-    if cap not in TANK_CENTRE_HZ:
-        raise SizingError(f"no tank centre for cap corner {cap} at {corner}")
-    return TANK_CENTRE_HZ[cap]
+def tank_centre(corner, tank_name):
+    cap = {**spice.crossings(), **spice.corners()}[corner]["cap"]
+    if cap not in TANK_CENTRE_HZ[tank_name]:
+        raise SizingError(f"no {tank_name} centre for cap corner {cap} at {corner}")
+    return TANK_CENTRE_HZ[tank_name][cap]
 
 
 def tank(inductance, centre_hz):
@@ -577,7 +582,7 @@ def stage1_transfer(corner, design):
                           corner_amps(corner, "M1", STAGE1_AMPS, design["w1_um"]))
     series = budget.coil(design["lg"]) + 1 / (1j * OMEGA * cmim(design["cdc_um"], scale))
     current = drain_transconductance(device, cmim(design["cex_um"], scale), design["ls"], series)
-    return abs(current * tank(design["ld1"], tank_centre(corner)))
+    return abs(current * tank(design["ld1"], tank_centre(corner, "Ld1")))
 
 
 def divider_ratio(coupling, shunt, gate):
@@ -603,26 +608,6 @@ def divider_caps(ratio, series, gate):
         raise SizingError(f"k = {ratio:.4f} needs Cp = {shunt * 1e15:.1f} fF, since M3's "
                           f"Cgs of {gate * 1e15:.1f} fF alone exceeds the divider's lower arm")
     return series / (1 - ratio), shunt
-
-
-def window_ratio(low_db, high_db, gain_transfer, iip3_transfer):
-    """Divider ratio inside stage 1's gain window.
-
-    A1 = k G. The whole window holds at the gain corner, and its upper edge
-    also at the intercept corner, where it guards stage 2's intercept:
-      L / G_gain <= k <= min(H / G_gain, H / G_iip3)
-    k is the geometric middle of that range, so the nearer bound keeps the
-    most margin in dB.
-    """
-    low, high = 10 ** (low_db / 20), 10 ** (high_db / 20)
-    least = low / gain_transfer
-    most = min(high / gain_transfer, high / iip3_transfer)
-    if least > most:
-        rise = 20 * math.log10(iip3_transfer / gain_transfer)
-        raise SizingError(f"stage 1's gain to M3's gate at one divider ratio is {rise:.2f} dB higher at the "
-                          f"intercept corner than at the gain corner, more than its {low_db:g} to "
-                          f"{high_db:g} dB window allows")
-    return math.sqrt(least * most)
 
 
 # ---------------------------------------------------------------- stage 2
@@ -697,7 +682,7 @@ def stage2_figures(device, ls2, design):
     source = budget.coil(ls2)
     feedback = 1 + source * (device["gm"] + 1j * OMEGA * device["cgs"])
     mixer = budget.MIXER_BIAS * budget.RPPD_SHEET[corner["res"]] / budget.RPPD_SHEET["typ"]
-    load = budget.parallel(tank(design["ld2"], tank_centre(device["corner"])), 1 / device["gds"], mixer)
+    load = budget.parallel(tank(design["ld2"], tank_centre(device["corner"], "Ld2")), 1 / device["gds"], mixer)
     return {"intercept": degenerated_intercept(device["bare"], device["gm"], device["cgs"], source),
             "gain": abs(device["gm"] / feedback) * abs(load)}
 
@@ -761,51 +746,15 @@ def stage2_size(targets, design):
                       f"keeps {targets['stage2_gain_db']:g} dB at {gain_corner}")
 
 
-# ---------------------------------------------------------------- divider
-def divider_size(targets, design, stage2):
-    """Cc and Cp from stage 1's gain window, with the Ld1 tank held where it is.
-
-    k comes from window_ratio() with G at the gain and intercept corners.
-    Cd is held at its netlist value and Cs at the present divider's, so the
-    tank keeps its present centring. Both are taken at typical cap_cmim with
-    M3's Cgs at the gain corner.
-    """
-    gain_corner, iip3_corner = targets["gain_corner"], targets["iip3_corner"]
-    low_db, high_db = targets["stage1_gain_db"]
-    transfer = {corner: stage1_transfer(corner, design) for corner in (gain_corner, iip3_corner)}
-    ratio = window_ratio(low_db, high_db, transfer[gain_corner], transfer[iip3_corner])
-    if ratio >= 1:
-        raise SizingError(f"stage 1 gives {20 * math.log10(transfer[gain_corner]):.2f} dB to d1 at "
-                          f"{gain_corner}, so no divider reaches its {low_db:g} to {high_db:g} dB window")
-
-    present_gate = stage2_device(gain_corner, STAGE2_AMPS / design["m3_width_um"])["cgs"]
-    series = series_capacitance(cmim(design["cc_um"]), cmim(design["cp_um"]), present_gate)
-    coupling, shunt = divider_caps(ratio, series, stage2["devices"][gain_corner]["cgs"])
-    sides = {"cc_um": cmim_side(coupling), "cp_um": cmim_side(shunt), "cd_um": design["cd_um"]}
-
-    # each corner scales cap_cmim but not Cgs3, so the edges are checked again
-    gains = {}
-    for corner in transfer:
-        scale = cap_scale(corner)
-        gate = stage2_device(corner, stage2["density"])["cgs"]
-        corner_ratio = divider_ratio(cmim(sides["cc_um"], scale), cmim(sides["cp_um"], scale), gate)
-        gains[corner] = 20 * math.log10(corner_ratio * transfer[corner])
-    if not low_db <= gains[gain_corner] <= high_db or gains[iip3_corner] > high_db:
-        raise SizingError(f"with cap_cmim at its corners stage 1 reads {gains[gain_corner]:.2f} dB at "
-                          f"{gain_corner} and {gains[iip3_corner]:.2f} dB at {iip3_corner}, "
-                          f"past its {low_db:g} to {high_db:g} dB window")
-    return {"ratio": ratio, **sides, "gains_db": gains, "transfer": transfer}
-
-
 # ---------------------------------------------------------------- split sizing
-def split_targets(allocation, binding):
-    """The targets that the divider and stage 2 are sized from."""
-    stage1, stage2 = allocation[budget.STAGES[1]], allocation[budget.STAGES[2]]
-    low, high = stage1["gain_db"]
-    if high is None or low >= high:
-        raise SizingError(f"the split gives {budget.STAGES[1]} no gain window ({low} to {high} dB)")
-    targets = {"gain_corner": binding["gain_db"], "iip3_corner": binding["iip3_dbm"],
-               "stage1_gain_db": (low, high), "stage2_iip3_dbm": stage2["iip3_dbm"],
+def split_targets(split):
+    """The targets that stage 2 and the divider are sized from."""
+    window = split["antenna to M3's gate"]["gain_db"]
+    stage2 = split["M3's gate to the mixer"]
+    if window[1] is None or window[0] >= window[1]:
+        raise SizingError(f"the split gives the gain to M3's gate no window ({window[0]} to {window[1]} dB)")
+    targets = {"gain_corner": budget.BINDING["gain_db"], "iip3_corner": budget.BINDING["iip3_dbm"],
+               "stage1_gain_db": tuple(window), "stage2_iip3_dbm": stage2["iip3_dbm"],
                "stage2_gain_db": stage2["gain_db"][0]}
     for key in ("gain_corner", "iip3_corner"):
         if targets[key] not in spice.corners():
@@ -813,71 +762,42 @@ def split_targets(allocation, binding):
     return targets
 
 
-def present_figures(targets, design, transfer):
-    """The same first-order figures for the netlist as it stands."""
-    density = STAGE2_AMPS / design["m3_width_um"]
-    devices = {corner: stage2_device(corner, density) for corner in transfer}
-    gains = {}
-    for corner, device in devices.items():
-        scale = cap_scale(corner)
-        ratio = divider_ratio(cmim(design["cc_um"], scale), cmim(design["cp_um"], scale), device["cgs"])
-        gains[corner] = 20 * math.log10(ratio * transfer[corner])
-    gain_device, iip3_device = devices[targets["gain_corner"]], devices[targets["iip3_corner"]]
-    return {
-        "ratio": divider_ratio(cmim(design["cc_um"]), cmim(design["cp_um"]), gain_device["cgs"]),
-        "gains_db": gains, "devices": devices, "density": density,
-        "intercept_dbm": amplitude_dbm(stage2_figures(iip3_device, design["ls2"], design)["intercept"]),
-        "gain_db": 20 * math.log10(stage2_figures(gain_device, design["ls2"], design)["gain"]),
-    }
-
-
-def split_sizes(allocation=None, binding=None):
-    """Divider and stage 2 sized from a split, budget.ALLOCATION and budget.BINDING unless given."""
-    targets = split_targets(budget.ALLOCATION if allocation is None else allocation,
-                            budget.BINDING if binding is None else binding)
-    design = present_design()
-    stage2 = stage2_size(targets, design)
-    divider = divider_size(targets, design, stage2)
-    width = STAGE2_AMPS / stage2["density"]
-    fingers = 2 * max(1, round(width / (2 * FINGER_UM)))
-    return {"targets": targets, "design": design, "stage2": stage2, "divider": divider,
-            "width_um": width, "fingers": fingers,
-            "present": present_figures(targets, design, divider["transfer"])}
-
-
 def write_sizes(sizes, path):
-    targets, stage2, divider = sizes["targets"], sizes["stage2"], sizes["divider"]
-    gm_ids = ", ".join(f"{corner} = {device['gm_id']:.3f}" for corner, device in stage2["devices"].items())
-    stage1 = ", ".join(f"{corner} = {gain:.3f}" for corner, gain in divider["gains_db"].items())
+    targets, stage2 = sizes["targets"], sizes["stage2"]
+    last = sizes["steps"][-1]
     low, high = targets["stage1_gain_db"]
+
+    def by_corner(values, digits):
+        return "{ " + ", ".join(f"{corner} = {value:.{digits}f}" for corner, value in values.items()) + " }"
+
     lines = [
         "# Generated by mulvira/sizing.py (make sizing) from the split in mulvira/budget.py, not edited by hand",
         "",
         "[targets]",
         f"gain_corner      = \"{targets['gain_corner']}\"",
         f"iip3_corner      = \"{targets['iip3_corner']}\"",
-        f"stage1_gain_db   = [{low:.2f}, {high:.2f}]",
+        f"gate_gain_db     = [{low:.2f}, {high:.2f}]",
         f"stage2_iip3_dbm  = {targets['stage2_iip3_dbm']:.2f}",
         f"stage2_gain_db   = {targets['stage2_gain_db']:.2f}",
         f"m3_gate_iip3_dbm = {stage2['gate_dbm']:.3f}",
         "",
         "[divider]",
-        f"ratio            = {divider['ratio']:.5f}",
-        f"cc_um            = {divider['cc_um']:.3f}",
-        f"cp_um            = {divider['cp_um']:.3f}",
-        f"cd_um            = {divider['cd_um']:.3f}",
+        f"ratio            = {sizes['ratio']:.5f}",
+        f"cc_um            = {sizes['cc_um']:.2f}",
+        f"cp_um            = {sizes['cp_um']:.2f}",
+        f"cd_um            = {sizes['cd_um']:.2f}",
         "",
         "[stage2]",
-        f"ls2_nh           = {stage2['ls2'] * 1e9:.4f}",
-        f"m3_gm_id         = {{ {gm_ids} }}",
+        f"ls2_nh           = {sizes['ls2'] * 1e9:.3f}",
         f"m3_density_ua_um = {stage2['density'] * 1e6:.3f}",
-        f"m3_width_um      = {sizes['width_um']:.2f}",
         f"m3_fingers       = {sizes['fingers']}",
         "",
-        "[figures]",
-        f"stage1_gain_db   = {{ {stage1} }}",
-        f"m3_gate_iip3_dbm = {stage2['intercept_dbm']:.3f}",
-        f"stage2_gain_db   = {stage2['gain_db']:.3f}",
+        "[testbenches]",
+        f"gate_gain_db     = {by_corner(last['gates'], 3)}",
+        f"stage2_gain_db   = {by_corner(last['stage2'], 3)}",
+        f"hand_gate_db     = {by_corner(sizes['hand'], 3)}",
+        f"ld1_centre_ghz   = {by_corner({c: f['Ld1'] / 1e9 for c, f in sizes['centres'].items()}, 3)}",
+        f"ld2_centre_ghz   = {by_corner({c: f['Ld2'] / 1e9 for c, f in sizes['centres'].items()}, 3)}",
         "",
     ]
     path = Path(path)
@@ -888,45 +808,186 @@ def write_sizes(sizes, path):
     return path
 
 
-def split_report(path=None, allocation=None, binding=None):
+def split_report(path=None, split=None, work=None):
     path = Path(SIZES if path is None else path)
 
     # an old file would outlive a failed run and read as its result
     path.unlink(missing_ok=True)
-    sizes = split_sizes(allocation, binding)
-    targets, design, stage2, divider, present = (sizes[key] for key in
-                                                 ("targets", "design", "stage2", "divider", "present"))
-    gain_corner, iip3_corner = targets["gain_corner"], targets["iip3_corner"]
+    sizes = loop_sizes(split, LOOP_WORK if work is None else work)
+    targets, design, stage2 = sizes["targets"], sizes["design"], sizes["stage2"]
     low, high = targets["stage1_gain_db"]
-    print(f"Stage 2 and divider from the split: gain binds at {gain_corner}, IIP3 at {iip3_corner}")
-    print(f"  stage 1 to M3's gate {low:g} to {high:g} dB, stage 2 at least {targets['stage2_gain_db']:g} dB "
-          f"and {targets['stage2_iip3_dbm']:g} dBm at the antenna, so {stage2['gate_dbm']:+.2f} dBm "
-          f"({intercept_amplitude(stage2['gate_dbm']):.3f} V) at M3's gate with "
-          f"{SWITCH_CEILING_DB + high:g} dB ahead")
-    print(f"  M3's gm/ID ceiling is M1's at {gain_corner}: {stage2['gm_id_ceiling']:.2f}")
-
-    def row(label, sized, netlist, digits):
-        print(f"  {label:<32} {sized:>10.{digits}f} {netlist:>10.{digits}f} {sized - netlist:>+10.{digits}f}")
-
-    print(f"  {'':<32} {'sized':>10} {'netlist':>10} {'difference':>10}")
-    row("Cc/(Cc+Cp+Cgs3)", divider["ratio"], present["ratio"], 4)
-    row("Cc side, um", divider["cc_um"], design["cc_um"], 2)
-    row("Cp side, um", divider["cp_um"], design["cp_um"], 2)
-    row("Cd side, um (held)", divider["cd_um"], design["cd_um"], 2)
-    row("Ls2, nH", stage2["ls2"] * 1e9, design["ls2"] * 1e9, 3)
-    for corner, device in stage2["devices"].items():
-        row(f"M3 gm/ID at {corner}", device["gm_id"], present["devices"][corner]["gm_id"], 2)
-    row(f"M3 ID/W at {STAGE2_AMPS * 1e3:g} mA, uA/um", stage2["density"] * 1e6, present["density"] * 1e6, 2)
-    row("M3 fingers of 5 um", sizes["fingers"], design["m3_fingers"], 0)
-    print("  first-order figures")
-    for corner in (gain_corner, iip3_corner):
-        row(f"stage 1 gain at {corner}, dB", divider["gains_db"][corner], present["gains_db"][corner], 2)
-    row(f"M3 gate IIP3 at {iip3_corner}, dBm", stage2["intercept_dbm"], present["intercept_dbm"], 2)
-    row(f"stage 2 gain at {gain_corner}, dB", stage2["gain_db"], present["gain_db"], 2)
-
+    print(f"Stage 2 and divider from the split, gain to M3's gate {low:g} to {high:g} dB at every corner")
+    print(f"  stage 2: {targets['stage2_iip3_dbm']:g} dBm at the antenna is {stage2['gate_dbm']:+.2f} dBm at "
+          f"M3's gate with {high:g} dB ahead; M3 at {stage2['density'] * 1e6:.2f} uA/um "
+          f"({sizes['fingers']} fingers of {FINGER_UM:g} um), Ls2 {sizes['ls2'] * 1e9:.3f} nH")
+    print(f"  {'step':>4} {'k':>8} " + " ".join(f"{corner:>15}" for corner in sizes["steps"][0]["gates"]))
+    for index, step in enumerate(sizes["steps"]):
+        print(f"  {index:>4} {step['ratio']:8.4f} " + " ".join(f"{value:15.3f}" for value in step["gates"].values()))
+    print(f"  {'':>4} {'hand':>8} " + " ".join(f"{value:15.3f}" for value in sizes["hand"].values()))
+    print(f"  divider: Cc {sizes['cc_um']:.2f} um (netlist {design['cc_um']:g}), Cp {sizes['cp_um']:.2f} um "
+          f"(netlist {design['cp_um']:g}), Cd {sizes['cd_um']:g} um held")
+    for corner, found in sizes["centres"].items():
+        print(f"  tanks at {corner}: Ld1 {found['Ld1'] / 1e9:.3f} GHz, Ld2 {found['Ld2'] / 1e9:.3f} GHz")
     written = write_sizes(sizes, path)
     print(f"wrote {written.relative_to(spice.ROOT) if written.is_relative_to(spice.ROOT) else written}")
     return sizes
+
+
+# ---------------------------------------------------------------- split sizing in the loop
+# The hand transfer of stage 1 was 3.9 dB off its block testbench, because it
+# took the tank centres from a comment, so the divider ratio is set from the
+# block testbenches at each corner and the tank centres from AC sweeps.
+LOOP_CORNERS   = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_cold_typcap")
+LOOP_WORK      = spice.ROOT / "build" / "sizing" / "split"
+LOOP_STEPS     = 5
+LOOP_TOLERANCE = 0.05                 # dB, gate gain against the ratio's prediction
+TANK_HZ        = (1.8e9, 3.2e9)
+TANK_POINTS    = 281
+TANKS          = {"Ld1": (1, "xblock.d1"), "Ld2": (2, "rfout")}   # block testbench and node
+
+TANK_CONTROL = """Itank 0 {node} dc 0 ac 1
+.control
+set wr_singlescale
+set wr_vecnames
+alter @vsource[acmag] = 0
+ac lin {points} {start:g} {stop:g}
+wrdata tank.txt v({node})
+let points = length(frequency)
+echo "tank record tank.txt points $&points"
+.endc
+"""
+TANK_LINE = re.compile(r"^\s*tank record (\S+) points (\S+)\s*$", re.M)
+
+
+def loop_files(corner, changes, folder):
+    """Corner header and cells of a trial netlist, as the model bench takes them from signoff."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header, cells = folder / "header.spice", folder / "cells.spice"
+    header.write_text(spice.corner_header(corner))
+    cells.write_text(frontend.cells(changes))
+    return {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": cells, "SIGNOFF_DIR": folder}
+
+
+def loop_parts():
+    return tuple(path for path in model.BLOCK_FILES if path not in ("blocks/coil.spice", "blocks/mulvira.spice"))
+
+
+def block_gains(corner, changes, folder):
+    """Band-centre gains of the blocks from their own testbenches at one corner.
+
+    gate_db is half the antenna EMF to M3's gate (switch and stage 1 between
+    their neighbours' impedances), stage2_db M3's gate into the mixer load.
+    """
+    files = loop_files(corner, changes, folder)
+    benches = model.committed_benches()[:len(model.BLOCKS)]
+    with ThreadPoolExecutor(len(benches)) as pool:
+        runs = [pool.submit(model.simulate, f"ports{index}", f"sizing: {title}", body, files, loop_parts())
+                for index, (title, body, _) in enumerate(benches)]
+        done = [run.result() for run in runs]
+    frequency, switch = model.two_port(*done[0])
+    _, stage1 = model.two_port(*done[1])
+    _, stage2 = model.one_port(*done[2])
+    gains = model.linear_figures(frequency, switch, stage1, stage2)["centre"]["gains"]
+    return {"gate_db": 20 * math.log10(abs(gains[0] * gains[1])), "stage2_db": 20 * math.log10(abs(gains[2]))}
+
+
+def tank_centres(corner, changes, folder):
+    """Frequency of the largest impedance at d1 and at rfout, each tank loaded as in its block testbench."""
+    files = loop_files(corner, changes, folder)
+    benches = model.committed_benches()
+    found = {}
+    for name, (index, node) in TANKS.items():
+        title, body, _ = benches[index]
+        control = TANK_CONTROL.format(node=node, points=TANK_POINTS, start=TANK_HZ[0], stop=TANK_HZ[1])
+        run_folder, log = model.simulate(f"tank_{name}", f"sizing: {name} tank", model.with_control(body, control),
+                                         files, loop_parts())
+        records = TANK_LINE.findall(log)
+        if len(records) != 1:
+            raise SizingError(f"the {name} tank run at {corner} logged {len(records)} records, not one")
+        record, points = records[0]
+        columns = model.complex_record(run_folder / record, model.logged_points(points, record))
+        magnitude = np.abs(columns[f"v({node})"])
+        peak = int(np.argmax(magnitude))
+        if peak in (0, len(magnitude) - 1):
+            raise SizingError(f"the {name} tank at {corner} peaks at the sweep's end")
+        found[name] = float(columns["frequency"][peak])
+    return found
+
+
+def divider_changes(ratio, series, gate):
+    coupling, shunt = divider_caps(ratio, series, gate)
+    return {("divider", "XCc", "w"): f"{cmim_side(coupling):.2f}u", ("divider", "XCc", "l"): f"{cmim_side(coupling):.2f}u",
+            ("divider", "XCp", "w"): f"{cmim_side(shunt):.2f}u", ("divider", "XCp", "l"): f"{cmim_side(shunt):.2f}u"}
+
+
+def loop_shift(gates, low_db, high_db):
+    """Gain shift in dB that centres the gate gains of every corner in the window, in dB."""
+    least, most = low_db - min(gates.values()), high_db - max(gates.values())
+    if least > most:
+        spread = max(gates.values()) - min(gates.values())
+        raise SizingError(f"the gain to M3's gate spreads {spread:.2f} dB over the corners, "
+                          f"more than its {low_db:g} to {high_db:g} dB window")
+    return (least + most) / 2
+
+
+def loop_sizes(split=None, work=LOOP_WORK, corners=LOOP_CORNERS):
+    """Stage 2 by the hand equations, then the divider ratio from the block testbenches in the loop.
+
+    Cd and the series capacitance Cs that the divider shows to d1 are held,
+    so the Ld1 tank keeps its centring while k = Cc / (Cc + Cp + Cgs3)
+    moves. Each step runs the block testbenches at every corner and scales k
+    by the shift that centres the gate gains in the window; the loop ends
+    when the gains move as the ratio predicts.
+    """
+    targets = split_targets(budget.SPLIT if split is None else split)
+    low_db, high_db = targets["stage1_gain_db"]
+    design = present_design()
+    stage2 = stage2_size(targets, design)
+    fingers = 2 * max(1, round(STAGE2_AMPS / stage2["density"] / (2 * FINGER_UM)))
+    ls2 = stage2["ls2"]
+    gate = stage2_device(targets["gain_corner"], STAGE2_AMPS / (fingers * FINGER_UM))["cgs"]
+    present_gate = stage2_device(targets["gain_corner"], STAGE2_AMPS / design["m3_width_um"])["cgs"]
+    series = series_capacitance(cmim(design["cc_um"]), cmim(design["cp_um"]), present_gate)
+    ratio = divider_ratio(cmim(design["cc_um"]), cmim(design["cp_um"]), present_gate)
+    fixed = {("lna2", "XM3", "count"): fingers // 2, ("mulvira", "XLs2", "l"): f"{ls2 * 1e9:.3f}n"}
+
+    steps = []
+    predicted = None
+    for step in range(LOOP_STEPS):
+        changes = {**fixed, **divider_changes(ratio, series, gate)}
+        with ThreadPoolExecutor(2) as pool:
+            runs = {corner: pool.submit(block_gains, corner, changes, work / f"step{step}" / corner)
+                    for corner in corners}
+            gains = {corner: run.result() for corner, run in runs.items()}
+        gates = {corner: value["gate_db"] for corner, value in gains.items()}
+        error = None if predicted is None else max(abs(gates[corner] - predicted[corner]) for corner in corners)
+        steps.append({"ratio": ratio, "gates": gates, "stage2": {c: v["stage2_db"] for c, v in gains.items()},
+                      "error": error})
+        shift = loop_shift(gates, low_db, high_db)
+        if error is not None and error < LOOP_TOLERANCE and abs(shift) < LOOP_TOLERANCE:
+            break
+        predicted = {corner: value + shift for corner, value in gates.items()}
+        ratio *= 10 ** (shift / 20)
+    else:
+        raise SizingError(f"the divider loop did not settle in {LOOP_STEPS} steps: {steps[-1]}")
+
+    coupling, shunt = divider_caps(ratio, series, gate)
+    # hand equations beside the testbenches, at the locked corners that the tables hold
+    hand = {}
+    for corner in (corner for corner in corners if corner in spice.corners()):
+        corner_gate = stage2_device(corner, STAGE2_AMPS / (fingers * FINGER_UM))["cgs"]
+        scale = cap_scale(corner)
+        corner_ratio = divider_ratio(cmim(cmim_side(coupling), scale), cmim(cmim_side(shunt), scale), corner_gate)
+        hand[corner] = 20 * math.log10(corner_ratio * stage1_transfer(corner, design))
+    centres = {corner: tank_centres(corner, changes, work / "tanks" / corner) for corner in corners}
+    for corner, found in centres.items():
+        for name, frequency in found.items():
+            if abs(frequency - tank_centre(corner, name)) > CENTRE_TOLERANCE_HZ:
+                raise SizingError(f"the {name} tank sits at {frequency / 1e9:.3f} GHz at {corner}, not at the "
+                                  f"{tank_centre(corner, name) / 1e9:.3f} GHz that TANK_CENTRE_HZ records")
+    return {"targets": targets, "design": design, "stage2": stage2, "fingers": fingers, "ls2": ls2,
+            "ratio": ratio, "cc_um": cmim_side(coupling), "cp_um": cmim_side(shunt), "cd_um": design["cd_um"],
+            "series": series, "gate": gate, "steps": steps, "centres": centres, "hand": hand}
 
 
 # ---------------------------------------------------------------- network solve

@@ -26,9 +26,9 @@ def pdk_root():
     return kit
 
 
-def corners():
-    """The locked corners, by name, as dicts of process, vdd, temp, res, cap."""
-    with open(LIMITS, "rb") as handle:
+def corners(path=None):
+    """The locked corners (or those of another signoff file), by name, as dicts of process, vdd, temp, res, cap."""
+    with open(path or LIMITS, "rb") as handle:
         table = tomllib.load(handle)
     found = {}
     for corner in table["corner"]:
@@ -43,9 +43,17 @@ def corners():
     return found
 
 
+def crossings():
+    """The crossings of signoff/crossings.toml, outside the locked corners."""
+    return corners(ROOT / "signoff" / "crossings.toml")
+
+
 def corner_header(name):
-    """Model, temperature and supply lines for one locked corner."""
-    corner = corners()[name]
+    """Model, temperature and supply lines for one locked corner or crossing."""
+    known = {**crossings(), **corners()}
+    if name not in known:
+        raise KeyError(f"no corner or crossing named {name}")
+    corner = known[name]
     models = pdk_root() / "libs.tech" / "ngspice" / "models"
     # first line doubles as the title line when a deck starts with the header
     lines = [

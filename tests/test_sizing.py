@@ -12,29 +12,55 @@ import pytest
 from mulvira import budget, sizing
 
 CASES = Path(__file__).resolve().parent / "cases" / "sizing"
-WINDOW = budget.STAGES[1]
-STAGE2 = budget.STAGES[2]
+WINDOW = "antenna to M3's gate"
+STAGE2 = "M3's gate to the mixer"
+
+# gate gains of a known front end at k = 0.25, in dB, and its tanks
+BASE_DB = {"tt": 13.0, "ss_cold": 12.0, "ss_hot": 11.0, "ff_cold": 12.0, "ff_cold_typcap": 13.5}
+KNOWN_GATE = 100e-15
 
 
 def split_with(**changes):
-    """A copy of the written split with some stage rows changed."""
-    allocation = copy.deepcopy(budget.ALLOCATION)
-    for stage, row in changes.items():
-        allocation[stage].update(row)
-    return allocation
+    """A copy of the written split with some parts changed."""
+    split = copy.deepcopy(budget.SPLIT)
+    for part, row in changes.items():
+        split[part].update(row)
+    return split
 
 
-def sized(folder, allocation=None, name="sizes.toml"):
+def known_ratio(changes):
+    side = {name: float(changes[("divider", name, "w")].rstrip("u")) for name in ("XCc", "XCp")}
+    coupling, shunt = sizing.cmim(side["XCc"]), sizing.cmim(side["XCp"])
+    return coupling / (coupling + shunt + KNOWN_GATE)
+
+
+@pytest.fixture
+def known(monkeypatch):
+    """Block testbenches and tank sweeps of a known front end, whose gate gain
+    follows the divider ratio with a small bend, so that the loop needs more
+    than one step."""
+    calls = []
+
+    def gains(corner, changes, folder):
+        ratio = known_ratio(changes)
+        calls.append((corner, ratio))
+        return {"gate_db": BASE_DB[corner] + 20 * math.log10(ratio / 0.25) + 2.0 * (ratio - 0.25) ** 2,
+                "stage2_db": 10.0}
+
+    def centres(corner, changes, folder):
+        return {name: sizing.tank_centre(corner, name) for name in sizing.TANKS}
+
+    monkeypatch.setattr(sizing, "block_gains", gains)
+    monkeypatch.setattr(sizing, "tank_centres", centres)
+    return calls
+
+
+def sized(folder, split=None, name="sizes.toml"):
     """Run the split sizing into folder and read back the file it wrote."""
     path = Path(folder) / name
-    sizing.split_report(path, allocation)
+    sizing.split_report(path, split, work=Path(folder) / "work")
     with open(path, "rb") as handle:
         return tomllib.load(handle)
-
-
-@pytest.fixture(scope="module")
-def written(tmp_path_factory):
-    return sized(tmp_path_factory.mktemp("written"))
 
 
 # ---------------------------------------------------------------- divider equations
@@ -74,20 +100,6 @@ def test_tank_at_and_off_its_centre():
     detuned = abs(sizing.tank(1e-9, 1.05 * sizing.FREQUENCY))
     assert detuned == pytest.approx(reactance * abs(0.1 + 1j) / abs(0.0929705 + 0.0907029j), rel=1e-5)
     assert detuned == pytest.approx(7.7374 * reactance, rel=1e-4)
-
-
-def test_window_ratio_takes_the_middle_of_the_allowed_range():
-    # L = 1, H = 4. G 1 at the gain corner and 2 at the intercept corner
-    # allow k from 1 to 2, so k = sqrt(2).
-    high_db = 20 * math.log10(4)
-    assert sizing.window_ratio(0.0, high_db, 1.0, 2.0) == pytest.approx(math.sqrt(2), rel=1e-12)
-
-    # falling gain: the whole window at the gain corner, k from 1 to 4
-    assert sizing.window_ratio(0.0, high_db, 1.0, 0.5) == pytest.approx(2.0, rel=1e-12)
-
-    # a rise of 5 against a window of 4 leaves no ratio
-    with pytest.raises(sizing.SizingError, match="window allows"):
-        sizing.window_ratio(0.0, high_db, 1.0, 5.0)
 
 
 def test_drain_transconductance_of_a_bare_gate():
@@ -158,94 +170,126 @@ def test_reader_refuses_a_garbled_number():
         sizing.spice_number("14.1uu")
 
 
-# ---------------------------------------------------------------- targets from the split
-def test_written_file_carries_the_split(written):
-    window = budget.ALLOCATION[WINDOW]["gain_db"]
-    assert written["targets"]["stage1_gain_db"] == pytest.approx(list(window))
-    assert written["targets"]["stage2_iip3_dbm"] == pytest.approx(budget.ALLOCATION[STAGE2]["iip3_dbm"])
-    assert written["targets"]["gain_corner"] == budget.BINDING["gain_db"]
-    assert written["targets"]["iip3_corner"] == budget.BINDING["iip3_dbm"]
-    assert written["targets"]["m3_gate_iip3_dbm"] == pytest.approx(
-        budget.ALLOCATION[STAGE2]["iip3_dbm"] + sizing.SWITCH_CEILING_DB + window[1], abs=1e-3)
+# ---------------------------------------------------------------- divider in the loop
+def test_loop_centres_every_corner_in_the_window(known, tmp_path):
+    written = sized(tmp_path)
+    low, high = budget.SPLIT[WINDOW]["gain_db"]
+    gates = written["testbenches"]["gate_gain_db"]
+    assert sorted(gates) == sorted(sizing.LOOP_CORNERS)
+    assert min(gates.values()) - low == pytest.approx(high - max(gates.values()), abs=0.1)
+    assert low < min(gates.values()) and max(gates.values()) < high
+    assert len({corner for corner, _ in known}) == len(sizing.LOOP_CORNERS)
 
 
-def test_written_sizes_meet_the_split_by_their_own_equations(written):
-    low, high = budget.ALLOCATION[WINDOW]["gain_db"]
-    gains = written["figures"]["stage1_gain_db"]
-    assert low <= gains[budget.BINDING["gain_db"]] <= high
-    assert gains[budget.BINDING["iip3_dbm"]] <= high
-    assert written["figures"]["m3_gate_iip3_dbm"] >= written["targets"]["m3_gate_iip3_dbm"] - 1e-3
-    assert written["figures"]["stage2_gain_db"] >= budget.ALLOCATION[STAGE2]["gain_db"][0]
-    assert written["divider"]["cc_um"] > 0 and written["divider"]["cp_um"] > 0
-    assert written["stage2"]["m3_fingers"] % 2 == 0
-
-
-def test_first_line_says_the_file_is_generated(tmp_path):
-    sizing.split_report(tmp_path / "sizes.toml")
+def test_first_line_says_the_file_is_generated(known, tmp_path):
+    sized(tmp_path)
     first = (tmp_path / "sizes.toml").read_text().splitlines()[0]
     assert first.startswith("# Generated by mulvira/sizing.py")
 
 
-def test_window_moved_up_2_db_raises_the_ratio(monkeypatch, tmp_path, written):
-    low, high = budget.ALLOCATION[WINDOW]["gain_db"]
-    monkeypatch.setattr(budget, "ALLOCATION", split_with(**{WINDOW: {"gain_db": (low + 2, high + 2)}}))
-    moved = sized(tmp_path)
-    assert moved["divider"]["ratio"] / written["divider"]["ratio"] == pytest.approx(10 ** 0.1, rel=1e-4)
-    assert moved["divider"]["cp_um"] < written["divider"]["cp_um"] - 0.5
-    assert moved["divider"]["cd_um"] == pytest.approx(written["divider"]["cd_um"])
+def test_written_file_carries_the_split(known, tmp_path):
+    written = sized(tmp_path)
+    assert written["targets"]["gate_gain_db"] == pytest.approx(list(budget.SPLIT[WINDOW]["gain_db"]))
+    assert written["targets"]["stage2_iip3_dbm"] == pytest.approx(budget.SPLIT[STAGE2]["iip3_dbm"])
+    assert written["targets"]["m3_gate_iip3_dbm"] == pytest.approx(
+        budget.SPLIT[STAGE2]["iip3_dbm"] + budget.SPLIT[WINDOW]["gain_db"][1], abs=1e-3)
+    assert written["stage2"]["m3_fingers"] % 2 == 0
 
 
-def stage2_of(folder, iip3_dbm):
-    found = sized(folder, split_with(**{STAGE2: {"iip3_dbm": iip3_dbm}}), f"sizes{iip3_dbm:+g}.toml")
-    return found["stage2"]["ls2_nh"], found["stage2"]["m3_gm_id"][budget.BINDING["gain_db"]]
+def test_window_moved_down_2_db_lowers_the_gate_gain_2_db(known, tmp_path):
+    # down, because a higher window also raises stage 2's intercept target past M3's reach
+    low, high = budget.SPLIT[WINDOW]["gain_db"]
+    base = sized(tmp_path / "base")
+    moved = sized(tmp_path / "moved", split_with(**{WINDOW: {"gain_db": (low - 2, high - 2)}}))
+    for corner, gain in base["testbenches"]["gate_gain_db"].items():
+        assert moved["testbenches"]["gate_gain_db"][corner] == pytest.approx(gain - 2.0, abs=0.1)
+    assert moved["divider"]["ratio"] < base["divider"]["ratio"]
+    assert moved["divider"]["cp_um"] > base["divider"]["cp_um"] + 0.5
+    assert moved["divider"]["cd_um"] == pytest.approx(base["divider"]["cd_um"])
 
 
-def test_stage2_target_raised_3_db_asks_more_of_stage_2(tmp_path):
-    # from a target that M3 alone cannot hold, so that the raise binds
-    base = budget.ALLOCATION[STAGE2]["iip3_dbm"] + 6
-    ls2, gm_id = stage2_of(tmp_path, base)
-    raised_ls2, raised_gm_id = stage2_of(tmp_path, base + 3)
+def test_spread_wider_than_the_window_fails_and_writes_nothing(known, tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text("# left from an earlier run\n")
+    with pytest.raises(sizing.SizingError, match="more than its"):
+        sizing.split_report(path, split_with(**{WINDOW: {"gain_db": (12.0, 13.0)}}), work=tmp_path / "work")
+    assert not path.exists()
+
+
+def test_stale_tank_centre_fails(known, monkeypatch, tmp_path):
+    def moved(corner, changes, folder):
+        return {"Ld1": sizing.tank_centre(corner, "Ld1") + 40e6, "Ld2": sizing.tank_centre(corner, "Ld2")}
+
+    monkeypatch.setattr(sizing, "tank_centres", moved)
+    with pytest.raises(sizing.SizingError, match="Ld1 tank sits at"):
+        sized(tmp_path)
+
+
+@pytest.mark.parametrize("gates, shift", [
+    ({"a": 10.0, "b": 12.0}, 2.5), ({"a": 12.0, "b": 10.0}, 2.5), ({"a": 15.0, "b": 17.0}, -2.5),
+])
+def test_loop_shift_in_either_order(gates, shift):
+    assert sizing.loop_shift(gates, 11.0, 16.0) == pytest.approx(shift)
+
+
+def test_loop_shift_refuses_a_spread_wider_than_the_window():
+    with pytest.raises(sizing.SizingError, match="spreads 6.00 dB"):
+        sizing.loop_shift({"a": 9.0, "b": 15.0}, 11.0, 16.0)
+
+
+# ---------------------------------------------------------------- stage 2 from its share
+def stage2_of(iip3_dbm):
+    targets = sizing.split_targets(split_with(**{STAGE2: {"iip3_dbm": iip3_dbm}}))
+    found = sizing.stage2_size(targets, sizing.present_design())
+    return found["ls2"] * 1e9, found["devices"][budget.BINDING["gain_db"]]["gm_id"]
+
+
+def test_stage2_target_raised_to_the_split_asks_more_of_stage_2():
+    # M3 alone holds about 1.5 dB under the split's target, so from 1 dB under it the raise binds
+    base = budget.SPLIT[STAGE2]["iip3_dbm"] - 1.0
+    ls2, gm_id = stage2_of(base)
+    raised_ls2, raised_gm_id = stage2_of(base + 1.0)
     assert ls2 > 0
     assert raised_ls2 > ls2 + 0.05 or raised_gm_id < gm_id - 0.05
 
 
-def test_stage2_sizes_never_relax_as_the_target_rises(tmp_path):
-    steps = [stage2_of(tmp_path, budget.ALLOCATION[STAGE2]["iip3_dbm"] + raise_db) for raise_db in (0, 3, 6, 9)]
+def test_stage2_sizes_never_relax_as_the_target_rises():
+    steps = [stage2_of(budget.SPLIT[STAGE2]["iip3_dbm"] + raise_db) for raise_db in (-6, -4, -2, 0)]
     for (ls2, gm_id), (next_ls2, next_gm_id) in zip(steps, steps[1:]):
         assert next_ls2 >= ls2 - 1e-9 or next_gm_id < gm_id
         assert next_gm_id <= gm_id + 1e-9
 
 
-# ---------------------------------------------------------------- targets that cannot be met
 @pytest.mark.parametrize("changes, message", [
     ({STAGE2: {"iip3_dbm": 20.0}}, "no M3 density"),
-    ({WINDOW: {"gain_db": (40.0, 41.0)}, STAGE2: {"iip3_dbm": -40.0}}, "no divider reaches"),
-    ({WINDOW: {"gain_db": (9.5, None)}}, "no gain window"),
+    ({WINDOW: {"gain_db": (9.5, None)}}, "no window"),
 ])
-def test_unmet_target_fails_and_writes_nothing(tmp_path, changes, message):
+def test_unmet_target_fails_and_writes_nothing(known, tmp_path, changes, message):
     path = tmp_path / "sizes.toml"
     path.write_text("# left from an earlier run\n")
     with pytest.raises(sizing.SizingError, match=message):
-        sizing.split_report(path, split_with(**changes))
+        sizing.split_report(path, split_with(**changes), work=tmp_path / "work")
     assert not path.exists()
 
 
-def test_window_narrower_than_the_rise_between_corners_fails(tmp_path):
-    # the hand model's gain at ss_hot is above that at ff_cold, so with the
-    # corners' roles swapped a 1 dB window cannot hold both
-    swapped = {"gain_db": budget.BINDING["iip3_dbm"], "added": budget.BINDING["added"],
-               "iip3_dbm": budget.BINDING["gain_db"]}
-    path = tmp_path / "sizes.toml"
-    with pytest.raises(sizing.SizingError, match="window allows"):
-        sizing.split_report(path, split_with(**{WINDOW: {"gain_db": (10.0, 11.0)}}), swapped)
-    assert not path.exists()
-
-
-def test_command_fails_without_printing_a_size(monkeypatch, capsys, tmp_path):
-    monkeypatch.setattr(budget, "ALLOCATION", split_with(**{STAGE2: {"iip3_dbm": 20.0}}))
+def test_command_fails_without_printing_a_size(known, monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(budget, "SPLIT", split_with(**{STAGE2: {"iip3_dbm": 20.0}}))
     monkeypatch.setattr(sizing, "SIZES", tmp_path / "sizes.toml")
+    monkeypatch.setattr(sizing, "LOOP_WORK", tmp_path / "work")
     monkeypatch.setattr(sys, "argv", ["sizing", "--split"])
     with pytest.raises(SystemExit, match="sizing: no M3 density"):
         sizing.main()
-    assert "Cc side" not in capsys.readouterr().out
+    assert "divider:" not in capsys.readouterr().out
     assert not (tmp_path / "sizes.toml").exists()
+
+
+# ---------------------------------------------------------------- netlists beside the sizing
+def test_netlists_hold_what_the_loop_sizes(tmp_path):
+    # The real loop, with the block testbenches at every corner of LOOP_CORNERS.
+    # It settles within LOOP_TOLERANCE (0.05 dB), about 0.1 um of a side.
+    written = sized(tmp_path)
+    design = sizing.present_design()
+    assert design["cc_um"] == pytest.approx(written["divider"]["cc_um"], abs=0.1)
+    assert design["cp_um"] == pytest.approx(written["divider"]["cp_um"], abs=0.1)
+    assert design["ls2"] * 1e9 == pytest.approx(written["stage2"]["ls2_nh"], abs=0.002)
+    assert design["m3_fingers"] == written["stage2"]["m3_fingers"]
