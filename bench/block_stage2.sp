@@ -1,15 +1,18 @@
 * Mulvira stage 2 block: M3's gate into the mixer load, with its bias
 .include blocks/mulvira.spice
-.include bench/reference.spice
 .include bench/mixer_load.spice
+.include bench/fixture.spice
 
-* supplies, 20 uA reference and the enabled bias
-* These come first in both stage testbenches, so that a mismatch sample draws
-* the same reference and bias devices in each, as the stages share them.
-Vdd vdd 0 {vdd}
-Vbench vbench 0 {vdd}
-Xref iref vbench reference
-Xbias iref vdd vb1 vb2 vdd 0 bias
+* receive mode: en high, tx low (drivers invert)
+Venb endrv 0 0
+Vtxb txdrv 0 {vdd}
+
+* decoder and bias, wired as in the top level
+* They follow the fixture in every block testbench, so that a mismatch sample
+* draws the same reference, decoder and bias devices in each, as the blocks
+* share them in the chain.
+Xctrl en tx rx_on rx_off vdd 0 trx_ctrl
+Xbias iref rx_on vb1 vb2 vdd 0 bias
 
 * stage 1's output at 2.44 GHz, as its passive equivalent
 * Silent, with the 290 K term of its resistance added by the model. Rb2 is
@@ -24,7 +27,6 @@ Vport1 port1 g3 dc 0
 Rfeed vb2 g3 1meg noisy=0
 
 Xblock g3 rfout vdd 0 stage2
-Xmix rfout 0 mixer_load
 
 * input impedance and gain, 2.40 to 2.48 GHz
 .control

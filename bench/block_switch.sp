@@ -1,11 +1,22 @@
 * Mulvira switch block: antenna pin to lna_in, ESD pair included
 .include blocks/mulvira.spice
+.include bench/mixer_load.spice
+.include bench/fixture.spice
 
-* supply and receive-mode decoder inputs
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-Vtx tx 0 0
+* receive mode: en high, tx low (drivers invert)
+Venb endrv 0 0
+Vtxb txdrv 0 {vdd}
+
+* decoder and bias, wired as in the top level
+* They follow the fixture in every block testbench, so that a mismatch sample
+* draws the same reference, decoder and bias devices in each, as the blocks
+* share them in the chain.
 Xctrl en tx rx_on rx_off vdd 0 trx_ctrl
+Xbias iref rx_on vb1 vb2 vdd 0 bias
+
+* fixture's mixer load, idle
+* No block drives rfout here, so it is held at vdd as Ld2 holds it in the chain.
+Vrfout rfout vdd dc 0
 
 * antenna, silent
 * Its 290 K term is added by the model from the input-referred density.

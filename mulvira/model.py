@@ -17,11 +17,24 @@ SOURCE_OHM = 50.0
 REFERENCE_KELVIN = 290.0
 BOLTZMANN = 1.380649e-23
 
-# single-tone levels at the antenna, available power in dBm
-LEVELS_DBM = (-36, -30, -26, -23, -20)
+# single-tone levels, available power in dBm at the antenna, as steps under
+# each block's own top level (BLOCKS)
+LEVEL_STEPS_DB = (-15, -12, -9, -6, -3, 0)
 STEP_S = 5e-12
 SETTLE_S = 10e-9
 PERIODS = 6
+
+# The two-tone bench's Newton tolerance with the truncation tolerance of
+# reltol=1e-4. Under reltol=1e-4 alone a known fifth- and seventh-order
+# polynomial read a3 0.05 dB low at 21 dB under its intercept, and stage 2's
+# a3 moved by up to 0.3 dB when a7 joined, against 0.04 dB here.
+TONE_OPTIONS = ".options method=trap reltol=1e-6 trtol=700"
+
+# level plan limits
+# Fifth- and higher-order terms bias a3 near the intercept: at 16 dB under
+# the chain's intercept they moved the cascade's IIP3 by 1.5 dB.
+INTERCEPT_MARGIN_DB = 20.0
+A7_SHIFT_DB = 0.1
 
 # two-port records over the band, 5 MHz steps with the band centre on a point
 BAND_HZ = (2.40e9, 2.48e9)
@@ -32,21 +45,34 @@ BAND_POINTS = 17
 # equivalents are right
 TONE_GAIN_TOLERANCE_DB = 0.2
 
-BLOCK_FILES = ("blocks/coil.spice", "blocks/mulvira.spice", "bench/reference.spice",
-               "bench/mixer_load.spice")
-CHAIN_FILES = BLOCK_FILES + ("bench/fixture.spice",)
+CHAIN_FILES = ("blocks/coil.spice", "blocks/mulvira.spice", "bench/reference.spice",
+               "bench/mixer_load.spice", "bench/fixture.spice")
 
 # ---------------------------------------------------------------- blocks
 # Each block has its own testbench. Its tone input is its own input node,
 # except the switch's, which is half the antenna EMF (the available voltage).
+# top levels at the antenna, from tone sweeps of each block at tt
+# The switch's intercept lies near +32 dBm, and its ESD pair adds high orders
+# from +4 dBm. Stage 1 (about -1.4 dBm) and stage 2 (about -2.6 dBm) gain
+# high orders steeply within 20 dB of their intercepts, so their tops keep
+# about 27 dB.
+TOP_SWITCH = -4.0
+TOP_STAGE1 = -30.0
+TOP_STAGE2 = -30.0
+
 BLOCKS = (
     {"name": budget.STAGES[0], "deck": "bench/block_switch.sp",
-     "input": "v(src)", "output": "v(lna_in)", "halve": True},
+     "input": "v(src)", "output": "v(lna_in)", "halve": True, "top_dbm": TOP_SWITCH},
     {"name": budget.STAGES[1], "deck": "bench/block_stage1.sp",
-     "input": "v(lna_in)", "output": "v(g3)", "halve": False},
+     "input": "v(lna_in)", "output": "v(g3)", "halve": False, "top_dbm": TOP_STAGE1},
     {"name": budget.STAGES[2], "deck": "bench/block_stage2.sp",
-     "input": "v(g3)", "output": "v(rfout)", "halve": False},
+     "input": "v(g3)", "output": "v(rfout)", "halve": False, "top_dbm": TOP_STAGE2},
 )
+
+
+def levels_of(block):
+    """Tone levels of a block at the antenna, in dBm."""
+    return tuple(block["top_dbm"] + step for step in LEVEL_STEPS_DB)
 
 
 class ModelError(RuntimeError):
@@ -98,26 +124,37 @@ def whole_periods(time, values, frequency=FREQUENCY, periods=PERIODS):
     return time[-count:], values[-count:]
 
 
-def fit(inputs, outputs):
-    """a1 and a3 of a block from input and output phasors at each level.
+# fundamental of a_n x^n for x = |x| cos(wt): C(n, (n - 1) / 2) / 2^(n - 1) of a_n |x|^n
+DESCRIBING = {1: 1.0, 3: 3 / 4, 5: 5 / 8, 7: 35 / 64}
 
-    The output over the input is a1 + 3/4 a3 |x|^2 + 5/8 a5 |x|^4 for a
-    memoryless polynomial, fitted here with complex coefficients, so that a
-    phase shift of the cubic term is kept in |a3|.
+
+def fit(inputs, outputs, order=5):
+    """Odd coefficients a1 to a_order of a block from input and output phasors at each level.
+
+    The output over the input is a1 + 3/4 a3 |x|^2 + 5/8 a5 |x|^4 (+ 35/64
+    a7 |x|^6) for a memoryless polynomial, fitted here with complex
+    coefficients, so that a phase shift of the cubic term is kept in a3.
     """
+    if order not in (5, 7):
+        raise ModelError(f"fit order {order} is not 5 or 7")
+    orders = tuple(range(1, order + 1, 2))
     inputs = np.asarray(inputs, dtype=complex)
     outputs = np.asarray(outputs, dtype=complex)
-    if len(inputs) != len(outputs) or len(inputs) < 4:
-        raise ModelError(f"need four or more levels for the fit, got {len(inputs)}")
+    if len(inputs) != len(outputs) or len(inputs) < len(orders) + 1:
+        raise ModelError(f"need {len(orders) + 1} or more levels for the fit to a{order}, "
+                         f"got {len(inputs)}")
     if np.any(np.abs(inputs) <= 0):
         raise ModelError("a level has no input amplitude")
+
+    # columns scaled to the largest level, so that the solve is well conditioned
     square = np.abs(inputs) ** 2
-    design = np.stack([np.ones_like(square), square, square ** 2], axis=1).astype(complex)
+    scale = square.max()
+    design = np.stack([(square / scale) ** power for power in range(len(orders))], axis=1).astype(complex)
     solution, _, rank, _ = np.linalg.lstsq(design, outputs / inputs, rcond=None)
-    if rank < 3:
-        raise ModelError("levels do not resolve a1, a3 and a5")
-    return {"a1": complex(solution[0]), "a3": complex(solution[1]) * 4 / 3,
-            "a5": complex(solution[2]) * 8 / 5}
+    if rank < len(orders):
+        raise ModelError(f"levels do not resolve a1 to a{order}")
+    return {f"a{n}": complex(solution[power]) / scale ** power / DESCRIBING[n]
+            for power, n in enumerate(orders)}
 
 
 def intercept_amplitude(a1, a3):
@@ -236,6 +273,27 @@ def friis(factors, available):
     return 1 + sum(added), added
 
 
+def referred_distortion(coefficients, ahead):
+    """3/4 a3 / a1 of a block referred to the antenna's available voltage, complex, in 1/V^2.
+
+    ahead is the gain from half the antenna EMF to the block's source EMF.
+    Its phase is common to the fundamental and the third-order product, so
+    only its size enters.
+    """
+    a1, a3 = coefficients["a1"], coefficients["a3"]
+    if abs(a1) == 0:
+        raise ModelError("a1 is zero")
+    return 0.75 * a3 / a1 * ahead ** 2
+
+
+def phased_intercept(distortions):
+    """Cascade IIP3 in dBm with each block's third-order term added with its phase."""
+    total = abs(sum(distortions))
+    if total == 0:
+        return math.inf
+    return amplitude_dbm(1 / math.sqrt(total))
+
+
 def intercept(referred_dbm):
     """Cascade IIP3 from intercepts at the antenna, reciprocals in mW add."""
     return budget.mw_to_dbm(1 / sum(1 / budget.dbm_to_mw(value) for value in referred_dbm))
@@ -250,9 +308,12 @@ def cascade(blocks):
                        "added": block["added"], "iip3_dbm": block["iip3_dbm"]})
         ahead_db += block["gain_db"]
     added = sum(stage["added"] for stage in stages)
-    return {"gain_db": ahead_db, "added": added, "factor": 1 + added,
-            "nf_db": 10 * math.log10(1 + added),
-            "iip3_dbm": intercept([stage["iip3_dbm"] for stage in stages]), "stages": stages}
+    found = {"gain_db": ahead_db, "added": added, "factor": 1 + added,
+             "nf_db": 10 * math.log10(1 + added),
+             "iip3_dbm": intercept([stage["iip3_dbm"] for stage in stages]), "stages": stages}
+    if all("distortion" in block for block in blocks):
+        found["iip3_phased_dbm"] = phased_intercept([block["distortion"] for block in blocks])
+    return found
 
 
 def gain_error(result, transistors_db):
@@ -338,8 +399,11 @@ def equivalent(prefix, impedance, frequency=FREQUENCY):
     if resistance <= 0:
         raise ModelError(f"{prefix} equivalent has no positive resistance ({impedance:.4g} ohm)")
     omega = 2 * math.pi * frequency
-    if reactance >= 0:
-        return {f"{prefix}_r": resistance, f"{prefix}_l": reactance / omega, f"{prefix}_c": 1.0}
+
+    # A reactance within rounding of zero would ask for a capacitor of
+    # thousands of farads, which upsets the noise run, so the stand-in takes it.
+    if reactance >= -1 / omega:
+        return {f"{prefix}_r": resistance, f"{prefix}_l": max(reactance, 0.0) / omega, f"{prefix}_c": 1.0}
     return {f"{prefix}_r": resistance, f"{prefix}_l": 0.0, f"{prefix}_c": -1 / (omega * reactance)}
 
 
@@ -364,8 +428,8 @@ echo "ac record chain.txt points $&points"
 """
 
 
-def noise_tone_control(block, emfs):
-    """Noise at the band centre, then a single-tone record at each EMF amplitude."""
+def noise_tone_control(block, levels, emfs, options=TONE_OPTIONS):
+    """Noise at the band centre, then a single-tone record at each level's EMF amplitude."""
     stop = SETTLE_S + PERIODS / FREQUENCY
     nodes = " ".join(dict.fromkeys(("v(src)", block["input"], block["output"])))
     output = block["output"]
@@ -374,11 +438,11 @@ def noise_tone_control(block, emfs):
     # Trapezoidal steps keep the tanks' gain: gear at 5 ps read stage 1
     # 0.21 dB under its two-port gain at ss_hot, trap at 5 ps and gear at
     # 2.5 ps both 0.05 dB under, trap in about half the time.
-    lines = [".options method=trap reltol=1e-4", ".control",
+    lines = [options, ".control",
              "set wr_singlescale", "set wr_vecnames",
              f"noise {output} vsource lin 1 {FREQUENCY:g} {FREQUENCY:g} 1",
              "setplot noise1", "print inoise_spectrum onoise_spectrum", f"save {nodes}"]
-    for index, (level, emf) in enumerate(zip(LEVELS_DBM, emfs)):
+    for index, (level, emf) in enumerate(zip(levels, emfs)):
         lines += [f"alterparam emf = {emf:.9g}", "reset",
                   f"tran {STEP_S:g} {stop:g} {SETTLE_S:g} {STEP_S:g}",
                   f"linearize {nodes}", f"wrdata tone{index}.txt {nodes}",
@@ -474,13 +538,14 @@ def input_density(log_text, source):
         raise ModelError(f"noise run of {source}: {error}") from None
 
 
-def tone_levels(folder, log_text, block, expected=LEVELS_DBM):
+def tone_levels(folder, log_text, block, expected=None):
     """Source, input and output phasors of a block at each logged level.
 
     The source is the block's Thevenin EMF, halved for the switch so that it
     is the available voltage at the antenna. Each record is read over its
     last whole periods, so the settling at its start is left out.
     """
+    expected = levels_of(block) if expected is None else expected
     found = TONE_LINE.findall(log_text)
     if sorted(float(level) for _, level, _ in found) != sorted(expected):
         raise ModelError(f"expected tone records at {sorted(expected)} dBm, "
@@ -508,15 +573,51 @@ def tone_figures(levels):
 
     The gain is the output over the block's input node. The intercept is
     taken against the source, so that the block's input, which loads its
-    source nonlinearly, is part of it.
+    source nonlinearly, is part of it. The fit to a7 and the top level's
+    distance under the intercept are kept for the level checks.
     """
     sources = [level[1] for level in levels]
     nodes = [level[2] for level in levels]
     outputs = [level[3] for level in levels]
     through = fit(nodes, outputs)
     overall = fit(sources, outputs)
+    seventh = fit(sources, outputs, order=7)
+    iip3_source_dbm = block_figures(overall)["iip3_dbm"]
+    top_source_dbm = amplitude_dbm(max(abs(source) for source in sources))
     return {"tone_gain_db": block_figures(through)["gain_db"],
-            "iip3_source_dbm": block_figures(overall)["iip3_dbm"], "coefficients": overall}
+            "iip3_source_dbm": iip3_source_dbm, "top_source_dbm": top_source_dbm,
+            "margin_db": iip3_source_dbm - top_source_dbm,
+            "a7_shift_db": a3_shift_db(overall["a3"], seventh["a3"]),
+            "coefficients": overall, "seventh": seventh}
+
+
+def a3_shift_db(fifth, seventh):
+    """Change of |a3| in dB when a7 joins the fit."""
+    if abs(fifth) == 0 and abs(seventh) == 0:
+        return 0.0
+    if abs(fifth) == 0 or abs(seventh) == 0:
+        return math.inf
+    return 20 * math.log10(abs(seventh) / abs(fifth))
+
+
+def level_problems(name, figures):
+    """What is wrong with a block's levels: too near its intercept, or an a3 that needs a7."""
+    found = []
+    if not figures["margin_db"] >= INTERCEPT_MARGIN_DB:
+        found.append(f"{name}: top level {figures['top_source_dbm']:.2f} dBm lies "
+                     f"{figures['margin_db']:.2f} dB under its intercept of "
+                     f"{figures['iip3_source_dbm']:.2f} dBm at its source, less than "
+                     f"{INTERCEPT_MARGIN_DB:g} dB")
+    if not abs(figures["a7_shift_db"]) <= A7_SHIFT_DB:
+        found.append(f"{name}: |a3| moves by {figures['a7_shift_db']:+.3f} dB when a7 joins "
+                     f"the fit, more than {A7_SHIFT_DB:g} dB")
+    return found
+
+
+def check_levels(name, figures):
+    found = level_problems(name, figures)
+    if found:
+        raise ModelError("; ".join(found))
 
 
 def chain_figures(columns):
@@ -589,10 +690,16 @@ def block_results(linear, densities, tones):
             raise ModelError(f"{block['name']}: gain of {figures['tone_gain_db']:.3f} dB between "
                              f"its equivalents against {gain_db:.3f} dB from the two-ports, so a "
                              f"termination is wrong")
-        ahead_db = 20 * math.log10(abs(2 * centre["emf"][index])) if index else 0.0
+        ahead = abs(2 * centre["emf"][index]) if index else 1.0
+        ahead_db = 20 * math.log10(ahead)
+        coefficients = figures["coefficients"]
         blocks.append({"name": block["name"], "gain_db": gain_db, "factor": factors[index],
                        "added": added[index], "iip3_dbm": figures["iip3_source_dbm"] - ahead_db,
                        "iip3_source_dbm": figures["iip3_source_dbm"],
+                       "top_source_dbm": figures["top_source_dbm"], "margin_db": figures["margin_db"],
+                       "a3_db": 20 * math.log10(abs(coefficients["a3"])) if coefficients["a3"] else -math.inf,
+                       "a7_shift_db": figures["a7_shift_db"],
+                       "distortion": referred_distortion(coefficients, ahead),
                        "tone_gain_db": figures["tone_gain_db"],
                        "source": ends[index]["source"], "load": ends[index]["load"],
                        "available_gain": (float(centre["available"][index])
@@ -612,7 +719,7 @@ def simulate(name, title, body, files, parts):
 
 def committed_benches():
     """Title, body and top-level files of each block testbench and of the whole chain."""
-    benches = [(*bench_text(block), BLOCK_FILES) for block in BLOCKS]
+    benches = [(*bench_text(block), CHAIN_FILES) for block in BLOCKS]
     return benches + [("whole chain, AC gain and S11", AC_BODY, CHAIN_FILES)]
 
 
@@ -651,8 +758,9 @@ def evaluate(files, workers=3, benches=None):
                 values.update(equivalent("src", end["source"]))
             if end["load"] is not None:
                 values.update(equivalent("load", end["load"]))
-            emfs = [2 * available_amplitude(level) * abs(centre["emf"][index]) for level in LEVELS_DBM]
-            text = with_control(with_params(body, values), noise_tone_control(block, emfs))
+            levels = levels_of(block)
+            emfs = [2 * available_amplitude(level) * abs(centre["emf"][index]) for level in levels]
+            text = with_control(with_params(body, values), noise_tone_control(block, levels, emfs))
             runs.append(pool.submit(simulate, f"block{index}", f"model: {title}", text, files, parts))
         done = [run.result() for run in runs]
 
@@ -663,7 +771,9 @@ def evaluate(files, workers=3, benches=None):
     if not math.isclose(factor, result["factor"], rel_tol=1e-9):
         raise ModelError("Friis and the added factors disagree")
     count, missed = misses(result)
+    problems = [text for block in blocks for text in level_problems(block["name"], block)]
     figures = {"iip3_dbm": result["iip3_dbm"],
+               "iip3_phased_dbm": result["iip3_phased_dbm"],
                "gain_error_db": gain_error(result, chain["chain_gain_db"]),
                "budget_misses": count,
                "gain_db": result["gain_db"],
@@ -673,8 +783,13 @@ def evaluate(files, workers=3, benches=None):
                "s11_db": linear["s11_db"],
                "chain_gain_min_db": chain["chain_gain_min_db"],
                "chain_s11_db": chain["chain_s11_db"]}
-    return {"blocks": blocks, "result": result, "missed": missed, "chain": chain,
-            "linear": linear, "figures": figures}
+    found = {"blocks": blocks, "result": result, "missed": missed, "chain": chain,
+             "linear": linear, "figures": figures}
+    if problems:
+        # The table goes out first, because a failed level check is read from it.
+        print(report(found), file=sys.stderr)
+        raise ModelError("; ".join(problems))
+    return found
 
 
 def report(found):
@@ -687,6 +802,17 @@ def report(found):
         lines.append(f"  {block['name']:22s} {block['gain_db']:8.3f} {block['factor']:7.4f} "
                      f"{available:>7s} {block['added']:7.4f} {block['iip3_dbm']:9.3f}"
                      f"  {source.real:8.2f} {source.imag:+8.2f}j")
+
+    # level plan and third-order terms
+    lines.append(f"  {'block':22s} {'IIP3 src':>9s} {'top src':>8s} {'margin':>7s} {'|a3| dB':>8s}"
+                 f" {'a7 moves':>9s} {'a3/a1 deg':>10s}  (dBm at each block's own source)")
+    for block in found["blocks"]:
+        lines.append(f"  {block['name']:22s} {block['iip3_source_dbm']:9.3f} {block['top_source_dbm']:8.3f} "
+                     f"{block['margin_db']:7.2f} {block['a3_db']:8.3f} {block['a7_shift_db']:+9.4f} "
+                     f"{math.degrees(np.angle(block['distortion'])):10.1f}")
+    result = found["result"]
+    lines.append(f"  cascade IIP3 in phase {result['iip3_dbm']:.3f} dBm, "
+                 f"phased {result['iip3_phased_dbm']:.3f} dBm")
     for miss in found["missed"]:
         lines.append(f"  outside allocation: {miss}")
     return "\n".join(lines)
@@ -700,6 +826,9 @@ def record(found):
     blocks = [{"name": block["name"], "gain_db": block["gain_db"], "factor": block["factor"],
                "available_gain": block["available_gain"], "added": block["added"],
                "iip3_dbm": block["iip3_dbm"], "tone_gain_db": block["tone_gain_db"],
+               "iip3_source_dbm": block["iip3_source_dbm"], "top_source_dbm": block["top_source_dbm"],
+               "a7_shift_db": block["a7_shift_db"],
+               "distortion": [block["distortion"].real, block["distortion"].imag],
                "source_ohm": impedance(block["source"]), "load_ohm": impedance(block["load"])}
               for block in found["blocks"]]
     return {"blocks": blocks, "figures": found["figures"],

@@ -77,15 +77,31 @@ def test_linear_block_has_no_intercept():
     assert model.intercept([math.inf, 10.0]) == pytest.approx(10.0)
 
 
-def test_fit_needs_four_levels():
-    with pytest.raises(model.ModelError, match="four or more"):
+def test_fit_needs_a_level_more_than_its_coefficients():
+    with pytest.raises(model.ModelError, match="need 4 or more"):
         model.fit(*polynomial_phasors(10, -2, AMPLITUDES[:3]))
+    with pytest.raises(model.ModelError, match="need 5 or more"):
+        model.fit(*polynomial_phasors(10, -2, AMPLITUDES[:4]), order=7)
+
+
+def test_fit_to_a7_recovers_a_known_septic():
+    # y = 10 x - 2 x^3 + 3 x^5 - 4 x^7, each coefficient within 1e-6
+    amplitudes = (0.05, 0.1, 0.2, 0.3, 0.4, 0.5)
+    inputs, outputs = [], []
+    for amplitude in amplitudes:
+        time, values = tone(amplitude)
+        inputs.append(model.phasor(time, values))
+        outputs.append(model.phasor(time, 10 * values - 2 * values ** 3 + 3 * values ** 5 - 4 * values ** 7,
+                                    harmonics=7))
+    found = model.fit(inputs, outputs, order=7)
+    assert [found[key] for key in ("a1", "a3", "a5", "a7")] == pytest.approx([10, -2, 3, -4], abs=1e-6)
 
 
 # ---------------------------------------------------------------- tone records
-def write_records(folder, block, columns_of, levels=model.LEVELS_DBM, periods=6, start=10e-9):
+def write_records(folder, block, columns_of, levels=None, periods=6, start=10e-9):
     """wrdata tone records of a block at each level, and the log lines that name them."""
     lines = []
+    levels = model.levels_of(block) if levels is None else levels
     for index, level in enumerate(levels):
         amplitude = model.available_amplitude(level)
         time = start + STEP * np.arange(round(periods / model.FREQUENCY / STEP))
@@ -190,7 +206,9 @@ def test_dependent_drives_fail():
         model.chain_matrix(drive, {key: 2 * value for key, value in drive.items()})
 
 
-PAD = (16.6139424583, 66.9310406477)      # 6 dB, 50 ohm
+# An unmatched pad, so that a block fed from 50 ohm in place of the pad's
+# output (74.4 ohm), or an available gain taken at 50 ohm, moves a figure.
+PAD = (30.0, 100.0)
 GM, RIN, ROUT, STAGE2_OHM, STAGE2_GAIN = 20e-3, 100.0, 150.0, 200.0, 2.0
 
 
@@ -227,8 +245,24 @@ def test_termination_error_moves_the_prediction_as_the_equations_give():
     assert moved == pytest.approx(0.3452, abs=1e-3)
 
 
-def test_available_gain_of_a_matched_pad_is_its_loss():
-    assert analytic_chain()["available"][0][0] == pytest.approx(10 ** -0.6, rel=1e-6)
+def test_available_gain_of_the_unmatched_pad():
+    # open-circuit transfer 100 / 180 from 50 ohm, output 30 + 100 || 80 ohm
+    series, shunt = PAD
+    output = series + shunt * (50 + series) / (shunt + 50 + series)
+    assert output == pytest.approx(74.444, abs=1e-3)
+    expected = (shunt / (50 + series + shunt)) ** 2 * 50 / output
+    linear = analytic_chain()
+    assert linear["available"][0][0] == pytest.approx(expected, rel=1e-9)
+    assert linear["zout_switch"][0] == pytest.approx(output, rel=1e-9)
+
+
+def test_stage1_available_gain_is_taken_at_the_pad_output():
+    # gm into ROUT from the pad's output, not from 50 ohm
+    series, shunt = PAD
+    source = series + shunt * (50 + series) / (shunt + 50 + series)
+    expected = (GM * ROUT * RIN / (source + RIN)) ** 2 * source / ROUT
+    assert analytic_chain()["available"][1][0] == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(1.4678, abs=1e-3)
 
 
 def test_friis_with_available_gains():
@@ -242,28 +276,44 @@ def test_wrong_tone_gain_between_the_equivalents_fails():
                          "emf": (1.0, 0.9, 3.0), "zin1": 50.0, "zin2": 50.0,
                          "zout_switch": 50.0, "zout1": 50.0}}
     phasors = polynomial_phasors(1.0, -0.01, AMPLITUDES)
-    good = [[(level, x / 1, x, 0.8 * y) for level, x, y in zip(model.LEVELS_DBM, *phasors)],
-            [(level, x, x, 4 * y) for level, x, y in zip(model.LEVELS_DBM, *phasors)],
-            [(level, x, x, 5 * y) for level, x, y in zip(model.LEVELS_DBM, *phasors)]]
+    good = [[(level, x / 1, x, 0.8 * y) for level, x, y in zip(range(len(AMPLITUDES)), *phasors)],
+            [(level, x, x, 4 * y) for level, x, y in zip(range(len(AMPLITUDES)), *phasors)],
+            [(level, x, x, 5 * y) for level, x, y in zip(range(len(AMPLITUDES)), *phasors)]]
     model.block_results(linear, [1e-9, 1e-9, 1e-9], good)
-    off = [good[0], [(level, x, x, 4.5 * y) for level, x, y in zip(model.LEVELS_DBM, *phasors)], good[2]]
+    off = [good[0], [(level, x, x, 4.5 * y) for level, x, y in zip(range(len(AMPLITUDES)), *phasors)], good[2]]
     with pytest.raises(model.ModelError, match="termination is wrong"):
         model.block_results(linear, [1e-9, 1e-9, 1e-9], off)
 
 
 # ---------------------------------------------------------------- analytic blocks through ngspice
-BLOCK_DROPS = (".include", "xblock", "xctrl", "xbias", "xref", "xmix", "rfeed", "ven ", "vtx ", "vbench")
+BLOCK_DROPS = (".include", "xblock", "xctrl", "xbias", "rfeed", "venb ", "vtxb ", "vrfout ")
 
-# a pad, a cubic transconductor and a cubic voltage amplifier in place of the blocks
-# The cubes are written as products, because ngspice takes v^3 of a negative v
-# as |v|^3 (-0.5^3 reads +0.125 in an operating point).
+# a cubic pad, a cubic transconductor and a cubic voltage amplifier in place of the blocks
+# Each intercept lies about 25 dB over its block's top level, where a3 is read
+# well above the records' numerical floor. The cubes are written as products,
+# because ngspice takes v^3 of a negative v as |v|^3 (-0.5^3 reads +0.125 in
+# an operating point).
+SWITCH_INTERCEPT_DBM = model.BLOCKS[0]["top_dbm"] + 25
+STAGE1_INTERCEPT_V = model.available_amplitude(model.BLOCKS[1]["top_dbm"] + 25) * 0.637
+STAGE2_INTERCEPT_V = model.available_amplitude(model.BLOCKS[2]["top_dbm"] + 25) * 0.637 * 1.714
+
+# The pad's cubic current at its middle node acts through 100 || 80 || 130 ohm,
+# and the middle node carries 2 x 56.52 / 136.52 of half the antenna EMF.
+PAD_MIDDLE_OHM = 1 / (1 / PAD[1] + 1 / (50 + PAD[0]) + 1 / (PAD[0] + RIN))
+PAD_MIDDLE_GAIN = 2 * (PAD[1] * (PAD[0] + RIN) / (PAD[1] + PAD[0] + RIN)) / (
+    50 + PAD[0] + PAD[1] * (PAD[0] + RIN) / (PAD[1] + PAD[0] + RIN))
+PAD_CUBIC = 4 / (3 * PAD_MIDDLE_OHM * PAD_MIDDLE_GAIN ** 2 * model.available_amplitude(SWITCH_INTERCEPT_DBM) ** 2)
+STAGE1_CUBIC = 4 / 3 * GM / STAGE1_INTERCEPT_V ** 2
+STAGE2_CUBIC = 4 / 3 * STAGE2_GAIN / STAGE2_INTERCEPT_V ** 2
+
 ANALYTIC = (
-    f"Rpad1 ant middle {PAD[0]}\nRpad2 middle 0 {PAD[1]}\nRpad3 middle lna_in {PAD[0]}\n",
-    f"Rin lna_in 0 {RIN}\nBgm g3 0 i = {GM}*v(lna_in) - 0.10666667*v(lna_in)*v(lna_in)*v(lna_in)\nRout g3 0 {ROUT}\n",
-    f"Rin2 g3 0 {STAGE2_OHM}\nBamp rfout 0 v = {STAGE2_GAIN}*v(g3) - 2.6666667*v(g3)*v(g3)*v(g3)\nRl rfout 0 1k\n",
+    f"Rpad1 ant middle {PAD[0]}\nRpad2 middle 0 {PAD[1]}\nRpad3 middle lna_in {PAD[0]}\n"
+    f"Bpad middle 0 i = {PAD_CUBIC:.9g}*v(middle)*v(middle)*v(middle)\n",
+    f"Rin lna_in 0 {RIN}\nBgm g3 0 i = {GM}*v(lna_in) - {STAGE1_CUBIC:.9g}*v(lna_in)*v(lna_in)*v(lna_in)\n"
+    f"Rout g3 0 {ROUT}\n",
+    f"Rin2 g3 0 {STAGE2_OHM}\nBamp rfout 0 v = {STAGE2_GAIN}*v(g3) - {STAGE2_CUBIC:.9g}*v(g3)*v(g3)*v(g3)\n"
+    f"Rl rfout 0 1k\n",
 )
-STAGE1_INTERCEPT_V = 0.5     # sqrt(4/3 gm / 0.10667)
-STAGE2_INTERCEPT_V = 1.0     # sqrt(4/3 2 / 2.6667)
 
 
 def analytic_benches():
@@ -318,7 +368,7 @@ def test_analytic_noise_figure_by_friis(analytic):
     factor2 = 1 + ROUT / STAGE2_OHM
     total = factor_pad + (factor1 - 1) / pad_available + (factor2 - 1) / (pad_available * available1)
     assert analytic["figures"]["nf_db"] == pytest.approx(10 * math.log10(total), abs=0.01)
-    assert analytic["blocks"][0]["factor"] == pytest.approx(10 ** 0.6, rel=1e-3)
+    assert analytic["blocks"][0]["factor"] == pytest.approx(factor_pad, rel=1e-3)
 
 
 def test_analytic_intercepts_referred_to_the_antenna(analytic):
@@ -328,8 +378,15 @@ def test_analytic_intercepts_referred_to_the_antenna(analytic):
     blocks = analytic["blocks"]
     assert blocks[1]["iip3_dbm"] == pytest.approx(stage1_dbm, abs=0.1)
     assert blocks[2]["iip3_dbm"] == pytest.approx(stage2_dbm, abs=0.1)
-    assert blocks[0]["iip3_dbm"] > stage1_dbm + 40
-    assert analytic["figures"]["iip3_dbm"] == pytest.approx(model.intercept([stage1_dbm, stage2_dbm]), abs=0.1)
+    assert blocks[0]["iip3_dbm"] == pytest.approx(SWITCH_INTERCEPT_DBM, abs=0.1)
+    expected = model.intercept([SWITCH_INTERCEPT_DBM, stage1_dbm, stage2_dbm])
+    assert analytic["figures"]["iip3_dbm"] == pytest.approx(expected, abs=0.1)
+
+    # every cubic compresses in phase, so the phased sum is the in-phase one
+    assert analytic["figures"]["iip3_phased_dbm"] == pytest.approx(expected, abs=0.1)
+    for found in blocks:
+        assert found["margin_db"] >= model.INTERCEPT_MARGIN_DB
+        assert abs(found["a7_shift_db"]) <= model.A7_SHIFT_DB
 
 
 # ---------------------------------------------------------------- cascade and budget
@@ -343,6 +400,24 @@ def test_intercepts_add_reciprocally_at_the_antenna():
                             block("stage 2", 0.0, 100.0)])
     assert result["iip3_dbm"] == pytest.approx(-10 * math.log10(2), abs=0.01)
     assert result["gain_db"] == pytest.approx(16.0)
+
+
+def test_phased_sum_of_known_distortions():
+    # two blocks of 0 dBm each at the antenna: in phase -3.01 dBm, in
+    # quadrature -1.51 dBm, opposed no third-order term left
+    size = 1 / model.available_amplitude(0.0) ** 2
+    assert model.phased_intercept([-size, -size]) == pytest.approx(-10 * math.log10(2), abs=1e-9)
+    assert model.phased_intercept([-size, 1j * size]) == pytest.approx(-5 * math.log10(2), abs=1e-9)
+    assert model.phased_intercept([-size, size]) == math.inf
+    assert model.intercept([0.0, 0.0]) == pytest.approx(model.phased_intercept([-size, -size]), abs=1e-9)
+
+
+def test_referred_distortion_of_a_known_cubic():
+    # a3 / a1 = -0.2 at the block's source, 6 dB of EMF gain ahead of it
+    found = model.referred_distortion({"a1": 10.0, "a3": -2.0}, 2.0)
+    assert found == pytest.approx(-0.6)
+    single = model.block_figures({"a1": 10.0, "a3": -2.0})["iip3_dbm"] - 20 * math.log10(2.0)
+    assert model.phased_intercept([found]) == pytest.approx(single, abs=1e-9)
 
 
 def test_gain_and_intercept_errors_carry_their_sign():
@@ -379,6 +454,11 @@ def test_misses_count_each_figure_outside_its_allocation():
 ])
 def test_equivalent_of_both_signs(impedance, expected):
     assert model.equivalent("src", impedance) == pytest.approx(expected)
+
+
+def test_equivalent_of_a_resistance_takes_the_stand_in():
+    # a reactance of -1e-21 ohm from rounding must not become a 7e10 F capacitor
+    assert model.equivalent("src", 74.4 - 1e-21j) == pytest.approx({"src_r": 74.4, "src_l": 0.0, "src_c": 1.0})
 
 
 def test_equivalent_without_resistance_fails():
@@ -527,3 +607,44 @@ def test_chain_run_prints_a_known_load(tmp_path):
     assert figures["chain_s11_db"] == pytest.approx(expected.max(), abs=1e-3)
     assert figures["chain_gain_db"] == pytest.approx(
         20 * math.log10(abs(2 * load[8] / (load[8] + 50))), abs=0.02)
+
+
+# ---------------------------------------------------------------- level plan on a known polynomial
+POLYNOMIAL = CASES / "polynomial.cir"
+
+
+def polynomial_run(folder, over_top_db):
+    """The polynomial block through the model's own level plan, its intercept over_top_db over the top level."""
+    block = {"name": "polynomial", "input": "v(src)", "output": "v(out)", "halve": False,
+             "top_dbm": model.BLOCKS[1]["top_dbm"]}
+    levels = model.levels_of(block)
+    emfs = [2 * model.available_amplitude(level) for level in levels]
+    intercept_v = model.available_amplitude(model.amplitude_dbm(max(emfs)) + over_top_db)
+    body = POLYNOMIAL.read_text().replace("intercept_v=1", f"intercept_v={intercept_v:.9g}")
+    deck = body + model.noise_tone_control(block, levels, emfs) + ".end\n"
+    log = spice.run(deck, folder, "polynomial")
+    return model.tone_figures(model.tone_levels(folder, log, block)), intercept_v
+
+
+def test_polynomial_with_fifth_and_seventh_order_reads_its_a3(tmp_path):
+    # The intercept lies just over the least margin that the check allows,
+    # where the fifth- and seventh-order terms bias a3 most.
+    figures, intercept_v = polynomial_run(tmp_path, model.INTERCEPT_MARGIN_DB + 1)
+    model.check_levels("polynomial", figures)
+    a3 = figures["coefficients"]["a3"]
+    assert 20 * math.log10(abs(a3) / (4 / 3 / intercept_v ** 2)) == pytest.approx(0, abs=0.1)
+    assert np.real(a3) < 0
+    assert figures["iip3_source_dbm"] == pytest.approx(model.amplitude_dbm(intercept_v), abs=0.1)
+
+
+def test_levels_near_the_intercept_fail_the_checks():
+    # 16 dB under, as the first plan's top level lay under the chain's intercept
+    figures = {"margin_db": 16.0, "top_source_dbm": -20.0, "iip3_source_dbm": -4.0, "a7_shift_db": 0.0}
+    with pytest.raises(model.ModelError, match="less than 20 dB"):
+        model.check_levels("stage 1", figures)
+    figures = {"margin_db": 25.0, "top_source_dbm": -30.0, "iip3_source_dbm": -5.0, "a7_shift_db": -0.15}
+    with pytest.raises(model.ModelError, match="moves by -0.150 dB"):
+        model.check_levels("stage 1", figures)
+    figures["margin_db"] = math.nan
+    with pytest.raises(model.ModelError, match="under its intercept"):
+        model.check_levels("stage 1", figures)
