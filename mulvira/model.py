@@ -813,6 +813,9 @@ def report(found):
     result = found["result"]
     lines.append(f"  cascade IIP3 in phase {result['iip3_dbm']:.3f} dBm, "
                  f"phased {result['iip3_phased_dbm']:.3f} dBm")
+    figures = found["figures"]
+    lines.append(f"  band-centre gain {figures['gain_db']:.3f} dB, whole chain {figures['chain_gain_db']:.3f} dB, "
+                 f"error {figures['gain_error_db']:+.4f} dB")
     for miss in found["missed"]:
         lines.append(f"  outside allocation: {miss}")
     return "\n".join(lines)
