@@ -51,7 +51,7 @@ The figures below come from `signoff sim signoff/mulvira.toml model --samples 0 
 |         | stage 1 | +7.41 dBm | -24.21 dBm | +12.10 dB | +12.10 dB | | | | | |
 |         | stage 2 | +9.46 dBm | -17.56 dBm | +14.57 dB | +14.59 dB | | | | | |
 
-Stage 1's a3 moved by 0.14 to 0.27 dB when a7 joined for every top level from 26 to 35 dB under its intercept in the sweep at `tt`, and by 0.174 and 0.179 dB on the plan's levels under `reltol=1e-6` and `reltol=1e-7`, so the shift is not the solver's. Stage 1's single-tone response is therefore not described by a1, a3 and a5 over those levels, and the model bench fails until the cause is found. At `ff_cold` stage 1 moved by only 0.009 dB. The switch's a3 moved by 0.13 to 0.47 dB at the three extreme corners, where its top level lies 32 to 38 dB under its intercept and its compression at the top level is under 0.002 dB. The ESD pair adds high orders from about +4 dBm, so the switch's levels cannot be raised far.
+Stage 1's a3 moved by 0.14 to 0.27 dB when a7 joined for every top level from 26 to 35 dB under its intercept in the sweep at `tt`, and by 0.174 and 0.179 dB on the plan's levels under `reltol=1e-6` and `reltol=1e-7`, so the shift is not the solver's. Stage 1's single-tone response is therefore not described by a1, a3 and a5 over those levels, and the model bench fails until the cause is found. At `ff_cold` stage 1 moved by only 0.009 dB. The switch's a3 moved by 0.13 to 0.47 dB at the three extreme corners, where its top level lies 32 to 38 dB under its intercept and its compression at the top level is only 0.001 to 0.005 dB. The ESD pair adds high orders from about +4 dBm, so the switch's levels cannot be raised far.
 
 The in-phase figures lie under the transistors' settled two-tone figures by 0.51 dB at `tt` (-4.49 dBm), 0.66 dB at `ss_hot` (-2.83 dBm), 0.28 dB at `ss_cold` (-4.73 dBm) and 0.46 dB at `ff_cold` (-3.82 dBm), taking the transistor figures of the design review of the block model.
 
