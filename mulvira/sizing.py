@@ -869,7 +869,7 @@ def loop_files(corner, changes, folder):
 
 
 def loop_parts():
-    return tuple(path for path in model.BLOCK_FILES if path not in ("blocks/coil.spice", "blocks/mulvira.spice"))
+    return tuple(path for path in model.CHAIN_FILES if path not in ("blocks/coil.spice", "blocks/mulvira.spice"))
 
 
 def block_gains(corner, changes, folder):
