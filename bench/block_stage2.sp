@@ -19,7 +19,12 @@ Xbias iref rx_on vb1 vb2 vdd 0 bias
 * part of stage 1, so M3's gate takes vb2 through a silent 1 Mohm instead,
 * thousands of times the gate's input impedance at 2.44 GHz.
 .param src_r=50 src_l=0 src_c=1 emf=0
-Vsource src 0 dc 0 ac 1 sin(0 {emf} 2.44e9)
+* The tone rises over 3 ns of raised cosine. A sine switched on at full
+* amplitude carries a DC area of emf/omega, which the 40 ns gate bias network
+* holds for the whole record, and its second-order product with the tone
+* read as a term in |x| that bent a3 (tests/cases/model/ramp.cir).
+Vsource src tone dc 0 ac 1
+Btone tone 0 v = {emf} * sin(2 * pi * 2.44e9 * time) * (time < 3e-9 ? 0.5 - 0.5 * cos(pi * time / 3e-9) : 1)
 Rsource src srcl {src_r} noisy=0
 Lsource srcl srcc {src_l}
 Csource srcc port1 {src_c}

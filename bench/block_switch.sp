@@ -21,7 +21,12 @@ Vrfout rfout vdd dc 0
 * antenna, silent
 * Its 290 K term is added by the model from the input-referred density.
 .param load_r=50 load_l=0 load_c=1 emf=0
-Vsource src 0 dc 0 ac 1 sin(0 {emf} 2.44e9)
+* The tone rises over 3 ns of raised cosine. A sine switched on at full
+* amplitude carries a DC area of emf/omega, which the 40 ns gate bias network
+* holds for the whole record, and its second-order product with the tone
+* read as a term in |x| that bent a3 (tests/cases/model/ramp.cir).
+Vsource src tone dc 0 ac 1
+Btone tone 0 v = {emf} * sin(2 * pi * 2.44e9 * time) * (time < 3e-9 ? 0.5 - 0.5 * cos(pi * time / 3e-9) : 1)
 Rsource src port1 50 noisy=0
 Vport1 port1 ant dc 0
 

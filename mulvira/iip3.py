@@ -40,6 +40,7 @@ def main():
 
         figures = dict(stepped["figures"])
         figures["model_iip3_dbm"] = found["figures"]["iip3_dbm"]
+        figures["budget_misses"] = found["figures"]["budget_misses"]
         figures["error_db"] = error_db(figures["model_iip3_dbm"], figures["iip3_dbm"])
         if not all(math.isfinite(value) for value in figures.values()):
             raise model.ModelError(f"figure is not finite: {figures}")

@@ -643,3 +643,25 @@ def test_levels_near_the_intercept_fail_the_checks():
     figures["margin_db"] = math.nan
     with pytest.raises(model.ModelError, match="under its intercept"):
         model.check_levels("stage 1", figures)
+
+
+# ---------------------------------------------------------------- tone start
+RAMP = CASES / "ramp.cir"
+
+
+def test_raised_cosine_start_leaves_no_slow_offset(tmp_path):
+    # A sine switched on at t = 0 holds emf / (omega tau) on a single pole,
+    # decaying as exp(-t / tau), which the window average must read.
+    log = spice.run(RAMP.read_text(), tmp_path, "ramp")
+    omega, tau, start, stop = 2 * math.pi * 2.44e9, 20e3 * 2e-12, 10e-9, 12.459e-9
+    expected = tau * (math.exp(-start / tau) - math.exp(-stop / tau)) / (stop - start) / (omega * tau)
+    found = spice.figures(log)
+    assert found["step_dc"] == pytest.approx(expected, rel=0.02)
+    assert abs(found["ramp_dc"]) < expected / 100
+
+
+def test_block_testbenches_start_their_tone_over_the_ramp():
+    for block in model.BLOCKS:
+        text = (spice.ROOT / block["deck"]).read_text()
+        assert "Btone tone 0 v = {emf} * sin(2 * pi * 2.44e9 * time) * (time < 3e-9" in text
+        assert "sin(0 {emf}" not in text

@@ -484,7 +484,7 @@ def stood_in(tmp_path, monkeypatch):
 
     def evaluate(given, workers):
         assert given is files and workers == 1
-        return {"figures": {"iip3_dbm": -6.5}}
+        return {"figures": {"iip3_dbm": -6.5, "budget_misses": 2}}
 
     monkeypatch.setattr(model, "signoff_files", lambda: files)
     monkeypatch.setattr(model, "evaluate", evaluate)
@@ -500,8 +500,9 @@ def test_iip3_prints_the_settled_intercept_and_model_error(stood_in, capsys):
     printed = capsys.readouterr()
     figures = spice.figures(printed.out)
     assert set(figures) == {"iip3_dbm", "im3_slope", "level_dbm", "fund_slope", "gain_db",
-                            "model_iip3_dbm", "error_db"}
+                            "model_iip3_dbm", "error_db", "budget_misses"}
     assert figures["level_dbm"] == -50
+    assert figures["budget_misses"] == 2
     assert figures["model_iip3_dbm"] == -6.5
     assert figures["error_db"] == pytest.approx(-6.5 - figures["iip3_dbm"], abs=2e-4)
     assert sorted(calls) == [-50, -45, -40]
