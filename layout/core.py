@@ -653,6 +653,10 @@ def mirror_order(groups):
 
 
 # ---------------------------------------------------------------- bias
+RESISTORS = ("Ro1", "Ro2", "Rk")
+CAPACITORS = ("Cr1", "Cr3", "Cb1", "Cb2")
+
+
 def bias(library, blocks):
     block = netlist.read("bias", blocks)
     leaf = Leaf("bias", library)
@@ -685,11 +689,12 @@ def bias(library, blocks):
         tail = [dummy(fingers[0].variant, net, group) for _ in range(count - count // 2)]
         return head + fingers + tail
 
-    pmos_column = ends("Mp", interleave("Mp0", "Mp1", "Mp3"), "vdd") + units("Minvp")
     columns_spec = [
-        (pmos_column, "vdd", "n"),
-        (ends("Mn", interleave("Mn0", "Mn1"), "vss"), "vss", "p"),
-        (units("Msd") + units("Mpd1") + units("Mpd2") + units("Minvn"), "vss", "p"),
+        (ends("Mp", interleave("Mp0", "Mp1", "Mp3"), "vdd"), "vdd", "n"),
+        (units("Minvp") + units("Mc1") + units("Mo1") + units("Mc3") + units("Mo3"), "vdd", "n"),
+        (ends("Mn", interleave("Mn0", "Mn1", "Mk", "Mt1", "Mt3"), "vss"), "vss", "p"),
+        (units("Msd") + units("Mpd1") + units("Mpd2") + units("Minvn") + units("Md1") + units("Md3")
+         + units("Ma1") + units("Mb1") + units("Ma3") + units("Mb3"), "vss", "p"),
     ]
     for group in ("M3r", "M2r", "M1r"):
         columns_spec.append((ends(group, units(group), "vss"), "vss", "p"))
@@ -718,7 +723,7 @@ def bias(library, blocks):
     rail_top = max(rails.values()) + RAIL / 2
     x0 = min(column.x0 for column in columns) - 0.5
     resistor_x0 = max(column.tie_x1 for column in columns) + 2.0
-    x1 = resistor_x0 + 3.0 * 2 + 0.5
+    x1 = resistor_x0 + 3.0 * len(RESISTORS) + 0.5
     for column in columns:
         column.draw(rails[max(column.bars, key=lambda n: rails[n])] + RAIL / 2)
         for net, xs in column.bars.items():
@@ -727,10 +732,10 @@ def bias(library, blocks):
                           (0.05, 0.06))
     rail_boxes = {net: leaf.hwire(3, x0, x1, y, RAIL) for net, y in rails.items()}
 
-    # output resistors above the rails, each end dropped to its rail
+    # resistors above the rails, each end dropped to its rail
     resistor_y = rail_top + 2.0
     resistor_x = resistor_x0
-    for name in ("Ro1", "Ro2"):
+    for name in RESISTORS:
         device = block.device(name)
         placed = leaf.place(library.variant(device), resistor_x, resistor_y + 0.61)
         lower, upper = sorted((placed.pin("a"), placed.pin("b")), key=lambda b: b.cy)
@@ -742,9 +747,9 @@ def bias(library, blocks):
             leaf.vias(2, Box(pad.cx - 0.15, rails[net] - RAIL / 2, pad.cx + 0.15, rails[net] + RAIL / 2), (0.05, 0.06))
         resistor_x += 3.0
 
-    # reference decoupling caps above the rails, plates dropped to their rails
+    # loop and output caps above the rails, plates dropped to their rails
     cap_x = x0 + 2.0
-    for name in ("Cb1", "Cb2"):
+    for name in CAPACITORS:
         device = block.device(name)
         entry = library.entry(library.variant(device))
         placed = leaf.place(library.variant(device), cap_x - entry["bbox"][0], rail_top + 4.0 - entry["bbox"][1])
