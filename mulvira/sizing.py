@@ -22,7 +22,8 @@ SOURCE_OHMS    = 50.0
 SOURCE_KELVIN  = 290.0
 COIL_Q         = 10.0        # every coil a series L and R, R = omega L / Q
 SWITCH_OHMS    = 4.0         # Mser on resistance, first estimate
-REFERENCE_AMPS = {"M1": 220e-6, "M3": 200e-6}   # 20 uA through the 11:1 and 10:1 pre-mirror
+REFERENCE_AMPS = {"M1": 220e-6, "M3": 220e-6}   # eleven 20 uA pre-mirror copies each
+KNEE_VOLTS     = 0.33        # vdd less M3r's drain, 20 uA in Rk at tt
 CORRELATION    = 0.395j      # gate-drain noise correlation c, see network()
 M3_GM_ID       = 10.0        # stage 2 runs below M1's gm/ID to keep its intercept
 FINGER_UM      = 5.0
@@ -300,19 +301,32 @@ def sweep(corner):
 
 
 # ---------------------------------------------------------------- mirrors
-def mirror_widths(chosen):
-    """Output and diode-connected reference widths of the M1 and M3 mirrors.
+def reference_vds(corner, name, density):
+    """Drain voltage of a mirror's reference device at a reference density.
 
-    Each reference carries its pre-mirror current at the Vgs its output needs, with its drain
-    at that Vgs, so its width is 20 uA over the density at Vds = Vgs.
+    M1r sits under M2r, whose gate is at vdd like M2's, so it takes M1's
+    own Vds. The stage-2 loop holds M3r's drain at vdd less the knee.
+    """
+    vdd = spice.corners()[corner]["vdd"]
+    if name == "M1":
+        return vdd - diode_gate(corner, density)
+    return vdd - KNEE_VOLTS
+
+
+def mirror_widths(chosen):
+    """Output and reference widths of the M1 and M3 mirrors.
+
+    Each reference carries its pre-mirror current at the Vgs its output
+    needs, with its drain where reference_vds() puts it.
     """
     corner = chosen["corner"]
     vdd = spice.corners()[corner]["vdd"]
     m3 = tables.lookup(corner, LENGTH_UM, vdd, M3_GM_ID)
     widths = {}
-    for name, width, vgs in (("M1", chosen["width_um"], chosen["vgs"]),
-                             ("M3", STAGE2_AMPS / m3["id_per_w"], m3["vgs"])):
-        widths[name] = (width, REFERENCE_AMPS[name] / current_density(corner, vgs, vgs))
+    for name, width, vgs, density in (("M1", chosen["width_um"], chosen["vgs"], chosen["density"]),
+                                      ("M3", STAGE2_AMPS / m3["id_per_w"], m3["vgs"], m3["id_per_w"])):
+        drain = reference_vds(corner, name, density)
+        widths[name] = (width, REFERENCE_AMPS[name] / current_density(corner, drain, vgs))
     return widths
 
 
@@ -320,14 +334,15 @@ def mirror(corner, name, output_width, reference_width):
     """Output current and ID(vds_out) / ID(vds_ref) of one mirror at a corner."""
     vdd = spice.corners()[corner]["vdd"]
     reference_density = REFERENCE_AMPS[name] / reference_width
-    vgs = diode_gate(corner, reference_density)
+    drain = reference_vds(corner, name, reference_density)
+    vgs = gate_voltage(corner, drain, reference_density)
     density = reference_density
     for _ in range(ITERATIONS):
         # M1's drain sits below vdd by M2's Vgs, M3's drain at vdd
         vds = vdd - diode_gate(corner, density) if name == "M1" else vdd
         previous, density = density, current_density(corner, vds, vgs)
         if abs(density - previous) < 1e-7 * density:
-            return {"vgs": vgs, "vds": vds, "current": density * output_width,
+            return {"vgs": vgs, "reference_vds": drain, "vds": vds, "current": density * output_width,
                     "correction": density / reference_density}
     raise SizingError(f"the {name} mirror did not settle at {corner}")
 
@@ -397,7 +412,7 @@ def report(corner, width_um=None):
     widths = mirror_widths(chosen)
     print()
     print(f"Mirrors from {REFERENCE_AMPS['M1'] * 1e6:g} and {REFERENCE_AMPS['M3'] * 1e6:g} uA, widths at {corner}, "
-          f"diode-connected references")
+          f"references at M1's Vds and at vdd less {KNEE_VOLTS:g} V")
     for name, (output_width, reference_width) in widths.items():
         print(f"  {name}: output {output_width:.1f} um, reference {reference_width:.3f} um, "
               f"ratio {output_width / reference_width:.1f}")
@@ -406,7 +421,7 @@ def report(corner, width_um=None):
     for name, (output_width, reference_width) in widths.items():
         for other, values in spice.corners().items():
             point = mirror(other, name, output_width, reference_width)
-            print(f"  {name:<6} {other:<8} {values['vdd']:>6.2f} {point['vgs']:>6.3f} {point['vgs']:>9.3f} "
+            print(f"  {name:<6} {other:<8} {values['vdd']:>6.2f} {point['vgs']:>6.3f} {point['reference_vds']:>9.3f} "
                   f"{point['vds']:>9.3f} {point['current'] * 1e3:>9.3f} {point['correction']:>15.3f}")
 
 
