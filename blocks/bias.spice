@@ -71,9 +71,10 @@ XMo1_2 g1r c1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1
 XMd1 g1r g1r vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * loop compensation
-* r1 is the loop's high-impedance node, so its 0.6 pF sets the dominant
-* pole (phase margin at least 46 degrees over the corners and crossings).
-XCr1 r1 vss cap_cmim w=20u l=20u
+* r1 is the loop's high-impedance node, so its 3.8 pF sets the dominant
+* pole. On the extracted leaf the phase margin is at least 60 degrees
+* over the corners and crossings.
+XCr1 r1 vss cap_cmim w=50u l=50u
 
 * stage-2 reference
 * A replica rather than a cascode mirror, because M3's side (lna2) has no
@@ -91,15 +92,17 @@ XMc3 c3 c3 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1
 XMo3_1 g3r c3 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1
 XMo3_2 g3r c3 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1
 XMd3 g3r g3r vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XCr3 r3 vss cap_cmim w=20u l=20u
+XCr3 r3 vss cap_cmim w=50u l=50u
 
 * outputs and sleep pull-downs
-* The decoupling sits behind Ro1 and Ro2, outside the loops.
+* Cb1 and Cb2 are kept small because they load the loops' gate nodes
+* through Ro1 and Ro2. A larger Ro1 would isolate them, but it adds to Rb1
+* in the turn-on (20 kohm gave 345 ns at ss_cold).
 XMsd iref enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XRo1 g1r vb1 vss rppd w=0.5u l=2u
 XRo2 g3r vb2 vss rppd w=0.5u l=2u
-XCb1 vb1 vss cap_cmim w=20u l=20u
-XCb2 vb2 vss cap_cmim w=20u l=20u
+XCb1 vb1 vss cap_cmim w=10u l=10u
+XCb2 vb2 vss cap_cmim w=10u l=10u
 XMpd1 vb1 enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMpd2 vb2 enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
