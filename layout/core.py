@@ -580,7 +580,8 @@ class Column:
         bars = self.bars[net]
         return min(bars) if side == "left" else max(bars)
 
-    def draw(self, rail_top):
+    def draw(self, rails):
+        """The column with every bar run up to its own net's rail (RAILS: net to rail centre)."""
         leaf = self.leaf
         for unit, placed in zip(self.units, self.placed):
             active = placed.pin("A")
@@ -625,7 +626,7 @@ class Column:
         # bars up to the rails
         for net, xs in self.bars.items():
             for x in xs:
-                leaf.vwire(2, x, self.y0 - 0.2, rail_top, BAR)
+                leaf.vwire(2, x, self.y0 - 0.2, rails[net] + RAIL / 2, BAR)
 
     def drop(self, bar, y):
         """Via1 from a Metal1 strip onto a bar."""
@@ -657,11 +658,18 @@ RESISTORS = ("Ro1", "Ro2", "Rk")
 CAPACITORS = ("Cr1", "Cr3", "Cb1", "Cb2")
 
 
+def undrawn(block, drawn):
+    """Device groups of BLOCK, dummies aside, missing from DRAWN."""
+    return sorted({device.group for device in block.devices if not device.dummy} - set(drawn))
+
+
 def bias(library, blocks):
     block = netlist.read("bias", blocks)
     leaf = Leaf("bias", library)
+    drawn = set(RESISTORS + CAPACITORS)
 
     def units(group):
+        drawn.add(group)
         found = block.group(group)
         device = found[0]
         ng = int(netlist.value(device.params.get("ng", "1")))
@@ -722,30 +730,14 @@ def bias(library, blocks):
     rails = {net: snap(rail_base + index * RAIL_PITCH + RAIL / 2) for index, net in enumerate(nets)}
     rail_top = max(rails.values()) + RAIL / 2
     x0 = min(column.x0 for column in columns) - 0.5
-    resistor_x0 = max(column.tie_x1 for column in columns) + 2.0
-    x1 = resistor_x0 + 3.0 * len(RESISTORS) + 0.5
+    reach = {net: [] for net in rails}
     for column in columns:
-        column.draw(rails[max(column.bars, key=lambda n: rails[n])] + RAIL / 2)
+        column.draw(rails)
         for net, xs in column.bars.items():
             for bar in xs:
                 leaf.vias(2, Box(bar - BAR / 2, rails[net] - RAIL / 2, bar + BAR / 2, rails[net] + RAIL / 2),
                           (0.05, 0.06))
-    rail_boxes = {net: leaf.hwire(3, x0, x1, y, RAIL) for net, y in rails.items()}
-
-    # resistors above the rails, each end dropped to its rail
-    resistor_y = rail_top + 2.0
-    resistor_x = resistor_x0
-    for name in RESISTORS:
-        device = block.device(name)
-        placed = leaf.place(library.variant(device), resistor_x, resistor_y + 0.61)
-        lower, upper = sorted((placed.pin("a"), placed.pin("b")), key=lambda b: b.cy)
-        for end, net, offset in ((lower, device.nets[0], 0.0), (upper, device.nets[1], 1.2)):
-            pad = Box(end.x0 - 0.07 + offset, end.y0 - 0.1, end.x1 + 0.07 + offset, end.y1 + 0.1)
-            leaf.metal(1, end.hull(pad))
-            leaf.stack(1, 2, pad)
-            leaf.vwire(2, pad.cx, rails[net] - RAIL / 2, pad.y1, 0.3)
-            leaf.vias(2, Box(pad.cx - 0.15, rails[net] - RAIL / 2, pad.cx + 0.15, rails[net] + RAIL / 2), (0.05, 0.06))
-        resistor_x += 3.0
+                reach[net] += [bar - BAR / 2, bar + BAR / 2]
 
     # loop and output caps above the rails, plates dropped to their rails
     cap_x = x0 + 2.0
@@ -761,11 +753,43 @@ def bias(library, blocks):
         bottom_landing = Box(bottom.x1 - 2.0, rails[bottom_net] - RAIL / 2, bottom.x1 - 1.0, rails[bottom_net] + RAIL / 2)
         leaf.metal(5, Box(bottom_landing.x0, bottom_landing.y0, bottom_landing.x1, bottom.y0 + 0.5))
         leaf.stack(3, 5, bottom_landing)
+        reach[top_net] += [top_landing.x0, top_landing.x1]
+        reach[bottom_net] += [bottom_landing.x0, bottom_landing.x1]
         cap_x = bottom.x1 + 3.0
+
+    # resistors above the rails, right of the columns and caps, each end dropped to its rail
+    resistor_y = rail_top + 2.0
+    resistor_x = max(max(column.tie_x1 for column in columns), cap_x) + 2.0
+    for name in RESISTORS:
+        device = block.device(name)
+        placed = leaf.place(library.variant(device), resistor_x, resistor_y + 0.61)
+        lower, upper = sorted((placed.pin("a"), placed.pin("b")), key=lambda b: b.cy)
+        for end, net, offset in ((lower, device.nets[0], 0.0), (upper, device.nets[1], 1.2)):
+            pad = Box(end.x0 - 0.07 + offset, end.y0 - 0.1, end.x1 + 0.07 + offset, end.y1 + 0.1)
+            leaf.metal(1, end.hull(pad))
+            leaf.stack(1, 2, pad)
+            leaf.vwire(2, pad.cx, rails[net] - RAIL / 2, pad.y1, 0.3)
+            leaf.vias(2, Box(pad.cx - 0.15, rails[net] - RAIL / 2, pad.cx + 0.15, rails[net] + RAIL / 2), (0.05, 0.06))
+            reach[net] += [pad.cx - 0.15, pad.cx + 0.15]
+        resistor_x += 3.0
+    x1 = resistor_x + 0.5
+
+    # Ports run the whole width, for the core's wires at either end. Inner nets stop at their
+    # last drop, because a full-width rail put enough capacitance on the loops' mirror nodes
+    # to cost 20 degrees of phase margin.
+    rail_boxes = {}
+    for net, y in rails.items():
+        left, right = (x0, x1) if net in block.ports else (min(reach[net]) - 0.5, max(reach[net]) + 0.5)
+        rail_boxes[net] = leaf.hwire(3, left, right, y, RAIL)
 
     for net in ("iref", "en", "vb1", "vb2", "vdd", "vss", "r1", "r3"):
         leaf.label(3, rail_boxes[net], net)
     leaf.dummies = dummies
+
+    # a device added to the netlist but to no column would only show in LVS
+    missing = undrawn(block, drawn)
+    if missing:
+        raise netlist.NetlistError(f"bias: {', '.join(missing)} in the netlist but not drawn")
     return leaf
 
 
