@@ -186,6 +186,43 @@ def test_mirror_order_pair():
     assert core.mirror_order([("Mn0", 2), ("Mn1", 2)]) == ["Mn0", "Mn1", "Mn1", "Mn0"]
 
 
+# ---------------------------------------------------------------- bias devices drawn
+def bias_block(*lines):
+    block = netlist.Block("bias", ["iref", "en", "vb1", "vb2", "vdd", "vss"])
+    for line in lines:
+        words = line.split()
+        params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        positional = [word for word in words[1:] if "=" not in word]
+        block.devices.append(netlist.Device(words[0], positional[:-1], positional[-1], params, "bias"))
+    return block
+
+
+BIAS_LINES = ("XMp1_1 r1 pd vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1",
+              "XMp1_2 r1 pd vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1",
+              "XMpdum_1 vdd vdd vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1",
+              "XCr1 r1 vss cap_cmim w=40u l=40u",
+              "XRk vdd knee vss rppd w=0.5u l=22u")
+
+
+def test_undrawn_lists_what_no_column_holds():
+    import core
+
+    block = bias_block(*BIAS_LINES)
+    assert core.undrawn(block, ["Mp1", "Cr1", "Rk"]) == []
+    assert core.undrawn(block, ["Mp1"]) == ["Cr1", "Rk"]
+    assert core.undrawn(block, []) == ["Cr1", "Mp1", "Rk"]
+
+
+def test_bias_leaf_draws_every_group_of_its_netlist():
+    import core
+
+    block = netlist.read("bias")
+    groups = {device.group for device in block.devices if not device.dummy}
+    assert set(core.RESISTORS) == {device.group for device in block.devices if device.kind == "rppd"}
+    assert set(core.CAPACITORS) == {device.group for device in block.devices if device.kind == "cmim"}
+    assert {"M1r", "M2r", "M3r", "Ma1", "Ma3", "Md1", "Md3", "Mk"} <= groups
+
+
 # ---------------------------------------------------------------- plate feeds and clearances
 def test_tab_meets_plate_side():
     import core
