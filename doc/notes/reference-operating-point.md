@@ -6,18 +6,18 @@ The stage-1 reference stacked M1r under M2r, with M2r's gate at `vdd` and M1r's 
 
 ## Fix
 
-Each reference device now sits at its output device's operating point, held there by a small loop. A 20 uA copy of the reference in Rk (rppd, 0.5 by 22 um) sets a knee about 0.33 V below `vdd`. In each loop an NMOS pair compares the reference drain (`r1` or `r3`) with the knee, and the side of the pair that sees the drain is mirrored by a PMOS pair into a diode at the reference's gate. A rising drain therefore lifts the gate until the reference sinks exactly the current of its PMOS copies. The loop gain only sets where the drain rests, because every reference ampere still flows through the PMOS copies and the reference devices.
+Each reference device now sits at its output device's operating point, held there by a small loop. A 20 uA copy of the reference in Rk (rppd, 0.5 by 22 um) sets a knee about 0.33 V below `vdd`. In each loop an NMOS pair (Ma, Mb) compares the reference drain (`r1` or `r3`) with the knee, and the current of Ma, whose gate is the reference drain, is mirrored by Mc and Mo into the diode Md at the reference's gate. A rising drain therefore lifts the gate until the reference sinks exactly the current of its PMOS copies. The loop gain only sets where the drain rests, because every reference ampere still flows through the PMOS copies and the reference devices.
 
 | Reference | Drain held at | Output device's drain | Devices |
 |-----------|---------------|-----------------------|---------|
-| M2r over M1r | `r1` at the knee | M2's at `vdd` through Ld1 | 2 x 5 um each, M1r at M1's density |
-| M3r | `r3` at the knee | M3's at `vdd` through Ld2 | 2 x 5 um, M3's density |
+| M1r under M2r | `x1r`, `vdd` less M2r's Vgs | M1's, `vdd` less M2's Vgs | 2 x 5 um fingers each, at M1's density |
+| M3r | `r3` at the knee | M3's, at `vdd` through Ld2 | 2 x 5 um fingers of M3 |
 
-M2r keeps its gate at `vdd`, so M1r sits at M1's Vds (within 13 mV at every corner) and M2r's Vds is the knee's distance from M2r's source. For M3 a replica was chosen rather than a cascode mirror, because `lna2` has no cascode to copy. The knee must lie above M2r's saturation voltage and below that of the PMOS copies at every corner, which left a window near 0.1 V wide at `ff_hot_low`. The 4 by 1 um PMOS units needed about 0.33 V at 85 C, so the units are 10 by 0.5 um, which need about 0.2 V. Each reference takes eleven 20 uA units. A resistor knee was chosen over a PMOS source-gate drop, because that drop moved from 0.27 to 0.51 V between `ff_hot_low` and `ss_cold` and missed the window at both ends.
+M2r keeps its gate at `vdd`, so M1r sits at M1's Vds (within 13 mV at every corner) and M2r's Vds is the knee's distance from M2r's source. For M3 a replica was chosen rather than a cascode mirror, because `lna2` has no cascode to copy. The knee must lie above M2r's saturation voltage and below that of the PMOS copies at every corner, which left a window near 0.1 V wide at `ff_hot_low`. The 4 by 1 um PMOS units needed about 0.33 V at 85 C, so the units are 10 by 0.5 um, which need about 0.2 V. Each reference takes eleven 20 uA units. A resistor knee was chosen over a PMOS gate-source drop, because that drop moved from 0.27 to 0.51 V between `ff_hot_low` and `ss_cold` and missed the window at both ends.
 
 ## Operating points
 
-The table below gives the operating point of the schematic from the `headroom` bench's fixture at each locked corner and crossing, before (main at 3cf686b) and after the change. Vdsat is the kit model's `vdss`. The bias DC point does not depend on the capacitor corner, so `ss_hot_lowcap`, `ss_cold_lowcap`, `ff_cold_highcap` and `ff_cold_bcs` repeat `ss_hot`, `ss_cold` and `ff_cold` to within 0.1 mA.
+The table below gives the operating point of the schematic from the `headroom` bench's fixture at each locked corner and crossing, before (main at 3cf686b) and after the change. Vdsat is the kit model's `vdss`. The bias DC point does not depend on the capacitor corner, so `ss_hot_lowcap`, `ss_cold_lowcap` and `ff_cold_highcap` repeat `ss_hot`, `ss_cold` and `ff_cold` and are left out.
 
 | Corner | M1 mA before | M1 mA after | M3 mA before | M3 mA after | M2r Vds / Vdsat before (V) | M2r Vds / Vdsat after (V) | M3r Vds / Vdsat before (V) | M3r Vds / Vdsat after (V) |
 |--------|------|------|------|------|---------------|---------------|---------------|---------------|
