@@ -4,7 +4,7 @@
 .subckt lna2 g3 out s3 vdd vss
 
 * common-source device
-* 12 x 10 um of 5 um fingers at 22.6 uA/um for 2.8 mA, the gm/ID of M1
+* 12 x 10 um of 5 um fingers at 23.7 uA/um for 2.8 mA, the gm/ID of M1
 * at ss_hot (make sizing); Ls2 then holds +7 dBm at the gate at ff_cold
 XM3_1 out g3 s3 vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1
 XM3_2 out g3 s3 vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1

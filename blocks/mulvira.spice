@@ -40,7 +40,7 @@ XWvb2 vb2    vss cparasitic c=5f
 Xlna2 g3 out s3 vdd vss lna2
 
 * least coil that holds +7 dBm at M3's gate at ff_cold (make sizing)
-XLs2  s3 vss coil l=0.932n
+XLs2  s3 vss coil l=0.984n
 XLd2  vdd out coil l=1.5n
 
 * wire loads

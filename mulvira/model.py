@@ -51,18 +51,25 @@ CHAIN_FILES = ("blocks/coil.spice", "blocks/mulvira.spice", "bench/reference.spi
 # ---------------------------------------------------------------- blocks
 # Each block has its own testbench. Its tone input is its own input node,
 # except the switch's, which is half the antenna EMF (the available voltage).
-# top levels at the antenna, from tone sweeps of each block at tt
-# The switch's intercept lies near +32 dBm, and its ESD pair adds high orders
-# from +4 dBm. Stage 1 (about -1.4 dBm) and stage 2 (about -2.6 dBm) gain
-# high orders steeply within 20 dB of their intercepts, so their tops keep
-# about 27 dB.
-TOP_SWITCH = -4.0
+# top levels at the antenna, from tone sweeps of each block
+# The switch's intercept lies near +29 to +34 dBm, and its ESD pair adds high
+# orders from about -4 dBm when cold, where a7 moved its a3 by 0.12 dB at
+# ss_cold, so its top lies at -7 dBm. Stage 1 (about -1 dBm at the antenna)
+# and stage 2 (about -4 to -6 dBm) gain high orders steeply within 20 dB of
+# their intercepts, so their tops keep 24 dB or more at their own sources.
+TOP_SWITCH = -7.0
 TOP_STAGE1 = -30.0
 TOP_STAGE2 = -30.0
 
+# The switch's compression was still moving after 10 and 20 ns at ff_cold,
+# where a7 moved its a3 by 0.18 and 0.10 dB, against 0.04 dB after 30 ns,
+# so its records settle longer.
+SWITCH_SETTLE_S = 30e-9
+
 BLOCKS = (
     {"name": budget.STAGES[0], "deck": "bench/block_switch.sp",
-     "input": "v(src)", "output": "v(lna_in)", "halve": True, "top_dbm": TOP_SWITCH},
+     "input": "v(src)", "output": "v(lna_in)", "halve": True, "top_dbm": TOP_SWITCH,
+     "settle_s": SWITCH_SETTLE_S},
     {"name": budget.STAGES[1], "deck": "bench/block_stage1.sp",
      "input": "v(lna_in)", "output": "v(g3)", "halve": False, "top_dbm": TOP_STAGE1},
     {"name": budget.STAGES[2], "deck": "bench/block_stage2.sp",
@@ -422,7 +429,8 @@ echo "ac record chain.txt points $&points"
 
 def noise_tone_control(block, levels, emfs, options=TONE_OPTIONS):
     """Noise at the band centre, then a single-tone record at each level's EMF amplitude."""
-    stop = SETTLE_S + PERIODS / FREQUENCY
+    settle = block.get("settle_s", SETTLE_S)
+    stop = settle + PERIODS / FREQUENCY
     nodes = " ".join(dict.fromkeys(("v(src)", block["input"], block["output"])))
     output = block["output"]
     # A .save line would leave the noise run with no vector, so the
@@ -436,7 +444,7 @@ def noise_tone_control(block, levels, emfs, options=TONE_OPTIONS):
              "setplot noise1", "print inoise_spectrum onoise_spectrum", f"save {nodes}"]
     for index, (level, emf) in enumerate(zip(levels, emfs)):
         lines += [f"alterparam emf = {emf:.9g}", "reset",
-                  f"tran {STEP_S:g} {stop:g} {SETTLE_S:g} {STEP_S:g}",
+                  f"tran {STEP_S:g} {stop:g} {settle:g} {STEP_S:g}",
                   f"linearize {nodes}", f"wrdata tone{index}.txt {nodes}",
                   "let points = length(time)",
                   f'echo "tone record tone{index}.txt level_dbm {level} points $&points"']
