@@ -9,7 +9,7 @@ XMinvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * pre-mirror
 * Long-L NMOS fingers take the 20 uA and copy it 1:1 into Mp0, whose unit
-* copies feed 11 x 20 uA into each reference, so each reference is wide
+* copies feed 11 and 10 x 20 uA into the references, so each is wide
 * enough that mismatch keeps every row (one-finger references gave an 11 %
 * current sigma). Wide Mn0 keeps the pin low for the outside reference's
 * compliance. The PMOS units are 10 by 0.5 um so that they stay saturated
@@ -39,7 +39,6 @@ XMp3_7 r3 pd vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1
 XMp3_8 r3 pd vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1
 XMp3_9 r3 pd vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1
 XMp3_10 r3 pd vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1
-XMp3_11 r3 pd vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1
 
 * knee
 * 20 uA in Rk puts the knee about 0.33 V below vdd at tt. Both loops hold
@@ -80,8 +79,9 @@ XCr1 r1 vss cap_cmim w=50u l=50u
 * A replica rather than a cascode mirror, because M3's side (lna2) has no
 * cascode to copy and its drain rests at vdd through Ld2. The same loop as
 * stage 1's holds M3r's drain at the knee, 0.33 V under M3's, where a plain
-* diode left it near 0.57 V. 11 x 20 uA into 2 x 5 um with the Early
-* correction of the remaining 0.33 V gives M3 about 2.8 mA at tt.
+* diode left it near 0.57 V. 10 x 20 uA into 2 x 5 um with the Early
+* correction of the remaining 0.33 V gives M3's 24 fingers about 2.8 mA at
+* tt (11 copies gave 3.06 mA).
 XM3r_1 r3 g3r vss vss sg13_lv_nmos w=5u l=0.13u ng=1
 XM3r_2 r3 g3r vss vss sg13_lv_nmos w=5u l=0.13u ng=1
 XMa3 c3 r3 t3 vss sg13_lv_nmos w=2u l=1u ng=1

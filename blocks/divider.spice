@@ -7,13 +7,13 @@
 * With Ld1 the tank peaks at 2.32 GHz with high cap_cmim, 2.42 GHz at
 * typical and 2.54 GHz with low (AC sweeps of make sizing), which keeps the
 * least in-band gain highest over the cap_cmim corners. Cc/(Cc+Cp+Cgs3) of
-* 0.359 (make sizing, in the loop with the block testbenches) centres half
+* 0.358 (make sizing, in the loop with the block testbenches) centres half
 * the antenna EMF to M3's gate in its 11 to 16 dB window, 12.4 dB at ss_hot
-* and 14.6 dB at ff, -40 C with typical cap_cmim. Cc in series with Cp and
+* and 14.7 dB at ff, -40 C with typical cap_cmim. Cc in series with Cp and
 * Cgs3 is held, so the tank stays where it is.
 XCd in vss cap_cmim w=32.8u l=32.8u
-XCc in g3 cap_cmim w=15.34u l=15.34u
-XCp g3 vss cap_cmim w=19.18u l=19.18u
+XCc in g3 cap_cmim w=15.32u l=15.32u
+XCp g3 vss cap_cmim w=19.23u l=19.23u
 
 * gate bias of M3
 XRb2 vb2 g3 vss rppd w=0.5u l=38u

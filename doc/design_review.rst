@@ -5,7 +5,7 @@ Mulvira design review findings
 1 Findings
 ==========
 
-Findings R1 to R8 come from the design review of the plan, which worked concrete cases through it by hand before any design work, with no simulation. Cases C1 and C2 come from a second reading of the plan and the specification, also without simulation, and each was then run here on the schematic as its row states. Findings D1 to D6 come from the review of the first cut, each shown there by a short simulation of the schematic, and each was fixed and run again here as its row states. Findings E1 to E8 come from the review of the completed design, each shown there by a run on the extracted core, a test in a scratch copy or the repository's history. The table below keeps each finding with its failing case, severity, fix and the test or run that covers it. The last column says whether that test or run exists in the project now.
+Findings R1 to R8 come from the design review of the plan, which worked concrete cases through it by hand before any design work, with no simulation. Cases C1 and C2 come from a second reading of the plan and the specification, also without simulation, and each was then run here on the schematic as its row states. Findings D1 to D6 come from the review of the first cut, each shown there by a short simulation of the schematic, and each was fixed and run again here as its row states. Findings E1 to E8 come from the review of the completed design, each shown there by a run on the extracted core, a test in a scratch copy or the repository's history. Findings B1 to B8 come from the review of the block model and the budget, each shown there by short runs at one corner on scratch clones, and Q1 to Q5 from the review of the plan's revision for them, made by reading without simulation. The table below keeps each finding with its failing case, severity, fix and the test or run that covers it. The last column says whether that test or run exists in the project now.
 
 .. list-table::
    :header-rows: 1
@@ -161,3 +161,81 @@ Findings R1 to R8 come from the design review of the plan, which worked concrete
      - The two-tone record runs on trapezoidal steps of 6.25 ps in place of gear at 5 ps and saves only ``v(rfout)``, which cut a level at ``tt`` from 557 s to 436 s run side by side (``doc/notes/twotone-level.md``). The step was set by a cubic between two Q = 10 tanks of known intercept, read within 0.05 dB at 6.25 ps and 0.064 dB off at 8 ps; the front end's IIP3 at ``tt`` moved by 0.012 dB. A shorter settling, a looser tolerance and a coarser function bench were each run and refused, since each moved a figure. The ``ci-time`` row stays open until clean-clone runs keep within 30 minutes.
      - ``runs/ci-time.md``; ``tests/test_twotone.py`` (the tuned cubic at the bench's step, a ringing record refused)
      - yes; ``ci-time`` pending
+   * - B1
+     - The model's intercepts were fitted at levels 16 dB under the chain's intercept, where fifth- and higher-order terms biased a3: refitting at lower levels or with a7 moved the model's IIP3 at ``tt`` from -3.49 to about -5.0 dBm.
+     - high
+     - Each block has its own six levels, its top at least 20 dB under its own intercept, and the run fails where the top lies closer or where a7 moves |a3| by more than 0.1 dB. Each block's complex a3 is kept and the phased cascade is printed beside the in-phase sum. The first runs failed that check at every corner, which traced to the tone's start: a sine switched on at full amplitude left a slow offset on the 40 ns gate bias network, so the tone now rises over 3 ns of raised cosine, and the switch's records settle 30 ns with their top at -7 dBm (``doc/notes/block-model.md``). a7 then moves |a3| by at most 0.047 dB at the four corners. ``iip3.error_db`` is judged at every corner.
+     - ``tests/test_model.py`` (a polynomial with fifth- and seventh-order terms through the model's own levels and fit, the tone-start case ``tests/cases/model/ramp.cir``); ``model_iip3_corners`` in ``signoff/mulvira.toml``, ``model_iip3`` in ``signoff/crossings.toml``
+     - yes
+   * - B2
+     - The analytic pad of the model's tests had an output impedance of exactly 50 ohm, so a block fed from 50 ohm in place of its neighbour, or an available gain taken at 50 ohm, passed every test.
+     - medium
+     - The analytic cascade uses an unmatched T pad (30 ohm series arms, 100 ohm shunt, 74.4 ohm out). Both mutants were made once in a scratch copy and each failed named tests (``doc/notes/block-model.md``).
+     - ``tests/test_model.py``
+     - yes
+   * - B3
+     - The model saw nothing in the top level outside its three blocks (a 150 fF load at ``g3`` moved the chain by 0.76 dB with the model unmoved), and the block testbenches copied the reference, the control drive and the bias enable.
+     - medium
+     - A test holds ``.subckt mulvira`` to ``rfin``, ``stage1``, ``stage2``, ``trx_ctrl`` and ``bias``, once each. The block testbenches take the supply, reference, control inverters and mixer load from ``bench/fixture.spice`` and enable the bias from the decoder's ``rx_on``.
+     - ``tests/test_top_level.py`` (the 150 fF case fails it)
+     - yes
+   * - B4
+     - The first split judged the switch on a voltage ratio that measures the match, gave stage 1 a window narrower than its spread, was written at 2.44 GHz without the droop to 2.48 GHz, had lower gain edges under its own line, and its first-order estimate used the first cut's constants.
+     - high
+     - The third split, written in ``mulvira/budget.py`` before the sizing that followed it, judges the switch on its available gain, gives the low-gain devices' off-state loading a line of its own, splits the voltage gain at M3's gate (11 to 16 dB, then 8.5 dB or more into the mixer), and carries the droop in a 16.7 dB cascade line. Its lower edges add to 19.3 dB. The first-order estimate reads its coils, divider, currents and widths from the netlists. The first split stays in the file as a record with its listed miss (``doc/notes/budget-split.md``).
+     - ``tests/test_budget.py``; ``budget`` in ``signoff/mulvira.toml`` and ``signoff/crossings.toml``
+     - yes
+   * - B5
+     - ``mulvira.sizing --split`` took the tank centres from a comment and predicted stage 1 3.9 dB above its block testbench at ``ss_hot``, so its divider ratio of 0.137 failed the gain and noise rows.
+     - high
+     - The divider ratio is set in the loop from the block testbenches at the four corners and at ff, -40 C, 1.32 V with typical cap_cmim, the tank centres come from AC sweeps and must match ``TANK_CENTRE_HZ``, and the hand figure is printed beside the testbenches' (3.2 to 5.6 dB high). The netlists take the ratio 0.357 (Cc 15.32 um, Cp 19.23 um), M3's 24 fingers and Ls2 of 0.984 nH, each with its reason.
+     - ``tests/test_sizing.py`` (a known front end through the loop, and the netlists beside the real loop's sizes); ``make sizing``
+     - yes
+   * - B6
+     - The IP has no supply decoupling, so its tanks return through whatever feeds ``vdd`` (least gain 11.50 dB at ``ss_hot`` with 1 nH and 0.2 ohm in the lead).
+     - high
+     - Local decoupling of two supply returns in a ``decap`` block, with own rows on a ``supply`` bench (section 6.6 of the architecture). Not built yet.
+     - the ``supply`` rows, to come; ``supply-decoupling`` in ``signoff/pending``
+     - no
+   * - B7
+     - The recorded tank centres were wrong (2.40 and 2.62 GHz in the divider's comment and ``TANK_CENTRE_HZ``), and the in-band tilt follows the Q = 10 tanks with cap_cmim.
+     - medium
+     - The centring was kept, because staggering the tanks or damping Ld2 traded least gain or noise figure for tilt. The recorded centres now come from AC sweeps (Ld1 2.315 to 2.540 GHz, Ld2 2.295 to 2.525 GHz over the cap_cmim corners), and the droop is budgeted in the cascade line. The least in-band gain rose to 20.39 dB at ``ss_hot``.
+     - ``ac`` at every corner and crossing; ``make sizing`` fails where a sweep leaves its recorded centre
+     - yes
+   * - B8
+     - The low-gain attenuation has one good place, at the 50 ohm boundary, and two references sat off their devices' operating points: M2r in triode at ``tt`` and ``ff_cold``, and M3's reference a plain diode, so M3 carried 2.37 to 3.19 mA.
+     - medium
+     - The pad ahead of M1 and the step after it are chosen on paper (``doc/notes/low-gain-mode.md``) and not built. Each reference now holds its drain at a resistor knee about 0.33 V below ``vdd`` by a small loop, so M2r is saturated (93 mV or more over its saturation voltage at the locked corners, 42 mV at ``ff_hot_low``) and M3's replica sits near M3's Vds. With M3 at 24 fingers and its reference at 10 copies of 20 uA, M3 carries 2.49 to 3.03 mA over the corners and crossings (2.83 mA at ``tt``). The loops hold 60 degrees of phase margin or more on the extracted leaf at ten corners (``doc/notes/reference-operating-point.md``).
+     - ``headroom`` at every corner; ``bias_iout`` in ``signoff/core.toml`` and ``signoff/crossings.toml``; the low-gain rows, to come
+     - references yes; low gain no, ``low-gain-mode`` in ``signoff/pending``
+   * - Q1
+     - The pi pad of 5.1 to 6.7 dB is short of the 8 dB that M1 needs ahead of it when cold.
+     - high
+     - The pad is chosen on paper for 8.3 to 9.5 dB over the corners (8.96 dB at ``ss_cold``, 8.26 dB at ``ff_cold``), with its off-state loading and the ``sourcepull`` margin estimated at that size (``doc/notes/low-gain-mode.md``). Not built yet.
+     - the low-gain compression row and ``sourcepull`` with the pad fitted, to come
+     - no
+   * - Q2
+     - Only the pad's off-state loading was budgeted, not that of the step after M1.
+     - high
+     - The pad and the cascode steering after M1 were chosen on paper before the third split was coded, and their off-state loading has its own line (0.2 dB, 0.10 of noise factor). By hand they cost 0.16 dB and 0.057 at ``ss_hot``. While they are not built the line has no figure and the ``model`` bench prints it as not judged.
+     - ``budget`` row, once the devices are built
+     - line yes; figures no
+   * - Q3
+     - The IIP3 shares and the 16 dB ceiling were judged at ``ff_cold`` alone, which no longer binds.
+     - medium
+     - Every share is judged at every locked corner and at the crossings, and the sizing loop and the model also run at ff, -40 C, 1.32 V with typical cap_cmim (``ff_cold_typcap`` in ``signoff/crossings.toml``), where the gain to M3's gate is highest (14.66 dB by the sizing loop).
+     - ``budget`` in ``signoff/mulvira.toml`` and ``signoff/crossings.toml``
+     - yes
+   * - Q4
+     - Separate supply returns are invisible to capacitance-only extraction, and the lead rings with the decoupling.
+     - medium
+     - Each return is fed through about 3 ohm of rppd, and the ``supply`` bench gains a noise row (section 6.6 of the architecture). Not built yet.
+     - the ``supply`` rows, to come; ``supply-decoupling`` in ``signoff/pending``
+     - no
+   * - Q5
+     - The pad's leg at ``ant``, held off, still loads the transmitter once the pin falls a threshold below its gate.
+     - medium
+     - The leg at ``ant`` is chosen stacked on paper, so that each device sees about half the pin swing (``doc/notes/low-gain-mode.md``). Not built yet, and ``txpower`` must run with the pad fitted.
+     - ``make txpower`` with the pad, to come
+     - no

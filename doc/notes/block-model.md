@@ -18,46 +18,46 @@ The equations are in `model.linear_cascade`, `model.friis` and `model.block_resu
 
 ## 2 Level plan and fit
 
-Each block has its own six tone levels at the antenna, 3 dB apart, from its top level down by 15 dB. The top levels were set from tone sweeps of each block at `tt` from -56 to -14 dBm (stages) and -20 to +12 dBm (switch). They are given in the table below with the intercept that the sweep read at the antenna.
+Each block has its own six tone levels at the antenna, 3 dB apart, from its top level down by 15 dB. The top levels were first set from tone sweeps of each block at `tt` from -56 to -14 dBm (stages) and -20 to +12 dBm (switch), and the switch's was then lowered after the runs of section 3. They are given in the table below with the intercept at the antenna that the final runs read.
 
-| Block  | Top level | Intercept at the antenna | High orders from  |
-|--------|-----------|--------------------------|-------------------|
-| switch | -4 dBm    | +31.8 dBm                | +4 dBm (ESD pair) |
-| stage 1 | -30 dBm  | -1.3 dBm                 | -24 dBm           |
-| stage 2 | -30 dBm  | -2.6 dBm                 | -24 dBm           |
+| Block   | Top level | Intercept at the antenna | High orders from |
+|---------|-----------|--------------------------|------------------|
+| switch  | -7 dBm    | +28.6 to +34.3 dBm       | about -4 dBm when cold (ESD pair) |
+| stage 1 | -30 dBm   | -0.8 to +1.4 dBm         | -24 dBm          |
+| stage 2 | -30 dBm   | -6.1 to -3.5 dBm         | -24 dBm          |
 
 The records are fitted with a1, a3 and a5, and again with a7 added, with complex coefficients. The run fails when a block's top level lies less than 20 dB under the intercept of its own fit, or when |a3| moves by more than 0.1 dB between the two fits. Each block's complex a3 over a1, referred to the antenna, is kept. The bench prints the phased cascade, in which these terms add with their phases, beside the in-phase sum of reciprocal intercepts in mW. The rows use the in-phase sum (`iip3_dbm`), and `iip3_phased_dbm` is printed for information.
 
-The tone records use the two-tone bench's `reltol=1e-6` with `trtol=700` under trapezoidal steps of 5 ps. A polynomial with fifth- and seventh-order terms, placed 21 dB over the top level, read a3 0.09 dB low under the earlier `reltol=1e-4` and 0.02 dB low under these settings. On stage 2 at `tt`, |a3| moved by up to 0.3 dB when a7 joined under `reltol=1e-4` and by 0.02 to 0.04 dB under these settings. The model bench took 2 min 13 s at `tt` on this machine with three ngspice processes, against 1 min 10 s with the earlier five levels and `reltol=1e-4`.
+The tone records use the two-tone bench's `reltol=1e-6` with `trtol=700` under trapezoidal steps of 5 ps. A polynomial with fifth- and seventh-order terms, placed 21 dB over the top level, read a3 0.09 dB low under the earlier `reltol=1e-4` and 0.02 dB low under these settings.
+
+The tone rises over 3 ns of raised cosine (`Btone` in each block testbench), because a sine switched on at full amplitude broke the a7 check. Such a sine carries a DC area of emf/omega, which a slow pole holds through the whole record (the 40 ns of Rb1 with Cdc at M1's gate), and its second-order product with the tone adds a term in |x| to the output over the input, which no odd polynomial describes. On stage 1 at `ss_hot` that term moved |a3| by +0.31 dB when a7 joined, the same under `reltol=1e-6` and `1e-7` and at 2.5 ps steps. Averaging a record at +x with one at -x cut it to 0.04 dB, and so did the raised cosine, at no cost in time. `tests/cases/model/ramp.cir` shows the effect on a single 40 ns pole: the sine's offset reads 1.2303 mV in the window against 1.2317 mV by hand, and the raised cosine's 2.3 uV. The switch's compression still moved after 10 and 20 ns at `ff_cold`, where a7 moved its a3 by 0.18 and 0.10 dB against 0.04 dB after 30 ns, so the switch's records settle 30 ns and the stages' 10 ns. With its top at -4 dBm the switch's a3 moved by 0.12 dB at `ss_cold`, where the top level's step in compression grew with the settling, and dropping that level left 0.008 dB, so its top lies at -7 dBm.
 
 Each block's gain between its equivalents in the tone records must lie within 0.2 dB of its two-port gain, or the run fails, because a wrong termination shows there first. Gear steps at 5 ps read stage 1 0.21 dB low at `ss_hot`, where the Ld1 tank sits on its slope, so the records use trapezoidal steps.
 
 ## 3 Results
 
-The figures below come from `signoff sim signoff/mulvira.toml model --samples 0 -j 3` at each corner on 2026-12-24, run one corner at a time with the core extracted. Intercepts and top levels are at each block's own source, and the run failed at every corner on the blocks named in the last column. Its table of block figures is printed before the failure, which is where these were read. The `iip3` bench was not run, because it takes the model's figure and would fail with it.
+The first runs of the level plan, with the sine switched on at full amplitude and the switch's top at -4 dBm after 10 ns, failed the a7 check at every corner: stage 1 by +0.17 to +0.31 dB at `tt`, `ss_hot` and `ss_cold`, and the switch by +0.13 to +0.47 dB at the three extreme corners. The figures below come from `signoff sim signoff/mulvira.toml model --samples 0 -j 4` at the four corners on 2026-12-24 (commit 9f0f5f6, core extracted, the third split's sizing in the netlists). Intercepts and top levels are at each block's own source, and every run passed both level checks.
 
-| Corner  | Block   | Intercept | Top level | \|a3\| | \|a3\| with a7 | In-phase IIP3 | Phased IIP3 | Gain error | Run time | Fails on |
-|---------|---------|-----------|-----------|--------|----------------|---------------|-------------|------------|----------|----------|
-| tt      | switch  | +31.84 dBm | -4.01 dBm | -42.98 dB | -42.88 dB | -5.00 dBm | -4.86 dBm | -0.0008 dB | 2 min 13 s | stage 1 (+0.174 dB) |
-|         | stage 1 | +4.44 dBm | -24.24 dBm | +19.85 dB | +20.03 dB | | | | | |
-|         | stage 2 | +11.73 dBm | -15.71 dBm | +9.96 dB | +9.99 dB | | | | | |
-| ss_hot  | switch  | +28.47 dBm | -4.00 dBm | -35.87 dB | -35.73 dB | -3.49 dBm | -3.13 dBm | -0.0007 dB | 2 min 0 s | switch (+0.134 dB), stage 1 (+0.310 dB) |
-|         | stage 1 | +5.34 dBm | -24.27 dBm | +16.01 dB | +16.32 dB | | | | | |
-|         | stage 2 | +11.14 dBm | -18.31 dBm | +7.69 dB | +7.70 dB | | | | | |
-| ss_cold | switch  | +28.92 dBm | -4.00 dBm | -36.42 dB | -36.25 dB | -5.01 dBm | -4.89 dBm | -0.0009 dB | 1 min 48 s | switch (+0.169 dB), stage 1 (+0.310 dB) |
-|         | stage 1 | +5.63 dBm | -24.24 dBm | +16.32 dB | +16.63 dB | | | | | |
-|         | stage 2 | +9.43 dBm | -17.29 dBm | +11.91 dB | +11.92 dB | | | | | |
-| ff_cold | switch  | +33.75 dBm | -4.01 dBm | -46.80 dB | -46.34 dB | -4.28 dBm | -3.60 dBm | -0.0012 dB | 1 min 59 s | switch (+0.465 dB) |
-|         | stage 1 | +7.41 dBm | -24.21 dBm | +12.10 dB | +12.10 dB | | | | | |
-|         | stage 2 | +9.46 dBm | -17.56 dBm | +14.57 dB | +14.59 dB | | | | | |
+| Corner  | Block   | Intercept  | Top level  | a7 moves a3 | In-phase IIP3 | Phased IIP3 | Gain error |
+|---------|---------|------------|------------|-------------|---------------|-------------|------------|
+| tt      | switch  | +31.93 dBm | -7.00 dBm  | -0.006 dB   | -6.87 dBm     | -6.59 dBm   | -0.0010 dB |
+|         | stage 1 | +5.00 dBm  | -24.23 dBm | +0.008 dB   |               |             |            |
+|         | stage 2 | +12.19 dBm | -12.18 dBm | +0.017 dB   |               |             |            |
+| ss_cold | switch  | +29.14 dBm | -7.01 dBm  | -0.007 dB   | -6.97 dBm     | -6.97 dBm   | -0.0009 dB |
+|         | stage 1 | +6.30 dBm  | -24.23 dBm | -0.012 dB   |               |             |            |
+|         | stage 2 | +10.37 dBm | -13.52 dBm | -0.005 dB   |               |             |            |
+| ss_hot  | switch  | +28.61 dBm | -7.01 dBm  | -0.001 dB   | -5.07 dBm     | -5.01 dBm   | -0.0008 dB |
+|         | stage 1 | +5.94 dBm  | -24.27 dBm | +0.008 dB   |               |             |            |
+|         | stage 2 | +11.94 dBm | -14.53 dBm | +0.002 dB   |               |             |            |
+| ff_cold | switch  | +34.28 dBm | -7.00 dBm  | +0.047 dB   | -6.62 dBm     | -5.93 dBm   | -0.0012 dB |
+|         | stage 1 | +7.24 dBm  | -24.20 dBm | -0.022 dB   |               |             |            |
+|         | stage 2 | +9.89 dBm  | -14.23 dBm | +0.002 dB   |               |             |            |
 
-Stage 1's a3 moved by 0.14 to 0.27 dB when a7 joined for every top level from 26 to 35 dB under its intercept in the sweep at `tt`, and by 0.174 and 0.179 dB on the plan's levels under `reltol=1e-6` and `reltol=1e-7`, so the shift is not the solver's. Stage 1's single-tone response is therefore not described by a1, a3 and a5 over those levels, and the model bench fails until the cause is found. At `ff_cold` stage 1 moved by only 0.009 dB. The switch's a3 moved by 0.13 to 0.47 dB at the three extreme corners, where its top level lies 32 to 38 dB under its intercept and its compression at the top level is only 0.001 to 0.005 dB. The ESD pair adds high orders from about +4 dBm, so the switch's levels cannot be raised far.
-
-The in-phase figures lie under the transistors' settled two-tone figures by 0.51 dB at `tt` (-4.49 dBm), 0.66 dB at `ss_hot` (-2.83 dBm), 0.28 dB at `ss_cold` (-4.73 dBm) and 0.46 dB at `ff_cold` (-3.82 dBm), taking the transistor figures of the design review of the block model.
+The model bench took 6 min at four corners side by side on 8 cores, with the switch's 30 ns records the longest of the three.
 
 ## 4 Tests
 
-`tests/test_model.py` cascades a cubic T pad (30 ohm series arms, 100 ohm shunt), a cubic transconductor and a cubic voltage amplifier through the testbenches' own control lines in ngspice. The pad's output impedance is 74.4 ohm, so a block fed from 50 ohm in place of its neighbour moves a figure. The cascade reads gain and noise figure within 0.01 dB of the hand result, and each intercept within 0.1 dB. A polynomial with fifth- and seventh-order terms (`tests/cases/model/polynomial.cir`) is run through the model's own level plan and fit, with its intercept 21 dB over the top level, and must read a3 within 0.1 dB and pass both level checks. `tests/test_top_level.py` fails if `.subckt mulvira` holds anything but `rfin`, `stage1`, `stage2`, `trx_ctrl` and `bias`, once each.
+`tests/test_model.py` cascades a cubic T pad (30 ohm series arms, 100 ohm shunt), a cubic transconductor and a cubic voltage amplifier through the testbenches' own control lines in ngspice. The pad's output impedance is 74.4 ohm, so a block fed from 50 ohm in place of its neighbour moves a figure. The cascade reads gain and noise figure within 0.01 dB of the hand result, and each intercept within 0.1 dB. A polynomial with fifth- and seventh-order terms (`tests/cases/model/polynomial.cir`) is run through the model's own level plan and fit, with its intercept 21 dB over the top level, and must read a3 within 0.1 dB and pass both level checks. `tests/test_model.py` also runs `tests/cases/model/ramp.cir` against its hand figure and holds every block testbench to the raised-cosine start. `tests/test_top_level.py` fails if `.subckt mulvira` holds anything but `rfin`, `stage1`, `stage2`, `trx_ctrl` and `bias`, once each.
 
 The mutants below were each made once in a scratch copy, and each failed the tests named.
 

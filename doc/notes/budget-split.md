@@ -88,3 +88,48 @@ The figures outside the first split in the clean-clone `.ci/run` of 45897a6 on 2
 | figures outside the split       | 0               | 2        | 2        | 3        | 2        |
 
 The E1 finding counted 3, 3, 4 and 3 with the in-situ model. The switch's intercept, then read with the stage-1 input as its load, now comes from the switch between linear equivalents and reads +27.4 to +31.0 dBm against the +15 dBm share, so it left the count. The row stands missed in `signoff/pending`.
+
+## 6 Sizes from the third split
+
+`python3 -m mulvira.sizing --split` (`make sizing`) sizes stage 2 and the divider from the third split and writes `build/sizing/sizes.toml`. Stage 2 is sized by the hand equations of the gm/ID tables: M3 starts at M1's gm/ID at `ss_hot`, and Ls2 is the least coil that holds -9 dBm at the antenna at `ff_cold`, which is +7 dBm at M3's gate with the window's 16 dB edge ahead. The divider ratio is then set in the loop. Each step runs the three block testbenches at the four corners and at ff, -40 C, 1.32 V with typical cap_cmim, reads the gain from half the antenna EMF to M3's gate from their two-ports, and scales the ratio by the shift that centres those gains in the 11 to 16 dB window, with Cd and the series capacitance that the divider shows to d1 held. The loop ends when the gains move as the ratio predicts, within 0.05 dB. The tank centres are read from AC sweeps of the impedance at d1 and at `rfout` in the same testbenches, and the run fails where one moves more than 15 MHz from `TANK_CENTRE_HZ`.
+
+The table below gives the sizes of the run on 2026-12-24 on the schematic, after the references of `doc/notes/reference-operating-point.md` were in and M3's reference took 10 copies of 20 uA, beside the first cut's values. The netlists take them, each with its reason beside the device.
+
+| Quantity                            | Sized  | First cut |
+|-------------------------------------|-------:|----------:|
+| Cc/(Cc+Cp+Cgs3)                     | 0.357  | 0.242     |
+| Cc side (um)                        | 15.32  | 14.1      |
+| Cp side (um)                        | 19.23  | 24.0      |
+| Cd side (um), held                  | 32.8   | 32.8      |
+| Ls2 (nH)                            | 0.984  | 0.8       |
+| M3 fingers of 5 um                  | 24     | 22        |
+
+The gains to M3's gate that the block testbenches read at the last step, and the hand equation's figure beside them, are given below. The hand equation loads the Ld1 tank with its coil alone and leaves out the RF model's gate network, and it reads 3.2 to 5.6 dB high, which is why the loop does not rest on it.
+
+| Corner                        | tt     | ss_cold | ss_hot | ff_cold | ff, -40 C, typical cap_cmim |
+|-------------------------------|--------|---------|--------|---------|-----------------------------|
+| block testbenches (dB)        | 14.14  | 13.11   | 12.35  | 12.91   | 14.66                       |
+| hand equation (dB)            | 19.70  | 16.29   | 15.90  | 18.35   |                             |
+| Ld1 centre (GHz)              | 2.420  | 2.320   | 2.315  | 2.540   | 2.420                       |
+| Ld2 centre (GHz)              | 2.405  | 2.295   | 2.295  | 2.525   | 2.400                       |
+
+The same loop on the schematic at the six other crossings of `signoff/crossings.toml` read 11.52 dB (`ss_hot_lowcap`) to 13.77 dB (`ff_cold_highcap`), inside the window.
+
+## 7 Figures against the third split
+
+The figures of the `model` bench at the four corners on 2026-12-24 (commit 9f0f5f6, core extracted, `doc/notes/block-model.md`) are given below against the third split. Every figure lies inside its share at every corner, so the `budget` row counts none. The low-gain devices are not built, so their line has no figure yet.
+
+| Part                    | Share            | tt       | ss_cold  | ss_hot   | ff_cold  |
+|-------------------------|------------------|----------|----------|----------|----------|
+| switch, available gain  | -0.8 dB or more  | -0.36 dB | -0.41 dB | -0.49 dB | -0.29 dB |
+| switch, added noise     | 0.20 or less     | 0.092    | 0.081    | 0.150    | 0.057    |
+| switch, IIP3            | +20 dBm or more  | +31.9    | +29.1    | +28.6    | +34.3    |
+| antenna to M3's gate    | 11 to 16 dB      | 14.63 dB | 13.62 dB | 12.77 dB | 13.11 dB |
+| stage 1, added noise    | 0.90 or less     | 0.600    | 0.482    | 0.818    | 0.424    |
+| stage 1, IIP3           | -2 dBm or more   | -0.77    | +0.53    | +0.21    | +1.44    |
+| M3's gate to the mixer  | 8.5 dB or more   | 13.42 dB | 10.63 dB | 9.70 dB  | 13.25 dB |
+| stage 2, added noise    | 0.35 or less     | 0.077    | 0.084    | 0.191    | 0.081    |
+| stage 2, IIP3           | -9 dBm or more   | -5.64    | -6.11    | -3.53    | -5.89    |
+| cascade gain at 2.44 GHz| 16.7 dB or more  | 28.05 dB | 24.25 dB | 22.47 dB | 26.35 dB |
+| cascade noise figure    | 4.1 dB or less   | 2.48 dB  | 2.17 dB  | 3.34 dB  | 1.94 dB  |
+| cascade IIP3            | -11 dBm or more  | -6.87    | -6.97    | -5.07    | -6.62    |

@@ -15,3 +15,7 @@ With the RF model the same centring left both tanks at 2.32 GHz at the slow corn
 ## Fix on the RF model
 
 Both tanks are now centred for the slow die, midway between its two cap_cmim extremes (about 2.40 GHz with high cap_cmim and 2.62 GHz with low), because the fast corners keep several dB of spare gain. The divider was opened (Cp from 32 to 24 um square) to lift the gain ahead of M3. On the extracted core the least gain is 16.96 dB at `ss_hot` and 17.32 dB at `ss_hot_lowcap`, and the noise figure at most 3.84 dB at `ss_hot` and 3.98 dB at `ss_hot_lowcap` (`signoff sim`, one bench at one corner).
+
+## Recorded centres corrected
+
+The centres recorded in the divider's comment and in `TANK_CENTRE_HZ` (2.40 GHz with high cap_cmim and 2.62 GHz with low) were those of the gain peak of the whole chain, not of the tanks. AC sweeps of the impedance at d1 and at `rfout` in the block testbenches, which `make sizing` now runs at every corner, put Ld1 at 2.315 to 2.320 GHz and Ld2 at 2.295 GHz with high cap_cmim, 2.420 and 2.400 to 2.405 GHz at typical, and 2.540 and 2.525 GHz with low (2026-12-24, schematic, after the third split's sizing). The centring itself was kept, because staggering the tanks or damping Ld2 traded the least gain or the noise figure for the tilt (review of the block model, B7), and the divider ratio of 0.357 and the held series capacitance left both tanks where they were. The comment and the table now give these centres, and `make sizing` fails where a sweep moves more than 15 MHz from them. With the new divider the least in-band gain is 20.39 dB at `ss_hot` and the noise figure 3.34 dB there (`signoff sim` of `ac` and `noise` at the four corners, commit 9f0f5f6, core extracted).
