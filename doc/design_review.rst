@@ -183,7 +183,7 @@ Findings R1 to R8 come from the design review of the plan, which worked concrete
      - The first split judged the switch on a voltage ratio that measures the match, gave stage 1 a window narrower than its spread, was written at 2.44 GHz without the droop to 2.48 GHz, had lower gain edges under its own line, and its first-order estimate used the first cut's constants.
      - high
      - The third split, written in ``mulvira/budget.py`` before the sizing that followed it, judges the switch on its available gain, gives the low-gain devices' off-state loading a line of its own, splits the voltage gain at M3's gate (11 to 16 dB, then 8.5 dB or more into the mixer), and carries the droop in a 16.7 dB cascade line. Its lower edges add to 19.3 dB. The first-order estimate reads its coils, divider, currents and widths from the netlists. The first split stays in the file as a record with its listed miss (``doc/notes/budget-split.md``).
-     - ``tests/test_budget.py``; ``budget`` in ``signoff/mulvira.toml`` and ``signoff/crossings.toml``
+     - ``tests/test_budget.py``; ``budget`` in ``signoff/mulvira.toml``
      - yes
    * - B5
      - ``mulvira.sizing --split`` took the tank centres from a comment and predicted stage 1 3.9 dB above its block testbench at ``ss_hot``, so its divider ratio of 0.137 failed the gain and noise rows.
@@ -224,9 +224,9 @@ Findings R1 to R8 come from the design review of the plan, which worked concrete
    * - Q3
      - The IIP3 shares and the 16 dB ceiling were judged at ``ff_cold`` alone, which no longer binds.
      - medium
-     - Every share is judged at every locked corner and at the crossings, and the sizing loop and the model also run at ff, -40 C, 1.32 V with typical cap_cmim (``ff_cold_typcap`` in ``signoff/crossings.toml``), where the gain to M3's gate is highest (14.66 dB by the sizing loop).
-     - ``budget`` in ``signoff/mulvira.toml`` and ``signoff/crossings.toml``
-     - yes
+     - Every share is judged at every locked corner, and the sizing loop and the model also run at ff, -40 C, 1.32 V with typical cap_cmim (``ff_cold_typcap`` in ``signoff/crossings.toml``, where the model runs beside the two-tone record), where the gain to M3's gate is highest (14.66 dB by the sizing loop). A run of the model at the seven crossings met every share but one: stage 1's intercept at ``ff_hot_low`` reads -2.60 dBm against its -2 dBm share.
+     - ``budget`` in ``signoff/mulvira.toml``; the crossing miss stands in ``signoff/pending`` (``budget-crossings``)
+     - corners yes; crossings no
    * - Q4
      - Separate supply returns are invisible to capacitance-only extraction, and the lead rings with the decoupling.
      - medium

@@ -133,3 +133,5 @@ The figures of the `model` bench at the four corners on 2026-12-24 (commit 9f0f5
 | cascade gain at 2.44 GHz| 16.7 dB or more  | 28.05 dB | 24.25 dB | 22.47 dB | 26.35 dB |
 | cascade noise figure    | 4.1 dB or less   | 2.48 dB  | 2.17 dB  | 3.34 dB  | 1.94 dB  |
 | cascade IIP3            | -11 dBm or more  | -6.87    | -6.97    | -5.07    | -6.62    |
+
+The same bench run at the seven crossings of `signoff/crossings.toml` (`signoff sim` of commit 96742e1 with a scratch configuration that adds the model bench there) met every share but one. At `ff_hot_low` (ff, 85 C, 1.08 V) stage 1's intercept at the antenna reads -2.60 dBm against its -2 dBm share. The split is not moved for it, and the miss stands in `signoff/pending` until stage 1 is re-sized.
