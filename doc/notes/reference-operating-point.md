@@ -13,7 +13,7 @@ Each reference device now sits at its output device's operating point, held ther
 | M1r under M2r | `x1r`, `vdd` less M2r's Vgs | M1's, `vdd` less M2's Vgs | 2 x 5 um fingers each, at M1's density |
 | M3r | `r3` at the knee | M3's, at `vdd` through Ld2 | 2 x 5 um fingers of M3 |
 
-M2r keeps its gate at `vdd`, so M1r sits at M1's Vds (within 13 mV at every corner) and M2r's Vds is the knee's distance from M2r's source. For M3 a replica was chosen rather than a cascode mirror, because `lna2` has no cascode to copy. The knee must lie above M2r's saturation voltage and below that of the PMOS copies at every corner, which left a window near 0.1 V wide at `ff_hot_low`. The 4 by 1 um PMOS units needed about 0.33 V at 85 C, so the units are 10 by 0.5 um, which need about 0.2 V. Each reference takes eleven 20 uA units. A resistor knee was chosen over a PMOS gate-source drop, because that drop moved from 0.27 to 0.51 V between `ff_hot_low` and `ss_cold` and missed the window at both ends.
+M2r keeps its gate at `vdd`, so M1r sits at M1's Vds (within 13 mV at every corner) and M2r's Vds is the knee's distance from M2r's source. For M3 a replica was chosen rather than a cascode mirror, because `lna2` has no cascode to copy. The knee must lie above M2r's saturation voltage and below that of the PMOS copies at every corner, which left a window near 0.1 V wide at `ff_hot_low`. The 4 by 1 um PMOS units needed about 0.33 V at 85 C, so the units are 10 by 0.5 um, which need about 0.2 V. Each reference took eleven 20 uA units at first, and M3's took ten once M3 grew to 24 fingers (see M3 at 24 fingers below). A resistor knee was chosen over a PMOS gate-source drop, because that drop moved from 0.27 to 0.51 V between `ff_hot_low` and `ss_cold` and missed the window at both ends.
 
 ## Operating points
 
@@ -29,7 +29,7 @@ The table below gives the operating point of the schematic from the `headroom` b
 | `ff_hot_low` | 3.68 | 3.67 | 2.93 | 2.94 | 0.079 / 0.255 | 0.262 / 0.220 | 0.498 / 0.203 | 0.729 / 0.204 |
 | `ff_cold_bcs`| 4.08 | 3.86 | 3.19 | 2.98 | 0.046 / 0.281 | 0.334 / 0.193 | 0.568 / 0.177 | 0.979 / 0.174 |
 
-M2r is saturated everywhere, with 94 mV or more at the locked corners and 42 mV at `ff_hot_low`. The PMOS copies keep 48 mV or more (`ss_hot`). M3 moves from 2.50 to 3.06 mA, against 2.37 to 3.19 mA before. M3's current over its reference's is now 11.8 to 12.3, so most of what is left comes from the pre-mirror, whose unit current runs from 19.3 to 23.3 uA because Mn1 and the PMOS copies sit at other drain voltages than Mn0 and Mp0. M1 carries 15.3 to 15.4 times its reference where the finger ratio is 16, because Ls drops about 3 mV of M1's gate drive.
+M2r is saturated everywhere, with 93 mV or more at the locked corners and 42 mV at `ff_hot_low`. The PMOS copies keep 48 mV or more (`ss_hot`). M3 moves from 2.50 to 3.06 mA, against 2.37 to 3.19 mA before. M3's current over its reference's is now 11.8 to 12.3, so most of what is left comes from the pre-mirror, whose unit current runs from 19.3 to 23.3 uA because Mn1 and the PMOS copies sit at other drain voltages than Mn0 and Mp0. M1 carries 15.3 to 15.4 times its reference where the finger ratio is 16, because Ls drops about 3 mV of M1's gate drive.
 
 ## Stability and turn-on
 
@@ -41,3 +41,19 @@ Each loop was broken at the pair's gate on the drain side, with 1 MH carrying th
 | stage 2 | 15 to 22 dB | 25 to 63 MHz | 60 degrees | `ff_cold` |
 
 Cb1 and Cb2 load the gate nodes through Ro1 and Ro2, so they were cut to 10 by 10 um. Ro1 at 20 kohm isolated them instead, but it adds to Rb1 and took the turn-on to 315 ns at `tt` and 345 ns at `ss_cold`. On the schematic, with the same loads, the enable edge settles each reference's gate to 1 % within 9 to 60 ns, with at most 13 mV of overshoot (`ff_cold_highcap`). The 20 kohm and 2 pF loads settle to 1 % 201 to 209 ns after the edge over the corners and crossings.
+
+## M3 at 24 fingers
+
+The sizing from the third split (`doc/notes/budget-split.md`, section 6) took M3 from 22 to 24 fingers, which raised its current to 3.06 mA at `tt` with eleven reference units. M3's reference now takes ten units, so M3 carries 2.83 mA at `tt`, near the 2.8 mA that the sizing assumes. The table below gives the operating point after that change (schematic, the same probe deck as the operating points above, commit 71193cb).
+
+| Corner | M1 mA | M3 mA | Supply mA |
+|--------|-------|-------|-----------|
+| `tt`              | 3.60 | 2.83 | 7.00 |
+| `ss_cold`         | 3.21 | 2.49 | 6.21 |
+| `ss_hot`          | 3.32 | 2.63 | 6.48 |
+| `ff_cold`         | 3.91 | 3.03 | 7.56 |
+| `ss_hot_wcs`      | 3.37 | 2.70 | 6.61 |
+| `ff_hot_low`      | 3.67 | 2.94 | 7.18 |
+| `ff_cold_bcs`     | 3.86 | 2.95 | 7.42 |
+
+M3 moves from 2.49 to 3.03 mA over the corners and crossings, against 2.37 to 3.19 mA with the plain diode. The layout was drawn again from the netlist and is clean in DRC and LVS (`make layout drc lvs`).
