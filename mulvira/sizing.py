@@ -11,7 +11,7 @@ from scipy.optimize import brentq
 
 from concurrent.futures import ThreadPoolExecutor
 
-from mulvira import budget, frontend, model, noiseparams, spice, tables
+from mulvira import budget, frontend, model, noiseparams, spice, tables, values
 
 # ---------------------------------------------------------------- inputs
 FREQUENCY      = 2.44e9      # Hz
@@ -419,9 +419,9 @@ def report(corner, width_um=None):
     print(f"  {'device':<6} {'corner':<8} {'vdd V':>6} {'Vgs V':>6} {'Vds ref V':>9} "
           f"{'Vds out V':>9} {'ID out mA':>9} {'ID(out)/ID(ref)':>15}")
     for name, (output_width, reference_width) in widths.items():
-        for other, values in spice.corners().items():
+        for other, setting in spice.corners().items():
             point = mirror(other, name, output_width, reference_width)
-            print(f"  {name:<6} {other:<8} {values['vdd']:>6.2f} {point['vgs']:>6.3f} {point['reference_vds']:>9.3f} "
+            print(f"  {name:<6} {other:<8} {setting['vdd']:>6.2f} {point['vgs']:>6.3f} {point['reference_vds']:>9.3f} "
                   f"{point['vds']:>9.3f} {point['current'] * 1e3:>9.3f} {point['correction']:>15.3f}")
 
 
@@ -435,7 +435,6 @@ FIT_POINTS     = 9           # gate points of the gm fit for an intercept
 LS2_LIMIT      = 10e-9       # far below Ls2's series resonance with Cgs3
 DENSITY_STEP   = 1.005
 DENSITY_STEPS  = 800
-SUFFIXES       = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 # Ld1 and Ld2 centres by cap_cmim corner, from the AC sweeps of loop_sizes()
 # (the largest impedance at d1 and at rfout, 5 MHz steps). loop_sizes()
@@ -452,58 +451,37 @@ SWITCH_CEILING_DB = 0.0
 
 
 # ---------------------------------------------------------------- present netlist
+def netlist_value(reader, *arguments):
+    """A reader of mulvira.values on the netlists in BLOCKS, its errors as SizingError."""
+    try:
+        return reader(*arguments)
+    except values.NetlistValueError as error:
+        raise SizingError(str(error)) from None
+
+
 def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.strip().lower())
-    if not match:
-        raise SizingError(f"cannot read {text!r} as a SPICE number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+    return netlist_value(values.spice_number, text)
 
 
 def instances(block):
     """Instance lines of blocks/BLOCK.spice as {name: {parameter: text}}."""
-    path = BLOCKS / f"{block}.spice"
-    if not path.is_file():
-        raise SizingError(f"{path}: no such netlist")
-    found = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields or fields[0][0] not in "xX+":
-            continue
-        if fields[0][0] == "+":
-            raise SizingError(f"{path}:{number}: continuation lines are not read")
-        if fields[0] in found:
-            raise SizingError(f"{path}:{number}: {fields[0]} appears twice")
-        found[fields[0]] = {key.lower(): value for key, _, value in
-                            (field.partition("=") for field in fields[1:] if "=" in field)}
-    return found
+    return netlist_value(values.instances, block, BLOCKS)
 
 
 def parameter(block, name, key):
-    values = instances(block).get(name)
-    if values is None or key not in values:
-        raise SizingError(f"blocks/{block}.spice: no {key}= on {name}")
-    return spice_number(values[key])
+    return netlist_value(values.parameter, block, name, key, BLOCKS)
 
 
 def square_side(block, name):
     """Side in um of a square cap_cmim instance."""
-    width, length = parameter(block, name, "w") * 1e6, parameter(block, name, "l") * 1e6
-    if not math.isclose(width, length, rel_tol=1e-9):
-        raise SizingError(f"blocks/{block}.spice: {name} is {width:g} by {length:g} um, not square")
-    return width
+    return netlist_value(values.square_side, block, name, BLOCKS)
 
 
 def array(block, prefix):
     """Total width in um and finger count of the repeated instances PREFIX_1, PREFIX_2, ..."""
-    found = [values for name, values in instances(block).items()
-             if re.fullmatch(rf"{re.escape(prefix)}_\d+", name)]
-    if not found:
-        raise SizingError(f"blocks/{block}.spice: no {prefix}_N instances")
-    for values in found:
-        if not math.isclose(spice_number(values.get("l", "0")) * 1e6, LENGTH_UM):
-            raise SizingError(f"blocks/{block}.spice: {prefix} is not at L = {LENGTH_UM:g} um")
-    width = sum(spice_number(values["w"]) for values in found) * 1e6
-    fingers = sum(int(spice_number(values.get("ng", "1"))) for values in found)
+    width, fingers, length = netlist_value(values.array, block, prefix, BLOCKS)
+    if not math.isclose(length, LENGTH_UM):
+        raise SizingError(f"blocks/{block}.spice: {prefix} is not at L = {LENGTH_UM:g} um")
     return width, fingers
 
 
@@ -782,8 +760,8 @@ def write_sizes(sizes, path):
     last = sizes["steps"][-1]
     low, high = targets["stage1_gain_db"]
 
-    def by_corner(values, digits):
-        return "{ " + ", ".join(f"{corner} = {value:.{digits}f}" for corner, value in values.items()) + " }"
+    def by_corner(figures, digits):
+        return "{ " + ", ".join(f"{corner} = {value:.{digits}f}" for corner, value in figures.items()) + " }"
 
     lines = [
         "# Generated by mulvira/sizing.py (make sizing) from the split in mulvira/budget.py, not edited by hand",
