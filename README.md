@@ -80,7 +80,7 @@ The project needs ngspice, Yosys, Icarus Verilog, OpenROAD-flow-scripts under `$
 ```
 make          # Python packages, decoder netlist, gm/ID tables, sizing, budget, typical-corner results
 make packages # the pinned Python packages of requirements.txt, once
-make sizing   # input stage, mirrors, divider and stage 2 from the budget's split
+make sizing   # input stage, mirrors, then stage 2 and the divider from the budget's split, in the loop with the block testbenches
 make logic    # decoder testbench and reset test in Icarus
 make flow     # decoder through the stock OpenROAD flow in build/flow/
 make layout   # device library and the GDS of trsw, lna1, bias and core in build/layout/
@@ -105,7 +105,7 @@ The folders hold the following.
 | `rtl/`     | decoder RTL and its Yosys script                                  |
 | `bench/`   | ngspice testbenches, the mixer load, the shared bench fixture and the decoder testbench (`bench/logic/`) |
 | `flow/`    | OpenROAD flow configuration, constraints and script of the decoder |
-| `mulvira/` | Python: ngspice runner, tables, sizing, budget, block model, yield, plots, netlist writer |
+| `mulvira/` | Python: ngspice runner, tables, netlist values, sizing, budget, block model, yield, plots, netlist writer |
 | `layout/`  | device library, leaf and core layouts, LVS netlists, DRC and LVS runs |
 | `signoff/` | locked limits copy, configurations, `pending`                     |
 | `tests/`   | pytest, with test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
@@ -114,7 +114,7 @@ The folders hold the following.
 
 ## 6 Layout
 
-The drawn core holds the three leaves `trsw`, `lna1` and `bias`. `layout/devices.py` places each distinct device of `blocks/trsw.spice`, `blocks/lna1.spice` and `blocks/bias.spice` once from the kit's PCells, and `layout/core.py` draws the leaves from those cells with straight wires. Repeat counts and sizes are read from the block netlists, so a changed count or capacitor redraws without edits. The signal-path transistors are rfnmos rows with shared guard rings. Cex sits at the right end of the M1 row, fed from the g1 and s1 buses by plate tabs of equal length, which leaves the left end free for the bias's M1 reference. Cc stands above Cex with its vss landing between the two, and their heights are taken from Cex rather than from the row, so that a short row of wide fingers keeps them apart. In `bias` every reference is a column of single fingers turned so that its gates run along x like those of the device it sets, with dummies at both ends, and the mirror fingers Mp0, Mp1 and Mp3 and the pair Mn0 and Mn1 are interleaved about a common centre. The assembled `core` places the bias with its M1 reference column facing the M1 row of `lna1`, and the switch below both.
+The drawn core holds the three leaves `trsw`, `lna1` and `bias`. `layout/devices.py` places each distinct device of `blocks/trsw.spice`, `blocks/lna1.spice` and `blocks/bias.spice` once from the kit's PCells, and `layout/core.py` draws the leaves from those cells with straight wires. Repeat counts and sizes are read from the block netlists, so a changed count or capacitor redraws without edits. The signal-path transistors are rfnmos rows with shared guard rings. Cex sits at the right end of the M1 row, fed from the g1 and s1 buses by plate tabs of equal length, which leaves the left end free for the bias's M1 reference. Cc stands above Cex with its vss landing between the two, and their heights are taken from Cex rather than from the row, so that a short row of wide fingers keeps them apart. In `bias` every device is a column of single fingers turned so that its gates run along x like those of the device it sets, with dummies at both ends of each reference and mirror array. The mirror fingers Mp0, Mp1 and Mp3 are interleaved about a common centre, as are Mn0, Mn1, the knee's Mk and the loops' tails Mt1 and Mt3. The two loops that hold the references' drains at the knee share two columns, and the loop and output capacitors sit above the rails. The assembled `core` places the bias with its M1 reference column facing the M1 row of `lna1`, and the switch below both.
 
 ![core](doc/layout-core.png)
 
@@ -128,7 +128,7 @@ The labelled nets of each leaf are given below. Ports are labelled on metal in e
 
 The dummies of `bias` are listed in `blocks/bias.spice` under each array's name with the suffix `dum`, with gate, drain and source on one supply. The kit's KLayout LVS keeps such a device, so the schematic must list it.
 
-`signoff/core.toml` runs DRC, LVS and extraction of the three leaves, with rows on each leaf alone at the four corners of the specification, and plants the layout fault, Cex drawn at half its area, which LVS must catch. Each leaf testbench takes its coils, bias and neighbours from the netlists that the top level uses. `bench/trsw_loss.sp` runs the top level's `rfin` (ESD pair, pad wire load and `trsw`) between 50 ohm ends with the decoder's receive levels. `bench/lna1_zin.sp` runs the top level's `stage1` (Lg, `lna1`, Ls, Ld1, `divider` and wire loads) with `stage2` and the mixer load behind it, biased by the `bias` block from the 20 uA bench reference, and reads both parts of Zin at `lna_in` from a 50 ohm port. M1 draws 3.62 mA there at `tt`, as in the whole front end. The two windows were chosen so that Lg 20 % high or low, Cex at half area or the bias switched off leaves one of them at every corner, which was run once in a scratch copy. `bench/bias_iout.sp` feeds the bias from the bench reference.
+`signoff/core.toml` runs DRC, LVS and extraction of the three leaves, with rows on each leaf alone at the four corners of the specification, and plants the layout fault, Cex drawn at half its area, which LVS must catch. Each leaf testbench takes its coils, bias and neighbours from the netlists that the top level uses. `bench/trsw_loss.sp` runs the top level's `rfin` (ESD pair, pad wire load and `trsw`) between 50 ohm ends with the decoder's receive levels. `bench/lna1_zin.sp` runs the top level's `stage1` (Lg, `lna1`, Ls, Ld1, `divider` and wire loads) with `stage2` and the mixer load behind it, biased by the `bias` block from the 20 uA bench reference, and reads both parts of Zin at `lna_in` from a 50 ohm port. M1 draws 3.60 mA there at `tt`, as in the whole front end. The two windows were chosen so that Lg 20 % high or low, Cex at half area or the bias switched off leaves one of them at every corner, which was run once in a scratch copy. `bench/bias_iout.sp` feeds the bias from the bench reference.
 
 The figures below come from `signoff run signoff/core.toml`, run here on 2026-12-23 at commit ae4b6d8, on the extracted leaves, with the verdict SIGNOFF PASS. The same benches run at the six crossings of `signoff/crossings.toml`, where Zin lies between 32.2 and 40.2 ohm and -2.2 and +17.4 ohm (`signoff sim`, same day). `make drc` and `make lvs` found every leaf and the core clean and matched.
 

@@ -1,6 +1,6 @@
 # Divider slips and the model's IIP3
 
-The planted divider fault must move a figure of the model past a row that the clean design meets. The `budget` row can no longer serve, because the clean design misses the split it was sized from (`signoff/pending`), so the row aimed at is the specification's IIP3 row, at least -12 dBm from the model. The slips below were each applied to `blocks/divider.spice` in a copy of the project and run with `signoff sim signoff/mulvira.toml model --corner CORNER --samples 0`, the core extracted from its layout, on 2026-12-23. The model is the block-testbench model of `mulvira/model.py`.
+The planted divider fault must move a figure of the model past a row that the clean design meets. Until the third split the `budget` row could not serve, because the clean design missed the split it was sized from, so the row aimed at was the specification's IIP3 row, at least -12 dBm from the model. Sections 1 to 3 record that first divider, and section 4 the fault on the divider sized from the third split. The slips below were each applied to `blocks/divider.spice` in a copy of the project and run with `signoff sim signoff/mulvira.toml model --corner CORNER --samples 0`, the core extracted from its layout, on 2026-12-23. The model is the block-testbench model of `mulvira/model.py`.
 
 ## 1 Attempts
 
@@ -25,3 +25,18 @@ A larger Cc, or a smaller Cp, also loads the Ld1 tank and detunes it, so much of
 ## 3 Earlier attempts with the in-situ model
 
 Before the model was built from block testbenches, three slips of Cp were run through the in-situ model of the whole chain. The least IIP3 was -11.45 dBm at ss_cold, with Cp 2 um wide for 24 um, against -6.27 dBm clean, and the fault was then caught only by the `budget` row against a split made after the stage figures were known.
+
+## 4 Sized divider
+
+The third split's sizing moved the divider to Cc 15.32 um and Cp 19.23 um square, a ratio near 0.36, so the old patch no longer applies, and a swap now raises the ratio by 3.9 dB (the gain to M3's gate by 3.1 dB at `tt` and 4.9 dB at `ff_cold`) rather than the 11 dB of the first divider. The model's IIP3 at `ff_cold` then reads about -10.8 dBm, above the -12 dBm row, so the IIP3 row can no longer catch it. The clean design meets the third split at every corner, so the fault now aims at the `budget` row. `tests/faults/divider_swapped.patch` swaps the two squares (Cc 19.23 um, Cp 15.32 um), and `signoff/mulvira.toml` lists it as failing `spec:budget`.
+
+It was applied to a clean clone of commit b6a1ea8 and run with `signoff sim signoff/mulvira.toml model --corner tt,ff_cold --samples 0 -j 2` on 2026-12-24, the core extracted. The table below gives what the model printed before it stopped. At both corners the gain from the antenna to M3's gate passes the window's 16 dB edge, and the run then fails its own level check, because stage 2 now sees its tones 3.9 dB nearer its intercept: at `tt` a7 moves its a3 by 0.137 dB, and at `ff_cold` its top level lies 19.52 dB under its intercept. The `budget` row therefore has no value at either corner and fails, as do the other rows of the model bench.
+
+| Corner  | Antenna to M3's gate | Budget figures outside the split | Model IIP3 (in phase) | Level check |
+|---------|----------------------|----------------------------------|-----------------------|-------------|
+| clean `tt`      | 14.63 dB | 0 | -6.87 dBm  | passes |
+| fault `tt`      | 17.70 dB | 1 (gain to M3's gate) | -8.23 dBm | stage 2, a7 moves a3 by +0.137 dB |
+| clean `ff_cold` | 13.11 dB | 0 | -6.62 dBm  | passes |
+| fault `ff_cold` | 18.04 dB | 2 (gain to M3's gate, stage 2's intercept) | -10.85 dBm | stage 2, top level 19.52 dB under its intercept |
+
+The clean figures are those of `doc/notes/block-model.md`, section 3.
