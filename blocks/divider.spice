@@ -7,7 +7,7 @@
 * With Ld1 the tank peaks at 2.32 GHz with high cap_cmim, 2.42 GHz at
 * typical and 2.54 GHz with low (AC sweeps of make sizing), which keeps the
 * least in-band gain highest over the cap_cmim corners. Cc/(Cc+Cp+Cgs3) of
-* 0.358 (make sizing, in the loop with the block testbenches) centres half
+* 0.357 (make sizing, in the loop with the block testbenches) centres half
 * the antenna EMF to M3's gate in its 11 to 16 dB window, 12.4 dB at ss_hot
 * and 14.7 dB at ff, -40 C with typical cap_cmim. Cc in series with Cp and
 * Cgs3 is held, so the tank stays where it is.

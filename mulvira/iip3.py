@@ -37,6 +37,7 @@ def main():
             transistors = pool.submit(twotone.step_levels, lambda tone_dbm: run_level(files, tone_dbm))
             found = pool.submit(model.evaluate, files, 1)
             stepped, found = transistors.result(), found.result()
+        model.check_found(found)
 
         figures = dict(stepped["figures"])
         figures["model_iip3_dbm"] = found["figures"]["iip3_dbm"]

@@ -782,14 +782,16 @@ def evaluate(files, workers=3, benches=None):
                "gain_min_db": linear["gain_min_db"],
                "s11_db": linear["s11_db"],
                "chain_gain_min_db": chain["chain_gain_min_db"],
-               "chain_s11_db": chain["chain_s11_db"]}
-    found = {"blocks": blocks, "result": result, "missed": missed, "unbuilt": unbuilt, "chain": chain,
-             "linear": linear, "figures": figures}
-    if problems:
-        # The table goes out first, because a failed level check is read from it.
-        print(report(found), file=sys.stderr)
-        raise ModelError("; ".join(problems))
-    return found
+               "chain_s11_db": chain["chain_s11_db"],
+               "level_problems": len(problems)}
+    return {"blocks": blocks, "result": result, "missed": missed, "unbuilt": unbuilt, "chain": chain,
+            "linear": linear, "figures": figures, "problems": problems}
+
+
+def check_found(found):
+    """Refuse figures whose fits failed a level check, for callers that take them as they are."""
+    if found["problems"]:
+        raise ModelError("; ".join(found["problems"]))
 
 
 def report(found):
@@ -850,8 +852,15 @@ def main():
     except (ModelError, spice.SpiceError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    (files["SIGNOFF_DIR"] / "model.json").write_text(json.dumps(record(found), indent=1) + "\n")
+
+    # A failed level check is a figure of its own, judged by a row, so that
+    # the other figures still print. The yield takes no sample without
+    # model.json, so none is written then.
+    if not found["problems"]:
+        (files["SIGNOFF_DIR"] / "model.json").write_text(json.dumps(record(found), indent=1) + "\n")
     print(report(found), file=sys.stderr)
+    for problem in found["problems"]:
+        print(f"model: level check: {problem}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return 0

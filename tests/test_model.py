@@ -665,3 +665,24 @@ def test_block_testbenches_start_their_tone_over_the_ramp():
         text = (spice.ROOT / block["deck"]).read_text()
         assert "Btone tone 0 v = {emf} * sin(2 * pi * 2.44e9 * time) * (time < 3e-9" in text
         assert "sin(0 {emf}" not in text
+
+
+def test_model_prints_a_failed_level_check_as_a_figure_and_writes_no_record(tmp_path, monkeypatch, capsys):
+    files = {"SIGNOFF_DIR": tmp_path}
+    blocks = [{"name": name, "gain_db": 10.0, "factor": 1.1, "available_gain": None, "added": 0.1,
+               "iip3_dbm": 10.0, "source": complex(50), "iip3_source_dbm": 10.0, "top_source_dbm": -15.0,
+               "margin_db": 25.0, "a3_db": -20.0, "a7_shift_db": 0.0, "distortion": complex(-1e-3)}
+              for name in budget.STAGES]
+    found = {"blocks": blocks, "result": {"iip3_dbm": 0.0, "iip3_phased_dbm": 0.0}, "missed": [], "unbuilt": [],
+             "figures": {"iip3_dbm": 0.0, "budget_misses": 0, "gain_error_db": 0.0, "gain_db": 30.0,
+                         "chain_gain_db": 30.0, "level_problems": 1},
+             "problems": ["stage 2: top level -10.33 dBm lies 19.52 dB under its intercept"]}
+    monkeypatch.setattr(model, "signoff_files", lambda: files)
+    monkeypatch.setattr(model, "evaluate", lambda given: found)
+    assert model.main() == 0
+    printed = capsys.readouterr()
+    assert spice.figures(printed.out)["level_problems"] == 1
+    assert "model: level check: stage 2: top level" in printed.err
+    assert not (tmp_path / "model.json").exists()
+    with pytest.raises(model.ModelError, match="19.52 dB"):
+        model.check_found(found)

@@ -484,7 +484,7 @@ def stood_in(tmp_path, monkeypatch):
 
     def evaluate(given, workers):
         assert given is files and workers == 1
-        return {"figures": {"iip3_dbm": -6.5, "budget_misses": 2}}
+        return {"figures": {"iip3_dbm": -6.5, "budget_misses": 2}, "problems": []}
 
     monkeypatch.setattr(model, "signoff_files", lambda: files)
     monkeypatch.setattr(model, "evaluate", evaluate)
@@ -680,3 +680,15 @@ def test_tuned_cubic_intercept_through_ngspice():
             twotone.intercept_dbm(level, *expected), abs=0.05)
     for high, low in zip(twotone.LEVELS_DBM, twotone.LEVELS_DBM[1:]):
         assert (found[high][1] - found[low][1]) / (high - low) == pytest.approx(3, abs=0.02)
+
+
+def test_iip3_fails_where_the_model_fails_a_level_check(stood_in, monkeypatch, capsys):
+    runs, _ = stood_in
+    runs.update(stepped_records([2.5, 3.1, 3.0]))
+    monkeypatch.setattr(model, "evaluate", lambda given, workers: {
+        "figures": {"iip3_dbm": -6.5, "budget_misses": 0},
+        "problems": ["stage 2: |a3| moves by +0.137 dB when a7 joins the fit, more than 0.1 dB"]})
+    assert iip3.main() == 1
+    printed = capsys.readouterr()
+    assert "error_db" not in printed.out
+    assert "a7 joins the fit" in printed.err
