@@ -5,17 +5,17 @@ Mulvira 2.4 GHz receive front end, IHP SG13G2
 1 Description
 =============
 
-Mulvira is the receive front end of a 2.4 GHz wireless microcontroller on IHP SG13G2. The antenna pin is shared with the transmitter through a series-shunt NMOS switch. In receive mode the switch feeds an inductively degenerated cascode whose added gate-source capacitor Cex sets a simultaneous noise and input match at 2.44 GHz. Its tank Ld1 drives a cap_cmim divider into a common-source second stage with source degeneration Ls2, whose tank Ld2 drives the input transistor of the mixer. A mirror bias, multiplied from a 20 uA reference by a long-L pre-mirror, sets both stages, and a two-gate decoder of ``en`` and ``tx`` drives the switches and the bias enable. Every signal-path transistor is the kit's RF MOS (``sg13_lv_nmos``, ``rfmode=1``), built from repeated instances of two 5 um fingers.
+Mulvira is the receive front end of a 2.4 GHz wireless microcontroller on IHP SG13G2. The antenna pin is shared with the transmitter through a series-shunt NMOS switch. In receive mode the switch feeds an inductively degenerated cascode whose added gate-source capacitor Cex sets a simultaneous noise and input match at 2.44 GHz. Its tank Ld1 drives a cap_cmim divider into a common-source second stage M3 with source degeneration Ls2, whose tank Ld2 drives the input transistor of the mixer. The bias block copies a 20 uA reference through a long-L pre-mirror into one reference for each stage, and each reference is held at its output device's operating point by a small loop. A two-gate decoder of ``en`` and ``tx`` drives the switches and the bias enable. Every signal-path transistor is the kit's RF MOS (``sg13_lv_nmos``, ``rfmode=1``), built from repeated instances of two 5 um fingers.
 
-The coils are lumped elements with a Q of 10 at 2.44 GHz and sit outside the drawn core. There is no trim, so every figure in this datasheet is untrimmed.
+The divider, M3 and Ls2 are sized from the error budget's third split, with the divider ratio set in a loop with the block testbenches (sections 5 and 9). The coils are lumped elements with a Q of 10 at 2.44 GHz and sit outside the drawn core. There is no trim, so every figure in this datasheet is untrimmed. The low-gain receive mode and the supply decoupling are not built yet (section 17).
 
 Each figure is marked with its source:
 
-- *extracted*: transistor-level ngspice with the core (``trsw``, ``lna1``, ``bias``) extracted from its layout with capacitance, and ``divider``, ``lna2``, the decoder and the bench fixtures from their schematics;
-- *schematic*: transistor-level ngspice with every block from its schematic;
-- *model*: the block model of ``mulvira/model.py``, a prediction from three block testbenches, each block alone between passive equivalents of its neighbours, on the extracted core at the same corner.
+- *extracted* figures come from transistor-level ngspice with the core (``trsw``, ``lna1``, ``bias``) extracted from its layout with capacitance, and with ``divider``, ``lna2``, the decoder and the bench fixtures from their schematics.
+- *schematic* figures come from transistor-level ngspice with every block from its schematic.
+- *model* figures come from the block model of ``mulvira/model.py``, a prediction from three block testbenches, each block alone between passive equivalents of its neighbours, on the extracted core at the same corner (section 10).
 
-Unless a figure names another run, it comes from ``signoff run signoff/mulvira.toml`` in the clean-clone ``.ci/run`` of commit f02052e on 2026-12-24, called *the sign-off run* below.
+Unless a figure names another run, it comes from ``signoff run signoff/mulvira.toml`` in the clean-clone ``.ci/run`` of commit f02052e on 2026-12-24, called *the sign-off run* below. A figure from a record that was not made again names the commit it was made at.
 
 2 Block diagram
 ===============
@@ -24,15 +24,15 @@ The signal path and the control are shown below.
 
 .. code-block:: text
 
-               ESD pair       Lg             Ld1 (vdd)                Ld2 (vdd)
-                  |  +------+      +-------+   |   +--------------+     |
-    ant ----------+--| trsw |------| lna1  |-d1+---| lna2         |-----+---- rfout --> mixer
-                     | Mser |lna_in| M1 M2 |       | Cd, Cc/Cp    |
-                     | Msh  |      | Cex   |       | Rb2 M3 Ct    |
-                     +------+      +-------+       +--------------+
-                      ^    ^        |    ^ vb1        |     ^ vb2
-                  rx_on    rx_off   Ls   |            Ls2   |
-     en, tx --> trx_ctrl --+-----------> bias <-- iref (20 uA into the pin)
+               ESD pair       Lg             Ld1 (vdd)                        Ld2 (vdd)
+                  |  +------+      +-------+   |   +---------+    +-------+    |
+    ant ----------+--| trsw |------| lna1  |-d1+---| divider |-g3-| lna2  |----+---- rfout --> mixer
+                     | Mser |lna_in| M1 M2 |       | Cd      |    | M3 Ct |
+                     | Msh  |      | Cex   |       | Cc/Cp   |    |       |
+                     +------+      +-------+       | Rb2     |    +-------+
+                      ^    ^        |    ^ vb1     +---------+      |
+                  rx_on    rx_off   Ls   |              ^ vb2       Ls2
+     en, tx --> trx_ctrl --+-----------> bias ----------+  <-- iref (20 uA into the pin)
 
 3 Ports
 =======
@@ -129,9 +129,170 @@ The supply current in each mode is given below (``signoff sim signoff/mulvira.to
      - 357 nA
      - 24 nA
 
-After a rising ``en`` the receive gain reaches 90 % of its swing within 245 ns at the slowest corner (``ss_cold``, extracted). In transmit mode the antenna pin carries the transmitter's carrier across the off front end (section 10).
+After a rising ``en`` the receive gain reaches 90 % of its swing within 245 ns at the slowest corner (``ss_cold``, extracted). In transmit mode the antenna pin carries the transmitter's carrier across the off front end (section 14).
 
-5 Electrical characteristics
+5 Blocks
+========
+
+The top level ``mulvira`` in ``blocks/mulvira.spice`` holds the decoder, the bias and three signal blocks, ``rfin`` (the ESD pair, the pad wire load and ``trsw``), ``stage1`` (Lg, ``lna1``, Ls, Ld1 and ``divider``) and ``stage2`` (``lna2``, Ls2 and Ld2). The block testbenches of the model use the same three subcircuits (section 10). The blocks and their main devices are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50 36
+
+   * - Block
+     - Contents
+     - Main sizes
+   * - ``trsw``
+     - series switch Mser and shunt switch Msh, each with a 10 kohm rppd gate resistor
+     - Mser 16 x 10 um, Msh 3 x 10 um
+   * - ``lna1``
+     - input device M1, cascode M2, Cex, DC block Cdc, gate bias Rb1 (20 kohm), cascode gate held at ``vdd`` through 2 kohm and 1.35 pF
+     - M1 16 x 10 um, M2 12 x 10 um, Cex 15.2 um square, Cdc 36.5 um square
+   * - ``divider``
+     - tank capacitor Cd, divider Cc and Cp to M3's gate, gate bias Rb2 of M3
+     - Cd 32.8 um, Cc 15.32 um and Cp 19.23 um square
+   * - ``lna2``
+     - common-source M3 and the output tuning capacitor Ct
+     - M3 12 x 10 um (24 fingers of 5 um), Ct 43 um square
+   * - ``bias``
+     - pre-mirror, knee and the two held references (section 6), enable and sleep pull-downs
+     - 20 uA copied 11 times for M1 and 10 times for M3
+   * - ``trx_ctrl``
+     - ``rx_on = en & !tx`` and ``rx_off = !rx_on`` in kit cells
+     - two cells
+   * - coils
+     - series L and R with a Q of 10 at 2.44 GHz
+     - Lg 8.3 nH, Ls 0.57 nH, Ld1 2.1 nH, Ls2 0.984 nH, Ld2 1.5 nH
+
+Every signal-path transistor of the table is a repeated ``rfmode=1`` instance of two 5 um fingers, so that the gate resistance of about 40 ohm an instance divides down.
+
+The divider ratio Cc/(Cc+Cp+Cgs3) is 0.357. ``make sizing`` sets it in a loop. Each step runs the three block testbenches at the four corners and at ff, -40 C and 1.32 V with typical cap_cmim, reads the voltage gain from half the antenna EMF to M3's gate, and scales the ratio so that those gains sit in the third split's 11 to 16 dB window (section 9). Cd and the series capacitance that the divider shows to d1 are held, so the Ld1 tank does not move with the ratio. M3 takes M1's gm/ID at ``ss_hot`` at 2.8 mA, and Ls2 is the least coil that holds +7 dBm at M3's gate at ``ff_cold``. The hand equations of the gm/ID tables read the gain to M3's gate 3.2 to 5.6 dB above the block testbenches, because they load the Ld1 tank with its coil alone and leave out the RF model's gate network, so the ratio rests on the testbenches.
+
+Both tanks are centred for the slow die, midway between its two cap_cmim extremes, because the fast corners keep several dB of spare gain. ``make sizing`` reads each tank's centre from an AC sweep of the impedance at d1 and at ``rfout`` in the block testbenches, and fails where one moves more than 15 MHz from the centre recorded in ``mulvira/sizing.py``. The centres and the gain to M3's gate at the loop's last step are given below (schematic, 2026-12-24).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12 22
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff, -40 C, typical cap_cmim
+   * - Ld1 centre
+     - 2.420 GHz
+     - 2.320 GHz
+     - 2.315 GHz
+     - 2.540 GHz
+     - 2.420 GHz
+   * - Ld2 centre
+     - 2.405 GHz
+     - 2.295 GHz
+     - 2.295 GHz
+     - 2.525 GHz
+     - 2.400 GHz
+   * - Half the antenna EMF to M3's gate
+     - 14.14 dB
+     - 13.11 dB
+     - 12.35 dB
+     - 12.91 dB
+     - 14.66 dB
+
+The same loop at the six other crossings of ``signoff/crossings.toml`` read 11.52 dB (``ss_hot_lowcap``) to 13.77 dB (``ff_cold_highcap``). Staggering the tanks or damping Ld2 was tried and traded the least in-band gain or the noise figure for the in-band tilt, so the tilt is carried in the budget's cascade line instead.
+
+6 Bias
+======
+
+The bias block takes the 20 uA at ``iref`` into a long-L NMOS pre-mirror (Mn0 and Mn1, 10 um by 2 um), which copies it 1:1 into the PMOS unit Mp0. Copies of Mp0, each 10 um by 0.5 um, feed 11 x 20 uA into M1's reference and 10 x 20 uA into M3's. A further 20 uA in Rk (rppd, 0.5 by 22 um) sets a knee about 0.33 V below ``vdd``. The PMOS units are short and wide so that they stay saturated with about 0.2 V across them at 85 C.
+
+Each reference is held at its output device's operating point by a small loop. An NMOS pair compares the reference drain with the knee, and the current of its reference-side device is mirrored into a diode at the reference's gate, so a rising drain lifts the gate until the reference sinks the current of its PMOS copies. The loop gain only sets where the drain rests, because every reference ampere still flows through the PMOS copies and the reference devices. The references are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 12 26 22
+
+   * - Reference
+     - Devices
+     - Current
+     - Drain held at
+     - Output device
+   * - M1r under M2r
+     - 2 x 5 um fingers each, M2r's gate at ``vdd``
+     - 11 x 20 uA
+     - M1r at M1's Vds, M2r's drain ``r1`` at the knee
+     - M1, 32 fingers, ratio 16
+   * - M3r
+     - 2 x 5 um fingers
+     - 10 x 20 uA
+     - ``r3`` at the knee, near M3's drain at ``vdd``
+     - M3, 24 fingers, ratio 12
+
+M2r is saturated at every corner and crossing, with 93 mV or more over its saturation voltage at the locked corners and 42 mV at ``ff_hot_low``, and the PMOS copies keep 48 mV or more (``ss_hot``). A resistor knee was chosen over a PMOS gate-source drop, because that drop moved from 0.27 to 0.51 V between ``ff_hot_low`` and ``ss_cold`` and left the knee's window at both ends. M3's reference takes ten copies rather than eleven, so that M3's 24 fingers carry near the 2.8 mA that the sizing assumes. The operating points are given below (schematic, from the ``headroom`` bench's fixture, commit 71193cb).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 16 16
+
+   * - Corner
+     - M1
+     - M3
+     - Supply
+   * - ``tt``
+     - 3.60 mA
+     - 2.83 mA
+     - 7.00 mA
+   * - ``ss_cold``
+     - 3.21 mA
+     - 2.49 mA
+     - 6.21 mA
+   * - ``ss_hot``
+     - 3.32 mA
+     - 2.63 mA
+     - 6.48 mA
+   * - ``ff_cold``
+     - 3.91 mA
+     - 3.03 mA
+     - 7.56 mA
+   * - ``ss_hot_wcs``
+     - 3.37 mA
+     - 2.70 mA
+     - 6.61 mA
+   * - ``ff_hot_low``
+     - 3.67 mA
+     - 2.94 mA
+     - 7.18 mA
+   * - ``ff_cold_bcs``
+     - 3.86 mA
+     - 2.95 mA
+     - 7.42 mA
+
+The capacitor on each reference drain (3.8 pF) sets the loop's dominant pole. The loop figures below come from the extracted ``bias`` leaf, with each output loaded by 20 kohm and 2 pF as Rb1 and Cdc load it in the chain, over the corners and crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 18 24 12
+
+   * - Loop
+     - DC gain
+     - Unity gain
+     - Least phase margin
+     - At
+   * - stage 1
+     - 18 to 28 dB
+     - 22 to 60 MHz
+     - 60 degrees
+     - ``ff_cold``
+   * - stage 2
+     - 15 to 22 dB
+     - 25 to 63 MHz
+     - 60 degrees
+     - ``ff_cold``
+
+Each output leaves the loop through Ro1 or Ro2 into a 10 by 10 um cap_cmim, kept small because it loads the loop's gate node. With ``rx_on`` low the pull-downs hold ``vb1`` and ``vb2`` at ``vss``. On the schematic the enable edge settles each reference's gate to 1 % within 9 to 60 ns, and the 20 kohm and 2 pF loads settle to 1 % 201 to 209 ns after the edge.
+
+7 Electrical characteristics
 ============================
 
 The table below holds every row of the specification. The limits apply at the four corners of the specification (``tt`` at 1.2 V and 27 C, ``ss_cold`` at 1.08 V and -40 C, ``ss_hot`` at 1.08 V and 85 C, ``ff_cold`` at 1.32 V and -40 C, each with its resistor and capacitor corners), unless a row names one corner. Typical is ``tt``, and worst is the worst over the corners that the row covers.
@@ -330,7 +491,7 @@ The values at each corner are given below, in the row's unit.
      - 0.003
      - 0.000
 
-Every row is met except the error budget's, which judges the block testbenches' figures against the split that the design was sized from and counts 2 or 3 figures outside it at every corner (section 6). That row stands in ``signoff/pending``, and the sign-off run ended in SIGNOFF OPEN for it alone.
+Every row is met except the error budget's, which judges the block testbenches' figures against the split that the design was sized from and counts 2 or 3 figures outside it at every corner (section 9). That row stands in ``signoff/pending``, and the sign-off run ended in SIGNOFF OPEN for it alone.
 
 The supply current moves with ``vdd`` at ``tt`` as given below (``signoff sim`` of the ``headroom`` bench at 1.08, 1.2 and 1.32 V, extracted, ``runs/supply_current_vdd.md``). The mixer load and the 20 uA reference are not counted.
 
@@ -347,7 +508,7 @@ The supply current moves with ``vdd`` at ``tt`` as given below (``signoff sim`` 
      - 6.97 mA
      - 7.47 mA
 
-6 Own rows
+8 Own rows
 ==========
 
 The project holds the rows below beside the specification's, in the same sign-off run.
@@ -411,97 +572,103 @@ The project holds the rows below beside the specification's, in the same sign-of
      - ss_hot
      - extracted
 
-The error budget of ``mulvira/budget.py`` splits the gain, noise and IIP3 rows across the switch and the two stages. It is the split written before the sizing that made the design (``doc/notes/budget-split.md``). The block figures of the sign-off run's ``model`` bench and their allocation are given below (model, from the block testbenches on the extracted core). The gain is each block's voltage gain at 2.44 GHz, the switch's against the available source voltage, and the added noise factor and the IIP3 are referred to the antenna.
+The two-tone bench runs -40 and -45 dBm a tone side by side on trapezoidal steps of 6.25 ps and steps the pair down until the IM3 slope between them lies within 3 +/- 0.2, reading the intercept at the lower level (``doc/notes/twotone-level.md``). Every corner settled at the first pair, with slopes from 2.991 to 2.999, so the intercept is read at -45 dBm.
+
+9 Error budget
+==============
+
+The error budget in ``mulvira/budget.py`` splits the voltage gain, the added noise factor and the IIP3 across the parts of the chain. The design is sized from its third split, which was written on 2026-12-24 before the sizing that followed it, and the ``budget`` row counts the block figures outside that split at every locked corner. The third split judges the switch on its available gain, gives the low-gain devices' off-state loading a line of its own, splits the voltage gain at M3's gate and carries the droop to 2.48 GHz in its cascade line. Its shares are given below. The corner in each heading is where the share is expected to bind, and every share must hold at every locked corner. Noise factors and intercepts are referred to the antenna.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 16 10 10 10 10
+   :widths: 28 28 22 22
 
-   * - Figure
-     - Allocation
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-   * - Switch and ESD pair, gain (dB)
-     - at least -0.8
-     - -1.79
-     - -1.07
-     - -1.43
-     - -1.81
-   * - Switch and ESD pair, added noise factor
-     - at most 0.26
-     - 0.091
-     - 0.080
-     - 0.150
-     - 0.057
-   * - Switch and ESD pair, IIP3 (dBm)
-     - at least 15
-     - 30.99
-     - 27.54
-     - 27.39
-     - 30.98
-   * - Stage 1 to M3's gate, gain (dB)
-     - 9.5 to 11
-     - 13.79
-     - 11.96
-     - 11.40
-     - 12.00
-   * - Stage 1, added noise factor
-     - at most 0.95
-     - 0.598
-     - 0.482
-     - 0.819
-     - 0.418
-   * - Stage 1, IIP3 (dBm)
-     - at least -4
-     - 2.21
-     - 0.32
-     - 0.02
-     - 3.46
-   * - Stage 2, gain (dB)
-     - at least 5
-     - 13.22
-     - 10.12
-     - 9.22
-     - 13.23
-   * - Stage 2, added noise factor
-     - at most 0.30
-     - 0.174
-     - 0.198
-     - 0.449
-     - 0.176
-   * - Stage 2, IIP3 (dBm)
-     - at least -9
-     - -2.13
-     - -3.32
-     - -0.52
-     - -2.99
-   * - Cascade, gain (dB)
-     - at least 14.7
-     - 25.22
-     - 21.01
-     - 19.19
-     - 23.42
-   * - Cascade, added noise factor
-     - at most 1.51
-     - 0.863
-     - 0.760
-     - 1.417
-     - 0.651
-   * - Cascade, IIP3 (dBm)
-     - at least -11
-     - -3.49
-     - -4.88
-     - -3.27
-     - -3.87
+   * - Part
+     - Gain (``ss_hot``)
+     - Added noise factor (``ss_hot``)
+     - IIP3 at the antenna (``ff_cold``)
+   * - Switch and ESD pair
+     - available gain at least -0.8 dB
+     - at most 0.20
+     - at least +20 dBm
+   * - Low-gain devices, off
+     - at most 0.2 dB of loss
+     - at most 0.10
+     - no share
+   * - Antenna to M3's gate
+     - 11 to 16 dB (voltage)
+     - at most 0.90
+     - at least -2 dBm
+   * - M3's gate to the mixer
+     - at least 8.5 dB (voltage)
+     - at most 0.35
+     - at least -9 dBm
+   * - Cascade at 2.44 GHz
+     - at least 16.7 dB
+     - at most 1.55 (NF 4.1 dB)
+     - at least -11 dBm
 
-The switch's gain lies under its floor and stage 1's gain over its window at every corner, and stage 2's added noise factor exceeds its share at ``ss_hot``. The cascade meets its line at every corner, because stage 1's excess gain makes up the switch's loss and holds stage 2's noise down at the other corners. The split is not moved to fit these figures, so the ``budget`` row stands missed in ``signoff/pending``, and the next split is written with the low-gain mode, before the sizing that adds it. ``make sizing`` writes the divider and stage 2 sizes that the split asks for (``doc/notes/budget-split.md``).
+The voltage gain from half the antenna EMF to M3's gate contains the switch, the match and stage 1. Below 11 dB at ``ss_hot`` the channel noise of M3 referred back breaks the noise share, and above 16 dB stage 2's intercept, near +7 dBm at M3's gate, breaks the intercept share. The cascade line holds the 2.2 dB droop from 2.44 to 2.48 GHz at ``ss_hot`` and 0.5 dB of margin over the 14 dB gain row. The lower gain edges less the 0.2 dB of the low-gain devices add to 19.3 dB, the noise shares to 1.55 and the intercepts to -9.8 dBm, so the shares at their edges meet the cascade line. The low-gain devices are not built, so their line has no figure yet, and the ``model`` bench prints it as not judged.
 
-The two-tone bench runs -40 and -45 dBm a tone side by side on trapezoidal steps of 6.25 ps and steps the pair down until the IM3 slope between them lies within 3 +/- 0.2, reading the intercept at the lower level (``doc/notes/twotone-level.md``). Every corner settled at the first pair, with slopes from 2.991 to 2.999, so the intercept is read at -45 dBm.
+The first split, written with the first cut on 2026-12-22, stays in ``mulvira/budget.py`` as a record. It judged the switch on its voltage ratio into ``lna_in``, which measures the match rather than the switch, its stage-1 window of 1.5 dB was narrower than stage 1's spread over the corners, and its lower gain edges add to 13.7 dB, under its own 14.7 dB cascade line. ``tests/test_budget.py`` keeps that case as a listed miss. Both splits and their reasons are given in the design note *Error budget splits* (sections 1 and 3).
 
-7 Corner crossings
-==================
+10 Block model
+==============
+
+The model in ``mulvira/model.py`` predicts the chain's gain, noise figure and IIP3 from three block testbenches. Each testbench holds one block of the top level between passive equivalents of its neighbours, taken from the neighbours' own testbenches at the same corner. It takes its supply, reference, control inverters and mixer load from ``bench/fixture.spice``, and its bias is enabled by the decoder's ``rx_on`` as in the chain. The testbenches are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 36 20 22
+
+   * - Testbench
+     - Block
+     - Driven from
+     - Terminated in
+   * - ``bench/block_switch.sp``
+     - ``rfin``, the ESD pair, pad wire load and ``trsw``
+     - the 50 ohm antenna
+     - stage 1's input impedance
+   * - ``bench/block_stage1.sp``
+     - ``stage1``, Lg, ``lna1``, Ls, Ld1 and ``divider``
+     - the switch's output impedance
+     - stage 2's input impedance
+   * - ``bench/block_stage2.sp``
+     - ``stage2``, ``lna2``, Ls2 and Ld2
+     - stage 1's output impedance
+     - the mixer load
+
+The ``model`` bench runs each testbench twice. The first run records the block's two-port from 2.40 to 2.48 GHz, and the second places the block between its equivalents at 2.44 GHz for ``.noise`` and the single-tone records. The gains cascade from the two-ports, the noise factors by Friis with available gains, each at the source impedance that the block sees, and the intercepts from each block's a1 and a3, referred to the antenna. Every equivalent is silent, and the source's 290 K term is added as in the noise bench. No model figure is read from a node of the whole chain, which the bench runs in AC only to print the gain error.
+
+Each block has six tone levels 3 dB apart, from its top level at the antenna down by 15 dB. The top levels and the settling of each record are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 20
+
+   * - Block
+     - Top level at the antenna
+     - Settling
+   * - switch
+     - -7 dBm
+     - 30 ns
+   * - stage 1
+     - -30 dBm
+     - 10 ns
+   * - stage 2
+     - -30 dBm
+     - 10 ns
+
+The records are fitted with complex a1, a3 and a5, and again with a7 added. The run fails when a block's top level lies less than 20 dB under the intercept of its own fit, when the magnitude of a3 moves by more than 0.1 dB as a7 joins the fit, or when a block's gain between its equivalents lies more than 0.2 dB from its two-port gain. The tone rises over 3 ns of raised cosine, because a sine switched on at full amplitude leaves a slow offset on the 40 ns gate bias network (Rb1 with Cdc), and its product with the tone bends a3. The switch's compression at ``ff_cold`` still moved after 20 ns of settling, so its records settle 30 ns. The records use ``reltol=1e-6`` with ``trtol=700`` under trapezoidal steps of 5 ps.
+
+Each block's complex a3 over a1, referred to the antenna, is kept. The rows use the in-phase sum of reciprocal intercepts (``iip3_dbm``), and the bench prints the phased cascade (``iip3_phased_dbm``), in which the terms add with their phases, beside it.
+
+``tests/test_model.py`` cascades an unmatched cubic T pad (74.4 ohm out), a cubic transconductor and a cubic amplifier through the testbenches' own control lines, and must read the gain and noise figure within 0.01 dB and each intercept within 0.1 dB of the hand result. A polynomial with fifth- and seventh-order terms, 21 dB over its top level, must read its a3 within 0.1 dB through the model's own level plan and fit, and a single 40 ns pole must show the tone start's offset as calculated by hand. ``tests/test_top_level.py`` fails if ``.subckt mulvira`` holds anything but ``rfin``, ``stage1``, ``stage2``, ``trx_ctrl`` and ``bias``, once each, because the model sees nothing else.
+
+Three rows hold the model to the transistors. ``model_gain`` compares the band-centre gain with the whole chain's AC at every corner, the locked ``model_iip3`` compares the IIP3 with the two-tone bench at ``tt``, and the own row ``model_iip3_corners`` holds the same error within 1 dB at every corner.
+
+11 Corner crossings
+===================
 
 ``signoff/crossings.toml`` runs the crossings that the four corners leave out. They are defined below.
 
@@ -608,12 +775,12 @@ The figures below come from ``signoff run signoff/crossings.toml`` in the same `
      - -4.75
      - -3.68
 
-Every crossing meets every row, the leaf rows of section 11 included (``runs/crossings.md``). The low cap_cmim of ``ss_hot_lowcap`` moves the input resonance up, which gives the highest noise figure and the worst S11 of all runs.
+Every crossing meets every row, the leaf rows of section 15 included (``runs/crossings.md``). The low cap_cmim of ``ss_hot_lowcap`` moves the input resonance up, which gives the highest noise figure and the worst S11 of all runs.
 
-8 Mismatch and yield
-====================
+12 Mismatch and yield
+=====================
 
-Each mismatch row draws 40 fixed-seed samples of the kit's mismatch models (seeds 1 to 40) on the extracted core. Every sample met its rows: gain and S11 at ``ss_cold`` and ``ss_hot``, the noise figure at ``ss_hot`` and the supply current at ``tt`` (sections 5 and 6).
+Each mismatch row draws 40 fixed-seed samples of the kit's mismatch models (seeds 1 to 40) on the extracted core. Every sample met its rows: gain and S11 at ``ss_cold`` and ``ss_hot``, the noise figure at ``ss_hot`` and the supply current at ``tt`` (sections 7 and 8).
 
 ``make yield`` runs the ``model`` bench for 40 fixed-seed mismatch samples at ``ss_cold``, ``ss_hot`` and ``ff_cold`` (seeds 1 to 40) and states what those samples support (``runs/yield.md``, commit 3c00926, 2026-12-23, model, block testbenches on the extracted core). In each sample the reference and bias come first in both stage testbenches, so both stages draw the same bias devices. The margin is the distance of the 40 samples' mean from the limit in their own standard deviations, and the bound is the highest failure rate that 40 passing samples allow at 95 % confidence (one-sided Clopper-Pearson, 7.2 %). The figures are given below.
 
@@ -702,8 +869,8 @@ Each mismatch row draws 40 fixed-seed samples of the kit's mismatch models (seed
 
 The mean and covariance of eleven block parameters were also fitted at each corner, and 100,000 vectors drawn from that normal fit and cascaded with the model's equations missed no row. Those draws extend the normal fit of 40 samples and add no information beyond it, so the yield that the simulations support is the bound above, however large the margins.
 
-9 Planted faults
-================
+13 Planted faults
+=================
 
 Each planted fault is a patch that sign-off applies to a copy of the project, which must then fail the named check. The faults and their outcome in the sign-off run are given below.
 
@@ -734,7 +901,7 @@ Each planted fault is a patch that sign-off applies to a copy of the project, wh
 
 With Cc and Cp swapped the Ld1 tank stays near its centre while about 11 dB more reaches M3's gate, and the model's IIP3 falls below the row at ``ff_cold``. A Cp of 2 um for 24 um and a Cc of 141 um for 14.1 um also load the tank and lose much of their extra gain to detuning, reading -7.97 and -9.26 dBm (``runs/fault-divider.md``). The specification meant the shunt gate fault to fail the isolation row. It cannot fail that row in this design, so it is caught by the S11 row, and the shortfall stays in ``signoff/pending``. With the shunt gate fault both switches are off in transmit mode, and the off series switch alone still gives 34.7 dB of isolation at ``tt`` and 31.6 dB at ``ff_cold`` (extracted, ``doc/notes/isolation-fault.md``). Of three recorded attempts the least is 31.53 dB at the crossing ``ss_cold_lowcap`` (extracted, ``runs/fault-isolation.md``). In receive mode the on shunt loads the LNA input, and S11 rises to -6.06 dB at ``tt`` and -5.20 dB at ``ff_cold``.
 
-10 Transmit level
+14 Transmit level
 =================
 
 In transmit mode the series switch is off, the shunt switch holds the LNA input down and the bias is off, so the transmitter drives the antenna with the off front end hanging on the same pin. ``make txpower`` drives ``ant`` from a 50 ohm source into a 50 ohm antenna load at the pin, with ``en`` and ``tx`` high, and steps a 2.44 GHz carrier from -4 to +20 dBm of available power in 1 dB steps. The delivered power is the pin's fundamental into the antenna load. The figures below come from ``runs/txpower.md`` (``make txpower``, started on 2026-12-23 22:16 UTC from commit 595eb80 with the bench's changes uncommitted), on the extracted core with ``divider``, ``lna2`` and the decoder from their schematics. The bench runs outside sign-off, because a corner takes about 19 minutes of transient.
@@ -765,9 +932,9 @@ In transmit mode the series switch is off, the shunt switch holds the LNA input 
      - 0.604 V
      - 0.492 V
 
-The pin carries up to about +11 dBm delivered within 1 dB of compression. It is limited on the negative half-wave. Once ``ant`` falls about a threshold below the off Mser's gate, which follows the pin only in part through the gate resistor, Mser conducts into the held-down ``lna_in``, and near -0.7 V the ESD diode to ``vss`` conducts as well. In a probed copy of the ``tt`` deck the switch branch carried 1.9 mA at +7.8 dBm delivered (pin low at -0.74 V) and 6.8 mA at +10.3 dBm (-0.89 V), with 2.6 mA in the ESD diode to ``vss``, which takes the larger share above about +12.4 dBm. The positive half is held only at the top step, by the ESD diode to ``vdd`` at +2.3 V. The harmonics at the antenna rise from -51 dBc at 0 dBm to about -35 dBc at +8 dBm delivered at ``tt``. The small-signal isolation to M1's gate, the weaker of the two transmit paths, is held at 20 dB or more by the own row ``iso_gate`` at every corner (22.7 to 24.8 dB, section 6).
+The pin carries up to about +11 dBm delivered within 1 dB of compression. It is limited on the negative half-wave. Once ``ant`` falls about a threshold below the off Mser's gate, which follows the pin only in part through the gate resistor, Mser conducts into the held-down ``lna_in``, and near -0.7 V the ESD diode to ``vss`` conducts as well. In a probed copy of the ``tt`` deck the switch branch carried 1.9 mA at +7.8 dBm delivered (pin low at -0.74 V) and 6.8 mA at +10.3 dBm (-0.89 V), with 2.6 mA in the ESD diode to ``vss``, which takes the larger share above about +12.4 dBm. The positive half is held only at the top step, by the ESD diode to ``vdd`` at +2.3 V. The harmonics at the antenna rise from -51 dBc at 0 dBm to about -35 dBc at +8 dBm delivered at ``tt``. The small-signal isolation to M1's gate, the weaker of the two transmit paths, is held at 20 dB or more by the own row ``iso_gate`` at every corner (22.7 to 24.8 dB, section 8).
 
-11 Layout
+15 Layout
 =========
 
 The drawn core holds ``trsw``, ``lna1`` and ``bias`` in 250.9 um by 157.5 um (0.040 mm2), drawn by ``layout/core.py`` from the block netlists with the kit's PCells. The leaves take 1585 um2 (``trsw``), 12133 um2 (``lna1``) and 7413 um2 (``bias``). The kit's KLayout DRC finds each leaf and the core clean, and its LVS matches them to their netlists (``make drc lvs`` in ``.ci/run``). The coils, the ESD pair, ``divider``, ``lna2`` and the decoder are not drawn.
@@ -812,7 +979,7 @@ The drawn core holds ``trsw``, ``lna1`` and ``bias`` in 250.9 um by 157.5 um (0.
 .. image:: layout-core.png
    :width: 90 %
 
-12 Typical curves
+16 Typical curves
 =================
 
 The curves below were made by ``make plots`` (``mulvira/plots.py``) from runs that started on 2026-12-23 15:00 UTC from commit 9046117, with the core extracted from its layout. ``doc/plots/figures.md``, written by the same script, holds the figures read from them. The gain and S11 at the four corners are shown below, with the band shaded and the limits dashed.
@@ -835,7 +1002,33 @@ The two-tone output at ``tt`` from -20 to -55 dBm a tone is shown below, with th
 .. image:: plots/twotone.png
    :width: 80 %
 
-The histograms of the 100,000 model draws of ``make yield`` at each corner are shown below (model, section 8). They picture the normal fit of 40 samples and carry no more information than it.
+The histograms of the 100,000 model draws of ``make yield`` at each corner are shown below (model, section 12). They picture the normal fit of 40 samples and carry no more information than it.
 
 .. image:: plots/yield.png
    :width: 80 %
+
+17 Open items
+=============
+
+``signoff/pending`` lists what is not met or not built. Every row is still run and printed, and CI prints the list. The rows are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Key
+     - State
+   * - ``low-gain-mode``
+     - Not built. The ``low_gain`` pin, the switched pi pad ahead of M1, the cascode steering after it, the ``gainstep`` bench and the low-gain rows are to come. The devices are chosen on paper, and their off-state loading has its own line in the third split (section 9).
+   * - ``supply-decoupling``
+     - Not built. The ``decap`` block with its two supply returns and the ``supply`` bench with its gain, S11, noise-figure and mu rows under a 1 nH supply lead are to come.
+   * - ``budget-crossings``
+     - Missed. At ``ff_hot_low`` (ff, 85 C, 1.08 V) stage 1's intercept at the antenna reads -2.60 dBm against the third split's -2 dBm share (model, ``signoff sim`` of commit 96742e1). The split is not moved, and the crossings carry no budget row until stage 1 is sized again.
+   * - ``budget-edges``
+     - Listed miss. The first split's lower gain edges add to 13.7 dB, under its own 14.7 dB cascade line, and the test of that case is expected to fail. The split is kept as a record.
+   * - ``fault-isolation``
+     - Missed. The shunt gate fault cannot fail the 20 dB isolation row, because the off series switch alone still isolates, so it is caught by the S11 row (section 13).
+   * - ``ci-time``
+     - Open. Clean-clone runs of ``.ci/run`` took 27 min 38 s to 32 min 19 s on 8 cores against the 30-minute aim, and later runs on a slower machine took longer (record *Time of .ci/run*).
+
+The low-gain mode is planned as a switched pi pad of 8.3 to 9.5 dB at the 50 ohm boundary, built from Mser split into banks with shunt legs at ``ant`` and ``lna_in``, and a step of 9 to 10 dB after M1, made by steering part of M1's current through switched cascode units to ``vdd``. By hand their off-state loading in high gain costs 0.16 dB and 0.057 of noise factor at ``ss_hot``, inside the line of 0.2 dB and 0.10 (design note *Low-gain mode devices*, sections 1 to 4).
