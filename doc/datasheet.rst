@@ -15,7 +15,7 @@ Each figure is marked with its source:
 - *schematic* figures come from transistor-level ngspice with every block from its schematic.
 - *model* figures come from the block model of ``mulvira/model.py``, a prediction from three block testbenches, each block alone between passive equivalents of its neighbours, on the extracted core at the same corner (section 10).
 
-Unless a figure names another run, it comes from ``signoff run signoff/mulvira.toml`` in the clean-clone ``.ci/run`` of commit f02052e on 2026-12-24, called *the sign-off run* below. A figure from a record that was not made again names the commit it was made at.
+Unless a figure names another run, it comes from ``signoff run signoff/mulvira.toml`` in the clean-clone ``.ci/run`` of commit b6a1ea8 on 2026-12-24, called *the sign-off run* below. A figure from a record that was not made again names the commit it was made at.
 
 2 Block diagram
 ===============
@@ -102,7 +102,7 @@ The decoder sets ``rx_on = en & !tx`` and ``rx_off = !rx_on``. The modes are giv
      - on, LNA input held at ``vss``
      - off
 
-The supply current in each mode is given below (``signoff sim signoff/mulvira.toml modes``, extracted, 2026-12-23). The mixer load and the 20 uA reference have their own supplies and are not counted.
+The supply current in each mode is given below (``signoff sim signoff/mulvira.toml modes``, extracted, 2026-12-23, recorded at commit 7609ef4). It was taken before the held references of section 6 and the sizing of section 5, and the ``modes`` bench, which no row uses, was not run again. In the sign-off run the receive current at ``tt`` is 7.03 mA (section 7). The mixer load and the 20 uA reference have their own supplies and are not counted.
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +129,7 @@ The supply current in each mode is given below (``signoff sim signoff/mulvira.to
      - 357 nA
      - 24 nA
 
-After a rising ``en`` the receive gain reaches 90 % of its swing within 245 ns at the slowest corner (``ss_cold``, extracted). In transmit mode the antenna pin carries the transmitter's carrier across the off front end (section 14).
+After a rising ``en`` the receive gain reaches 90 % of its swing within 240 ns at the slowest corner (``ss_cold``, extracted). In transmit mode the antenna pin carries the transmitter's carrier across the off front end (section 14).
 
 5 Blocks
 ========
@@ -309,26 +309,26 @@ The table below holds every row of the specification. The limits apply at the fo
      - Source
    * - Voltage gain, ``ant`` to mixer input, 2.40 to 2.48 GHz
      - at least 14 dB
-     - 24.41 dB
-     - 16.96 dB
+     - 27.17 dB
+     - 20.03 dB
      - ss_hot
      - extracted
    * - Noise figure at 2.44 GHz, switch included
      - at most 4.5 dB
-     - 2.70 dB
-     - 3.84 dB
+     - 2.49 dB
+     - 3.37 dB
      - ss_hot
      - extracted
    * - Noise figure at 2.44 GHz (stretch)
      - at most 3.0 dB at tt
-     - 2.70 dB
+     - 2.49 dB
      -
      - tt
      - extracted
    * - Input reflection S11, 2.40 to 2.48 GHz
      - at most -8 dB
-     - -17.28 dB
-     - -14.48 dB
+     - -17.51 dB
+     - -14.40 dB
      - ff_cold
      - extracted
    * - Transmit isolation, ``ant`` to LNA input, 2.44 GHz
@@ -339,14 +339,14 @@ The table below holds every row of the specification. The limits apply at the fo
      - extracted
    * - IIP3, tones at 2.440 and 2.445 GHz
      - at least -12 dBm
-     - -3.49 dBm
-     - -4.88 dBm
+     - -6.50 dBm
+     - -7.00 dBm
      - ss_cold
      - model
    * - IIP3 (stretch)
      - at least -8 dBm
-     - -3.49 dBm
-     - -4.88 dBm
+     - -6.50 dBm
+     - -7.00 dBm
      - ss_cold
      - model
    * - Mismatch, 40 samples meeting gain and S11
@@ -357,51 +357,51 @@ The table below holds every row of the specification. The limits apply at the fo
      - extracted
    * - Supply current in receive mode
      - at most 8 mA at tt
-     - 6.95 mA
+     - 7.03 mA
      -
      - tt
      - extracted
    * - Least mu, 0.1 to 10 GHz, mixer load and 50 ohm probe at the output
      - at least 1
-     - 1.0039
-     - 1.0036
+     - 1.0037
+     - 1.0034
      - ss_cold
      - extracted
    * - M1 Vds less its saturation voltage
      - at least 0 mV
-     - 339 mV
-     - 190 mV
+     - 340 mV
+     - 189 mV
      - ss_cold
      - extracted
    * - Receive gain in transient after enable (typical)
      - at least 14 dB at tt
-     - 24.92 dB
+     - 27.39 dB
      -
      - tt
      - extracted
    * - Receive gain in transient after enable
      - at least 14 dB
-     - 24.92 dB
-     - 17.98 dB
+     - 27.39 dB
+     - 20.98 dB
      - ss_hot
      - extracted
    * - Model less transistors, band-centre gain
      - -0.5 to 0.5 dB
-     - +0.002 dB
-     - +0.003 dB
-     - ss_hot
+     - -0.001 dB
+     - -0.001 dB
+     - ff_cold
      - model and extracted
    * - Model less two-tone transistors, IIP3
      - -1.5 to 1.5 dB at tt
-     - +1.00 dB
+     - -0.63 dB
      -
      - tt
      - model and extracted
    * - Stage figures outside the error budget
      - none
-     - 2 (missed)
-     - 3 (missed)
-     - ss_hot
+     - 0
+     - 0
+     - every corner
      - model
    * - Decoder testbench failures
      - none
@@ -446,54 +446,59 @@ The values at each corner are given below, in the row's unit.
      - ss_hot
      - ff_cold
    * - Gain, least in band (dB)
-     - 24.41
-     - 18.76
-     - 16.96
-     - 21.19
+     - 27.17
+     - 21.79
+     - 20.03
+     - 23.85
    * - Noise figure (dB)
-     - 2.705
-     - 2.458
-     - 3.838
+     - 2.489
      - 2.179
+     - 3.367
+     - 1.953
    * - S11, worst in band (dB)
-     - -17.28
-     - -17.60
-     - -17.97
-     - -14.48
+     - -17.51
+     - -17.68
+     - -18.06
+     - -14.40
    * - Isolation (dB)
      - 39.35
      - 40.22
      - 39.72
      - 38.08
    * - IIP3, model (dBm)
-     - -3.49
-     - -4.88
-     - -3.27
-     - -3.87
+     - -6.50
+     - -7.00
+     - -5.01
+     - -6.55
    * - Least mu
-     - 1.004
-     - 1.004
-     - 1.004
-     - 1.004
+     - 1.0037
+     - 1.0034
+     - 1.0035
+     - 1.0040
    * - M1 saturation margin (mV)
-     - 339
-     - 190
-     - 206
-     - 466
+     - 340
+     - 189
+     - 205
+     - 473
    * - Receive gain in transient (dB)
-     - 24.92
-     - 19.68
-     - 17.98
-     - 24.19
+     - 27.39
+     - 22.64
+     - 20.98
+     - 26.78
    * - Model less transistors, gain (dB)
-     - 0.002
-     - 0.002
-     - 0.003
-     - 0.000
+     - -0.0010
+     - -0.0009
+     - -0.0008
+     - -0.0011
+   * - Stage figures outside the error budget
+     - 0
+     - 0
+     - 0
+     - 0
 
-Every row is met except the error budget's, which judges the block testbenches' figures against the split that the design was sized from and counts 2 or 3 figures outside it at every corner (section 9). That row stands in ``signoff/pending``, and the sign-off run ended in SIGNOFF OPEN for it alone.
+Every row of the specification is met at every corner, and the error budget's row counts no figure outside the third split (section 9). The own rows of section 8 are met as well. The sign-off run nevertheless ended in SIGNOFF FAIL, because the planted divider fault was not counted as caught (section 13).
 
-The supply current moves with ``vdd`` at ``tt`` as given below (``signoff sim`` of the ``headroom`` bench at 1.08, 1.2 and 1.32 V, extracted, ``runs/supply_current_vdd.md``). The mixer load and the 20 uA reference are not counted.
+The supply current moves with ``vdd`` at ``tt`` as given below. It was taken on 2026-12-23 from the operating point of the ``headroom`` bench at 1.08, 1.2 and 1.32 V (extracted, record *Supply current against vdd at tt*, made before commit 59d24db), before the held references of section 6 and the sizing of section 5, and it was not taken again. The mixer load and the 20 uA reference are not counted.
 
 .. list-table::
    :header-rows: 1
@@ -525,14 +530,20 @@ The project holds the rows below beside the specification's, in the same sign-of
      - Source
    * - Two-tone IIP3 of the transistors, at the settled level
      - at least -12 dBm
-     - -4.49 dBm
-     - -4.78 dBm
+     - -5.86 dBm
+     - -7.06 dBm
      - ss_cold
      - extracted
+   * - Model less two-tone transistors, IIP3, every corner
+     - -1 to 1 dB
+     - -0.63 dB
+     - -0.63 dB
+     - tt
+     - model and extracted
    * - Noise figure at 50 ohm less NFmin (source pull)
      - at most 0.2 dB, tt and ss_hot
-     - 0.138 dB
-     - 0.138 dB
+     - 0.171 dB
+     - 0.171 dB
      - tt
      - extracted
    * - Gain and S11, 40 samples at ss_hot
@@ -561,8 +572,8 @@ The project holds the rows below beside the specification's, in the same sign-of
      - extracted
    * - Turn-on, enable edge to 90 % of the receive swing
      - at most 280 ns
-     - 200 ns
-     - 245 ns
+     - 193 ns
+     - 240 ns
      - ss_cold
      - extracted
    * - Transmit isolation, ``ant`` to M1's gate, 2.44 GHz, small signal
@@ -572,7 +583,39 @@ The project holds the rows below beside the specification's, in the same sign-of
      - ss_hot
      - extracted
 
-The two-tone bench runs -40 and -45 dBm a tone side by side on trapezoidal steps of 6.25 ps and steps the pair down until the IM3 slope between them lies within 3 +/- 0.2, reading the intercept at the lower level (``doc/notes/twotone-level.md``). Every corner settled at the first pair, with slopes from 2.991 to 2.999, so the intercept is read at -45 dBm.
+The two-tone figures and the model's error against them at each corner are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Two-tone IIP3 of the transistors (dBm)
+     - -5.86
+     - -7.06
+     - -4.87
+     - -6.14
+   * - Model IIP3 (dBm)
+     - -6.50
+     - -7.00
+     - -5.01
+     - -6.55
+   * - Model less transistors (dB)
+     - -0.63
+     - +0.06
+     - -0.13
+     - -0.41
+   * - IM3 slope, -40 to -45 dBm
+     - 2.962
+     - 2.985
+     - 2.989
+     - 2.987
+
+The two-tone bench runs -40 and -45 dBm a tone side by side on trapezoidal steps of 6.25 ps and steps the pair down until the IM3 slope between them lies within 3 +/- 0.2, reading the intercept at the lower level (design note *Two-tone level of the transistor IIP3*, section 1). Every corner settled at the first pair, with slopes from 2.962 to 2.989, so the intercept is read at -45 dBm. The model reads the intercept below the transistors at three corners, by at most 0.63 dB at ``tt``.
 
 9 Error budget
 ==============
@@ -609,6 +652,93 @@ The error budget in ``mulvira/budget.py`` splits the voltage gain, the added noi
      - at least -11 dBm
 
 The voltage gain from half the antenna EMF to M3's gate contains the switch, the match and stage 1. Below 11 dB at ``ss_hot`` the channel noise of M3 referred back breaks the noise share, and above 16 dB stage 2's intercept, near +7 dBm at M3's gate, breaks the intercept share. The cascade line holds the 2.2 dB droop from 2.44 to 2.48 GHz at ``ss_hot`` and 0.5 dB of margin over the 14 dB gain row. The lower gain edges less the 0.2 dB of the low-gain devices add to 19.3 dB, the noise shares to 1.55 and the intercepts to -9.8 dBm, so the shares at their edges meet the cascade line. The low-gain devices are not built, so their line has no figure yet, and the ``model`` bench prints it as not judged.
+
+The figures of the sign-off run's ``model`` bench against the third split are given below (model, block testbenches on the extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 10 10 10 10
+
+   * - Figure
+     - Share
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Switch, available gain (dB)
+     - at least -0.8
+     - -0.36
+     - -0.41
+     - -0.49
+     - -0.29
+   * - Switch, added noise factor
+     - at most 0.20
+     - 0.092
+     - 0.081
+     - 0.150
+     - 0.057
+   * - Switch, IIP3 (dBm)
+     - at least +20
+     - +31.9
+     - +29.1
+     - +28.6
+     - +34.3
+   * - Antenna to M3's gate, gain (dB)
+     - 11 to 16
+     - 14.66
+     - 13.62
+     - 12.78
+     - 13.12
+   * - Stage 1, added noise factor
+     - at most 0.90
+     - 0.600
+     - 0.482
+     - 0.818
+     - 0.424
+   * - Stage 1, IIP3 (dBm)
+     - at least -2
+     - -0.80
+     - +0.51
+     - +0.18
+     - +1.45
+   * - M3's gate to the mixer, gain (dB)
+     - at least 8.5
+     - 13.09
+     - 10.29
+     - 9.35
+     - 12.93
+   * - Stage 2, added noise factor
+     - at most 0.35
+     - 0.082
+     - 0.090
+     - 0.203
+     - 0.087
+   * - Stage 2, IIP3 (dBm)
+     - at least -9
+     - -5.13
+     - -6.15
+     - -3.44
+     - -5.80
+   * - Cascade gain at 2.44 GHz (dB)
+     - at least 16.7
+     - 27.75
+     - 23.90
+     - 22.13
+     - 26.05
+   * - Cascade noise figure (dB)
+     - at most 4.1
+     - 2.49
+     - 2.18
+     - 3.37
+     - 1.95
+   * - Cascade IIP3 (dBm)
+     - at least -11
+     - -6.50
+     - -7.00
+     - -5.01
+     - -6.55
+
+Every figure lies inside its share at every corner, so the ``budget`` row counts none. The tightest shares all bind at ``ss_hot``, where stage 1 adds 0.818 of noise factor against 0.90, the gain from M3's gate into the mixer is 9.35 dB against 8.5 dB and the switch's available gain is -0.49 dB against -0.8 dB. The least in-band gain lies 0.58 to 2.20 dB under the cascade's gain at 2.44 GHz, and 2.10 dB under it at ``ss_hot``, where the cascade line allows 2.2 dB. At the crossings the same figures come from the model run beside the two-tone record (section 11).
 
 The first split, written with the first cut on 2026-12-22, stays in ``mulvira/budget.py`` as a record. It judged the switch on its voltage ratio into ``lna_in``, which measures the match rather than the switch, its stage-1 window of 1.5 dB was narrower than stage 1's spread over the corners, and its lower gain edges add to 13.7 dB, under its own 14.7 dB cascade line. ``tests/test_budget.py`` keeps that case as a listed miss. Both splits and their reasons are given in the design note *Error budget splits* (sections 1 and 3).
 
@@ -667,6 +797,119 @@ Each block's complex a3 over a1, referred to the antenna, is kept. The rows use 
 
 Three rows hold the model to the transistors. ``model_gain`` compares the band-centre gain with the whole chain's AC at every corner, the locked ``model_iip3`` compares the IIP3 with the two-tone bench at ``tt``, and the own row ``model_iip3_corners`` holds the same error within 1 dB at every corner.
 
+The level checks and the model's figures at each corner of the sign-off run are given below (model, extracted core). Intercepts and top levels are at each block's own source.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 11 11 13 13 13 13 13 13
+
+   * - Corner
+     - Block
+     - Intercept
+     - Top level
+     - a7 moves a3
+     - In-phase IIP3
+     - Phased IIP3
+     - Gain error
+   * - tt
+     - switch
+     - +31.93 dBm
+     - -7.00 dBm
+     - -0.006 dB
+     - -6.50 dBm
+     - -6.31 dBm
+     - -0.0010 dB
+   * -
+     - stage 1
+     - +4.97 dBm
+     - -24.23 dBm
+     - +0.008 dB
+     -
+     -
+     -
+   * -
+     - stage 2
+     - +12.65 dBm
+     - -12.22 dBm
+     - +0.024 dB
+     -
+     -
+     -
+   * - ss_cold
+     - switch
+     - +29.14 dBm
+     - -7.01 dBm
+     - -0.007 dB
+     - -7.00 dBm
+     - -6.99 dBm
+     - -0.0009 dB
+   * -
+     - stage 1
+     - +6.28 dBm
+     - -24.23 dBm
+     - -0.012 dB
+     -
+     -
+     -
+   * -
+     - stage 2
+     - +10.29 dBm
+     - -13.56 dBm
+     - -0.004 dB
+     -
+     -
+     -
+   * - ss_hot
+     - switch
+     - +28.60 dBm
+     - -7.01 dBm
+     - -0.001 dB
+     - -5.01 dBm
+     - -4.87 dBm
+     - -0.0008 dB
+   * -
+     - stage 1
+     - +5.92 dBm
+     - -24.27 dBm
+     - +0.008 dB
+     -
+     -
+     -
+   * -
+     - stage 2
+     - +11.99 dBm
+     - -14.57 dBm
+     - +0.003 dB
+     -
+     -
+     -
+   * - ff_cold
+     - switch
+     - +34.28 dBm
+     - -7.00 dBm
+     - +0.045 dB
+     - -6.55 dBm
+     - -5.92 dBm
+     - -0.0011 dB
+   * -
+     - stage 1
+     - +7.25 dBm
+     - -24.20 dBm
+     - -0.022 dB
+     -
+     -
+     -
+   * -
+     - stage 2
+     - +9.94 dBm
+     - -14.27 dBm
+     - +0.001 dB
+     -
+     -
+     -
+
+Every run passed both level checks. Each top level lies at least 23.9 dB under its block's intercept, and a7 moves a3 by at most 0.045 dB (the switch at ``ff_cold``). The phased cascade reads 0.01 to 0.63 dB above the in-phase sum, so the rows take the lower figure. The model's band-centre gain agrees with the whole chain within 0.0011 dB, and its IIP3 with the two-tone bench within 0.63 dB (section 8).
+
 11 Corner crossings
 ===================
 
@@ -712,6 +955,12 @@ Three rows hold the model to the transistors. ``model_gain`` compares the band-c
      - 85 C
      - typ
      - typ
+   * - ``ff_cold_typcap``
+     - ff
+     - 1.32 V
+     - -40 C
+     - typ
+     - typ
    * - ``ff_cold_bcs``
      - ff
      - 1.32 V
@@ -719,11 +968,11 @@ Three rows hold the model to the transistors. ``model_gain`` compares the band-c
      - bcs
      - bcs
 
-The figures below come from ``signoff run signoff/crossings.toml`` in the same ``.ci/run``, extracted, with the verdict SIGNOFF PASS.
+``ff_cold_typcap`` leaves both tanks centred on the fast die, where the gain to M3's gate is highest, so the third split's 16 dB edge binds there. The figures below come from ``signoff run signoff/crossings.toml`` in the same ``.ci/run``, extracted, with the verdict SIGNOFF PASS. The model's error is printed by the two-tone bench without a row at the crossings.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 12 12 12 12 12 12
+   :widths: 20 11 11 11 11 11 11 11
 
    * - Row
      - ss_hot_lowcap
@@ -731,58 +980,137 @@ The figures below come from ``signoff run signoff/crossings.toml`` in the same `
      - ff_cold_highcap
      - ss_hot_wcs
      - ff_hot_low
+     - ff_cold_typcap
      - ff_cold_bcs
    * - Gain, least in band (dB)
-     - 17.31
-     - 18.99
-     - 21.09
-     - 16.98
-     - 23.28
-     - 21.17
+     - 20.65
+     - 22.31
+     - 23.39
+     - 20.23
+     - 26.16
+     - 28.68
+     - 23.67
    * - S11, worst in band (dB)
-     - -12.90
-     - -13.92
-     - -17.99
-     - -17.95
-     - -17.20
-     - -14.52
+     - -12.96
+     - -13.97
+     - -17.80
+     - -18.13
+     - -17.46
+     - -19.05
+     - -14.39
    * - Noise figure (dB)
-     - 3.98
-     - 2.56
-     - 2.14
-     - 3.82
-     - 3.31
-     - 2.19
+     - 3.37
+     - 2.18
+     - 1.97
+     - 3.33
+     - 3.03
+     - 1.87
+     - 1.98
    * - Least mu
-     - 1.004
-     - 1.004
-     - 1.003
-     - 1.004
-     - 1.004
-     - 1.004
+     - 1.0042
+     - 1.0041
+     - 1.0034
+     - 1.0035
+     - 1.0037
+     - 1.0036
+     - 1.0040
+   * - Isolation to the LNA input in transmit (dB)
+     - 35.74
+     - 36.39
+     - 41.30
+     - 39.76
+     - 38.62
+     - 40.16
+     - 38.09
    * - Isolation to M1's gate in transmit (dB)
      - 22.67
      - 23.32
      - 24.28
      - 22.67
      - 22.59
+     - 24.18
      - 24.82
    * - Two-tone IIP3 (dBm)
-     - -2.48
-     - -4.11
-     - -4.54
-     - -2.93
-     - -4.75
-     - -3.68
+     - -4.61
+     - -6.63
+     - -6.59
+     - -5.01
+     - -5.57
+     - -7.29
+     - -6.00
+   * - Switch loss, 2.44 GHz (dB)
+     - 0.54
+     - 0.46
+     - 0.34
+     - 0.54
+     - 0.49
+     - 0.34
+     - 0.34
+   * - Stage 1, Re(Zin) at ``lna_in`` (ohm)
+     - 32.3
+     - 34.5
+     - 39.6
+     - 35.1
+     - 33.8
+     - 37.2
+     - 36.1
+   * - Stage 1, Im(Zin) at ``lna_in`` (ohm)
+     - -2.1
+     - -0.9
+     - +17.2
+     - +15.5
+     - +10.4
+     - +10.8
+     - -0.3
+   * - Bias output vb1 (V)
+     - 0.622
+     - 0.676
+     - 0.574
+     - 0.624
+     - 0.512
+     - 0.574
+     - 0.573
+   * - Model IIP3 (dBm)
+     - -4.62
+     - -6.65
+     - -6.42
+     - -5.11
+     - -6.15
+     - -8.13
+     - -6.46
+   * - Model less transistors, IIP3 (dB)
+     - -0.01
+     - -0.02
+     - +0.17
+     - -0.10
+     - -0.58
+     - -0.84
+     - -0.46
+   * - Antenna to M3's gate, model (dB)
+     - 11.69
+     - 12.29
+     - 14.38
+     - 12.84
+     - 14.05
+     - 15.25
+     - 13.07
+   * - Figures outside the third split, model
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1
+     - 0
+     - 0
 
-Every crossing meets every row, the leaf rows of section 15 included (``runs/crossings.md``). The low cap_cmim of ``ss_hot_lowcap`` moves the input resonance up, which gives the highest noise figure and the worst S11 of all runs.
+Every crossing meets every row, the leaf rows of section 15 included. The low cap_cmim of ``ss_hot_lowcap`` moves the input resonance up, which gives the highest noise figure (3.37 dB) and the worst S11 (-12.96 dB) of all runs. ``ff_cold_typcap`` has the most gain (28.68 dB) and the lowest two-tone IIP3 (-7.29 dBm), and the model's error reaches -0.84 dB there. The gain to M3's gate lies between 11.69 and 15.25 dB, inside its 11 to 16 dB window. Every other share of the third split holds at the crossings except stage 1's intercept at ``ff_hot_low``, which reads -2.60 dBm at the antenna against its -2 dBm share, so the crossings carry no budget row until stage 1 is sized again (section 17).
 
 12 Mismatch and yield
 =====================
 
 Each mismatch row draws 40 fixed-seed samples of the kit's mismatch models (seeds 1 to 40) on the extracted core. Every sample met its rows: gain and S11 at ``ss_cold`` and ``ss_hot``, the noise figure at ``ss_hot`` and the supply current at ``tt`` (sections 7 and 8).
 
-``make yield`` runs the ``model`` bench for 40 fixed-seed mismatch samples at ``ss_cold``, ``ss_hot`` and ``ff_cold`` (seeds 1 to 40) and states what those samples support (``runs/yield.md``, commit 3c00926, 2026-12-23, model, block testbenches on the extracted core). In each sample the reference and bias come first in both stage testbenches, so both stages draw the same bias devices. The margin is the distance of the 40 samples' mean from the limit in their own standard deviations, and the bound is the highest failure rate that 40 passing samples allow at 95 % confidence (one-sided Clopper-Pearson, 7.2 %). The figures are given below.
+``make yield`` runs the ``model`` bench for 40 fixed-seed mismatch samples at ``ss_cold``, ``ss_hot`` and ``ff_cold`` (seeds 1 to 40) and states what those samples support. The figures below come from the record *Mismatch yield of the model rows*, made at commit 3c00926 on 2026-12-23 (model, block testbenches on the extracted core), before the held references of section 6 and the sizing of section 5, and not made again since. In each sample the reference and bias come first in both stage testbenches, so both stages draw the same bias devices. The margin is the distance of the 40 samples' mean from the limit in their own standard deviations, and the bound is the highest failure rate that 40 passing samples allow at 95 % confidence (one-sided Clopper-Pearson, 7.2 %). The figures are given below.
 
 .. list-table::
    :header-rows: 1
@@ -888,23 +1216,25 @@ Each planted fault is a patch that sign-off applies to a copy of the project, wh
      - caught, 48 failures at ``tt``
    * - Divider capacitors Cc and Cp swapped
      - ``tests/faults/divider_swapped.patch``
-     - ``iip3`` (model)
-     - caught, -13.25 dBm at ``ff_cold``
+     - ``budget`` (model)
+     - not caught, the ``model`` bench gave no value at ``tt`` and ``ff_cold``
    * - Shunt switch's gate resistor fed from ``rx_on``, layout redrawn
      - ``tests/faults/shunt_gate_from_rx_on.patch``
      - ``s11``
-     - caught, S11 -5.20 dB at ``ff_cold``, 3 corners outside
+     - caught, S11 -5.18 dB at ``ff_cold``, 3 corners outside
    * - Cex drawn at half its area (``signoff/core.toml``)
      - ``tests/faults/cex_half_area.patch``
      - LVS
      - caught, Cex area 231.04 um2 in the schematic and 115.56 um2 in the layout
 
-With Cc and Cp swapped the Ld1 tank stays near its centre while about 11 dB more reaches M3's gate, and the model's IIP3 falls below the row at ``ff_cold``. A Cp of 2 um for 24 um and a Cc of 141 um for 14.1 um also load the tank and lose much of their extra gain to detuning, reading -7.97 and -9.26 dBm (``runs/fault-divider.md``). The specification meant the shunt gate fault to fail the isolation row. It cannot fail that row in this design, so it is caught by the S11 row, and the shortfall stays in ``signoff/pending``. With the shunt gate fault both switches are off in transmit mode, and the off series switch alone still gives 34.7 dB of isolation at ``tt`` and 31.6 dB at ``ff_cold`` (extracted, ``doc/notes/isolation-fault.md``). Of three recorded attempts the least is 31.53 dB at the crossing ``ss_cold_lowcap`` (extracted, ``runs/fault-isolation.md``). In receive mode the on shunt loads the LNA input, and S11 rises to -6.06 dB at ``tt`` and -5.20 dB at ``ff_cold``.
+With Cc and Cp swapped (19.23 and 15.32 um squares) the Ld1 tank stays near its centre, while the gain from the antenna to M3's gate rises past the third split's 16 dB edge, by 1.70 dB at ``tt``, 0.13 dB at ``ss_cold`` and 2.04 dB at ``ff_cold`` (model). At ``ss_cold`` the ``budget`` row counted that figure. At ``tt`` and ``ff_cold`` the larger swing at M3's gate stopped the ``model`` bench on its level checks, because a7 moved stage 2's a3 by 0.137 dB at ``tt`` and stage 2's top level lay 19.52 dB under its intercept at ``ff_cold``. Two of the four runs gave no value, so signoff did not count the row as failed by the fault, and the faults check failed. The record *Divider slips and the model's IIP3* holds earlier slips of the first cut's divider.
+
+The specification meant the shunt gate fault to fail the isolation row. It cannot fail that row in this design, so it is caught by the S11 row, and the shortfall stays in ``signoff/pending``. With the shunt gate fault both switches are off in transmit mode, and the off series switch alone still gives 34.7 dB of isolation at ``tt`` and 31.6 dB at ``ff_cold`` (extracted, design note *Shunt gate fault that cannot fail the isolation row*). Of three recorded attempts the least is 31.53 dB at the crossing ``ss_cold_lowcap`` (extracted, record *Shunt gate fed from rx_on and the isolation row*). Those runs were made on 2026-12-23, before the sizing of section 5, and the switch has not changed since. In receive mode the on shunt loads the LNA input, and in the sign-off run S11 rises to -6.07 dB at ``tt`` and -5.18 dB at ``ff_cold``.
 
 14 Transmit level
 =================
 
-In transmit mode the series switch is off, the shunt switch holds the LNA input down and the bias is off, so the transmitter drives the antenna with the off front end hanging on the same pin. ``make txpower`` drives ``ant`` from a 50 ohm source into a 50 ohm antenna load at the pin, with ``en`` and ``tx`` high, and steps a 2.44 GHz carrier from -4 to +20 dBm of available power in 1 dB steps. The delivered power is the pin's fundamental into the antenna load. The figures below come from ``runs/txpower.md`` (``make txpower``, started on 2026-12-23 22:16 UTC from commit 595eb80 with the bench's changes uncommitted), on the extracted core with ``divider``, ``lna2`` and the decoder from their schematics. The bench runs outside sign-off, because a corner takes about 19 minutes of transient.
+In transmit mode the series switch is off, the shunt switch holds the LNA input down and the bias is off, so the transmitter drives the antenna with the off front end hanging on the same pin. ``make txpower`` drives ``ant`` from a 50 ohm source into a 50 ohm antenna load at the pin, with ``en`` and ``tx`` high, and steps a 2.44 GHz carrier from -4 to +20 dBm of available power in 1 dB steps. The delivered power is the pin's fundamental into the antenna load. The figures below come from the record *Transmit level at the antenna* (``make txpower``, started on 2026-12-23 22:16 UTC from commit 595eb80 with the bench's changes uncommitted), on the extracted core with ``divider``, ``lna2`` and the decoder from their schematics. They were made before the sizing of section 5 and not made again. The bias is off in transmit, and the switch and the ESD pair have not changed since. Once the low-gain pad is built, the bench must run again with it fitted, because the pad's leg at ``ant`` also conducts on the negative half-wave. The bench runs outside sign-off, because a corner takes about 19 minutes of transient.
 
 .. list-table::
    :header-rows: 1
@@ -937,9 +1267,9 @@ The pin carries up to about +11 dBm delivered within 1 dB of compression. It is 
 15 Layout
 =========
 
-The drawn core holds ``trsw``, ``lna1`` and ``bias`` in 250.9 um by 157.5 um (0.040 mm2), drawn by ``layout/core.py`` from the block netlists with the kit's PCells. The leaves take 1585 um2 (``trsw``), 12133 um2 (``lna1``) and 7413 um2 (``bias``). The kit's KLayout DRC finds each leaf and the core clean, and its LVS matches them to their netlists (``make drc lvs`` in ``.ci/run``). The coils, the ESD pair, ``divider``, ``lna2`` and the decoder are not drawn.
+The drawn core holds ``trsw``, ``lna1`` and ``bias`` in 319.1 um by 184.5 um (0.059 mm2), drawn by ``layout/core.py`` from the block netlists with the kit's PCells. The leaves take 1585 um2 (``trsw``), 12133 um2 (``lna1``) and 17624 um2 (``bias``), as the sign-off run reports them. The bias leaf holds the two loops with their 50 by 50 um loop capacitors, the knee resistor and the pre-mirror. The kit's KLayout DRC finds each leaf and the core clean, and its LVS matches them to their netlists (``make drc lvs`` in the same ``.ci/run``). The coils, the ESD pair, ``divider``, ``lna2`` and the decoder are not drawn.
 
-``signoff/core.toml`` holds rows on each leaf alone, run on its extracted layout. Each leaf testbench takes its coils, bias and neighbours from the netlists of the top level: the switch runs as the top level's ``rfin`` with the ESD pair between 50 ohm ends, and stage 1 runs as the top level's ``stage1`` with ``stage2`` and the mixer load behind it, biased by the ``bias`` block from the 20 uA bench reference and read from a 50 ohm port at ``lna_in``. Lg 20 % high or low, Cex at half area or the bias switched off takes Zin out of one of its two windows at every corner. The figures below come from ``signoff run signoff/core.toml`` at commit ae4b6d8 on 2026-12-23 (extracted, verdict SIGNOFF PASS, with the layout fault Cex at half area caught by LVS).
+``signoff/core.toml`` holds rows on each leaf alone, run on its extracted layout. Each leaf testbench takes its coils, bias and neighbours from the netlists of the top level. The switch runs as the top level's ``rfin`` with the ESD pair between 50 ohm ends, and stage 1 runs as the top level's ``stage1`` with ``stage2`` and the mixer load behind it, biased by the ``bias`` block from the 20 uA bench reference and read from a 50 ohm port at ``lna_in``. Lg 20 % high or low, Cex at half area or the bias switched off takes Zin out of one of its two windows at every corner. The figures below come from ``signoff run signoff/core.toml`` in the same ``.ci/run`` (extracted, verdict SIGNOFF PASS, with the layout fault Cex at half area caught by LVS).
 
 .. list-table::
    :header-rows: 1
@@ -959,22 +1289,24 @@ The drawn core holds ``trsw``, ``lna1`` and ``bias`` in 250.9 um by 157.5 um (0.
      - 0.34 dB
    * - Stage 1, Re(Zin) at ``lna_in``, 2.44 GHz
      - 28 to 48 ohm
-     - 34.7 ohm
+     - 35.0 ohm
      - 36.8 ohm
-     - 34.9 ohm
-     - 36.7 ohm
+     - 35.0 ohm
+     - 36.2 ohm
    * - Stage 1, Im(Zin) at ``lna_in``, 2.44 GHz
      - -8 to +25 ohm
      - +9.6 ohm
-     - +16.7 ohm
-     - +15.7 ohm
-     - -0.7 ohm
+     - +16.5 ohm
+     - +15.6 ohm
+     - -0.4 ohm
    * - Bias output vb1 from the 20 uA bench reference
      - 0.45 to 0.85 V
-     - 0.595 V
+     - 0.594 V
      - 0.676 V
-     - 0.621 V
-     - 0.579 V
+     - 0.622 V
+     - 0.574 V
+
+The picture below was drawn by ``make plot`` at commit eecf004 on 2026-12-23, before the move to 5 um fingers and the bias loops, and it does not show the present leaves.
 
 .. image:: layout-core.png
    :width: 90 %
@@ -982,7 +1314,7 @@ The drawn core holds ``trsw``, ``lna1`` and ``bias`` in 250.9 um by 157.5 um (0.
 16 Typical curves
 =================
 
-The curves below were made by ``make plots`` (``mulvira/plots.py``) from runs that started on 2026-12-23 15:00 UTC from commit 9046117, with the core extracted from its layout. ``doc/plots/figures.md``, written by the same script, holds the figures read from them. The gain and S11 at the four corners are shown below, with the band shaded and the limits dashed.
+The curves below were made by ``make plots`` (``mulvira/plots.py``) from runs that started on 2026-12-23 15:00 UTC from commit 9046117, with the core extracted from its layout. They show the design before the held references of section 6 and the sizing of section 5, and were not made again. The figure list written by the same script holds the figures read from them. The gain and S11 at the four corners are shown below, with the band shaded and the limits dashed.
 
 .. image:: plots/gain_s11.png
    :width: 80 %
@@ -1010,7 +1342,7 @@ The histograms of the 100,000 model draws of ``make yield`` at each corner are s
 17 Open items
 =============
 
-``signoff/pending`` lists what is not met or not built. Every row is still run and printed, and CI prints the list. The rows are given below.
+``signoff/pending`` lists what is not met or not built. Every row is still run and printed, and CI prints the list. The rows are given below. The divider fault that failed in the sign-off run (section 13) is not among them.
 
 .. list-table::
    :header-rows: 1
@@ -1023,12 +1355,12 @@ The histograms of the 100,000 model draws of ``make yield`` at each corner are s
    * - ``supply-decoupling``
      - Not built. The ``decap`` block with its two supply returns and the ``supply`` bench with its gain, S11, noise-figure and mu rows under a 1 nH supply lead are to come.
    * - ``budget-crossings``
-     - Missed. At ``ff_hot_low`` (ff, 85 C, 1.08 V) stage 1's intercept at the antenna reads -2.60 dBm against the third split's -2 dBm share (model, ``signoff sim`` of commit 96742e1). The split is not moved, and the crossings carry no budget row until stage 1 is sized again.
+     - Missed. At ``ff_hot_low`` (ff, 85 C, 1.08 V) stage 1's intercept at the antenna reads -2.60 dBm against the third split's -2 dBm share (model, section 11). The split is not moved, and the crossings carry no budget row until stage 1 is sized again.
    * - ``budget-edges``
      - Listed miss. The first split's lower gain edges add to 13.7 dB, under its own 14.7 dB cascade line, and the test of that case is expected to fail. The split is kept as a record.
    * - ``fault-isolation``
      - Missed. The shunt gate fault cannot fail the 20 dB isolation row, because the off series switch alone still isolates, so it is caught by the S11 row (section 13).
    * - ``ci-time``
-     - Open. Clean-clone runs of ``.ci/run`` took 27 min 38 s to 32 min 19 s on 8 cores against the 30-minute aim, and later runs on a slower machine took longer (record *Time of .ci/run*).
+     - Open. Clean-clone runs of ``.ci/run`` took 27 min 38 s to 32 min 19 s on 8 cores against the 30-minute aim, and later runs on a slower machine took longer (record *Time of .ci/run*). The sign-off run's ``.ci/run`` took 69 min 0 s on a machine shared with other runs, with 1439 s for the ``signoff/mulvira.toml`` rows, 1641 s for the crossings and 535 s for the faults.
 
 The low-gain mode is planned as a switched pi pad of 8.3 to 9.5 dB at the 50 ohm boundary, built from Mser split into banks with shunt legs at ``ant`` and ``lna_in``, and a step of 9 to 10 dB after M1, made by steering part of M1's current through switched cascode units to ``vdd``. By hand their off-state loading in high gain costs 0.16 dB and 0.057 of noise factor at ``ss_hot``, inside the line of 0.2 dB and 0.10 (design note *Low-gain mode devices*, sections 1 to 4).
