@@ -169,7 +169,7 @@ Every signal-path transistor of the table is a repeated ``rfmode=1`` instance of
 
 The divider ratio Cc/(Cc+Cp+Cgs3) is 0.357. ``make sizing`` sets it in a loop. Each step runs the three block testbenches at the four corners and at ff, -40 C and 1.32 V with typical cap_cmim, reads the voltage gain from half the antenna EMF to M3's gate, and scales the ratio so that those gains sit in the third split's 11 to 16 dB window (section 9). Cd and the series capacitance that the divider shows to d1 are held, so the Ld1 tank does not move with the ratio. M3 takes M1's gm/ID at ``ss_hot`` at 2.8 mA, and Ls2 is the least coil that holds +7 dBm at M3's gate at ``ff_cold``. The hand equations of the gm/ID tables read the gain to M3's gate 3.2 to 5.6 dB above the block testbenches, because they load the Ld1 tank with its coil alone and leave out the RF model's gate network, so the ratio rests on the testbenches.
 
-Both tanks are centred for the slow die, midway between its two cap_cmim extremes, because the fast corners keep several dB of spare gain. ``make sizing`` reads each tank's centre from an AC sweep of the impedance at d1 and at ``rfout`` in the block testbenches, and fails where one moves more than 15 MHz from the centre recorded in ``mulvira/sizing.py``. The centres and the gain to M3's gate at the loop's last step are given below (schematic, 2026-12-24).
+Both tanks are centred for the slow die, midway between its two cap_cmim extremes, because the fast corners keep several dB of spare gain. ``make sizing`` reads each tank's centre from an AC sweep of the impedance at d1 and at ``rfout`` in the block testbenches, and fails where one moves more than 15 MHz from the centre recorded in ``mulvira/sizing.py``. The centres and the gain to M3's gate at the loop's last step are given below (schematic, ``make sizing`` on 2026-12-24 with the netlists of commit 71193cb, design note *Error budget splits*, section 6).
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +200,7 @@ Both tanks are centred for the slow die, midway between its two cap_cmim extreme
      - 12.91 dB
      - 14.66 dB
 
-The same loop at the six other crossings of ``signoff/crossings.toml`` read 11.52 dB (``ss_hot_lowcap``) to 13.77 dB (``ff_cold_highcap``). Staggering the tanks or damping Ld2 was tried and traded the least in-band gain or the noise figure for the in-band tilt, so the tilt is carried in the budget's cascade line instead.
+The same loop at the six other crossings of ``signoff/crossings.toml`` read 11.52 dB (``ss_hot_lowcap``) to 13.77 dB (``ff_cold_highcap``). Staggering the tanks or damping Ld2 was tried and traded the least in-band gain or the noise figure for the in-band tilt, so the tilt is carried in the budget's cascade line instead (design note *Gain lost to tank detuning at the slow corners*, last section).
 
 6 Bias
 ======
@@ -268,7 +268,7 @@ M2r is saturated at every corner and crossing, with 93 mV or more over its satur
      - 2.95 mA
      - 7.42 mA
 
-The capacitor on each reference drain (3.8 pF) sets the loop's dominant pole. The loop figures below come from the extracted ``bias`` leaf, with each output loaded by 20 kohm and 2 pF as Rb1 and Cdc load it in the chain, over the corners and crossings.
+The capacitor on each reference drain (3.8 pF) sets the loop's dominant pole. The loop figures below come from the extracted ``bias`` leaf with eleven copies in each reference, before M3's took ten, with each output loaded by 20 kohm and 2 pF as Rb1 and Cdc load it in the chain, over the corners and crossings (design note *Mirror references off their devices' operating points*).
 
 .. list-table::
    :header-rows: 1
