@@ -496,7 +496,7 @@ The values at each corner are given below, in the row's unit.
      - 0
      - 0
 
-Every row of the specification is met at every corner, and the error budget's row counts no figure outside the third split (section 9). The own rows of section 8 are met as well. The sign-off run nevertheless ended in SIGNOFF FAIL, because the planted divider fault was not counted as caught (section 13).
+Every row of the specification is met at every corner, and the error budget's row counts no figure outside the third split (section 9). The own rows of section 8 are met as well. The sign-off run nevertheless ended in SIGNOFF FAIL, because the planted divider fault was not counted as caught. The model's level checks were then made a figure of their own, judged by the row ``model_levels``, and the faults check run again on a clean clone of commit fbe9c69 caught all three faults (section 13).
 
 The supply current moves with ``vdd`` at ``tt`` as given below. It was taken on 2026-12-23 from the operating point of the ``headroom`` bench at 1.08, 1.2 and 1.32 V (extracted, record *Supply current against vdd at tt*, made before commit 59d24db), before the held references of section 6 and the sizing of section 5, and it was not taken again. The mixer load and the 20 uA reference are not counted.
 
@@ -1217,7 +1217,7 @@ Each planted fault is a patch that sign-off applies to a copy of the project, wh
    * - Divider capacitors Cc and Cp swapped
      - ``tests/faults/divider_swapped.patch``
      - ``budget`` (model)
-     - not caught, the ``model`` bench gave no value at ``tt`` and ``ff_cold``
+     - not caught in the run of b6a1ea8, where the ``model`` bench gave no value at ``tt`` and ``ff_cold``; caught at ``tt``, ``ss_cold`` and ``ff_cold`` by the faults check on a clean clone of fbe9c69
    * - Shunt switch's gate resistor fed from ``rx_on``, layout redrawn
      - ``tests/faults/shunt_gate_from_rx_on.patch``
      - ``s11``
@@ -1227,7 +1227,7 @@ Each planted fault is a patch that sign-off applies to a copy of the project, wh
      - LVS
      - caught, Cex area 231.04 um2 in the schematic and 115.56 um2 in the layout
 
-With Cc and Cp swapped (19.23 and 15.32 um squares) the Ld1 tank stays near its centre, while the gain from the antenna to M3's gate rises past the third split's 16 dB edge, by 1.70 dB at ``tt``, 0.13 dB at ``ss_cold`` and 2.04 dB at ``ff_cold`` (model). At ``ss_cold`` the ``budget`` row counted that figure. At ``tt`` and ``ff_cold`` the larger swing at M3's gate stopped the ``model`` bench on its level checks, because a7 moved stage 2's a3 by 0.137 dB at ``tt`` and stage 2's top level lay 19.52 dB under its intercept at ``ff_cold``. Two of the four runs gave no value, so signoff did not count the row as failed by the fault, and the faults check failed. The record *Divider slips and the model's IIP3* holds earlier slips of the first cut's divider.
+With Cc and Cp swapped (19.23 and 15.32 um squares) the Ld1 tank stays near its centre, while the gain from the antenna to M3's gate rises past the third split's 16 dB edge, by 1.70 dB at ``tt``, 0.13 dB at ``ss_cold`` and 2.04 dB at ``ff_cold`` (model). At ``ss_cold`` the ``budget`` row counted that figure. At ``tt`` and ``ff_cold`` the larger swing at M3's gate stopped the ``model`` bench on its level checks, because a7 moved stage 2's a3 by 0.137 dB at ``tt`` and stage 2's top level lay 19.52 dB under its intercept at ``ff_cold``. Two of the four runs gave no value, so signoff did not count the row as failed by the fault, and the faults check failed. The level checks were then made a figure of their own (``level_problems``, judged by the row ``model_levels``), so that the model's other figures still print. ``signoff run signoff/mulvira.toml --only faults`` on a clean clone of commit fbe9c69 on 2026-12-24 then caught all three faults, the divider fault by the ``budget`` row at ``tt``, ``ss_cold`` and ``ff_cold``, with no level problem in its clean pass (record *Divider slips and the model's IIP3*, which also holds earlier slips of the first cut's divider).
 
 The specification meant the shunt gate fault to fail the isolation row. It cannot fail that row in this design, so it is caught by the S11 row, and the shortfall stays in ``signoff/pending``. With the shunt gate fault both switches are off in transmit mode, and the off series switch alone still gives 34.7 dB of isolation at ``tt`` and 31.6 dB at ``ff_cold`` (extracted, design note *Shunt gate fault that cannot fail the isolation row*). Of three recorded attempts the least is 31.53 dB at the crossing ``ss_cold_lowcap`` (extracted, record *Shunt gate fed from rx_on and the isolation row*). Those runs were made on 2026-12-23, before the sizing of section 5, and the switch has not changed since. In receive mode the on shunt loads the LNA input, and in the sign-off run S11 rises to -6.07 dB at ``tt`` and -5.18 dB at ``ff_cold``.
 
@@ -1342,7 +1342,7 @@ The histograms of the 100,000 model draws of ``make yield`` at each corner are s
 17 Open items
 =============
 
-``signoff/pending`` lists what is not met or not built. Every row is still run and printed, and CI prints the list. The rows are given below. The divider fault that failed in the sign-off run (section 13) is not among them.
+``signoff/pending`` lists what is not met or not built. Every row is still run and printed, and CI prints the list. The rows are given below. The divider fault that was not caught in the sign-off run is caught since the level checks became a row (section 13), so it is not among them.
 
 .. list-table::
    :header-rows: 1

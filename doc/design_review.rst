@@ -164,8 +164,8 @@ Findings R1 to R8 come from the design review of the plan, which worked concrete
    * - B1
      - The model's intercepts were fitted at levels 16 dB under the chain's intercept, where fifth- and higher-order terms biased a3: refitting at lower levels or with a7 moved the model's IIP3 at ``tt`` from -3.49 to about -5.0 dBm.
      - high
-     - Each block has its own six levels, its top at least 20 dB under its own intercept, and the run fails where the top lies closer or where a7 moves |a3| by more than 0.1 dB. Each block's complex a3 is kept and the phased cascade is printed beside the in-phase sum. The first runs failed that check at every corner, which traced to the tone's start: a sine switched on at full amplitude left a slow offset on the 40 ns gate bias network, so the tone now rises over 3 ns of raised cosine, and the switch's records settle 30 ns with their top at -7 dBm (``doc/notes/block-model.md``). a7 then moves |a3| by at most 0.047 dB at the four corners. ``iip3.error_db`` is judged at every corner.
-     - ``tests/test_model.py`` (a polynomial with fifth- and seventh-order terms through the model's own levels and fit, the tone-start case ``tests/cases/model/ramp.cir``); ``model_iip3_corners`` in ``signoff/mulvira.toml`` (the crossings print ``iip3.error_db`` without a row)
+     - Each block has its own six levels, its top at least 20 dB under its own intercept, and the run fails where the top lies closer or where a7 moves |a3| by more than 0.1 dB. Each block's complex a3 is kept and the phased cascade is printed beside the in-phase sum. The first runs failed that check at every corner, which traced to the tone's start: a sine switched on at full amplitude left a slow offset on the 40 ns gate bias network, so the tone now rises over 3 ns of raised cosine, and the switch's records settle 30 ns with their top at -7 dBm (``doc/notes/block-model.md``). a7 then moves |a3| by at most 0.047 dB at the four corners. A failed level check prints as ``level_problems``, judged by the row ``model_levels``, and the two-tone bench and the yield refuse such a run. ``iip3.error_db`` is judged at every corner.
+     - ``tests/test_model.py`` (a polynomial with fifth- and seventh-order terms through the model's own levels and fit, the tone-start case ``tests/cases/model/ramp.cir``); ``model_levels`` and ``model_iip3_corners`` in ``signoff/mulvira.toml`` (the crossings print ``iip3.error_db`` without a row)
      - yes
    * - B2
      - The analytic pad of the model's tests had an output impedance of exactly 50 ohm, so a block fed from 50 ohm in place of its neighbour, or an available gain taken at 50 ohm, passed every test.

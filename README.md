@@ -34,44 +34,46 @@ The top-level subcircuit `mulvira` in `blocks/mulvira.spice` has these ports.
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/mulvira.toml` on 2026-12-24, run by `.ci/run` on a clean clone of commit f02052e, with the verdict SIGNOFF OPEN: every row is met but the error budget's, which stands in `signoff/pending`. The core (trsw, lna1, bias) was simulated from its extracted layout (capacitance only, RF transistors finger by finger), and divider, lna2, the decoder and the fixtures from their schematics, so each transistor figure is marked extracted. The IIP3, budget and agreement rows come from the model in `mulvira/model.py`, a prediction from three block testbenches (the switch with its ESD pair, stage 1 to M3's gate, stage 2 into the mixer load), each block alone between passive equivalents of its neighbours, simulated on the same extracted core in the same run (`doc/notes/block-model.md`). The whole of `.ci/run` took 45 min 59 s on 8 cores, on a machine that ran each bench about twice as slowly as that of the earlier clean-clone runs (27 min 38 s to 32 min 19 s), so the run does not keep within its 30-minute aim (`runs/ci-time.md`, `signoff/pending`). `runs/signoff-mulvira.md` holds the whole table and the mismatch spread, `runs/crossings.md` the crossings and `runs/signoff-core.md` the drawn leaves alone.
+The figures below come from `signoff run signoff/mulvira.toml` on 2026-12-24, run by `.ci/run` on a clean clone of commit b6a1ea8, with every row met, the `budget` row included. Its verdict was SIGNOFF FAIL on the faults check, because the model stopped on its own level checks under the divider fault and so gave the `budget` row no value at two corners. The level checks are now a figure of their own, judged by the row `model_levels`, and `signoff run signoff/mulvira.toml --only faults` on a clean clone of fbe9c69 caught all three faults (`runs/signoff-mulvira.md`). The core (trsw, lna1, bias) was simulated from its extracted layout (capacitance only, RF transistors finger by finger), and divider, lna2, the decoder and the fixtures from their schematics, so each transistor figure is marked extracted. The IIP3, budget and agreement rows come from the model in `mulvira/model.py`, a prediction from three block testbenches (the switch with its ESD pair, stage 1 to M3's gate, stage 2 into the mixer load), each block alone between passive equivalents of its neighbours, simulated on the same extracted core in the same run (`doc/notes/block-model.md`). The `budget` row judges the block figures against the third split of `mulvira/budget.py`, written before the sizing that produced the netlists (`doc/notes/budget-split.md`). The whole of `.ci/run` took 69 min 0 s on 8 cores, so it does not keep within its 30-minute aim (`runs/ci-time.md`, `signoff/pending`). `runs/signoff-mulvira.md` holds the whole table and the mismatch spread, `runs/crossings.md` the crossings and `runs/signoff-core.md` the drawn leaves alone.
 
 | Row | Limit | tt | Worst | Worst at | Source |
 |-----|-------|----|-------|----------|--------|
-| Gain, 2.40 to 2.48 GHz | at least 14 dB | 24.41 dB | 16.96 dB | ss_hot | extracted |
-| Noise figure, 2.44 GHz | at most 4.5 dB | 2.70 dB | 3.84 dB | ss_hot | extracted |
-| S11, 2.40 to 2.48 GHz | at most -8 dB | -17.28 dB | -14.48 dB | ff_cold | extracted |
+| Gain, 2.40 to 2.48 GHz | at least 14 dB | 27.17 dB | 20.03 dB | ss_hot | extracted |
+| Noise figure, 2.44 GHz | at most 4.5 dB | 2.49 dB | 3.37 dB | ss_hot | extracted |
+| S11, 2.40 to 2.48 GHz | at most -8 dB | -17.51 dB | -14.40 dB | ff_cold | extracted |
 | Transmit isolation | at least 20 dB | 39.35 dB | 38.08 dB | ff_cold | extracted |
 | Mismatch yield, 40 samples | at least 38 of 40 | | 40 of 40 | ss_cold | extracted |
-| Supply current | at most 8 mA | 6.95 mA | | tt only | extracted |
-| Least mu, 0.1 to 10 GHz | above 1 | 1.0039 | 1.0036 | ss_cold | extracted |
-| M1 saturation margin | at least 0 mV | 339 mV | 190 mV | ss_cold | extracted |
-| Receive gain in transient | at least 14 dB | 24.92 dB | 17.98 dB | ss_hot | extracted |
-| IIP3 | at least -12 dBm | -3.49 dBm | -4.88 dBm | ss_cold | model |
-| IIP3, stretch | at least -8 dBm | -3.49 dBm | -4.88 dBm | ss_cold | model |
-| Model less transistors, band-centre gain | -0.5 to 0.5 dB | +0.002 dB | +0.003 dB | ss_hot | model and extracted |
-| Model less two-tone transistors, IIP3 | -1.5 to 1.5 dB | +1.00 dB | | tt only | model and extracted |
-| Stage figures outside the budget (missed, pending) | none | 2 | 3 | ss_hot | model |
+| Supply current | at most 8 mA | 7.03 mA | | tt only | extracted |
+| Least mu, 0.1 to 10 GHz | above 1 | 1.0037 | 1.0034 | ss_cold | extracted |
+| M1 saturation margin | at least 0 mV | 340 mV | 189 mV | ss_cold | extracted |
+| Receive gain in transient | at least 14 dB | 27.39 dB | 20.98 dB | ss_hot | extracted |
+| IIP3 | at least -12 dBm | -6.50 dBm | -7.00 dBm | ss_cold | model |
+| IIP3, stretch | at least -8 dBm | -6.50 dBm | -7.00 dBm | ss_cold | model |
+| Model less transistors, band-centre gain | -0.5 to 0.5 dB | -0.001 dB | -0.001 dB | ff_cold | model and extracted |
+| Model less two-tone transistors, IIP3 | -1.5 to 1.5 dB | -0.63 dB | | tt only | model and extracted |
+| Stage figures outside the budget's third split | none | 0 | 0 | every corner | model |
 | Decoder testbench failures | none | 0 | | RTL | Icarus |
 | Unknown outputs after reset | none | 0 | | RTL | Icarus |
 | Routing violations | none | 0 | | flow | OpenROAD |
 | Worst slack, slow and fast, 5 % derate | at least 0 ns | 0.384 and 0.219 ns | | flow | OpenROAD |
-| Noise figure, stretch | 3.0 dB at tt | 2.70 dB | | tt only | extracted |
+| Noise figure, stretch | 3.0 dB at tt | 2.49 dB | | tt only | extracted |
 
 The project's own rows, from the same run, are given below.
 
 | Row | Limit | tt | Worst | Worst at |
 |-----|-------|----|-------|----------|
-| Two-tone IIP3 of the transistors, at the settled level | at least -12 dBm | -4.49 dBm | -4.78 dBm | ss_cold |
-| NF at 50 ohm less NFmin (source pull) | at most 0.2 dB | 0.138 dB | 0.138 dB | tt |
+| Two-tone IIP3 of the transistors, at the settled level | at least -12 dBm | -5.86 dBm | -7.06 dBm | ss_cold |
+| Model less two-tone transistors, IIP3, every corner | -1 to 1 dB | -0.63 dB | -0.63 dB | tt |
+| Model blocks failing a level check | none | | | not in that run; 0 at every corner in the `--only faults` run's clean pass |
+| NF at 50 ohm less NFmin (source pull) | at most 0.2 dB | 0.171 dB | 0.171 dB | tt |
 | Gain and S11, 40 samples at ss_hot | at least 38 of 40 | | 40 of 40 | ss_hot |
 | Noise figure, 40 samples at ss_hot | at least 38 of 40 | | 40 of 40 | ss_hot |
 | Supply current, 40 samples at tt | at least 38 of 40 | | 40 of 40 | tt |
 | Reference pin below vdd | at least 300 mV | 837 mV | 660 mV | ss_cold |
-| Turn-on from the enable edge | at most 280 ns | 200 ns | 245 ns | ss_cold |
+| Turn-on from the enable edge | at most 280 ns | 193 ns | 240 ns | ss_cold |
 | Transmit isolation to M1's gate, small signal | at least 20 dB | 23.45 dB | 22.69 dB | ss_hot |
 
-Every crossing of `signoff/crossings.toml` meets the gain, S11, noise-figure, mu, isolation, gate isolation, transistor IIP3 and leaf rows, the tightest being 16.98 dB of gain at `ss_hot_wcs` and 3.98 dB of noise figure at `ss_hot_lowcap` (extracted). The two-tone bench runs -40 and -45 dBm a tone side by side, on trapezoidal steps of 6.25 ps, and steps down until the IM3 slope lies within 3 +/- 0.2, and every corner and crossing settled at the first pair, so the intercept is read at -45 dBm (`doc/notes/twotone-level.md`). The `budget` row judges the block testbenches' figures against the split that the design was sized from (`doc/notes/budget-split.md`). The switch's gain lies under its -0.8 dB floor and stage 1's over its 9.5 to 11 dB window at every corner, and stage 2's added noise factor over its 0.30 share at `ss_hot`, so the row stands missed. `signoff/pending` lists what is still unmet: the budget row, the first split's gain edges, which add to 1 dB under its own cascade line, the isolation fault, which the present design does not let fail its own row, so it is caught by S11, and the CI time. CI prints the list. The divider fault (Cc and Cp swapped) takes the model's IIP3 to -13.25 dBm at `ff_cold` and is caught by the IIP3 row (`runs/fault-divider.md`). The transmit level is measured by `make txpower` outside sign-off, with the 50 ohm antenna load at the pin (`runs/txpower.md`, extracted core): the power delivered to the antenna compresses by 1 dB at +11.1 dBm at `tt` and +10.7 dBm at `ss_hot`, where the off series switch and then the ESD diode to `vss` conduct on the negative half-wave.
+Every crossing of `signoff/crossings.toml` meets the gain, S11, noise-figure, mu, isolation, gate isolation, transistor IIP3 and leaf rows, the tightest being 20.23 dB of gain at `ss_hot_wcs`, 3.37 dB of noise figure and -12.96 dB of S11 at `ss_hot_lowcap` (extracted, `runs/crossings.md`). The model runs beside the two-tone record at each crossing. It meets every share of the third split there but stage 1's intercept at `ff_hot_low`, -2.60 dBm against -2 dBm, which stands in `signoff/pending`. The two-tone bench runs -40 and -45 dBm a tone side by side, on trapezoidal steps of 6.25 ps, and steps down until the IM3 slope lies within 3 +/- 0.2, and every corner and crossing settled at the first pair, so the intercept is read at -45 dBm (`doc/notes/twotone-level.md`). `signoff/pending` lists what is still unmet or not built: the first split's gain edges, kept as a record, which add to 1 dB under its own cascade line, the isolation fault, which the present design does not let fail its own row, so it is caught by S11, the CI time, the crossing's intercept share, the low-gain mode and the supply decoupling. CI prints the list. The divider fault (Cc and Cp swapped) lifts the gain to M3's gate past the budget's 16 dB edge and is caught by the `budget` row (`runs/fault-divider.md`). The transmit level is measured by `make txpower` outside sign-off, with the 50 ohm antenna load at the pin (`runs/txpower.md`, extracted core, made at commit 595eb80 before the third split's sizing): the power delivered to the antenna compresses by 1 dB at +11.1 dBm at `tt` and +10.7 dBm at `ss_hot`, where the off series switch and then the ESD diode to `vss` conduct on the negative half-wave.
 
 ## 4 Set-up
 
@@ -130,14 +132,14 @@ The dummies of `bias` are listed in `blocks/bias.spice` under each array's name 
 
 `signoff/core.toml` runs DRC, LVS and extraction of the three leaves, with rows on each leaf alone at the four corners of the specification, and plants the layout fault, Cex drawn at half its area, which LVS must catch. Each leaf testbench takes its coils, bias and neighbours from the netlists that the top level uses. `bench/trsw_loss.sp` runs the top level's `rfin` (ESD pair, pad wire load and `trsw`) between 50 ohm ends with the decoder's receive levels. `bench/lna1_zin.sp` runs the top level's `stage1` (Lg, `lna1`, Ls, Ld1, `divider` and wire loads) with `stage2` and the mixer load behind it, biased by the `bias` block from the 20 uA bench reference, and reads both parts of Zin at `lna_in` from a 50 ohm port. M1 draws 3.60 mA there at `tt`, as in the whole front end. The two windows were chosen so that Lg 20 % high or low, Cex at half area or the bias switched off leaves one of them at every corner, which was run once in a scratch copy. `bench/bias_iout.sp` feeds the bias from the bench reference.
 
-The figures below come from `signoff run signoff/core.toml`, run here on 2026-12-23 at commit ae4b6d8, on the extracted leaves, with the verdict SIGNOFF PASS. The same benches run at the six crossings of `signoff/crossings.toml`, where Zin lies between 32.2 and 40.2 ohm and -2.2 and +17.4 ohm (`signoff sim`, same day). `make drc` and `make lvs` found every leaf and the core clean and matched.
+The figures below come from `signoff run signoff/core.toml` in `.ci/run` on a clean clone of commit b6a1ea8 on 2026-12-24, on the extracted leaves, with the verdict SIGNOFF PASS. The same benches run at the seven crossings of `signoff/crossings.toml` in the same run, where Zin lies between 32.3 and 39.6 ohm and -2.1 and +17.2 ohm (`runs/crossings.md`). `make drc` and `make lvs` in the same run found every leaf and the core clean and matched.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |-----|-------|----|---------|--------|---------|
 | Switch with the ESD pair, insertion loss, 2.44 GHz | at most 1.0 dB | 0.41 dB | 0.46 dB | 0.54 dB | 0.34 dB |
-| Stage 1, Re(Zin) at `lna_in`, 2.44 GHz | 28 to 48 ohm | 34.7 ohm | 36.8 ohm | 34.9 ohm | 36.7 ohm |
-| Stage 1, Im(Zin) at `lna_in`, 2.44 GHz | -8 to +25 ohm | +9.6 ohm | +16.7 ohm | +15.7 ohm | -0.7 ohm |
-| Bias output vb1 from the 20 uA bench reference | 0.45 to 0.85 V | 0.595 V | 0.676 V | 0.621 V | 0.579 V |
+| Stage 1, Re(Zin) at `lna_in`, 2.44 GHz | 28 to 48 ohm | 35.0 ohm | 36.8 ohm | 35.0 ohm | 36.2 ohm |
+| Stage 1, Im(Zin) at `lna_in`, 2.44 GHz | -8 to +25 ohm | +9.6 ohm | +16.5 ohm | +15.6 ohm | -0.4 ohm |
+| Bias output vb1 from the 20 uA bench reference | 0.45 to 0.85 V | 0.594 V | 0.676 V | 0.622 V | 0.574 V |
 | Cex at half area (planted fault) | fails LVS | caught | | | |
 
 ## 7 Decoder

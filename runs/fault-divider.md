@@ -30,13 +30,13 @@ Before the model was built from block testbenches, three slips of Cp were run th
 
 The third split's sizing moved the divider to Cc 15.32 um and Cp 19.23 um square, a ratio near 0.36, so the old patch no longer applies, and a swap now raises the ratio by 3.9 dB (the gain to M3's gate by 3.1 dB at `tt` and 4.9 dB at `ff_cold`) rather than the 11 dB of the first divider. The model's IIP3 at `ff_cold` then reads about -10.8 dBm, above the -12 dBm row, so the IIP3 row can no longer catch it. The clean design meets the third split at every corner, so the fault now aims at the `budget` row. `tests/faults/divider_swapped.patch` swaps the two squares (Cc 19.23 um, Cp 15.32 um), and `signoff/mulvira.toml` lists it as failing `spec:budget`.
 
-It was applied to a clean clone of commit b6a1ea8 and run with `signoff sim signoff/mulvira.toml model --corner tt,ff_cold --samples 0 -j 2` on 2026-12-24, the core extracted. The table below gives what the model printed before it stopped. At both corners the gain from the antenna to M3's gate passes the window's 16 dB edge, and the run then fails its own level check, because stage 2 now sees its tones 3.9 dB nearer its intercept: at `tt` a7 moves its a3 by 0.137 dB, and at `ff_cold` its top level lies 19.52 dB under its intercept. The `budget` row therefore has no value at either corner and fails, as do the other rows of the model bench.
+It was applied to a clean clone of commit b6a1ea8 and run with `signoff sim signoff/mulvira.toml model --corner tt,ff_cold --samples 0 -j 2` on 2026-12-24, the core extracted. At both corners the gain from the antenna to M3's gate passes the window's 16 dB edge, and stage 2 now sees its tones 3 to 5 dB nearer its intercept: at `tt` a7 moves its a3 by 0.137 dB, and at `ff_cold` its top level lies 19.52 dB under its intercept. The model then stopped on its level checks, so the `budget` row had no value at those corners, and the faults check of the clean-clone `.ci/run` of b6a1ea8 did not count the row as failed (`runs/signoff-mulvira.md`). The level checks were then made a figure of their own, `level_problems`, judged by the row `model_levels`, so that the model's other figures still print (commit fbe9c69). `signoff run signoff/mulvira.toml --only faults` on a clean clone of fbe9c69 on 2026-12-24 gave the figures below under the fault, and the `budget` row failed at three corners.
 
-| Corner  | Antenna to M3's gate | Budget figures outside the split | Model IIP3 (in phase) | Level check |
-|---------|----------------------|----------------------------------|-----------------------|-------------|
-| clean `tt`      | 14.63 dB | 0 | -6.87 dBm  | passes |
-| fault `tt`      | 17.70 dB | 1 (gain to M3's gate) | -8.23 dBm | stage 2, a7 moves a3 by +0.137 dB |
-| clean `ff_cold` | 13.11 dB | 0 | -6.62 dBm  | passes |
-| fault `ff_cold` | 18.04 dB | 2 (gain to M3's gate, stage 2's intercept) | -10.85 dBm | stage 2, top level 19.52 dB under its intercept |
+| Corner  | Antenna to M3's gate, clean | Antenna to M3's gate, fault | Budget figures outside the split, fault | Level problems, fault |
+|---------|-----------------------------|-----------------------------|-----------------------------------------|-----------------------|
+| tt      | 14.63 dB | 17.70 dB | 1 (gain to M3's gate) | 1 (stage 2's a3 with a7) |
+| ss_cold | 13.62 dB | 16.13 dB | 1 (gain to M3's gate) | 0 |
+| ss_hot  | 12.77 dB | 15.41 dB | 0 | 0 |
+| ff_cold | 13.11 dB | 18.04 dB | 2 (gain to M3's gate, stage 2's intercept) | 1 (stage 2's top level) |
 
-The clean figures are those of `doc/notes/block-model.md`, section 3.
+The clean figures are those of `doc/notes/block-model.md`, section 3, and the fault's at `tt` and `ff_cold` those of the b6a1ea8 runs above, which the model printed before its level checks stopped it.

@@ -26,7 +26,7 @@ Each block has its own six tone levels at the antenna, 3 dB apart, from its top 
 | stage 1 | -30 dBm   | -0.8 to +1.4 dBm         | -24 dBm          |
 | stage 2 | -30 dBm   | -6.1 to -3.5 dBm         | -24 dBm          |
 
-The records are fitted with a1, a3 and a5, and again with a7 added, with complex coefficients. The run fails when a block's top level lies less than 20 dB under the intercept of its own fit, or when |a3| moves by more than 0.1 dB between the two fits. Each block's complex a3 over a1, referred to the antenna, is kept. The bench prints the phased cascade, in which these terms add with their phases, beside the in-phase sum of reciprocal intercepts in mW. The rows use the in-phase sum (`iip3_dbm`), and `iip3_phased_dbm` is printed for information.
+The records are fitted with a1, a3 and a5, and again with a7 added, with complex coefficients. A block fails its level check when its top level lies less than 20 dB under the intercept of its own fit, or when |a3| moves by more than 0.1 dB between the two fits. The bench prints the count of such blocks as `level_problems`, which the row `model_levels` holds at zero, and writes no `model.json`, so the yield takes no such sample, and the two-tone bench fails outright. At first a failed check stopped the bench, which under the divider fault left the `budget` row with no value at two corners (`runs/fault-divider.md`). Each block's complex a3 over a1, referred to the antenna, is kept. The bench prints the phased cascade, in which these terms add with their phases, beside the in-phase sum of reciprocal intercepts in mW. The rows use the in-phase sum (`iip3_dbm`), and `iip3_phased_dbm` is printed for information.
 
 The tone records use the two-tone bench's `reltol=1e-6` with `trtol=700` under trapezoidal steps of 5 ps. A polynomial with fifth- and seventh-order terms, placed 21 dB over the top level, read a3 0.09 dB low under the earlier `reltol=1e-4` and 0.02 dB low under these settings.
 
