@@ -192,7 +192,7 @@ Findings R1 to R8 come from the design review of the plan, which worked concrete
      - ``tests/test_sizing.py`` (a known front end through the loop, and the netlists beside the real loop's sizes); ``make sizing``
      - yes
    * - B6
-     - The IP has no supply decoupling, so its tanks return through whatever feeds ``vdd`` (least gain 11.50 dB at ``ss_hot`` with 1 nH and 0.2 ohm in the lead).
+     - The IP has no supply decoupling, so its tanks return through whatever feeds ``vdd`` (least gain 11.50 dB at ``ss_hot`` with 1 nH and 0.2 ohm in the supply wire).
      - high
      - Local decoupling of two supply returns in a ``decap`` block, with own rows on a ``supply`` bench (section 6.6 of the architecture). Not built yet.
      - the ``supply`` rows, to come; ``supply-decoupling`` in ``signoff/pending``
@@ -228,7 +228,7 @@ Findings R1 to R8 come from the design review of the plan, which worked concrete
      - ``budget`` in ``signoff/mulvira.toml``; the crossing miss stands in ``signoff/pending`` (``budget-crossings``)
      - corners yes; crossings no
    * - Q4
-     - Separate supply returns are invisible to capacitance-only extraction, and the lead rings with the decoupling.
+     - Separate supply returns are invisible to capacitance-only extraction, and the supply wire rings with the decoupling.
      - medium
      - Each return is fed through about 3 ohm of rppd, and the ``supply`` bench gains a noise row (section 6.6 of the architecture). Not built yet.
      - the ``supply`` rows, to come; ``supply-decoupling`` in ``signoff/pending``

@@ -135,13 +135,22 @@ def read(name, folder=BLOCKS):
             continue
         if keyword[0] != "x":
             raise NetlistError(f"{path.name}: only kit devices as X lines are drawn: {line}")
-        positional = [word for word in words[1:] if "=" not in word]
-        params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-        model = positional[-1]
-        if model not in TERMINALS:
-            raise NetlistError(f"{path.name}: unknown model {model}: {line}")
-        nets = positional[:-1]
-        if len(nets) != TERMINALS[model]:
-            raise NetlistError(f"{path.name}: {model} takes {TERMINALS[model]} nets: {line}")
-        block.devices.append(Device(words[0], nets, model, params, name))
+        try:
+            block.devices.append(device(line, name))
+        except NetlistError as error:
+            raise NetlistError(f"{path.name}: {error}") from None
     raise NetlistError(f"{path.name}: no complete subcircuit {name}")
+
+
+def device(line, block):
+    """One kit device line of a block as a Device."""
+    words = line.split()
+    positional = [word for word in words[1:] if "=" not in word]
+    params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+    model = positional[-1]
+    if model not in TERMINALS:
+        raise NetlistError(f"unknown model {model}: {line}")
+    nets = positional[:-1]
+    if len(nets) != TERMINALS[model]:
+        raise NetlistError(f"{model} takes {TERMINALS[model]} nets: {line}")
+    return Device(words[0], nets, model, params, block)

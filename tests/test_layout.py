@@ -188,13 +188,7 @@ def test_mirror_order_pair():
 
 # ---------------------------------------------------------------- bias devices drawn
 def bias_block(*lines):
-    block = netlist.Block("bias", ["iref", "en", "vb1", "vb2", "vdd", "vss"])
-    for line in lines:
-        words = line.split()
-        params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-        positional = [word for word in words[1:] if "=" not in word]
-        block.devices.append(netlist.Device(words[0], positional[:-1], positional[-1], params, "bias"))
-    return block
+    return netlist.Block("bias", ["iref", "en", "vb1", "vb2", "vdd", "vss"], [netlist.device(line, "bias") for line in lines])
 
 
 BIAS_LINES = ("XMp1_1 r1 pd vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1",

@@ -24,13 +24,7 @@ def run(command, **kwargs):
 
 
 def switch(*lines):
-    block = netlist.Block("trsw", ["ant", "lna_in", "rx_on", "rx_off", "vss"])
-    for line in lines:
-        words = line.split()
-        params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-        positional = [word for word in words[1:] if "=" not in word]
-        block.devices.append(netlist.Device(words[0], positional[:-1], positional[-1], params, "trsw"))
-    return block
+    return netlist.Block("trsw", ["ant", "lna_in", "rx_on", "rx_off", "vss"], [netlist.device(line, "trsw") for line in lines])
 
 
 SERIES = "XMser_1 lna_in gser ant vss sg13_lv_nmos w=10u l=0.13u ng=2 rfmode=1"
