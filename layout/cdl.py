@@ -10,10 +10,10 @@ import netlist  # noqa: E402
 LEAVES = ("trsw", "lna1", "bias")
 
 # nets of the assembled core: each leaf's ports, in the core's names
-CORE_PORTS = ["ant", "lna_in", "rx_on", "rx_off", "g", "s1", "d1", "iref", "vb1", "vb2", "vdd", "vss"]
+CORE_PORTS = ["ant", "lna_in", "rx_on", "rx_off", "g", "s1", "d1", "iref", "vb1", "vb2", "vdd", "vdd1", "vss"]
 CORE_INSTANCES = [
     ("Xsw", "trsw", ["ant", "lna_in", "rx_on", "rx_off", "vss"]),
-    ("Xlna1", "lna1", ["g", "s1", "d1", "vb1", "vdd", "vss"]),
+    ("Xlna1", "lna1", ["g", "s1", "d1", "vb1", "vdd1", "vss"]),
     ("Xbias", "bias", ["iref", "rx_on", "vb1", "vb2", "vdd", "vss"]),
 ]
 

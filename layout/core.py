@@ -850,14 +850,6 @@ def core(library, leaves):
     top.vwire(4, x, min(rail.cy, left_ring.cy), max(rail.cy, left_ring.cy), width)
     top.hwire(4, x - width / 2, stub_x, left_ring.cy, width)
 
-    # vdd: bias rail straight across lna1 in Metal4, which lna1 uses only in its plate feeds
-    x = channel + 5.0
-    rail = from_rail("vdd", x)
-    _, pad = port("lna1", "vdd")
-    top.vwire(4, x, min(rail.cy, pad.cy), max(rail.cy, pad.cy), width)
-    top.hwire(4, x - width / 2, pad.cx, pad.cy, width)
-    corner(2, 4, pad.cx, pad.cy)
-
     # vss: bias rail to the switch's guard ring
     _, rail = port("bias", "vss")
     _, ring = port("trsw", "vss")
@@ -885,7 +877,7 @@ def core(library, leaves):
     names = {("trsw", "ant"): "ant", ("trsw", "lna_in"): "lna_in", ("trsw", "rx_off"): "rx_off",
              ("bias", "en"): "rx_on", ("lna1", "g"): "g", ("lna1", "s1"): "s1", ("lna1", "d1"): "d1",
              ("bias", "iref"): "iref", ("bias", "vb1"): "vb1", ("bias", "vb2"): "vb2",
-             ("bias", "vdd"): "vdd", ("bias", "vss"): "vss"}
+             ("lna1", "vdd"): "vdd1", ("bias", "vdd"): "vdd", ("bias", "vss"): "vss"}
     for (leaf, net), name in names.items():
         level, box = port(leaf, net)
         top.label(level, box, name)
