@@ -100,6 +100,21 @@ def test_drawn_dummies_added_once(tmp_path):
     assert [device.name for device in extra] == ["XMndum_1"]
 
 
+def test_core_cascode_supply_apart(tmp_path):
+    path = tmp_path / "core.cdl"
+    cdl.write("core", path, tmp_path)
+    words = [line.split() for line in path.read_text().splitlines()]
+    top = next(line for line in words if line[:2] == [".SUBCKT", "core"])
+    assert {"vdd", "vdd1"} <= set(top[2:])
+
+    supplies = {}
+    for line in words:
+        if line and line[0] in ("Xlna1", "Xbias"):
+            ports = netlist.read(line[-1]).ports
+            supplies[line[0]] = dict(zip(ports, line[1:-1]))["vdd"]
+    assert supplies == {"Xlna1": "vdd1", "Xbias": "vdd"}
+
+
 # ---------------------------------------------------------------- DRC report
 def report(path, cell, items, rules=check.MIN_RULES):
     categories = "".join(f"<category><name>R.{index}</name></category>" for index in range(rules))
