@@ -13,10 +13,11 @@ Vtxb txdrv 0 {vdd}
 * share them in the chain.
 Xctrl en tx rx_on rx_off vdd 0 trx_ctrl
 Xbias iref rx_on vb1 vb2 vdd 0 bias
+Xdecap vdd vdd1 vdd2 0 decap
 
 * fixture's mixer load, idle
-* No block drives rfout here, so it is held at vdd as Ld2 holds it in the chain.
-Vrfout rfout vdd dc 0
+* No block drives rfout here, so it is held at vdd2 as Ld2 holds it in the chain.
+Vrfout rfout vdd2 dc 0
 
 * switch output at 2.44 GHz, as its passive equivalent
 * Silent, with the 290 K term of its resistance added by the model. The
@@ -35,7 +36,7 @@ Csource srcc port1 {src_c}
 Vport1 port1 lna_in dc 0
 Rreturn lna_in 0 1meg noisy=0
 
-Xblock lna_in g3 vb1 vb2 vdd 0 stage1
+Xblock lna_in g3 vb1 vb2 vdd1 0 stage1
 
 * stage 2's input at 2.44 GHz, as its passive equivalent
 Vport2 g3 port2 dc 0

@@ -13,6 +13,7 @@ Vtxb txdrv 0 {vdd}
 * share them in the chain.
 Xctrl en tx rx_on rx_off vdd 0 trx_ctrl
 Xbias iref rx_on vb1 vb2 vdd 0 bias
+Xdecap vdd vdd1 vdd2 0 decap
 
 * stage 1's output at 2.44 GHz, as its passive equivalent
 * Silent, with the 290 K term of its resistance added by the model. Rb2 is
@@ -31,7 +32,7 @@ Csource srcc port1 {src_c}
 Vport1 port1 g3 dc 0
 Rfeed vb2 g3 1meg noisy=0
 
-Xblock g3 rfout vdd 0 stage2
+Xblock g3 rfout vdd2 0 stage2
 
 * input impedance and gain, 2.40 to 2.48 GHz
 .control

@@ -2,6 +2,7 @@
 .include blocks/mulvira.spice
 .include blocks/divider.spice
 .include blocks/lna2.spice
+.include blocks/decap.spice
 .include bench/mixer_load.spice
 .include bench/reference.spice
 
@@ -18,8 +19,10 @@ Xbias iref vbench vb1 vb2 vbench 0 bias
 Vsource src 0 dc 0 ac 1
 Rsource src lna_in 50
 
-* stage 1 with its coils, divider and wire loads, stage 2 and the mixer behind
-Xdut lna_in g3 vb1 vb2 vdd 0 stage1
+* stage 1 with its coils, divider, wire loads and supply return, stage 2 and
+* the mixer behind; vdd2 of this decap carries no current
+Xdecap vdd vdd1 vdd2 0 decap
+Xdut lna_in g3 vb1 vb2 vdd1 0 stage1
 Xnext g3 out vstage2 0 stage2
 Xmix out 0 mixer_load
 

@@ -16,11 +16,12 @@ XWant ant vss cparasitic c=20f
 
 * ---------------------------------------------------------------- stage 1
 * lna_in to M3's gate: Lg, the cascode with Ls, the Ld1 tank and the divider
-.subckt stage1 lna_in g3 vb1 vb2 vdd vss
+.subckt stage1 lna_in g3 vb1 vb2 vdd1 vss
 XLg   lna_in g coil l=8.3n
-Xlna1 g s1 d1 vb1 vdd vss lna1
+Xlna1 g s1 d1 vb1 vdd1 vss lna1
 XLs   s1 vss coil l=0.57n
-XLd1  vdd d1 coil l=2.1n
+* 40 pH over the tank's 2.1 nH for the -j0.63 ohm of the vdd1 return
+XLd1  vdd1 d1 coil l=2.14n
 Xdiv  d1 g3 vb2 vss divider
 
 * wire loads
@@ -36,12 +37,13 @@ XWvb2 vb2    vss cparasitic c=5f
 
 * ---------------------------------------------------------------- stage 2
 * M3's gate to the mixer: M3 with Ls2 and the Ld2 load
-.subckt stage2 g3 out vdd vss
-Xlna2 g3 out s3 vdd vss lna2
+.subckt stage2 g3 out vdd2 vss
+Xlna2 g3 out s3 vdd2 vss lna2
 
 * least coil that holds +7 dBm at M3's gate at ff_cold (make sizing)
 XLs2  s3 vss coil l=0.984n
-XLd2  vdd out coil l=1.5n
+* 40 pH over the tank's 1.5 nH for the -j0.63 ohm of the vdd2 return
+XLd2  vdd2 out coil l=1.54n
 
 * wire loads
 XWs3  s3  vss cparasitic c=10f
@@ -49,10 +51,14 @@ XWout out vss cparasitic c=20f
 .ends stage2
 
 * ---------------------------------------------------------------- top level
+* Each tank returns through its own decoupled supply, because capacitance-only
+* extraction would make one node of vdd, vdd1 and vdd2 without the resistors
+* in decap, and the stages would then close a loop through it.
 .subckt mulvira ant rfout en tx iref vdd vss
 Xctrl   en tx rx_on rx_off vdd vss trx_ctrl
 Xbias   iref rx_on vb1 vb2 vdd vss bias
+Xdecap  vdd vdd1 vdd2 vss decap
 Xfront  ant lna_in rx_on rx_off vdd vss rfin
-Xstage1 lna_in g3 vb1 vb2 vdd vss stage1
-Xstage2 g3 rfout vdd vss stage2
+Xstage1 lna_in g3 vb1 vb2 vdd1 vss stage1
+Xstage2 g3 rfout vdd2 vss stage2
 .ends mulvira

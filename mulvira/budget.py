@@ -41,6 +41,7 @@ PROCESS = {
 
 # Sheet resistance of rppd at each res corner, from the kit's cornerRES.lib
 RPPD_SHEET = {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
+RPPD_ENDS = 70e-6                       # ohm m, both contacts of an rppd over its width
 
 # ---------------------------------------------------------------- splits
 # blocks of the model, each with its own testbench
@@ -158,6 +159,13 @@ def tank_resistance(inductance):
     return series * (1 + COIL_Q ** 2)
 
 
+def return_impedance(supply, sheet):
+    """Decoupled supply return at the band centre: its rppd units in parallel, across its capacitance."""
+    resistors, capacitance = supply
+    resistance = 1 / sum(width / (sheet * length + RPPD_ENDS) for length, width in resistors)
+    return parallel(resistance, 1 / (1j * OMEGA * capacitance))
+
+
 def gm_scale(temperature_c):
     """gm at fixed current relative to GM_REFERENCE_C, linear in dB over temperature."""
     slope = GM_SPAN_DB / (85.0 - (-40.0))
@@ -182,6 +190,7 @@ def design(folder=None):
         "divider": coupling / (coupling + shunt + gate3),
         "switch_ron": RON_UM / values.array("trsw", "XMser", folder)[0],
         "rb1_squares": squares("lna1", "XRb1"), "rb2_squares": squares("divider", "XRb2"),
+        "vdd1": values.supply_return("XR1", "XC1", folder), "vdd2": values.supply_return("XR2", "XC2", folder),
     })
     return found
 
@@ -210,6 +219,10 @@ def estimate(corner, netlist=None):
     rb2 = sheet * netlist["rb2_squares"]
     rmixer = MIXER_BIAS * sheet / RPPD_SHEET["typ"]
     ron = netlist["switch_ron"]
+
+    # supply returns in series with the tank coils, their loss as a shunt at the drain
+    return_shunt = {name: (OMEGA * netlist[coil_name]) ** 2 / return_impedance(netlist[name], sheet).real
+                    for name, coil_name in (("vdd1", "ld1"), ("vdd2", "ld2"))}
 
     # source and ESD pair as seen from the series switch
     z_esd = 1 / (1j * OMEGA * ESD_CAP)
@@ -240,11 +253,13 @@ def estimate(corner, netlist=None):
         "Ls": thermal * z_ls.real * abs(gm1 * z_ct / loop) ** 2,
         "M1": thermal * GAMMA * gm1 * abs(1 - gm1 * z_ct * z_ls / loop) ** 2,
         "Ld1": thermal / tank_resistance(netlist["ld1"]),
+        "vdd1 return": thermal / return_shunt["vdd1"],
     }
     stage1_added = sum(drain_noise.values()) / (abs(to_drain) ** 2 * source_noise)
 
     # stage 1 gain to M3's gate, tank at full Q
-    stage1_gain = abs(to_drain / switch_gain) * tank_resistance(netlist["ld1"]) * netlist["divider"]
+    tank1 = parallel(tank_resistance(netlist["ld1"]), return_shunt["vdd1"])
+    stage1_gain = abs(to_drain / switch_gain) * tank1 * netlist["divider"]
 
     # stage 1 intercept, series feedback through Ls at the tone
     feedback = gm1 * z_ls * z_ct / (z_outside + z_ct + z_ls)
@@ -254,7 +269,7 @@ def estimate(corner, netlist=None):
     # stage 2, Cgs of M3 left out of the degeneration
     z_ls2 = coil(netlist["ls2"])
     gm_stage2 = gm2 / (1 + gm2 * z_ls2)
-    load = parallel(tank_resistance(netlist["ld2"]), rmixer)
+    load = parallel(tank_resistance(netlist["ld2"]), return_shunt["vdd2"], rmixer)
     stage2_gain = abs(gm_stage2) * load
 
     # divider tap impedance at M3's gate, tank tuned by the divider
@@ -270,6 +285,7 @@ def estimate(corner, netlist=None):
         "Rb2": thermal / rb2 * abs(z_tap) ** 2,
         "Ld2": thermal / tank_resistance(netlist["ld2"]) / abs(gm_stage2) ** 2,
         "mixer bias": thermal / rmixer / abs(gm_stage2) ** 2,
+        "vdd2 return": thermal / return_shunt["vdd2"] / abs(gm_stage2) ** 2,
     }
     stage2_added = sum(gate_noise.values()) / source_noise
 

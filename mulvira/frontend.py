@@ -5,7 +5,7 @@ from pathlib import Path
 
 from mulvira import spice
 
-BLOCKS   = ("bias", "trsw", "lna1", "divider", "lna2")
+BLOCKS   = ("bias", "trsw", "lna1", "divider", "lna2", "decap")
 FIXTURES = ("bench/mixer_load.spice", "bench/reference.spice", "bench/fixture.spice")
 DECODER  = spice.ROOT / "build" / "rtl" / "trx_ctrl.spice"
 

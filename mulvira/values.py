@@ -91,6 +91,15 @@ def coil(name, folder=None):
     return parameter("mulvira", name, "l", folder)
 
 
+def supply_return(prefix_r, prefix_c, folder=None):
+    """Resistors as [(l, w)] in m and total capacitance in F of one return in blocks/decap.spice."""
+    resistors = [(spice_number(values["l"]), spice_number(values["w"]))
+                 for values in repeated("decap", prefix_r, folder)]
+    capacitance = sum(cmim(square_side("decap", name, folder))
+                      for name in instances("decap", folder) if re.fullmatch(rf"{re.escape(prefix_c)}_\d+", name))
+    return resistors, capacitance
+
+
 # ---------------------------------------------------------------- mirrors
 def width_ratio(output, reference, folder=None):
     """Width of one array over another at the same length, each given as (block, prefix)."""

@@ -230,3 +230,25 @@ def test_intercepts_follow_the_gain_in_either_order():
     assert second["iip3_dbm"] == pytest.approx(-10 * math.log10(1 + 1 / 10 ** 0.5), abs=1e-9)
     assert second["added"] == pytest.approx(0.2 + 1.0, abs=1e-12)
     assert second["iip3_dbm"] > first["iip3_dbm"] + 4.9
+
+
+# ---------------------------------------------------------------- supply returns
+def test_return_impedance_of_a_known_return():
+    # three 10 ohm units across a capacitor of equal reactance: R (1 - j) / 2
+    resistance = 10.0 / 3
+    capacitance = 1 / (budget.OMEGA * resistance)
+    supply = ([(0.5e-6, 20e-6)] * 3, capacitance)
+    found = budget.return_impedance(supply, budget.RPPD_SHEET["typ"])
+    assert found == pytest.approx(resistance * (1 - 1j) / 2, rel=1e-9)
+
+
+def test_design_reads_the_supply_returns(tmp_path):
+    import shutil
+    blocks = tmp_path / "blocks"
+    shutil.copytree(spice.ROOT / "blocks", blocks)
+    found = budget.design(blocks)
+    assert len(found["vdd1"][0]) == 3 and 90e-12 < found["vdd1"][1] < 120e-12
+
+    decap = blocks / "decap.spice"
+    decap.write_text(re.sub(r"^XC2_\d+ .*\n", "", decap.read_text(), count=7, flags=re.M))
+    assert budget.design(blocks)["vdd2"][1] == pytest.approx(found["vdd2"][1] / 2, rel=1e-9)

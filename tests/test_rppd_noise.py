@@ -25,3 +25,18 @@ def test_rppd_makes_thermal_noise():
     expected = math.sqrt(4 * BOLTZMANN * (27 + 273.15) * resistance)
     for text in densities:
         assert float(text) == pytest.approx(expected, rel=0.10)
+
+
+def test_short_wide_rppd_matches_the_budget_with_its_contacts():
+    from mulvira import budget
+
+    deck = spice.corner_header("tt") + (ROOT / "tests" / "cases" / "noise" / "rppd_wide.cir").read_text()
+    log = spice.run(deck, ROOT / "build" / "budget-work" / "tests" / "rppd_wide", "run")
+    voltages = re.findall(r"^v\(a\)\s*=\s*(\S+)\s*$", log, re.M)
+    assert len(voltages) == 1, log[-2000:]
+
+    resistance = float(voltages[0]) / 1e-3
+    sheet_only = budget.RPPD_SHEET["typ"] * 0.5 / 20
+    assert resistance > 1.3 * sheet_only
+    supply = ([(0.5e-6, 20e-6)], 1e-30)
+    assert budget.return_impedance(supply, budget.RPPD_SHEET["typ"]).real == pytest.approx(resistance, rel=0.02)

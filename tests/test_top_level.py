@@ -9,7 +9,7 @@ TOP = ROOT / "blocks" / "mulvira.spice"
 CASES = ROOT / "tests" / "cases" / "top"
 
 # the three blocks of the model, the decoder and the bias, once each
-EXPECTED = {"rfin", "stage1", "stage2", "trx_ctrl", "bias"}
+EXPECTED = {"rfin", "stage1", "stage2", "trx_ctrl", "bias", "decap"}
 
 
 def subckt_lines(text, name):
@@ -70,5 +70,5 @@ def test_top_level_with_anything_else_fails(case, message):
 
 
 def test_continuation_lines_are_read():
-    text = ".subckt mulvira a b\nXa a b\n+ rfin\nXb a stage1\nXc a stage2\nXd a trx_ctrl\nXe a bias\n.ends\n"
+    text = ".subckt mulvira a b\nXa a b\n+ rfin\nXb a stage1\nXc a stage2\nXd a trx_ctrl\nXe a bias\nXf a decap\n.ends\n"
     check_top(text)

@@ -2,6 +2,7 @@
 .subckt mulvira ant rfout en tx iref vdd vss
 Xctrl   en tx rx_on rx_off vdd vss trx_ctrl
 Xbias   iref rx_on vb1 vb2 vdd vss bias
+Xdecap  vdd vdd1 vdd2 vss decap
 Xfront  ant lna_in rx_on rx_off vdd vss rfin
-Xstage1 lna_in g3 vb1 vb2 vdd vss stage1
+Xstage1 lna_in g3 vb1 vb2 vdd1 vss stage1
 .ends mulvira
