@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "tests" / "core_benches"
 
 
-def known(bench, circuit, drop=("Xdut", "Xref", "Xbias", "Xnext", "Xmix")):
+def known(bench, circuit, drop=("Xdut", "Xref", "Xbias", "Xdecap", "Xnext", "Xmix")):
     """BENCH with its block and fixture devices replaced by CIRCUIT, at 1.2 V."""
     lines = (ROOT / "bench" / bench).read_text().splitlines()
     kept = [lines[0], ".param vdd=1.2"]

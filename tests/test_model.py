@@ -286,7 +286,7 @@ def test_wrong_tone_gain_between_the_equivalents_fails():
 
 
 # ---------------------------------------------------------------- analytic blocks through ngspice
-BLOCK_DROPS = (".include", "xblock", "xctrl", "xbias", "rfeed", "venb ", "vtxb ", "vrfout ")
+BLOCK_DROPS = (".include", "xblock", "xctrl", "xbias", "xdecap", "rfeed", "venb ", "vtxb ", "vrfout ")
 
 # a cubic pad, a cubic transconductor and a cubic voltage amplifier in place of the blocks
 # Each intercept lies about 25 dB over its block's top level, where a3 is read
