@@ -97,6 +97,8 @@ def supply_return(prefix_r, prefix_c, folder=None):
                  for values in repeated("decap", prefix_r, folder)]
     capacitance = sum(cmim(square_side("decap", name, folder))
                       for name in instances("decap", folder) if re.fullmatch(rf"{re.escape(prefix_c)}_\d+", name))
+    if not capacitance:
+        raise NetlistValueError(f"blocks/decap.spice: no {prefix_c}_N instances")
     return resistors, capacitance
 
 
