@@ -6,7 +6,7 @@
 * return of Ld1 and the cascode gate
 * 3 x 10 ohm of rppd for 3.3 ohm. With the return of vdd2 a 1 nH supply
 * wire sees 206 pF behind 2.2 ohm, which holds its resonance near 0.3 GHz
-* to a peak of 1.3 (Q near 1). Stage 1's 3.8 mA drops 13 mV here.
+* to a peak of 1.3 (Q near 1). Stage 1's current drops 11.5 mV here at tt.
 XR1_1 vdd vdd1 vss rppd w=20u l=0.5u
 XR1_2 vdd vdd1 vss rppd w=20u l=0.5u
 XR1_3 vdd vdd1 vss rppd w=20u l=0.5u
