@@ -48,7 +48,7 @@ The top-level subcircuit ``mulvira`` in ``blocks/mulvira.spice`` has the ports b
      - Level or load
    * - ``ant``
      - inout
-     - 50 ohm antenna, DC at 0 V, shared with the transmitter, ESD pair to ``vdd`` and ``vss``
+     - 50 ohm antenna, shared with the transmitter, ESD pair to ``vdd`` and ``vss``, held at 0 V DC from outside, because the pin has no DC path on chip in receive
    * - ``rfout``
      - output
      - gate of the mixer's input transistor, DC at ``vdd`` through Ld2
@@ -67,6 +67,8 @@ The top-level subcircuit ``mulvira`` in ``blocks/mulvira.spice`` has the ports b
    * - ``vss``
      - ground
      - substrate and return
+
+A DC block in series with the antenna leaves the pin floating, and the front end then fails its gain, S11 and noise-figure rows at ``ss_cold``.
 
 4 Operating modes
 =================

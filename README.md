@@ -22,15 +22,15 @@ The signal path and the control are shown below. The coils are lumped elements w
 
 The top-level subcircuit `mulvira` in `blocks/mulvira.spice` has these ports.
 
-| Port    | Direction | Level or load                                          |
-|---------|-----------|--------------------------------------------------------|
-| `ant`   | inout     | 50 ohm antenna, DC at 0 V, shared with the transmitter |
-| `rfout` | output    | mixer input transistor, DC at `vdd`                    |
-| `en`    | input     | CMOS, high enables the front end                       |
-| `tx`    | input     | CMOS, high selects transmit mode and wins over `en`    |
-| `iref`  | input     | 20 uA into the pin; the pin sits near 0.4 V            |
-| `vdd`   | supply    | 1.08 to 1.32 V                                         |
-| `vss`   | ground    | substrate and return                                   |
+| Port    | Direction | Level or load                                                                                                               |
+|---------|-----------|-----------------------------------------------------------------------------------------------------------------------------|
+| `ant`   | inout     | 50 ohm antenna, shared with the transmitter, held at 0 V DC from outside, because the pin has no DC path on chip in receive |
+| `rfout` | output    | mixer input transistor, DC at `vdd`                                                                                         |
+| `en`    | input     | CMOS, high enables the front end                                                                                            |
+| `tx`    | input     | CMOS, high selects transmit mode and wins over `en`                                                                         |
+| `iref`  | input     | 20 uA into the pin; the pin sits near 0.4 V                                                                                 |
+| `vdd`   | supply    | 1.08 to 1.32 V                                                                                                              |
+| `vss`   | ground    | substrate and return                                                                                                        |
 
 ## 3 Results
 
