@@ -1356,6 +1356,8 @@ The histograms of the 100,000 model draws of ``make yield`` at each corner are s
      - Not built. The ``low_gain`` pin, the switched pi pad ahead of M1, the cascode steering after it, the ``gainstep`` bench and the low-gain rows are to come. The devices are chosen on paper, and their off-state loading has its own line in the third split (section 9).
    * - ``supply-decoupling``
      - Not built. The ``decap`` block with its two supply returns and the ``supply`` bench with its gain, S11, noise-figure and mu rows under a 1 nH supply wire are to come.
+   * - ``bias-loops``
+     - Not built. The bias block's two reference loops have no ``bias_loop`` bench with phase- and gain-margin rows at every corner and crossing, and the bias has no ``startup`` bench with a row from a slow supply ramp with ``en`` high, so CI shows neither the loops' stability nor the start-up.
    * - ``budget-crossings``
      - Missed. At ``ff_hot_low`` (ff, 85 C, 1.08 V) stage 1's intercept at the antenna reads -2.60 dBm against the third split's -2 dBm share (model, section 11). The split is not moved, and the crossings carry no budget row until stage 1 is sized again.
    * - ``budget-edges``

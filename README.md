@@ -73,7 +73,7 @@ The project's own rows, from the same run, are given below.
 | Turn-on from the enable edge | at most 280 ns | 193 ns | 240 ns | ss_cold |
 | Transmit isolation to M1's gate, small signal | at least 20 dB | 23.45 dB | 22.69 dB | ss_hot |
 
-Every crossing of `signoff/crossings.toml` meets the gain, S11, noise-figure, mu, isolation, gate isolation, transistor IIP3 and leaf rows, the tightest being 20.23 dB of gain at `ss_hot_wcs`, 3.37 dB of noise figure and -12.96 dB of S11 at `ss_hot_lowcap` (extracted, `runs/crossings.md`). The model runs beside the two-tone record at each crossing. It meets every share of the third split there but stage 1's intercept at `ff_hot_low`, -2.60 dBm against -2 dBm, which stands in `signoff/pending`. The two-tone bench runs -40 and -45 dBm a tone side by side, on trapezoidal steps of 6.25 ps, and steps down until the IM3 slope lies within 3 +/- 0.2, and every corner and crossing settled at the first pair, so the intercept is read at -45 dBm (`doc/notes/twotone-level.md`). `signoff/pending` lists what is still unmet or not built: the first split's gain edges, kept as a record, which add to 1 dB under its own cascade line, the isolation fault, which the present design does not let fail its own row, so it is caught by S11, the CI time, the crossing's intercept share, the low-gain mode and the supply decoupling. CI prints the list. The divider fault (Cc and Cp swapped) lifts the gain to M3's gate past the budget's 16 dB edge and is caught by the `budget` row (`runs/fault-divider.md`). The transmit level is measured by `make txpower` outside sign-off, with the 50 ohm antenna load at the pin (`runs/txpower.md`, extracted core, made at commit 595eb80 before the third split's sizing): the power delivered to the antenna compresses by 1 dB at +11.1 dBm at `tt` and +10.7 dBm at `ss_hot`, where the off series switch and then the ESD diode to `vss` conduct on the negative half-wave.
+Every crossing of `signoff/crossings.toml` meets the gain, S11, noise-figure, mu, isolation, gate isolation, transistor IIP3 and leaf rows, the tightest being 20.23 dB of gain at `ss_hot_wcs`, 3.37 dB of noise figure and -12.96 dB of S11 at `ss_hot_lowcap` (extracted, `runs/crossings.md`). The model runs beside the two-tone record at each crossing. It meets every share of the third split there but stage 1's intercept at `ff_hot_low`, -2.60 dBm against -2 dBm, which stands in `signoff/pending`. The two-tone bench runs -40 and -45 dBm a tone side by side, on trapezoidal steps of 6.25 ps, and steps down until the IM3 slope lies within 3 +/- 0.2, and every corner and crossing settled at the first pair, so the intercept is read at -45 dBm (`doc/notes/twotone-level.md`). `signoff/pending` lists what is still unmet or not built: the first split's gain edges, kept as a record, which add to 1 dB under its own cascade line, the isolation fault, which the present design does not let fail its own row, so it is caught by S11, the CI time, the crossing's intercept share, the low-gain mode, the supply decoupling, and the bias loops' stability and start-up rows, which are not built. CI prints the list. The divider fault (Cc and Cp swapped) lifts the gain to M3's gate past the budget's 16 dB edge and is caught by the `budget` row (`runs/fault-divider.md`). The transmit level is measured by `make txpower` outside sign-off, with the 50 ohm antenna load at the pin (`runs/txpower.md`, extracted core, made at commit 595eb80 before the third split's sizing): the power delivered to the antenna compresses by 1 dB at +11.1 dBm at `tt` and +10.7 dBm at `ss_hot`, where the off series switch and then the ESD diode to `vss` conduct on the negative half-wave.
 
 ## 4 Set-up
 
