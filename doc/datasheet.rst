@@ -1365,6 +1365,6 @@ The histograms of the 100,000 model draws of ``make yield`` at each corner are s
    * - ``fault-isolation``
      - Missed. The shunt gate fault cannot fail the 20 dB isolation row, because the off series switch alone still isolates, so it is caught by the S11 row (section 13).
    * - ``ci-time``
-     - Open. Clean-clone runs of ``.ci/run`` took 27 min 38 s to 32 min 19 s on 8 cores against the 30-minute aim, and later runs on a slower machine took longer (record *Time of .ci/run*). The sign-off run's ``.ci/run`` took 69 min 0 s on a machine shared with other runs, with 1439 s for the ``signoff/mulvira.toml`` rows, 1641 s for the crossings and 535 s for the faults.
+     - Open. The budget of ``.ci/run`` is CPU time, 150 CPU-minutes aimed and 180 never passed. The clean-clone run of 5c2f430 took 233.7 CPU-minutes and 36 min 46 s on an idle 8-core machine (record *Time of .ci/run*). Earlier runs recorded wall time only, up to 69 min 0 s on a machine shared with other runs.
 
 The low-gain mode is planned as a switched pi pad of 8.3 to 9.5 dB at the 50 ohm boundary, built from Mser split into banks with shunt legs at ``ant`` and ``lna_in``, and a step of 9 to 10 dB after M1, made by steering part of M1's current through switched cascode units to ``vdd``. By hand their off-state loading in high gain costs 0.16 dB and 0.057 of noise factor at ``ss_hot``, inside the line of 0.2 dB and 0.10 (design note *Low-gain mode devices*, sections 1 to 4).
