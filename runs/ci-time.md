@@ -1,6 +1,6 @@
 # Time of .ci/run
 
-The table below gives the wall time of each clean-clone `bash .ci/run` made from 2026-12-23 to 2026-12-25, with an empty `HOME`, on the 8-core machine, read from `time` or from `date` before and after the run, and the `spec` check times that signoff printed. Every run ended with exit status 0. `signoff/core.toml` and `signoff/crossings.toml` ended in SIGNOFF PASS every time, and `signoff/mulvira.toml` in SIGNOFF PASS up to d9aa91d and in SIGNOFF OPEN at 45897a6, where the `budget` row judges the split the design was sized from.
+The table below gives the wall time of each clean-clone `bash .ci/run` made from 2026-12-23 to 2026-12-25, with an empty `HOME`, on the 8-core machine, read from `time` or from `date` before and after the run, and the `spec` check times that signoff printed. Every run but that of b6a1ea8 ended with exit status 0. `signoff/core.toml` and `signoff/crossings.toml` ended in SIGNOFF PASS every time, and `signoff/mulvira.toml` in SIGNOFF PASS up to d9aa91d and in SIGNOFF OPEN at 45897a6, where the `budget` row judges the split the design was sized from.
 
 | Commit  | Sign-off configurations | Whole run     | crossings spec | mulvira spec | mulvira faults |
 |---------|-------------------------|---------------|----------------|--------------|----------------|
